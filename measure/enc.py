@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""ENC of the charge amplifier behind a 1 us CR-RC shaper, from .noise and .ac.
+
+Inputs in $SIGNOFF_DIR:
+  noise.txt     wrdata: frequency, onoise_spectrum [V/rtHz], optional onoise_<dev> [V/rtHz]
+  transfer.txt  wrdata: frequency, complex transimpedance input current -> output [V/A]
+  checks.txt    amp_out_op, amp_out_baseline [V], diode_current [A]
+
+ENC = sqrt( int S_out(f)^2 |H(f)|^2 df ) / peak(q Z H)  [e rms]
+with H(s) = s tau / (1 + s tau)^2 and the peak taken from the inverse transform
+of the complex transfer of one electron injected as an impulse at the input.
+"""
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
+
+Q_E = 1.602e-19          # C, one electron
+TAU = 1e-6               # s, CR-RC time constant (peaking time)
+PTS_PER_DECADE = 200     # fine grid the coarse .noise/.ac points are interpolated to
+MAX_OP_SHIFT = 0.050     # V, amplifier output op against its baseline
+DIODE_CURRENT = 10e-12   # A, detector leakage of the bench
+DIODE_TOL = 0.01         # relative
+DEFAULT_GROUPS = [       # device path after "onoise_", first match wins
+    ("mos", r"^m|^x.*(nfet|pfet)|fet"),
+    ("res", r"^r|res"),
+    ("diode", r"^d|diode"),
+]
+
+
+def crrc(f, tau=TAU):
+    s = 2j * np.pi * np.asarray(f)
+    return s * tau / (1 + s * tau) ** 2
+
+
+def fine_grid(fmin, fmax, ppd=PTS_PER_DECADE):
+    n = max(int(np.ceil(np.log10(fmax / fmin) * ppd)), 2) + 1
+    return np.logspace(np.log10(fmin), np.log10(fmax), n)
+
+
+def interp_loglog(f_new, f, y):
+    """Interpolate a positive quantity log-log (zeros are kept at a tiny floor)."""
+    y = np.maximum(np.asarray(y, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
+
+
+def interp_complex(f_new, f, z):
+    """Magnitude log-log, unwrapped phase linear in log f."""
+    z = np.asarray(z, dtype=complex)
+    mag = interp_loglog(f_new, f, np.abs(z))
+    ph = np.interp(np.log(f_new), np.log(f), np.unwrap(np.angle(z)))
+    return mag * np.exp(1j * ph)
+
+
+def noise_rms(f, density, tau=TAU):
+    """sqrt( int density^2 |H|^2 df ) over the band of f, density in V/rtHz."""
+    f = np.asarray(f, dtype=float)
+    if np.any(np.asarray(density) < 0):
+        raise MeasureError("negative noise density")
+    ff = fine_grid(f[0], f[-1])
+    s2 = interp_loglog(ff, f, density) ** 2 * np.abs(crrc(ff, tau)) ** 2
+    lnf = np.log(ff)
+    return float(np.sqrt(np.trapezoid(s2 * ff, lnf)))
+
+
+def _segment_weights(theta):
+    """int_0^1 (1-x) e^{j theta x} dx and int_0^1 x e^{j theta x} dx."""
+    theta = np.asarray(theta, dtype=float)
+    small = np.abs(theta) < 1e-3
+    th = np.where(small, 1.0, theta)
+    e = np.exp(1j * th)
+    i0 = (e - 1) / (1j * th)
+    i1 = e / (1j * th) - (e - 1) / (1j * th) ** 2
+    i0s = 1 + 1j * theta / 2 - theta ** 2 / 6
+    i1s = 0.5 + 1j * theta / 3 - theta ** 2 / 8
+    i0 = np.where(small, i0s, i0)
+    i1 = np.where(small, i1s, i1)
+    return i0 - i1, i1
+
+
+def impulse_response(f, g, t):
+    """v(t) = (1/pi) Re int_0^inf G(jw) e^{jwt} dw, G linear in w between the points
+    of f (exact oscillatory integral per segment); G is held at its first value
+    from w = 0 to the first point."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    g = np.asarray(g, dtype=complex)
+    dw = np.diff(w)
+    out = np.empty(len(t))
+    for k, tk in enumerate(np.atleast_1d(t)):
+        a, b = _segment_weights(dw * tk)
+        seg = dw * np.exp(1j * w[:-1] * tk) * (g[:-1] * a + g[1:] * b)
+        a0, b0 = _segment_weights(np.array([w[0] * tk]))
+        low = w[0] * g[0] * (a0[0] + b0[0])
+        out[k] = np.real(np.sum(seg) + low) / np.pi
+    return out
+
+
+def signal_peak(f, z, tau=TAU, charge=Q_E):
+    """Peak |v(t)| of the shaped output for `charge` injected as an impulse."""
+    f = np.asarray(f, dtype=float)
+    ff = fine_grid(f[0], f[-1])
+    g = charge * interp_complex(ff, f, z) * crrc(ff, tau)
+    t = np.linspace(0, 20 * tau, 801)[1:]
+    v = np.abs(impulse_response(ff, g, t))
+    k = int(np.argmax(v))
+    lo, hi = t[max(k - 1, 0)], t[min(k + 1, len(t) - 1)]
+    tt = np.linspace(lo, hi, 201)
+    vv = np.abs(impulse_response(ff, g, tt))
+    return float(np.max(vv)), float(tt[int(np.argmax(vv))])
+
+
+def check_operating_point(checks):
+    shift = abs(checks["amp_out_op"] - checks["amp_out_baseline"])
+    if shift > MAX_OP_SHIFT:
+        raise MeasureError(
+            f"amplifier output op {checks['amp_out_op']:.4g} V is {shift * 1e3:.1f} mV from "
+            f"its baseline {checks['amp_out_baseline']:.4g} V (limit {MAX_OP_SHIFT * 1e3:.0f} mV)")
+    idio = abs(checks["diode_current"])
+    if abs(idio - DIODE_CURRENT) > DIODE_TOL * DIODE_CURRENT:
+        raise MeasureError(
+            f"detector diode current {checks['diode_current']:.4g} A is not "
+            f"{DIODE_CURRENT:.3g} A within {DIODE_TOL:.0%}")
+
+
+def device_spectra(noise):
+    """Per-device output densities: onoise_<dev>, without the per-generator
+    vectors (onoise_<dev>_<generator>) when the device total is present."""
+    devs = {k[len("onoise_"):]: v for k, v in noise.items()
+            if k.startswith("onoise_") and k != "onoise_spectrum"
+            and not k.startswith("onoise_total")}
+    names = sorted(devs)
+    keep = {}
+    for n in names:
+        if any(n.startswith(p + "_") for p in names if p != n):
+            continue
+        keep[n] = devs[n]
+    return keep
+
+
+def group_devices(devices, groups):
+    out = {}
+    for dev in devices:
+        for gname, rx in groups:
+            if re.search(rx, dev, flags=re.IGNORECASE):
+                out.setdefault(gname, []).append(dev)
+                break
+        else:
+            out.setdefault("other", []).append(dev)
+    return out
+
+
+def parse_groups(specs):
+    groups = []
+    for s in specs:
+        if "=" not in s:
+            raise MeasureError(f"--group {s!r}: expected name=regex")
+        name, rx = s.split("=", 1)
+        if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise MeasureError(f"--group {s!r}: name must be letters, digits, _")
+        try:
+            re.compile(rx)
+        except re.error as exc:
+            raise MeasureError(f"--group {s!r}: bad regex: {exc}") from None
+        groups.append((name, rx))
+    return groups
+
+
+def enc(noise, transfer, groups=DEFAULT_GROUPS, tau=TAU):
+    """Return (enc_e, {group: enc_e}, devices_total_e or None, peak_v)."""
+    f = noise["frequency"]
+    if f[0] <= 0:
+        raise MeasureError("noise frequency must be positive")
+    ft = transfer["frequency"]
+    if ft[0] <= 0:
+        raise MeasureError("transfer frequency must be positive")
+    if ft[0] > f[0] * 1.0001 or ft[-1] < f[-1] * 0.9999:
+        raise MeasureError("transfer does not cover the noise band")
+    if len(f) < 10 or np.log10(f[-1] / f[0]) < 6:
+        raise MeasureError("noise band too narrow (need at least 6 decades around 1/tau)")
+    zname = [k for k in transfer if k != "frequency"]
+    z = transfer[zname[0]]
+    if np.all(np.abs(z) == 0):
+        raise MeasureError("transfer is zero")
+    peak, _ = signal_peak(ft, z, tau)
+    total = noise_rms(f, noise["onoise_spectrum"], tau) / peak
+    devs = device_spectra(noise)
+    by_group = {}
+    dev_total = None
+    if devs:
+        s2_all = sum(np.asarray(v) ** 2 for v in devs.values())
+        if np.any(s2_all > 1.02 * np.asarray(noise["onoise_spectrum"]) ** 2 * 1.0001 + 1e-60):
+            raise MeasureError("per-device noise exceeds the total: double counted vectors, "
+                               "or densities of another unit")
+        for gname, members in group_devices(devs, groups).items():
+            s2 = sum(np.asarray(devs[m]) ** 2 for m in members)
+            by_group[gname] = noise_rms(f, np.sqrt(s2), tau) / peak
+        dev_total = noise_rms(f, np.sqrt(s2_all), tau) / peak
+    return total, by_group, dev_total, peak
+
+
+def compute(argv, folder=None):
+    ap = argparse.ArgumentParser(prog="enc.py", description=__doc__.splitlines()[0])
+    ap.add_argument("--group", action="append", default=[],
+                    help="name=regex over the device path after onoise_ (repeatable; "
+                         "first match wins; replaces the default grouping)")
+    args = ap.parse_args(argv)
+    groups = parse_groups(args.group) if args.group else DEFAULT_GROUPS
+    checks = read_keyvals(in_dir("checks.txt", folder),
+                          ("amp_out_op", "amp_out_baseline", "diode_current"))
+    check_operating_point(checks)
+    npath, tpath = in_dir("noise.txt", folder), in_dir("transfer.txt", folder)
+    noise = read_wrdata(npath)
+    require(noise, ["frequency", "onoise_spectrum"], npath)
+    transfer = read_wrdata(tpath)
+    require(transfer, ["frequency"], tpath)
+    if len(transfer) != 2 or not np.iscomplexobj(list(transfer.values())[1]):
+        raise MeasureError(f"{tpath}: expected frequency and one complex vector")
+    total, by_group, dev_total, _ = enc(noise, transfer, groups)
+    figs = [("enc_e", total)]
+    for gname in sorted(by_group, key=lambda g: -by_group[g]):
+        figs.append((f"enc_group_{gname}_e", by_group[gname]))
+    if dev_total is not None:
+        figs.append(("enc_devices_e", dev_total))
+    figs.append("note: estimate from .noise")
+    return figs
+
+
+def main(argv=None):
+    def _run(a):
+        try:
+            return compute(a)
+        except SystemExit as exc:  # argparse
+            raise MeasureError("bad command line") from exc
+    return run_cli(_run, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
