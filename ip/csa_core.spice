@@ -15,9 +15,6 @@ XCf   in  amp_out sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1 MF=1
 * Ccal: 4.85 x 4.85 um MIM = 50 fF; bottom plate on the driven 'cal' pin
 XCcal in  cal     sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 Xrst  in  amp_out rst rst_b vss vdd reset_switch
-* output load for the phase margin: 0.5 pF MIM (bottom plate to vss would need a metal
-* under it; top on amp_out): sets the crossover near 40 MHz
-XCc   amp_out vss sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 Cw_in   in      vss 30f  $ wire-load estimate (input net and bond-pad route)
 Cw_out  amp_out vss 20f  $ wire-load estimate
 .ends csa_core

@@ -1,0 +1,109 @@
+stability: loop gain of each feedback loop, broken in bench copies built from the block files
+* Loops:
+*   csa_pm_deg        charge loop, reset open, 1 pF detector (DC held by 1 Gohm, noisy=0)
+*   csa_reset_pm_deg  charge loop, reset closed: feedback through R_s (DR1)
+* Each copy is the top of ip/alfchargepreamp.spice with the wire amp_out cut between the
+* amplifier's output (side a: it keeps the follower, the comparators and csa_core's
+* wire-load estimate) and the feedback network (side x: Cf and the reset switch), built
+* from the same block files (csa_amp, reset_switch, source_follower, window_comparator,
+* master_bias) and csa_core's capacitors.  Tian's double injection: Vi with + on the
+* network side, Ii into the network side; T = -1/(1 - 1/(2(ip1 vx2 - vx1 ip2) + vx1 + ip2)).
+* The probe and its orientation are checked on a loop with a known answer by
+* tests/cases/tian_check.sp (tests/test_stability_probe.py).
+* The phase margin is 180 deg plus the phase of T where |T| first falls through 1.
+.param code=16
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/include/cable.sp
+* the charge loop's own blocks (csa_core's children are not listed cells)
+.include $ROOT/ip/csa_amp.spice
+.include $ROOT/ip/reset_switch.spice
+
+* the charge loop of csa_core, cut at amp_out; rsw/rswb drive the reset switch
+.subckt csa_loop_copy x a in rsw rswb vdd vss
+Xbias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss master_bias
+Vvref vrefs vss 0.5
+Rvref vrefs vref 1k
+* trim code 16: t4 high, the rest low, from 1 kohm
+Rt0 t0 vss 1k
+Rt1 t1 vss 1k
+Rt2 t2 vss 1k
+Rt3 t3 vss 1k
+Rt4 vdd t4 1k
+Vimon imon vss 0.9
+* csa_core, as drawn in ip/csa_core.spice, with amp_out cut into a (amplifier) and x (network)
+Xamp  in vcm a ib_csa vdd vss csa_amp
+XCf   in  x   sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1 MF=1
+XCcal in  cal sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+Rcal  cal vss 50
+Xrst  in  x rsw rswb vss vdd reset_switch
+Cw_in in  vss 30f
+Cw_out a  vss 20f
+* detector
+Cdet in vss 1p
+* what amp_out drives in the top: the follower into the cable, the two comparators
+Xsf   a out ib_sf vdd vss source_follower
+Xcab  out far vss cable
+Rfar  far vss 1Meg
+Cfar  far vss 15p
+Vthhi vths vss 0.78
+Rthhi vths vth_hi 10k
+Vthlo vtls vss 0.22
+Rthlo vtls vth_lo 10k
+Xchi  a vth_hi chi ib_hi vdd vss window_comparator
+Xclo  vth_lo a clo ib_lo vdd vss window_comparator
+Xbhi  chi vss vss vdd vdd above sky130_fd_sc_hd__buf_1
+Xblo  clo vss vss vdd vdd below sky130_fd_sc_hd__buf_1
+.ends csa_loop_copy
+
+Vdd vdd 0 {vdd}
+
+* ---- charge loop, reset open: the DC point held by 1 Gohm from amp_out to in ----
+Xo xo ao ino 0 vdd vdd 0 csa_loop_copy
+Ro_dc xo ino 1G noisy=0
+Vio xo ao 0 ac 1
+Iio 0 xo 0 ac 0
+
+* ---- charge loop, reset closed ----
+Xc xc ac inc vdd 0 vdd 0 csa_loop_copy
+Vic xc ac 0 ac 1
+Iic 0 xc 0 ac 0
+
+.control
+set num_threads=1
+op
+echo "stab_amp_out_open_v = $&v(ao)"
+echo "stab_amp_out_closed_v = $&v(ac)"
+ac dec 40 10 3e9
+let vxo1 = v(xo)
+let ipo1 = i(vio)
+let vxc1 = v(xc)
+let ipc1 = i(vic)
+alter vio acmag=0
+alter iio acmag=1
+alter vic acmag=0
+alter iic acmag=1
+ac dec 40 10 3e9
+let to = -1/(1-1/(2*(ac1.ipo1*v(xo) - ac1.vxo1*i(vio)) + ac1.vxo1 + i(vio)))
+let tc = -1/(1-1/(2*(ac1.ipc1*v(xc) - ac1.vxc1*i(vic)) + ac1.vxc1 + i(vic)))
+let tdbo = vdb(to)
+let tdbc = vdb(tc)
+let tpho = 180/pi*cph(to)
+let tphc = 180/pi*cph(tc)
+meas ac fco when tdbo=0 fall=1
+meas ac pho find tpho at=fco
+meas ac fcc when tdbc=0 fall=1
+meas ac phc find tphc at=fcc
+meas ac t0o find tdbo at=1e3
+meas ac t0c find tdbc at=10
+let pmo = 180 + pho
+let pmc = 180 + phc
+let fco_mhz = fco/1e6
+let fcc_mhz = fcc/1e6
+echo "csa_pm_deg = $&pmo"
+echo "csa_fc_mhz = $&fco_mhz"
+echo "csa_reset_pm_deg = $&pmc"
+echo "csa_reset_fc_mhz = $&fcc_mhz"
+echo "csa_loop_gain_1khz_db = $&t0o"
+echo "csa_reset_loop_gain_10hz_db = $&t0c"
+.endc
+.end

@@ -1,0 +1,190 @@
+"""Tests of measure/function.py on made-up waveforms with known answers."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+import function as fn  # noqa: E402
+from mlib import MeasureError  # noqa: E402
+
+US = 1e-6
+VDD = 1.8
+SCHEDULE = """\
+*@ window lo=0.22 hi=0.78
+*@ powerup release=10 ramp=0.182
+*@ step t=22 q=1 src=cal reset=no
+*@ req t=31
+*@ step t=35 q=5 src=cal reset=no
+*@ step t=45 q=5 src=cal reset=yes
+*@ req t=50
+*@ holdoff t=50.9 q=30 src=cal
+*@ end t=60
+"""
+GAIN = 17.0   # mV/fC of the made-up circuit
+A_SF = 0.93
+
+
+class Wave:
+    """A made-up record: pulses on rst, the hold-off on inhibit, charge steps."""
+
+    def __init__(self):
+        self.t = np.arange(0, 60.2 * US, 2e-9)
+        self.rst = np.zeros_like(self.t)
+        self.inh = np.zeros_like(self.t)
+        self.amp = np.full_like(self.t, 0.28)
+        self.ramp_mv_us = 0.182
+
+    def pulse(self, t0, width=500e-9, holdoff=1 * US):
+        self.rst[(self.t >= t0) & (self.t < t0 + width)] = VDD
+        self.inh[(self.t >= t0) & (self.t < t0 + width + holdoff)] = VDD
+        # a reset brings amp_out back to its baseline
+        self.amp[self.t >= t0 + width] = 0.28
+
+    def step(self, t0, q_fc, gain=GAIN):
+        self.amp[self.t >= t0] += q_fc * gain / A_SF * 1e-3
+
+    def write(self, folder):
+        amp = self.amp + self.ramp_mv_us * 1e-3 * self.t / US
+        far = 0.75 + A_SF * (amp - 0.28)
+        with open(os.path.join(folder, "function.txt"), "w") as fh:
+            fh.write("time v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below)\n")
+            for row in zip(self.t, self.rst, self.inh, amp, far, 0 * amp, 0 * amp):
+                fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def good():
+    w = Wave()
+    # power-up: held high until 10.6 us
+    w.rst[w.t < 10.6 * US] = VDD
+    w.inh[w.t < 11.6 * US] = VDD
+    w.step(22 * US, 1)
+    w.pulse(31.1 * US)
+    w.step(35 * US, 5)
+    w.step(45 * US, 5)
+    w.pulse(45.15 * US)
+    w.pulse(50.1 * US)
+    w.step(50.9 * US, 30)
+    w.pulse(51.65 * US)
+    return w
+
+
+def run(folder, w, schedule=SCHEDULE):
+    w.write(folder)
+    deck = os.path.join(folder, "deck.sp")
+    with open(deck, "w") as fh:
+        fh.write("title\n" + schedule)
+    figs = fn.compute([deck, "--vdd", str(VDD)], folder=str(folder))
+    return {f[0]: f[1] for f in figs if not isinstance(f, str)}, \
+        [f for f in figs if isinstance(f, str)]
+
+
+def test_good_record_has_no_error(tmp_path):
+    f, notes = run(tmp_path, good())
+    assert f["errors"] == 0, notes
+    assert f["resets_seen"] == f["resets_expected"] == 5
+    assert f["gain_min_mv_fc"] == pytest.approx(GAIN, rel=0.01)
+    assert abs(f["drift_mv"]) < 0.05
+
+
+def test_missing_reset_counts(tmp_path):
+    w = good()
+    w.rst[(w.t > 51 * US)] = 0          # the hold-off refire never comes
+    f, notes = run(tmp_path, w)
+    assert f["errors"] >= 1 and any("missing reset" in n for n in notes)
+
+
+def test_extra_reset_counts(tmp_path):
+    w = good()
+    w.pulse(23 * US)                     # after the 1 fC step: must not reset
+    f, notes = run(tmp_path, w)
+    assert any("extra reset" in n for n in notes)
+    assert f["errors"] >= 1
+
+
+def test_pulse_length_counts(tmp_path):
+    w = good()
+    w.rst[(w.t >= 31.6 * US) & (w.t < 31.65 * US)] = VDD   # 550 ns instead of 500
+    f, notes = run(tmp_path, w)
+    assert f["errors"] == 1 and "lasts 550" in " ".join(notes)
+
+
+@pytest.mark.parametrize("gain,bad", [(GAIN, False), (GAIN * 2, True), (GAIN / 2, True),
+                                      (-GAIN, True)])
+def test_gain_factor_two_and_sign(tmp_path, gain, bad):
+    w = Wave()
+    w.rst[w.t < 10.6 * US] = VDD
+    w.inh[w.t < 11.6 * US] = VDD
+    w.step(22 * US, 1, gain=gain)
+    w.pulse(31.1 * US)
+    w.step(35 * US, 5, gain=gain)
+    w.step(45 * US, 5)
+    w.pulse(45.15 * US)
+    w.pulse(50.1 * US)
+    w.step(50.9 * US, 30)
+    w.pulse(51.65 * US)
+    f, notes = run(tmp_path, w)
+    assert (f["errors"] == 2) if bad else (f["errors"] == 0), notes
+
+
+@pytest.mark.parametrize("first,second", [(1.0, 2.5), (2.5, 1.0)])
+def test_gain_extremes_in_both_orders(tmp_path, first, second):
+    w = Wave()
+    w.rst[w.t < 10.6 * US] = VDD
+    w.inh[w.t < 11.6 * US] = VDD
+    w.step(22 * US, 1, gain=GAIN * first / 2)
+    w.pulse(31.1 * US)
+    w.step(35 * US, 5, gain=GAIN * second / 2)
+    w.step(45 * US, 5)
+    w.pulse(45.15 * US)
+    w.pulse(50.1 * US)
+    w.step(50.9 * US, 30)
+    w.pulse(51.65 * US)
+    f, _ = run(tmp_path, w)
+    assert f["gain_min_mv_fc"] == pytest.approx(GAIN / 2, rel=0.01)
+    assert f["gain_max_mv_fc"] == pytest.approx(GAIN * 1.25, rel=0.01)
+    assert f["errors"] == 1
+
+
+def test_power_up_drift_counts(tmp_path):
+    w = good()
+    w.amp[(w.t > 11.1 * US) & (w.t < 22 * US)] += np.linspace(
+        0, 2e-3, np.count_nonzero((w.t > 11.1 * US) & (w.t < 22 * US)))
+    f, notes = run(tmp_path, w)
+    assert f["errors"] >= 1 and any("drifts" in n for n in notes)
+
+
+def test_output_outside_window_counts(tmp_path):
+    w = good()
+    w.amp[(w.t > 31.6 * US) & (w.t < 34 * US)] = 0.9   # stuck above vth_hi after a reset
+    f, notes = run(tmp_path, w)
+    assert any("outside the window" in n for n in notes)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    w = good()
+    with pytest.raises(MeasureError):
+        fn.compute([str(tmp_path / "nodeck.sp"), "--vdd", "1.8"], folder=str(tmp_path))
+    with pytest.raises(MeasureError):
+        run(tmp_path, w, schedule=SCHEDULE.replace("*@ end t=60\n", ""))
+    with pytest.raises(MeasureError):
+        run(tmp_path, w, schedule=SCHEDULE.replace("q=1 ", "q=one "))
+    w.write(tmp_path)
+    txt = (tmp_path / "function.txt").read_text().splitlines()
+    (tmp_path / "function.txt").write_text("\n".join(txt[:1000]) + "\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n" + SCHEDULE)
+    with pytest.raises(MeasureError):      # record ends before the schedule
+        fn.compute([str(deck), "--vdd", "1.8"], folder=str(tmp_path))
+
+
+def test_command_line_fails_without_record(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n" + SCHEDULE)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "function.py"),
+                        str(deck), "--vdd", "1.8"], cwd=tmp_path, capture_output=True,
+                       text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert p.returncode != 0 and "errors" not in p.stdout
