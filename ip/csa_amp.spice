@@ -57,8 +57,8 @@ XMc1   x     vcn foldl vss sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=58
 XMc2   n1    vcn foldr vss sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=40 ad=58 as=58 pd=423 ps=423
 
 * ---- pfet low-voltage cascode mirror: wide so that x stays above the folding nodes at ss_cold ----
-XMp1   pl  x   vdd vdd sky130_fd_pr__pfet_01v8 W=160 L=1 nf=16 ad=23 as=23 pd=169 ps=169
-XMp2   pr  x   vdd vdd sky130_fd_pr__pfet_01v8 W=160 L=1 nf=16 ad=23 as=23 pd=169 ps=169
+XMp1   pl  x   vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=1 nf=32 ad=46 as=46 pd=339 ps=339
+XMp2   pr  x   vdd vdd sky130_fd_pr__pfet_01v8 W=320 L=1 nf=32 ad=46 as=46 pd=339 ps=339
 XMpc1  x   vcp pl  vdd sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=23 as=23 pd=169 ps=169
 XMpc2  n1  vcp pr  vdd sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=23 as=23 pd=169 ps=169
 

@@ -25,6 +25,8 @@ Each of these counts one error:
   step falls inside those 2 us, which is then the cause);
 - a step with reset=no whose far-end step 1.5 us on (less the slope before it),
   over q, lies outside 17.5 mV/fC +- 25 % (a wrong sign is outside too).
+Also printed: fullscale_margin_mv, vth_hi less the highest amp_out in the 1.9 us after
+each step of 20 fC or more that must not reset (the reading window of a full-scale event).
 """
 import argparse
 import os
@@ -194,6 +196,14 @@ def evaluate(events, w, vdd):
             notes.append(f"amp_out {v:.3f} V outside the window 2 us after the pulse at "
                          f"{p[0] * 1e6:.3f} us")
 
+    # full-scale steps: margin of amp_out under vth_hi while the step is read
+    margins = []
+    for k, kv in events:
+        if k == "step" and kv["reset"] == "no" and kv["q"] >= 20:
+            ts = kv["t"] * US
+            sel = (t >= ts) & (t <= ts + 1.9 * US)
+            margins.append((hi - float(np.max(amp[sel]))) * 1e3)
+
     # step sizes at the far end
     gains = []
     for k, kv in events:
@@ -212,6 +222,8 @@ def evaluate(events, w, vdd):
             ("resets_seen", len(rest) + (1 if pu else 0))]
     if np.isfinite(drift_mv):
         figs.append(("drift_mv", drift_mv))
+    if margins:
+        figs.append(("fullscale_margin_mv", min(margins)))
     if gains:
         figs += [("gain_min_mv_fc", min(gains)), ("gain_max_mv_fc", max(gains))]
     return figs, notes

@@ -17,6 +17,7 @@ SCHEDULE = """\
 *@ window lo=0.22 hi=0.78
 *@ powerup release=10 ramp=0.182
 *@ step t=22 q=1 src=cal reset=no
+*@ step t=26 q=20 src=det reset=no
 *@ req t=31
 *@ step t=35 q=5 src=cal reset=no
 *@ step t=45 q=5 src=cal reset=yes
@@ -62,6 +63,7 @@ def good():
     w.rst[w.t < 10.6 * US] = VDD
     w.inh[w.t < 11.6 * US] = VDD
     w.step(22 * US, 1)
+    w.step(26 * US, 20)
     w.pulse(31.1 * US)
     w.step(35 * US, 5)
     w.step(45 * US, 5)
@@ -88,6 +90,9 @@ def test_good_record_has_no_error(tmp_path):
     assert f["resets_seen"] == f["resets_expected"] == 5
     assert f["gain_min_mv_fc"] == pytest.approx(GAIN, rel=0.01)
     assert abs(f["drift_mv"]) < 0.05
+    # amp_out after 1 + 20 fC: 0.28 + 21 x 17.0 / 0.93 mV, plus the leakage ramp to 27.9 us
+    peak = 0.28 + 21 * GAIN / A_SF * 1e-3 + 0.182e-3 * 27.9
+    assert f["fullscale_margin_mv"] == pytest.approx((0.78 - peak) * 1e3, abs=0.05)
 
 
 def test_missing_reset_counts(tmp_path):
@@ -119,6 +124,7 @@ def test_gain_factor_two_and_sign(tmp_path, gain, bad):
     w.rst[w.t < 10.6 * US] = VDD
     w.inh[w.t < 11.6 * US] = VDD
     w.step(22 * US, 1, gain=gain)
+    w.step(26 * US, 20)
     w.pulse(31.1 * US)
     w.step(35 * US, 5, gain=gain)
     w.step(45 * US, 5)
@@ -136,6 +142,7 @@ def test_gain_extremes_in_both_orders(tmp_path, first, second):
     w.rst[w.t < 10.6 * US] = VDD
     w.inh[w.t < 11.6 * US] = VDD
     w.step(22 * US, 1, gain=GAIN * first / 2)
+    w.step(26 * US, 20)
     w.pulse(31.1 * US)
     w.step(35 * US, 5, gain=GAIN * second / 2)
     w.step(45 * US, 5)
@@ -147,6 +154,16 @@ def test_gain_extremes_in_both_orders(tmp_path, first, second):
     assert f["gain_min_mv_fc"] == pytest.approx(GAIN / 2, rel=0.01)
     assert f["gain_max_mv_fc"] == pytest.approx(GAIN * 1.25, rel=0.01)
     assert f["errors"] == 1
+
+
+def test_fullscale_step_that_resets_counts(tmp_path):
+    """A 20 fC step whose output crosses vth_hi and resets: margin negative, extra reset."""
+    w = good()
+    w.step(26 * US, 20)                  # twice as large: amp_out reaches about 1.0 V
+    w.pulse(26.15 * US)
+    f, notes = run(tmp_path, w)
+    assert f["fullscale_margin_mv"] < 0
+    assert any("extra reset" in n for n in notes)
 
 
 def test_power_up_drift_counts(tmp_path):

@@ -1,0 +1,55 @@
+# alfchargepreamp: build, tests and sign-off.
+#   make run     the whole-circuit transient at typical (function bench), its figures and
+#                doc/function_tt.png
+#   make test    pytest, then `signoff run` on every configuration in signoff/, then the
+#                pending list; fails on a failed test or SIGNOFF FAIL
+#   make dcplan  operating points at ss_cold (DR4, DR5), recorded in doc/dcplan_ss_cold.txt
+# Both set up what they need: the reset controller (Icarus) and a Python environment
+# in build/venv with requirements.txt.  The sign-off tool `signoff` must be on PATH.
+
+SHELL   := /bin/bash
+ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+VENV    := $(ROOT)/build/venv
+PY      := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl venv run test pytest signoff pending dcplan clean
+
+all: rtl venv
+
+include rtl/Makefile
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+run: rtl venv
+	signoff sim signoff/alfchargepreamp.toml function --corner tt
+	$(PY) measure/plot_function.py build/signoff/alfchargepreamp.sim.function/spec/function/tt \
+	    doc/function_tt.png
+
+pytest: rtl venv
+	$(PY) -m pytest -q tests
+
+signoff: rtl venv
+	@set -o pipefail; for c in $(CONFIGS); do \
+	    echo "== signoff run $$c"; \
+	    signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+dcplan: rtl venv
+	signoff sim signoff/alfchargepreamp.toml dcplan --corner ss_cold | tr ',' '\n' \
+	    | sed 's/^ *//' > doc/dcplan_ss_cold.txt
+	cat doc/dcplan_ss_cold.txt
+
+clean:
+	rm -rf build spec
