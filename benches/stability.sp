@@ -10,7 +10,8 @@ stability: loop gain of each feedback loop, broken in bench copies built from th
 * network side, Ii into the network side; T = -1/(1 - 1/(2(ip1 vx2 - vx1 ip2) + vx1 + ip2)).
 * The probe and its orientation are checked on a loop with a known answer by
 * tests/cases/tian_check.sp (tests/test_stability_probe.py).
-* The phase margin is 180 deg plus the phase of T where |T| first falls through 1.
+* The phase margin is 180 deg plus the phase of T where |T| first falls through 1, taken
+* into (-180, 180] deg.
 .param code=16
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/include/cable.sp
@@ -95,8 +96,9 @@ meas ac fcc when tdbc=0 fall=1
 meas ac phc find tphc at=fcc
 meas ac t0o find tdbo at=1e3
 meas ac t0c find tdbc at=10
-let pmo = 180 + pho
-let pmc = 180 + phc
+* 180 + phase, brought into (-180, 180]: the unwrapped phase may start a turn away
+let pmo = 180 + pho - 360*floor((360 + pho)/360)
+let pmc = 180 + phc - 360*floor((360 + phc)/360)
 let fco_mhz = fco/1e6
 let fcc_mhz = fcc/1e6
 echo "csa_pm_deg = $&pmo"
