@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """ENC of the charge amplifier behind a 1 us CR-RC shaper, from .noise and .ac.
 
-Inputs in $SIGNOFF_DIR:
-  noise.txt     wrdata: frequency, onoise_spectrum [V/rtHz], optional onoise_<dev> [V/rtHz]
+Inputs in $SIGNOFF_DIR (written by benches/enc.sp):
+  noise.txt     wrdata: frequency, onoise_spectrum [V/rtHz], optional per-device
+                onoise.<dev> / onoise_<dev> [V/rtHz] and their generators
   transfer.txt  wrdata: frequency, complex transimpedance input current -> output [V/A]
-  checks.txt    amp_out_op, amp_out_baseline [V], diode_current [A]
+  checks.txt    amp_out_baseline (reset closed), amp_out_op (reset open) [V],
+                diode_current [A, ngspice anode-to-cathode: -10 pA when reverse-biased]
+No figure is printed (DR2) when the baseline is at a rail, the open-reset op is more
+than 50 mV from it, or the diode current is not -10 pA within 1 %.
 
 ENC = sqrt( int S_out(f)^2 |H(f)|^2 df ) / peak(q Z H)  [e rms]
 with H(s) = s tau / (1 + s tau)^2 and the peak taken from the inverse transform
@@ -26,10 +30,32 @@ PTS_PER_DECADE = 200     # fine grid the coarse .noise/.ac points are interpolat
 MAX_OP_SHIFT = 0.050     # V, amplifier output op against its baseline
 DIODE_CURRENT = 10e-12   # A, detector leakage of the bench
 DIODE_TOL = 0.01         # relative
-DEFAULT_GROUPS = [       # device path after "onoise_", first match wins
-    ("mos", r"^m|^x.*(nfet|pfet)|fet"),
-    ("res", r"^r|res"),
-    ("diode", r"^d|diode"),
+WORDS = "e rms, estimate from .noise"   # the text beside every ENC figure
+FLICKER_SHOWN = 0.5      # e: the 1/f part of a group is printed from this size
+BASELINE_MIN, BASELINE_MAX = 0.15, 0.60   # V: the reset-closed amp_out (0.25-0.30 V planned);
+                                         # outside this the amplifier sits at a rail
+# Device groups of the whole IP, over the device path after "onoise." / "onoise_"
+# (ngspice names a MOS m.xdut.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8, a kit resistor
+# r.xdut.xcore.xrst.xrs.rbody, a bench element by its own name).  First match wins;
+# a device that matches none is printed under "other", so nothing is hidden.
+DEFAULT_GROUPS = [
+    ("detector_leakage", r"^dleak$"),
+    ("input_pair", r"\.xcore\.xamp\.xm[12]\."),
+    ("tail", r"\.xcore\.xamp\.xmt\."),
+    ("folding_sinks", r"\.xcore\.xamp\.xms\d+\."),
+    ("sink_degeneration", r"\.xcore\.xamp\.xrs\d+[a-z]?\."),
+    ("bias_filters", r"\.xcore\.xamp\.x(rf\d+|rf[ns]|mfb[ns]?|mcf[tns])\."),
+    ("cascodes", r"\.xcore\.xamp\.xm(c|pc)\d+\."),
+    ("pmos_load", r"\.xcore\.xamp\.xmp\d+\."),
+    ("second_stage", r"\.xcore\.xamp\.xm(n2|l2)\."),
+    ("amp_local_bias", r"\.xcore\.xamp\."),
+    ("reset_switch_rs", r"\.xcore\.xrst\."),
+    ("vcm", r"\.xbias\.xcore\.x(mcm|rcm\d+|mpr|mbyp)\."),
+    ("master_bias", r"\.xbias\."),
+    ("follower", r"\.xsf\."),
+    ("comparators", r"\.xc(hi|lo)\."),
+    ("logic_cells", r"\.x(r\d+|bhi|blo)\."),
+    ("bench_sources_cable", r"^r[a-z0-9_]*$|\.xcab\."),
 ]
 
 
@@ -115,31 +141,63 @@ def signal_peak(f, z, tau=TAU, charge=Q_E):
 
 
 def check_operating_point(checks):
-    shift = abs(checks["amp_out_op"] - checks["amp_out_baseline"])
+    """DR2: the noise point must be the amplifier's own, not a rail, and the detector
+    diode must carry its 10 pA of reverse current (drawn out of `in`: negative in
+    ngspice's anode-to-cathode sense)."""
+    base, op = checks["amp_out_baseline"], checks["amp_out_op"]
+    if not BASELINE_MIN <= base <= BASELINE_MAX:
+        raise MeasureError(
+            f"amplifier output with the reset closed is {base:.4g} V, outside "
+            f"{BASELINE_MIN:g}-{BASELINE_MAX:g} V: the amplifier sits at a rail")
+    shift = abs(op - base)
     if shift > MAX_OP_SHIFT:
         raise MeasureError(
-            f"amplifier output op {checks['amp_out_op']:.4g} V is {shift * 1e3:.1f} mV from "
-            f"its baseline {checks['amp_out_baseline']:.4g} V (limit {MAX_OP_SHIFT * 1e3:.0f} mV)")
-    idio = abs(checks["diode_current"])
-    if abs(idio - DIODE_CURRENT) > DIODE_TOL * DIODE_CURRENT:
+            f"amplifier output op {op:.4g} V is {shift * 1e3:.1f} mV from "
+            f"its baseline {base:.4g} V (limit {MAX_OP_SHIFT * 1e3:.0f} mV)")
+    idio = checks["diode_current"]
+    if abs(idio + DIODE_CURRENT) > DIODE_TOL * DIODE_CURRENT:
         raise MeasureError(
-            f"detector diode current {checks['diode_current']:.4g} A is not "
-            f"{DIODE_CURRENT:.3g} A within {DIODE_TOL:.0%}")
+            f"detector diode current {idio:.4g} A is not "
+            f"{-DIODE_CURRENT:.3g} A (reverse) within {DIODE_TOL:.0%}")
+
+
+NOISE_PREFIXES = ("onoise.", "onoise_")   # ngspice: "onoise.m.x1.m0" for a MOS, "onoise_r1"
 
 
 def device_spectra(noise):
-    """Per-device output densities: onoise_<dev>, without the per-generator
-    vectors (onoise_<dev>_<generator>) when the device total is present."""
-    devs = {k[len("onoise_"):]: v for k, v in noise.items()
-            if k.startswith("onoise_") and k != "onoise_spectrum"
-            and not k.startswith("onoise_total")}
-    names = sorted(devs)
+    """Per-device output densities.  ngspice writes a device total onoise<sep><dev> and
+    one vector per generator, onoise<sep><dev><sep><generator> (sep "." or "_"); a
+    generator is dropped where its device total is present."""
+    devs = {}
+    for k, v in noise.items():
+        if k in ("onoise_spectrum",) or k.startswith(("onoise_total", "onoise.total")):
+            continue
+        for p in NOISE_PREFIXES:
+            if k.startswith(p):
+                if k[len(p):] in devs:
+                    raise MeasureError(f"device {k[len(p):]!r} appears twice")
+                devs[k[len(p):]] = v
+                break
+    names = set(devs)
     keep = {}
-    for n in names:
-        if any(n.startswith(p + "_") for p in names if p != n):
+    for n in sorted(devs):
+        if any(n[:i] in names for i in range(1, len(n)) if n[i] in "._"):
             continue
         keep[n] = devs[n]
     return keep
+
+
+def flicker_spectra(noise, devices):
+    """The 1/f generator of each device, where ngspice wrote it: onoise.<dev>.1overf
+    (MOS) or onoise_<dev>_1overf (resistor, diode)."""
+    out = {}
+    for dev in devices:
+        for p in NOISE_PREFIXES:
+            for sep in "._":
+                k = f"{p}{dev}{sep}1overf"
+                if k in noise:
+                    out[dev] = noise[k]
+    return out
 
 
 def group_devices(devices, groups):
@@ -171,7 +229,8 @@ def parse_groups(specs):
 
 
 def enc(noise, transfer, groups=DEFAULT_GROUPS, tau=TAU):
-    """Return (enc_e, {group: enc_e}, devices_total_e or None, peak_v)."""
+    """Return (enc_e, {group: enc_e}, devices_total_e or None, peak_v,
+    {group: enc_e of its 1/f generators})."""
     f = noise["frequency"]
     if f[0] <= 0:
         raise MeasureError("noise frequency must be positive")
@@ -180,8 +239,10 @@ def enc(noise, transfer, groups=DEFAULT_GROUPS, tau=TAU):
         raise MeasureError("transfer frequency must be positive")
     if ft[0] > f[0] * 1.0001 or ft[-1] < f[-1] * 0.9999:
         raise MeasureError("transfer does not cover the noise band")
-    if len(f) < 10 or np.log10(f[-1] / f[0]) < 6:
-        raise MeasureError("noise band too narrow (need at least 6 decades around 1/tau)")
+    fc = 1 / (2 * np.pi * tau)
+    if len(f) < 10 or np.log10(f[-1] / f[0]) < 6 or f[0] > fc / 100 or f[-1] < fc * 100:
+        raise MeasureError("noise band too narrow: it must span 6 decades and reach two "
+                           "decades either side of the shaper's 1/(2 pi tau)")
     zname = [k for k in transfer if k != "frequency"]
     z = transfer[zname[0]]
     if np.all(np.abs(z) == 0):
@@ -189,24 +250,34 @@ def enc(noise, transfer, groups=DEFAULT_GROUPS, tau=TAU):
     peak, _ = signal_peak(ft, z, tau)
     total = noise_rms(f, noise["onoise_spectrum"], tau) / peak
     devs = device_spectra(noise)
-    by_group = {}
+    by_group, flicker = {}, {}
     dev_total = None
     if devs:
         s2_all = sum(np.asarray(v) ** 2 for v in devs.values())
-        if np.any(s2_all > 1.02 * np.asarray(noise["onoise_spectrum"]) ** 2 * 1.0001 + 1e-60):
+        s2_tot = np.asarray(noise["onoise_spectrum"]) ** 2
+        if np.any(s2_all > 1.02 * s2_tot + 1e-60):
             raise MeasureError("per-device noise exceeds the total: double counted vectors, "
                                "or densities of another unit")
+        if np.any(s2_all < 0.98 * s2_tot - 1e-60):
+            raise MeasureError("per-device noise misses part of the total: a device vector "
+                               "is missing, or densities of another unit")
+        fl = flicker_spectra(noise, devs)
         for gname, members in group_devices(devs, groups).items():
             s2 = sum(np.asarray(devs[m]) ** 2 for m in members)
             by_group[gname] = noise_rms(f, np.sqrt(s2), tau) / peak
+            f2 = sum(np.asarray(fl[m]) ** 2 for m in members if m in fl)
+            if np.any(np.asarray(f2) > 0):
+                if np.any(f2 > s2 * 1.0001 + 1e-60):
+                    raise MeasureError(f"1/f noise of group {gname} exceeds its total")
+                flicker[gname] = noise_rms(f, np.sqrt(f2), tau) / peak
         dev_total = noise_rms(f, np.sqrt(s2_all), tau) / peak
-    return total, by_group, dev_total, peak
+    return total, by_group, dev_total, peak, flicker
 
 
 def compute(argv, folder=None):
     ap = argparse.ArgumentParser(prog="enc.py", description=__doc__.splitlines()[0])
     ap.add_argument("--group", action="append", default=[],
-                    help="name=regex over the device path after onoise_ (repeatable; "
+                    help="name=regex over the device path after onoise. or onoise_ (repeatable; "
                          "first match wins; replaces the default grouping)")
     args = ap.parse_args(argv)
     groups = parse_groups(args.group) if args.group else DEFAULT_GROUPS
@@ -220,13 +291,17 @@ def compute(argv, folder=None):
     require(transfer, ["frequency"], tpath)
     if len(transfer) != 2 or not np.iscomplexobj(list(transfer.values())[1]):
         raise MeasureError(f"{tpath}: expected frequency and one complex vector")
-    total, by_group, dev_total, _ = enc(noise, transfer, groups)
-    figs = [("enc_e", total)]
+    total, by_group, dev_total, _, flicker = enc(noise, transfer, groups)
+    figs = [("enc_e", total, WORDS)]
     for gname in sorted(by_group, key=lambda g: -by_group[g]):
-        figs.append((f"enc_group_{gname}_e", by_group[gname]))
+        figs.append((f"enc_group_{gname}_e", by_group[gname], WORDS))
+    for gname in sorted(flicker, key=lambda g: -flicker[g]):
+        if flicker[gname] >= FLICKER_SHOWN:
+            figs.append((f"enc_flicker_{gname}_e", flicker[gname],
+                         WORDS + " (the group's 1/f part)"))
     if dev_total is not None:
-        figs.append(("enc_devices_e", dev_total))
-    figs.append("note: estimate from .noise")
+        figs.append(("enc_devices_e", dev_total, WORDS + " (sum of the groups)"))
+    figs.append("note: ENC estimate from .noise; groups add in quadrature")
     return figs
 
 

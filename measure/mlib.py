@@ -74,6 +74,14 @@ def read_wrdata(path, complex_names=(), increasing_scale=True):
             raise MeasureError(f"{path}:{i}: ragged row ({len(r)} columns, expected {ncol})")
     data = np.array(rows, dtype=float)
 
+    # `wrdata FILE all` writes a real scale twice (as the scale and as a vector of its
+    # plot): drop the copy, but only where it is the same column.
+    if (len(names) == ncol and ncol > 2 and names[1] == names[0] and names[2] != names[0]
+            and np.array_equal(data[:, 0], data[:, 1])):
+        names = names[:1] + names[2:]
+        data = np.delete(data, 1, axis=1)
+        ncol -= 1
+
     # Map header names to columns.
     columns = []  # (name, [col indices])
     if len(names) == ncol:
@@ -142,17 +150,18 @@ def read_keyvals(path, required=()):
 
 
 def format_figures(figures):
-    """figures: list of (name, value) or plain strings (notes). Checks every value."""
+    """figures: list of (name, value), (name, value, words) or plain strings (notes).
+    Checks every value; words follow the number on its line (`name = value words`)."""
     lines = []
     for item in figures:
         if isinstance(item, str):
             lines.append(item)
             continue
-        name, value = item
+        name, value, *words = item
         value = float(value)
         if not math.isfinite(value):
             raise MeasureError(f"figure {name} is not finite")
-        lines.append(f"{name} = {value:.6g}")
+        lines.append(" ".join([f"{name} = {value:.6g}", *words]))
     return lines
 
 

@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
-"""10-90% rise time at the far end for a 2 fC and a 20 fC step; the worse one.
+"""10-90 % rise time at the far end for a 2 fC and a 20 fC step; the worse one.
 
-Inputs in $SIGNOFF_DIR:
-  rise.txt       wrdata: time [s], v_small [V], v_large [V]
-  rise_info.txt  t_step = <s>
-Baseline = mean before t_step; final = mean over the last 10% of the window.
+Inputs in $SIGNOFF_DIR (written by benches/rise.sp):
+  rise_small.txt  wrdata: time [s], v_out [V], the 2 fC step
+  rise_large.txt  wrdata: time [s], v_out [V], the 20 fC step
+  rise_info.txt   t_step = <s> (start of the calibration edge)
+For each step: base = mean of v_out over the 300 ns before t_step; final = mean over
+1.0..1.5 us after t_step; the 10 % and 90 % levels are crossed going up (read charge
+moves the output up), the 90 % one after the 10 % one.  The large step must be larger
+than the small one (the files are not swapped).
+Figures: rise_ns (the worse), rise_small_ns, rise_large_ns, step_small_mv, step_large_mv.
 """
 import os
 import sys
@@ -14,7 +19,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
 
-MIN_STEP_V = 1e-4        # a step smaller than this is no step
+BASE_WIN = 300e-9              # before t_step
+FINAL_WIN = (1.0e-6, 1.5e-6)   # after t_step
+MIN_STEP_V = 1e-3              # a step smaller than this is no step
+MIN_POINTS = 5
 
 
 def _crossing(t, v, level, start):
@@ -29,39 +37,52 @@ def _crossing(t, v, level, start):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)), k
 
 
-def rise_time(t, v, t_step):
+def step_rise(t, v, t_step):
+    """Return (10-90 % rise time [s], step amplitude [V])."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if not (t[0] < t_step < t[-1]):
-        raise MeasureError("t_step is outside the window")
-    before = t < t_step
-    if before.sum() < 2:
-        raise MeasureError("fewer than 2 samples before t_step")
-    base = float(np.mean(v[before]))
-    last = t >= t[-1] - 0.1 * (t[-1] - t[0])
-    if last.sum() < 2 or t[last][0] <= t_step:
-        raise MeasureError("last 10% of the window has too few samples or starts before the step")
-    final = float(np.mean(v[last]))
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError("time and v_out must be vectors of one length")
+    if t[0] > t_step - BASE_WIN:
+        raise MeasureError("record starts less than 300 ns before t_step")
+    if t[-1] < t_step + FINAL_WIN[1] * (1 - 1e-9):
+        raise MeasureError("record ends less than 1.5 us after t_step")
+    base_sel = (t >= t_step - BASE_WIN) & (t < t_step)
+    fin_sel = (t >= t_step + FINAL_WIN[0]) & (t <= t_step + FINAL_WIN[1] * (1 + 1e-9))
+    if base_sel.sum() < MIN_POINTS or fin_sel.sum() < MIN_POINTS:
+        raise MeasureError("too few samples in the base or final window")
+    base = float(np.mean(v[base_sel]))
+    final = float(np.mean(v[fin_sel]))
     amp = final - base
     if amp <= 0:
         raise MeasureError(f"step is falling ({amp * 1e3:.3g} mV): read charge must rise")
     if amp < MIN_STEP_V:
         raise MeasureError(f"step {amp * 1e3:.3g} mV too small to time")
-    start = int(np.nonzero(~before)[0][0])
+    start = int(np.nonzero(t >= t_step)[0][0])
     t10, k10 = _crossing(t, v, base + 0.1 * amp, start)
     t90, _ = _crossing(t, v, base + 0.9 * amp, k10)
-    return t90 - t10
+    return t90 - t10, amp
+
+
+def _read(folder, name):
+    path = in_dir(name, folder)
+    d = read_wrdata(path)
+    require(d, ["time", "v_out"], path)
+    return d["time"], d["v_out"]
 
 
 def compute(argv, folder=None):
     if argv:
         raise MeasureError(f"unexpected arguments: {argv}")
-    info = read_keyvals(in_dir("rise_info.txt", folder), ("t_step",))
-    path = in_dir("rise.txt", folder)
-    d = read_wrdata(path)
-    require(d, ["time", "v_small", "v_large"], path)
-    worst = max(rise_time(d["time"], d[n], info["t_step"]) for n in ("v_small", "v_large"))
-    return [("rise_ns", worst * 1e9)]
+    t_step = read_keyvals(in_dir("rise_info.txt", folder), ("t_step",))["t_step"]
+    rs, a_s = step_rise(*_read(folder, "rise_small.txt"), t_step)
+    rl, a_l = step_rise(*_read(folder, "rise_large.txt"), t_step)
+    if not a_l > a_s:
+        raise MeasureError(f"large step ({a_l * 1e3:.3g} mV) not larger than the small one "
+                           f"({a_s * 1e3:.3g} mV): inputs swapped or clipped")
+    return [("rise_ns", max(rs, rl) * 1e9), ("rise_small_ns", rs * 1e9),
+            ("rise_large_ns", rl * 1e9), ("step_small_mv", a_s * 1e3),
+            ("step_large_mv", a_l * 1e3)]
 
 
 def main(argv=None):

@@ -60,8 +60,8 @@ def figures(stdout):
     out = {}
     for ln in stdout.splitlines():
         if " = " in ln and not ln.startswith("note:"):
-            k, v = ln.split(" = ")
-            out[k.strip()] = float(v)
+            k, v = ln.split(" = ", 1)
+            out[k.strip()] = float(v.split()[0])
     return out
 
 
@@ -98,6 +98,19 @@ def test_reader_rejects_garbage(tmp_path, text):
         mlib.read_wrdata(str(tmp_path / "a.txt"))
 
 
+def test_reader_drops_the_repeated_scale_of_wrdata_all(tmp_path):
+    # `wrdata FILE all` writes a real scale twice; the copy is dropped only if identical
+    (tmp_path / "a.txt").write_text("frequency frequency onoise_spectrum\n"
+                                    "1 1 2e-9\n10 10 3e-9\n")
+    d = mlib.read_wrdata(str(tmp_path / "a.txt"))
+    assert list(d) == ["frequency", "onoise_spectrum"]
+    assert d["onoise_spectrum"][1] == 3e-9
+    (tmp_path / "b.txt").write_text("frequency frequency onoise_spectrum\n"
+                                    "1 1 2e-9\n10 11 3e-9\n")
+    with pytest.raises(mlib.MeasureError):
+        mlib.read_wrdata(str(tmp_path / "b.txt"))
+
+
 def test_reader_missing_file(tmp_path):
     with pytest.raises(mlib.MeasureError):
         mlib.read_wrdata(str(tmp_path / "none.txt"))
@@ -131,7 +144,7 @@ def enc_case(folder, onoise, z, devices=None, **checks):
         cols.append(c)
     write_wrdata(folder / "noise.txt", names, cols)
     write_wrdata(folder / "transfer.txt", ["frequency", "v(out)"], [F, z])
-    kv = dict(amp_out_op=0.92, amp_out_baseline=0.90, diode_current=-10e-12)
+    kv = dict(amp_out_op=0.30, amp_out_baseline=0.28, diode_current=-10e-12)
     kv.update(checks)
     write_kv(folder / "checks.txt", **kv)
 
@@ -149,7 +162,9 @@ def test_enc_shot_noise_known_answer(tmp_path):
     p = run("enc.py", tmp_path)
     assert p.returncode == 0, p.stderr
     assert figures(p.stdout)["enc_e"] == pytest.approx(expect, rel=0.02)
-    assert "note: estimate from .noise" in p.stdout
+    for ln in p.stdout.splitlines():
+        if ln.startswith("enc"):
+            assert "e rms, estimate from .noise" in ln, ln
 
 
 def test_enc_series_noise_known_answer_and_cf_scaling():
@@ -184,16 +199,20 @@ def test_enc_signal_peak_is_q_over_e_cf_and_sign_free():
     assert peak_inv == pytest.approx(peak, rel=1e-6)
 
 
+PAIR = "m.xdut.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8"    # ngspice: onoise.<MOS>.<gen>
+RS = "r.xdut.xcore.xrst.xrs.rbody"                        # ngspice: onoise_<R>_<gen>
+
+
 def test_enc_groups_both_orders(tmp_path):
     i_n, expect = shot_enc()
     z = integrator(50e-15)
     tot = i_n * np.abs(z)
     big, small = tot * np.sqrt(0.8), tot * np.sqrt(0.2)
     for d1, d2 in ((big, small), (small, big)):
-        enc_case(tmp_path, tot, z, devices={"m.xcsa.xm1.msky130_fd_pr__nfet_01v8": d1,
-                                            "r.xcsa.rf": d2,
-                                            "r.xcsa.rf_thermal": d2})
-        p = run("enc.py", tmp_path, "--group", "input=xm1", "--group", "feedback=rf")
+        # device totals and their generators, in both of ngspice's spellings
+        enc_case(tmp_path, tot, z, devices={"." + PAIR: d1, "." + PAIR + ".id": d1,
+                                            "_" + RS: d2, "_" + RS + "_thermal": d2})
+        p = run("enc.py", tmp_path, "--group", "input=xm1", "--group", "feedback=xrs")
         assert p.returncode == 0, p.stderr
         fg = figures(p.stdout)
         assert fg["enc_group_input_e"] == pytest.approx(
@@ -201,9 +220,64 @@ def test_enc_groups_both_orders(tmp_path):
         assert fg["enc_group_feedback_e"] == pytest.approx(
             expect * np.sqrt(0.2 if d1 is big else 0.8), rel=0.02)
         assert fg["enc_devices_e"] == pytest.approx(expect, rel=0.02)
-    # default grouping by device type
-    p = run("enc.py", tmp_path)
-    assert {"enc_group_mos_e", "enc_group_res_e"} <= set(figures(p.stdout))
+        # the IP's own grouping by device path
+        fg = figures(run("enc.py", tmp_path).stdout)
+        assert fg["enc_group_input_pair_e"] == pytest.approx(
+            expect * np.sqrt(0.8 if d1 is big else 0.2), rel=0.02)
+        assert fg["enc_group_reset_switch_rs_e"] == pytest.approx(
+            expect * np.sqrt(0.2 if d1 is big else 0.8), rel=0.02)
+
+
+def test_enc_flicker_part_of_a_group(tmp_path):
+    i_n, expect = shot_enc()
+    z = integrator(50e-15)
+    tot = i_n * np.abs(z)
+    half = tot * np.sqrt(0.5)
+    enc_case(tmp_path, tot, z, devices={"." + PAIR: tot, "." + PAIR + ".1overf": half,
+                                        "." + PAIR + ".id": half})
+    fg = figures(run("enc.py", tmp_path).stdout)
+    assert fg["enc_flicker_input_pair_e"] == pytest.approx(expect * np.sqrt(0.5), rel=0.02)
+    assert fg["enc_group_input_pair_e"] == pytest.approx(expect, rel=0.02)
+    enc_case(tmp_path, tot, z, devices={"." + PAIR: tot, "." + PAIR + ".1overf": 2 * tot})
+    assert_fails(run("enc.py", tmp_path))
+
+
+def test_enc_default_groups_name_the_blocks():
+    names = {PAIR: "input_pair", RS: "reset_switch_rs", "dleak": "detector_leakage",
+             "m.xdut.xcore.xamp.xms2.msky130_fd_pr__nfet_01v8": "folding_sinks",
+             "m.xdut.xcore.xamp.xmpc1.msky130_fd_pr__pfet_01v8": "cascodes",
+             "m.xdut.xcore.xamp.xmc2.msky130_fd_pr__nfet_01v8": "cascodes",
+             "m.xdut.xcore.xamp.xmp2.msky130_fd_pr__pfet_01v8": "pmos_load",
+             "m.xdut.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8": "tail",
+             "m.xdut.xcore.xamp.xmn2.msky130_fd_pr__nfet_01v8": "second_stage",
+             "r.xdut.xcore.xamp.xrs2b.rbody": "sink_degeneration",
+             "r.xdut.xcore.xamp.xrf3.rbody": "bias_filters",
+             "r.xdut.xcore.xamp.xrfs.rhead": "bias_filters",
+             "m.xdut.xcore.xamp.xmbn.msky130_fd_pr__nfet_01v8": "amp_local_bias",
+             "r.xdut.xbias.xcore.xrcm3.rbody": "vcm",
+             "m.xdut.xbias.xcore.xmpass.msky130_fd_pr__pfet_01v8": "master_bias",
+             "m.xdut.xsf.xmf.msky130_fd_pr__pfet_01v8_lvt": "follower",
+             "r.xcab.r3": "bench_sources_cable", "rvref": "bench_sources_cable",
+             "m.xdut.xnew.xm9.msky130_fd_pr__nfet_01v8": "other"}
+    got = enc.group_devices(list(names), enc.DEFAULT_GROUPS)
+    assert {d: g for g, ds in got.items() for d in ds} == names
+
+
+def test_enc_missing_device_vector_fails(tmp_path):
+    i_n, _ = shot_enc()
+    z = integrator(50e-15)
+    tot = i_n * np.abs(z)
+    enc_case(tmp_path, tot, z, devices={"_r1": tot * np.sqrt(0.5)})
+    assert_fails(run("enc.py", tmp_path))
+
+
+def test_enc_narrow_band_fails():
+    i_n, _ = shot_enc()
+    keep = (F >= 1e4) & (F <= 1e8)          # 4 decades, misses the low skirt
+    z = integrator(50e-15)[keep]
+    with pytest.raises(mlib.MeasureError):
+        enc.enc({"frequency": F[keep], "onoise_spectrum": i_n * np.abs(z)},
+                {"frequency": F[keep], "v(out)": z})
 
 
 def test_enc_double_counted_devices_fail(tmp_path):
@@ -217,9 +291,13 @@ def test_enc_double_counted_devices_fail(tmp_path):
 @pytest.mark.parametrize("checks", [
     dict(amp_out_op=1.79),                      # railed
     dict(amp_out_op=0.0),                       # railed low
-    dict(amp_out_op=0.951),                     # 51 mV off
-    dict(diode_current=10.2e-12),
+    dict(amp_out_op=0.331),                     # 51 mV over the baseline
+    dict(amp_out_op=0.229),                     # 51 mV under it
+    dict(amp_out_op=0.0, amp_out_baseline=0.0),     # railed with the reset closed too
+    dict(amp_out_op=1.79, amp_out_baseline=1.79),
+    dict(diode_current=-10.2e-12),
     dict(diode_current=-9.8e-12),
+    dict(diode_current=10e-12),                 # forward, or the diode turned round
     dict(diode_current=0.0),
 ])
 def test_enc_bad_operating_point_fails(tmp_path, checks):
@@ -232,8 +310,9 @@ def test_enc_bad_operating_point_fails(tmp_path, checks):
 def test_enc_op_within_limits_passes(tmp_path):
     i_n, _ = shot_enc()
     z = integrator(50e-15)
-    enc_case(tmp_path, i_n * np.abs(z), z, amp_out_op=0.949, diode_current=10.09e-12)
-    assert run("enc.py", tmp_path).returncode == 0
+    for op, idio in ((0.329, -10.09e-12), (0.231, -9.91e-12)):
+        enc_case(tmp_path, i_n * np.abs(z), z, amp_out_op=op, diode_current=idio)
+        assert run("enc.py", tmp_path).returncode == 0
 
 
 @pytest.mark.parametrize("victim", ["noise.txt", "transfer.txt", "checks.txt"])
@@ -262,8 +341,12 @@ def test_enc_real_transfer_fails(tmp_path):
 QS = np.arange(2.0, 33.0, 2.0)
 
 
-def lin_case(folder, q, v):
-    write_wrdata(folder / "linearity.txt", ["charge_fc", "out_v"], [q, v])
+def lin_case(folder, q, v, nominal=None):
+    if nominal is None:
+        write_wrdata(folder / "linearity.txt", ["charge_fc", "out_v"], [q, v])
+    else:
+        write_wrdata(folder / "linearity.txt", ["nominal_fc", "charge_fc", "out_v"],
+                     [nominal, q, v])
     return run("linearity.py", folder)
 
 
@@ -282,7 +365,7 @@ def test_linearity_quadratic_bow():
     a, b = 0.018, -2e-5
     q = QS[QS <= 20]
     expect = 100 * 48 * abs(b) / (20 * a + 352 * b)
-    inl, _, _ = linearity.linearity(q, a * q + b * q ** 2)
+    inl, _, _, _ = linearity.linearity(q, a * q + b * q ** 2)
     assert inl == pytest.approx(expect, rel=1e-6)
     assert expect == pytest.approx(0.272, abs=0.001)
 
@@ -298,18 +381,58 @@ def test_linearity_clipping_swing_and_order(tmp_path):
         assert fg["inl_pct"] == pytest.approx(0, abs=1e-6)
 
 
-def test_linearity_soft_compression_threshold():
-    # 1% deviation threshold: a point 0.9% low counts, the next 1.2% low stops.
+def test_linearity_swing_band_is_one_percent_of_full_scale():
+    # The band is 1 % of the fitted 20 fC output (0.36 V -> 3.6 mV), not of the local
+    # value: 24 fC 3.2 mV low counts; 26 fC 4.0 mV low stops, though that is only 0.85 %
+    # of its local 0.468 V (a local band would have let it pass).
     v = 0.018 * QS
-    v[QS == 24] *= 0.991
-    v[QS == 26] *= 0.988
-    _, swing, _ = linearity.linearity(QS, v)
-    assert swing == pytest.approx(0.018 * 24 * 0.991, rel=1e-9)
+    v[QS == 24] -= 3.2e-3
+    v[QS == 26] -= 4.0e-3
+    _, swing, _, edge = linearity.linearity(QS, v)
+    assert edge and swing == pytest.approx(0.018 * 24 - 3.2e-3, rel=1e-9)
+
+
+def test_linearity_small_step_offset_keeps_the_swing():
+    # 0.5 mV off at 2 fC is 1.4 % of the local 36 mV but 0.14 % of full scale: the walk
+    # goes on to the top, and the swing is a lower bound (no edge found).
+    v = 0.018 * QS
+    v[QS == 2] += 0.5e-3
+    _, swing, _, edge = linearity.linearity(QS, v)
+    assert not edge and swing == pytest.approx(0.018 * 32, rel=1e-3)
+
+
+def test_linearity_selects_by_nominal_and_fits_flowed_charge(tmp_path):
+    # flowed charge 3 % under nominal: the fit and the INL use it, the selection does not
+    q = QS * 0.97
+    v = 0.018 * q
+    v[QS == 10] += 1.8e-3                       # 0.5 % of the 20 fC output
+    for order in (slice(None), slice(None, None, -1)):
+        p = lin_case(tmp_path, q[order], v[order], nominal=QS[order])
+        assert p.returncode == 0, p.stderr
+        fg = figures(p.stdout)
+        # residual of one raised point against the least-squares line over 10 points
+        fit = QS <= 20
+        sl, ic = np.polyfit(q[fit], v[fit], 1)
+        expect = 100 * np.max(np.abs(v[fit] - (sl * q[fit] + ic))) / (sl * 20 + ic)
+        assert fg["inl_pct"] == pytest.approx(expect, rel=1e-6)
+        assert 0.4 < fg["inl_pct"] < 0.5
+        assert fg["lin_gain_mv_fc"] == pytest.approx(18.0, rel=0.01)
+
+
+def test_linearity_charge_far_from_nominal_fails(tmp_path):
+    q = QS.copy()
+    q[QS == 12] = 6.0                            # a broken step or swapped column
+    assert_fails(lin_case(tmp_path, q, 0.018 * q, nominal=QS))
 
 
 def test_linearity_negative_sign_fails(tmp_path):
     assert_fails(lin_case(tmp_path, QS, -0.018 * QS))
     assert_fails(lin_case(tmp_path, -QS, 0.018 * QS))
+    # a rising cal step: negative charge and excursion, whose ratio alone looks right
+    assert_fails(lin_case(tmp_path, -QS, -0.018 * QS, nominal=QS))
+    v = 0.018 * QS
+    v[QS == 30] = -0.01                          # one step that moved the wrong way
+    assert_fails(lin_case(tmp_path, QS, v))
 
 
 def test_linearity_missing_and_short(tmp_path):
@@ -322,74 +445,130 @@ T = np.linspace(0, 4e-6, 40001)
 T_STEP = 0.5e-6
 
 
-def step(tau, amp, t=T):
-    return 0.9 + amp * np.where(t >= T_STEP, 1 - np.exp(-(t - T_STEP) / tau), 0.0)
+def step(tau, amp, t=T, delay=0.0):
+    t0 = T_STEP + delay
+    return 0.9 + amp * np.where(t >= t0, 1 - np.exp(-(t - t0) / tau), 0.0)
 
 
-def rise_case(folder, vs, vl):
-    write_wrdata(folder / "rise.txt", ["time", "v_small", "v_large"], [T, vs, vl])
+def rise_case(folder, vs, vl, t=T):
+    write_wrdata(folder / "rise_small.txt", ["time", "v_out"], [t, vs])
+    write_wrdata(folder / "rise_large.txt", ["time", "v_out"], [t, vl])
     write_kv(folder / "rise_info.txt", t_step=T_STEP)
     return run("rise.py", folder)
 
 
 def test_rise_exponential_known_answer():
     tau = 30e-9
-    assert rise.rise_time(T, step(tau, 0.036), T_STEP) == pytest.approx(tau * np.log(9), rel=0.005)
+    r, amp = rise.step_rise(T, step(tau, 0.036), T_STEP)
+    assert r == pytest.approx(tau * np.log(9), rel=0.005)
+    assert amp == pytest.approx(0.036, rel=1e-3)
 
 
-@pytest.mark.parametrize("slow", ["v_small", "v_large"])
+def test_rise_timed_from_the_waveform_not_from_t_step():
+    # the output starts 100 ns after the source edge: the 10-90 % time is unchanged
+    tau = 30e-9
+    r, _ = rise.step_rise(T, step(tau, 0.036, delay=100e-9), T_STEP)
+    assert r == pytest.approx(tau * np.log(9), rel=0.005)
+
+
+@pytest.mark.parametrize("slow", ["small", "large"])
 def test_rise_worse_of_two_both_orders(tmp_path, slow):
     fast, slo = 20e-9, 40e-9
-    vs = step(slo if slow == "v_small" else fast, 0.036)
-    vl = step(slo if slow == "v_large" else fast, 0.36)
+    vs = step(slo if slow == "small" else fast, 0.036)
+    vl = step(slo if slow == "large" else fast, 0.36)
     p = rise_case(tmp_path, vs, vl)
     assert p.returncode == 0, p.stderr
-    assert figures(p.stdout)["rise_ns"] == pytest.approx(slo * np.log(9) * 1e9, rel=0.005)
+    fg = figures(p.stdout)
+    assert fg["rise_ns"] == pytest.approx(slo * np.log(9) * 1e9, rel=0.005)
+    assert fg["rise_small_ns"] == pytest.approx(
+        (slo if slow == "small" else fast) * np.log(9) * 1e9, rel=0.005)
+    assert fg["rise_large_ns"] == pytest.approx(
+        (slo if slow == "large" else fast) * np.log(9) * 1e9, rel=0.005)
+    assert fg["step_small_mv"] == pytest.approx(36, rel=1e-3)
+    assert fg["step_large_mv"] == pytest.approx(360, rel=1e-3)
 
 
-def test_rise_falling_step_fails(tmp_path):
-    assert_fails(rise_case(tmp_path, step(20e-9, 0.036), step(20e-9, -0.36)))
+@pytest.mark.parametrize("which", ["small", "large"])
+def test_rise_falling_step_fails(tmp_path, which):
+    vs = step(20e-9, -0.036 if which == "small" else 0.036)
+    vl = step(20e-9, -0.36 if which == "large" else 0.36)
+    assert_fails(rise_case(tmp_path, vs, vl))
 
 
-def test_rise_missing_inputs_fail(tmp_path):
+def test_rise_swapped_files_fail(tmp_path):
+    assert_fails(rise_case(tmp_path, step(20e-9, 0.36), step(20e-9, 0.036)))
+
+
+def test_rise_record_too_short_fails(tmp_path):
+    keep = T <= T_STEP + 1.2e-6
+    assert_fails(rise_case(tmp_path, step(20e-9, 0.036)[keep], step(20e-9, 0.36)[keep],
+                           t=T[keep]))
+
+
+@pytest.mark.parametrize("victim", ["rise_small.txt", "rise_large.txt", "rise_info.txt"])
+def test_rise_missing_or_garbled_input_fails(tmp_path, victim):
     assert_fails(run("rise.py", tmp_path))
     rise_case(tmp_path, step(20e-9, 0.036), step(20e-9, 0.36))
-    (tmp_path / "rise_info.txt").unlink()
+    assert run("rise.py", tmp_path).returncode == 0
+    text = (tmp_path / victim).read_text().splitlines()
+    text[min(3, len(text) - 1)] += " garbage"
+    (tmp_path / victim).write_text("\n".join(text) + "\n")
+    assert_fails(run("rise.py", tmp_path))
+    (tmp_path / victim).unlink()
     assert_fails(run("rise.py", tmp_path))
 
 
 # ---------------------------------------------------------------- reset
-T_OPEN = 1e-6
+T_CLOSE = 1.0e-6
+T_OPEN = 1.5e-6
 TR = np.arange(0, T_OPEN + 12e-6, 2e-9)
 
 
-def reset_wave(closed, pedestal, slope, transient):
-    after = TR >= T_OPEN
-    v = np.full_like(TR, closed)
-    v[after] = closed + pedestal + slope * (TR[after] - T_OPEN) + transient(TR[after] - T_OPEN)
+def reset_wave(closed, pedestal, slope, transient, signal=0.17, tau_dis=30e-9, t=TR):
+    """signal held before T_CLOSE, discharged with tau_dis while closed, then the
+    pedestal, the leakage slope and a transient after T_OPEN."""
+    v = np.full_like(t, closed + signal)
+    on = (t >= T_CLOSE) & (t < T_OPEN)
+    v[on] = closed + signal * np.exp(-(t[on] - T_CLOSE) / tau_dis)
+    after = t >= T_OPEN
+    x = t[after] - T_OPEN
+    v[after] = closed + pedestal + slope * x + transient(x)
     return v
 
 
-def reset_case(folder, t, v):
+def reset_case(folder, t, v, **info):
     write_wrdata(folder / "reset.txt", ["time", "v_out"], [t, v])
-    write_kv(folder / "reset_info.txt", t_open=T_OPEN)
+    kv = dict(t_close=T_CLOSE, t_open=T_OPEN)
+    kv.update(info)
+    write_kv(folder / "reset_info.txt", **kv)
     return run("reset.py", folder)
 
 
 def test_reset_exponential_known_answer(tmp_path):
     a, tau = 0.1, 0.3e-6
-    v = reset_wave(0.9, 0.0, 0.0, lambda x: a * np.exp(-x / tau))
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: a * np.exp(-x / tau))
     p = reset_case(tmp_path, TR, v)
     assert p.returncode == 0, p.stderr
     fg = figures(p.stdout)
     assert fg["settle_us"] == pytest.approx(tau * np.log(a / 5e-3) * 1e6, rel=0.005)
-    assert fg["pedestal_mv"] == pytest.approx(0, abs=1e-6)
+    assert fg["pedestal_mv"] == pytest.approx(0, abs=1e-3)
+    assert fg["signal_mv"] == pytest.approx(170, rel=1e-3)
+
+
+def test_reset_closed_level_is_the_settled_one():
+    # the discharge inside the pulse must not bias the closed level: a mean over the
+    # whole 500 ns pulse would read 10 mV high here
+    v = reset_wave(0.75, 0.003, 0.0, lambda x: 0 * x)
+    settle, ped, sig = reset.reset_figures(TR, v, T_CLOSE, T_OPEN)
+    assert ped == pytest.approx(0.003, rel=1e-3)
+    assert sig == pytest.approx(0.17, rel=1e-3)
+    assert settle == 0.0
 
 
 def test_reset_ringing_known_answer():
     a, tau, fr = 0.1, 0.4e-6, 3e6
     ring = lambda x: a * np.exp(-x / tau) * np.cos(2 * np.pi * fr * x)   # noqa: E731
-    settle, _ = reset.reset_figures(TR, reset_wave(0.9, 0.0, 0.0, ring), T_OPEN)
+    settle, _, _ = reset.reset_figures(TR, reset_wave(0.75, 0.0, 0.0, ring), T_CLOSE, T_OPEN)
     x = np.arange(0, 5e-6, 1e-12)                                        # brute force
     expect = x[np.nonzero(np.abs(ring(x)) > 5e-3)[0][-1]]
     assert settle == pytest.approx(expect, abs=3e-9)
@@ -397,24 +576,52 @@ def test_reset_ringing_known_answer():
 
 @pytest.mark.parametrize("pedestal", [0.012, -0.012])
 def test_reset_pedestal_with_leakage_slope(pedestal):
-    slope = 2e3        # V/s = 2 mV/us of leakage after opening
-    v = reset_wave(0.9, pedestal, slope, lambda x: 0.05 * np.exp(-x / 0.2e-6))
-    settle, ped = reset.reset_figures(TR, v, T_OPEN)
+    slope = 2e2        # V/s = 0.2 mV/us of leakage after opening
+    v = reset_wave(0.75, pedestal, slope, lambda x: 0.05 * np.exp(-x / 0.2e-6))
+    settle, ped, _ = reset.reset_figures(TR, v, T_CLOSE, T_OPEN)
     assert ped == pytest.approx(abs(pedestal), rel=1e-3)
     assert settle == pytest.approx(0.2e-6 * np.log(10), rel=0.01)
 
 
+def test_reset_not_settled_while_closed_fails(tmp_path):
+    # a discharge of 200 ns still moves the output by mV at the end of the pulse
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x, tau_dis=200e-9)
+    assert_fails(reset_case(tmp_path, TR, v))
+
+
+@pytest.mark.parametrize("signal", [0.0, -0.17])
+def test_reset_without_read_charge_signal_fails(tmp_path, signal):
+    # no signal to reset, or the signal's sign swapped
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x, signal=signal)
+    assert_fails(reset_case(tmp_path, TR, v))
+
+
+def test_reset_bad_times_fail(tmp_path):
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    assert_fails(reset_case(tmp_path, TR, v, t_close=T_OPEN, t_open=T_CLOSE))  # swapped
+    assert_fails(reset_case(tmp_path, TR, v, t_close=T_OPEN - 50e-9))         # pulse too short
+
+
 def test_reset_window_too_short_fails(tmp_path):
     keep = TR <= T_OPEN + 8e-6
-    v = reset_wave(0.9, 0.01, 0.0, lambda x: 0 * x)
+    v = reset_wave(0.75, 0.01, 0.0, lambda x: 0 * x)
     assert_fails(reset_case(tmp_path, TR[keep], v[keep]))
 
 
 def test_reset_never_settles_fails():
-    v = reset_wave(0.9, 0.0, 0.0, lambda x: 0.02 * np.cos(2 * np.pi * 1e6 * x))
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0.02 * np.cos(2 * np.pi * 1e6 * x))
     with pytest.raises(mlib.MeasureError):
-        reset.reset_figures(TR, v, T_OPEN)
+        reset.reset_figures(TR, v, T_CLOSE, T_OPEN)
 
 
-def test_reset_missing_fails(tmp_path):
+@pytest.mark.parametrize("victim", ["reset.txt", "reset_info.txt"])
+def test_reset_missing_or_garbled_input_fails(tmp_path, victim):
+    assert_fails(run("reset.py", tmp_path))
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    assert reset_case(tmp_path, TR, v).returncode == 0
+    text = (tmp_path / victim).read_text().splitlines()
+    text[min(1, len(text) - 1)] += " garbage"
+    (tmp_path / victim).write_text("\n".join(text) + "\n")
+    assert_fails(run("reset.py", tmp_path))
+    (tmp_path / victim).unlink()
     assert_fails(run("reset.py", tmp_path))
