@@ -1,144 +1,179 @@
 * master_bias -- regulated V-to-I reference, 5-bit trimmed current outputs, quiet vcm.
 * alfchargepreamp, SKY130A. Ports:
-*   vref   0.50 V reference input (bench drives it from 1 kOhm); only an OTA gate.
+*   vref   0.50 V reference input (bench drives it from 1 kOhm); only OTA gates.
 *   t0..t4 trim logic pins (0 / vdd), code = sum t_i 2^i; only nfet gates.
-*   imon ib_csa ib_sf ib_hi ib_lo : each SOURCES I_ref*(16+code)/32 (10 uA at code 16)
-*          out of the pin into the load's diode-connected nfet (pin 0.4-1.0 V).
-*   vcm    0.28 V = vref*R_cm/R_ref from an untrimmed I_ref copy, RC filtered (tau >> ms).
-* Structure: master_bias = master_bias_ota + master_bias_core. The split lets the
-* stability bench (benches/include/bias_loop_check.sp) rebuild the exact V-to-I loop
-* with an injection point between core pin fb and the OTA's fb input.
+*   imon ib_csa ib_sf ib_hi ib_lo : each SOURCES I_ref*(16+code)/32 out of the pin
+*          (I_ref = vref/R_ref = 10 uA nominal) into the load's nfet diode (0.4-0.8 V),
+*          imon into 0.9 V.
+*   vcm    0.28 V = vref*14/25, a tap on R_ref, RC filtered (R_f 5-15 GOhm, C_f 20 pF:
+*          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
+* Structure: master_bias = master_bias_ota + master_bias_core; the split lets the
+* stability bench (benches/stab_bias.sp) rebuild the exact V-to-I loop with an
+* injection point between core pin fb and the OTA's fb input.
+* Mismatch: every group of unit copies carries mult = m, so its Vth draw is that of
+* its whole area; devices that must match one another are separate instances.
 
 * ---------------------------------------------------------------------------
 * OTA: two stages. First a 5-transistor stage, pfet_01v8_lvt pair (vref = 0.5 V is too low
-* for a pfet_01v8 pair at ss/-40C/1.62V), nfet mirror load, output o1 falls when fb rises.
+* for a pfet_01v8 pair at ss/-40C/1.62V), nfet mirror load; o1 falls when fb rises.
 * Second an nfet common-source stage into a pfet diode at vg: vg is the diode node that the
-* pass device mirrors, so vg sits where the pass device needs it at every corner (a
-* pfet-pair output alone cannot reach vdd - 0.6 V at ff/1.98 V, since o1 <= vref + V_SG).
-* Tail is a pfet_01v8 copy of vg: 4 units of I_ref/32 = 1.25 uA, so the OTA is dead until
-* the start-up pulls vg down (see master_bias_core). Cc on o1 sets the dominant pole.
-.subckt master_bias_ota vref fb vg vdd vss
-XMt tail vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; tail 4 units = 1.25 uA: low gm1 keeps Cc small
-XM1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; pair, n-well at common source: no body effect,
-XM2 o1 fb tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; W/L=4 near weak inversion, gm ~ 30 uS
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; mirror load, L=2 for gain and offset
-XM4 o1 d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMcs vg o1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; 2nd stage, 5 uA: W/L = 8x M3 at 8x current, so o1 = d1 (no systematic offset)
-XMdg vg vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; 2nd-stage load: 16-unit diode (5 uA), low-Z vg: its pole (all unit gates) sits above the crossover
-XCc o1 vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1 ; ~4 pF dominant-pole compensation
+* pass device mirrors, so vg sits where the pass device needs it at every corner.
+* Tail is a pfet_01v8 copy of vg (4 units = 1.25 uA), so the OTA is dead until the
+* start-up acts: while kick is high (see master_bias_core), Msu there pulls vg down and
+* Mpre here lifts o1, so Mcs already holds the current on when kick falls; otherwise the
+* tail, still starved, would slew Cc up to o1's ~0.65 V at tens of mV/us.
+* Cc on o1 (to vss, not vdd: a Cc to vdd drags o1 with the supply and made the output
+* current move 90 uA/V at 1 MHz) sets the dominant pole. The pair is long (W=2 L=8,
+* moderate inversion) so that its low gm/I lets Cc be 5 pF for a ~1 MHz crossover while
+* the tail slews it at 0.25 V/us.
+.subckt master_bias_ota vref fb vg kick vdd vss
+XMt tail vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 ; tail: 4 units = 1.25 uA; V_SD >= 0.19 V at ss/-40C/1.62 V
+XM1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; pair, n-well at the common source; W*L = 16 um2: sigma(Vth) 2.7 mV
+XM2 o1 fb tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; (offset moves vcm by 0.56x and I_ref, which trim removes)
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; mirror load, 0.63 uA, L=4 for gain and offset
+XM4 o1 d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMcs vg o1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 ; 2nd stage, 5 uA: 8x M3 at 8x current, so o1 = d1 (no systematic offset)
+XMdg vg vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; 2nd-stage load: 16-unit diode (5 uA); pass = 32 units -> 10 uA
+XCc o1 vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 ; 5 pF dominant pole: crossover 0.8-1.0 MHz, PM 68-73 deg
+XMpre vdd kick o1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; start-up: lifts o1 (and Cc) toward vdd - V_T while kick is high
 .ends master_bias_ota
 
 * ---------------------------------------------------------------------------
-* Core: pass device, R_ref, trim DAC, output mirror, vcm generator and filter,
-* start-up and the vcm bypass timer.
-* Unit current cell: pfet_01v8 W=1 L=2 at I_ref/32 = 0.31 uA (L=2 for matching and
-* output resistance). Pass = 32 units. Trim: 16 fixed units + 1,2,4,8,16 switched units.
-.subckt master_bias_core fb vg t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss
-XMpass fb vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 ; pass device, 32 units = 10 uA
-* R_ref = 25 x 2 kOhm unit (res_high_po W=1.41), separate instances matched to R_cm
-XRref0 fb rr1 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref1 rr1 rr2 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref2 rr2 rr3 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref3 rr3 rr4 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref4 rr4 rr5 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref5 rr5 rr6 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref6 rr6 rr7 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref7 rr7 rr8 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref8 rr8 rr9 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref9 rr9 rr10 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref10 rr10 rr11 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref11 rr11 rr12 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref12 rr12 rr13 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref13 rr13 rr14 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref14 rr14 rr15 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref15 rr15 rr16 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref16 rr16 rr17 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref17 rr17 rr18 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref18 rr18 rr19 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref19 rr19 rr20 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref20 rr20 rr21 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref21 rr21 rr22 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref22 rr22 rr23 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref23 rr23 rr24 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRref24 rr24 vss vss sky130_fd_pr__res_high_po W=1.41 L=7.6
+* Core: pass device, R_ref (with the vcm tap), trim DAC, output mirror, vcm filter,
+* start-up and the vcm bypass timer. Supply current 87 uA at tt, code 16 (50 of it into
+* the five outputs).
+* Unit current cell: pfet_01v8 W=1 L=4 at I_ref/32 = 0.31 uA (gm/I ~ 10/V; sigma(Vth)
+* 2.9 mV: DNL under 0.3 LSB in 30 mismatch samples). Pass = 32 units. Trim: 16 fixed units
+* + 1,2,4,8,16 switched units. DAC and pass mismatch are common to every output: the
+* trim takes them out; only the output mirror's matching is left after trim.
+.subckt master_bias_core fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss
+XMpass fb vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 ; pass device, 32 units = 10 uA
+* R_ref = 25 x 2.0 kOhm units (res_high_po W=1.41 L=7.48: 50.0 kOhm at tt). The node with
+* 14 units below it is vcmr = vfb*14/25 = 0.28 V: vcm depends only on vref, the OTA offset
+* and resistor ratio, not on sheet resistance or any mirror.
+XRref0 fb rr1 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref1 rr1 rr2 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref2 rr2 rr3 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref3 rr3 rr4 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref4 rr4 rr5 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref5 rr5 rr6 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref6 rr6 rr7 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref7 rr7 rr8 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref8 rr8 rr9 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref9 rr9 rr10 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref10 rr10 vcmr vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref11 vcmr rr12 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref12 rr12 rr13 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref13 rr13 rr14 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref14 rr14 rr15 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref15 rr15 rr16 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref16 rr16 rr17 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref17 rr17 rr18 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref18 rr18 rr19 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref19 rr19 rr20 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref20 rr20 rr21 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref21 rr21 rr22 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref22 rr22 rr23 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref23 rr23 rr24 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
+XRref24 rr24 vss vss sky130_fd_pr__res_high_po W=1.41 L=7.48
 * trim DAC: units into the summing node s through nfet switches (gates = logic pins)
-XMu16f uf vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; 16 fixed units = I_ref/2
-XMsf s vdd uf vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; always-on switch, matches the switched ones
-XMu0 u0 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; bit 0: 1 unit(s)
-XMs0 s t0 u0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; switch, on for t0=1
-XMu1 u1 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; bit 1: 2 unit(s)
-XMs1 s t1 u1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; switch, on for t1=1
-XMu2 u2 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; bit 2: 4 unit(s)
-XMs2 s t2 u2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; switch, on for t2=1
-XMu3 u3 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; bit 3: 8 unit(s)
-XMs3 s t3 u3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; switch, on for t3=1
-XMu4 u4 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; bit 4: 16 unit(s)
-XMs4 s t4 u4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; switch, on for t4=1
-XMsum s s vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 ; summing diode (L=4: low CLM error between diode and sink), 5-15 uA
-XMsnk vpc s vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 ; 1:1 sink into the output diode (drain ~0.65 V, near the diode's V_GS)
-* output mirror: pfet_01v8_lvt main (L=2) + cascode, self-biased high-swing cascode:
-* R_cas sets V_SD of the mains to ~I*R_cas = 0.2 V at 10 uA, so a pin holds its ratio up to
-* vdd - 0.2 - ~0.15 = 1.27 V at 1.62 V (needed: 1.0 V).
-XMpd xd vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; output diode (main)
-XMpdc vp vpc xd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; its cascode
-XRcas vp vpc vss sky130_fd_pr__res_high_po W=0.69 L=42 ; ~20 kOhm
-XMo_imon x_imon vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; imon main, 1:1
-XMoc_imon imon vpc x_imon vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; cascode
-XMo_ib_csa x_ib_csa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; ib_csa main, 1:1
-XMoc_ib_csa ib_csa vpc x_ib_csa vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; cascode
-XMo_ib_sf x_ib_sf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; ib_sf main, 1:1
-XMoc_ib_sf ib_sf vpc x_ib_sf vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; cascode
-XMo_ib_hi x_ib_hi vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; ib_hi main, 1:1
-XMoc_ib_hi ib_hi vpc x_ib_hi vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; cascode
-XMo_ib_lo x_ib_lo vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; ib_lo main, 1:1
-XMoc_ib_lo ib_lo vpc x_ib_lo vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 ; cascode
-* vcm: untrimmed I_ref copy into R_cm = 14 units (28 kOhm, matched to R_ref):
-* vcm_raw = vref*14/25 = 0.28 V, independent of sheet resistance.
-XMcm vcmr vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 ; untrimmed copy of the pass device
-XRcm0 vcmr rc1 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm1 rc1 rc2 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm2 rc2 rc3 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm3 rc3 rc4 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm4 rc4 rc5 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm5 rc5 rc6 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm6 rc6 rc7 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm7 rc7 rc8 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm8 rc8 rc9 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm9 rc9 rc10 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm10 rc10 rc11 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm11 rc11 rc12 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm12 rc12 rc13 vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-XRcm13 rc13 vss vss sky130_fd_pr__res_high_po W=1.41 L=7.6
-* filter: the resistor is a pfet_01v8 pseudo-resistor (gate and n-well at vcm_raw, V_GS=0:
-* subthreshold, >1e11 Ohm) into C_f = 20 pF (noise of the filter resistor at 50 kHz
-* ~ sqrt(4kT/R)/(2 pi f C) << 0.5 nV/rtHz). Every junction on vcm sits in a well at vcm_raw,
-* so at rest it has no bias and leaks nothing into the huge resistor.
-XMpr vcm vcmr vcmr vcmr sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; pseudo-resistor
+XMu16f uf vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; 16 fixed units = I_ref/2
+XMsf s vdd uf vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; always-on switch, matches the switched ones
+XMu0 u0 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; bit 0: 1 unit(s)
+XMs0 s t0 u0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; switch, on for t0=1
+XMu1 u1 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 ; bit 1: 2 unit(s)
+XMs1 s t1 u1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 ; switch, on for t1=1
+XMu2 u2 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 ; bit 2: 4 unit(s)
+XMs2 s t2 u2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 ; switch, on for t2=1
+XMu3 u3 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 ; bit 3: 8 unit(s)
+XMs3 s t3 u3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 ; switch, on for t3=1
+XMu4 u4 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; bit 4: 16 unit(s)
+XMs4 s t4 u4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; switch, on for t4=1
+XMsum s s vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 ; summing diode, 5-15 uA (L=4: low CLM error between diode and sink)
+XMsnk vpc s vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 ; 1:1 sink into the output diode; its error is common to all outputs (trimmed)
+* output mirror: pfet_01v8_lvt mains W=40 L=8 (W*L = 320 um2: sigma(Vth) 0.6 mV, gm/I ~ 6/V,
+* so two outputs match to ~0.5% sigma) with lvt cascodes W=20 L=1 (weak inversion, low V_SG).
+* (A first cut had W=10 L=2 lvt mains: 2-4% between outputs.) Self-biased high-swing
+* cascode: R_cas (24 kOhm) between the gates puts V_SD of the mains at I*R_cas +
+* V_SG,main - V_SG,cas = 0.31 V (ss, V_DSAT 0.18) to 0.39 V (ff); each branch holds its
+* ratio to imon within 0.1% for pins from 0.1 to 1.2 V, imon holds to 1.1 V at 1.62 V.
+* Msnk's drain (vpc) sits at 0.47 V at ss/-40C. Each output is its own instance pair
+* (separate mismatch draws).
+XMpd xd vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 ; output diode (main)
+XMpdc vp vpc xd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; its cascode
+XRcas vp vpc vss sky130_fd_pr__res_high_po W=0.69 L=50 ; 24 kOhm: 0.24 V at 10 uA
+XMo_imon x_imon vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 ; imon main, 1:1
+XMoc_imon imon vpc x_imon vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; cascode
+XMo_ib_csa x_ib_csa vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 ; ib_csa main, 1:1
+XMoc_ib_csa ib_csa vpc x_ib_csa vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; cascode
+XMo_ib_sf x_ib_sf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 ; ib_sf main, 1:1
+XMoc_ib_sf ib_sf vpc x_ib_sf vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; cascode
+XMo_ib_hi x_ib_hi vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 ; ib_hi main, 1:1
+XMoc_ib_hi ib_hi vpc x_ib_hi vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; cascode
+XMo_ib_lo x_ib_lo vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 ; ib_lo main, 1:1
+XMoc_ib_lo ib_lo vpc x_ib_lo vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; cascode
+* vcm filter: R_f into C_f = 20 pF. The noise rule (vcm below a third of the pair's
+* ~1.2 nV/rtHz from 50 kHz) asks sqrt(4kT/R_f)/(2 pi 50 kHz C_f) < 0.4 nV/rtHz, so
+* R_f > 2.5 GOhm (corner < 3 Hz): a replica-biased MOS pseudo-resistor. Twelve nfet_01v8
+* in series (W=0.42 L=8, isolated p-well at vcmr) are held in weak inversion at the V_GS
+* of a replica (W=42 L=8, 100x one of them) that carries I_b ~1.3 nA into vcmr; in weak
+* inversion each conducts (I_b/100)/V_T at V_DS = 0, so R_f = 12*100*V_T/I_b = 5-15 GOhm
+* over the corners (corner 0.5-1.8 Hz, noise at 50 kHz 0.13-0.36 nV/rtHz), where a V_GS = 0
+* device spans 1e13-1e20 Ohm: this bounds the shift that a leakage current on vcm can
+* cause (1 pA -> 5-15 mV). I_b: ~100 nA from vp (1/95 of an output), cut 1:76 in an nfet
+* mirror and turned round in a pfet mirror. Every junction on vcm sits in the p-well at
+* vcmr (zero bias). gpr charges in ~1 ms after power-up; until then R_f is higher.
+XMib nb vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; ~100 nA
+XMnd nb nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 ; W/L = 4
+XMns pp nb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; W/L = 0.0525: 1/76 -> I_b ~1.3 nA
+XMpp pp pp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpq gpr pp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; I_b into the replica
+XMrep gpr gpr vcmr vcmr sky130_fd_pr__nfet_01v8 W=42 L=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58 mult=1 m=1 ; replica: V_GS for I_b/100 in one R_f device
+XMr1 vcmr gpr rf1 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; R_f, 12 in series
+XMr2 rf1 gpr rf2 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr3 rf2 gpr rf3 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr4 rf3 gpr rf4 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr5 rf4 gpr rf5 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr6 rf5 gpr rf6 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr7 rf6 gpr rf7 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr8 rf7 gpr rf8 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr9 rf8 gpr rf9 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr10 rf9 gpr rf10 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr11 rf10 gpr rf11 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMr12 rf11 gpr vcm vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XCf vcm vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 ; 20 pF filter cap, bottom plate on vss
-XMbyp vcm byp vcmr vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; bypass, isolated p-well (deep n-well) at vcm_raw; min size for small charge injection
-* start-up: while no current flows in the summing diode, a weak pull-up holds su high and
-* Msu pulls vg down; once s carries current, Msen pulls su to ~0 and Msu is off.
-XMpu1 pu1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; weak pull-up, 3 x L=8 in series: < 1 uA at ff
-XMpu2 pu2 vss pu1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMpu3 su vss pu2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMsen su s vss vss sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 ; sense: sinks 5-15 uA when the bias runs
-XMsu vg su vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; start-up kick on vg
-* bypass timer: a small copy of the output current (~60 nA) charges Ct (~5 us), cleared by su
-* while start-up is active; three inverters make a clean edge: byp high (bypass closed)
-* until tm crosses the inverter threshold.
-XMtm tm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; ~60 nA timer current
-XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 ; 0.45 pF
-XMclr tm su vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; clears Ct during start-up
-XMin0 i1 tm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMip0 i1 tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMin1 i2 i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMip1 i2 i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-XMin2 byp i2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMip2 byp i2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XMbyp vcm byp vcmr vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; bypass, isolated p-well (deep n-well) at vcmr; min size for small charge injection
+* start-up: while less than ~2 uA flows in the summing diode, a weak pull-up (< 1 uA)
+* holds su high; two inverters make it the full-swing kick, which pulls vg down (Msu),
+* lifts o1 in the OTA (Mpre) and clears the bypass timer. Once s carries current, Msen
+* pulls su to ~0 (0.02-0.08 V at code 0..16, every corner) and kick is low.
+XMpu1 pu1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; weak pull-up, 3 x L=8 in series: < 1 uA at ff
+XMpu2 pu2 vss pu1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpu3 su vss pu2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMsen su s vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; sense: 1/5 of the summing diode's W/L
+XMk0 skb su vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; two inverters square su up: kick is a full-swing
+XMk1 skb su vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; logic level, high while the bias is off
+XMk2 kick skb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMk3 kick skb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMsu vg kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; start-up kick on vg
+* bypass timer: a small copy of the output current (~100 nA) charges Ct (1.25 pF) to the
+* first inverter's threshold in ~10 us; kick clears Ct while the start-up is active; three
+* inverters make a clean edge: byp high (bypass closed) until tm crosses the threshold.
+* With a 10 us supply ramp the bypass opens 5-11 us after vdd reaches 90%, 3-7 us after
+* imon and vcm have settled.
+XMtm tm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; ~1/95 of an output: ~100 nA timer current
+XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 ; 1.25 pF
+XMclr tm kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clears Ct during start-up
+XMin0 i1 tm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMip0 i1 tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMin1 i2 i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMip1 i2 i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMin2 byp i2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMip2 byp i2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 .ends master_bias_core
 
 * ---------------------------------------------------------------------------
 .subckt master_bias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss
-Xota vref fb vg vdd vss master_bias_ota
-Xcore fb vg t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss master_bias_core
+Xota vref fb vg kick vdd vss master_bias_ota
+Xcore fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss master_bias_core
 .ends master_bias

@@ -1,13 +1,24 @@
 #!/usr/bin/env python3
-"""Trim of master_bias: sweep the 5-bit code, pick the one nearest 10 uA at imon.
+"""Trim of master_bias: the trim procedure on imon, then the error of every output.
 
 Environment: SIGNOFF_DIR (bench and log written there), SIGNOFF_HEADER (models,
 .temp, .param vdd), SIGNOFF_NETLIST (.subckt master_bias vref t0 t1 t2 t3 t4 imon
-ib_csa ib_sf ib_hi ib_lo vcm vdd vss).  One ngspice -b run, .op per code.
-Figures: imon_ua_code<NN> (magnitude, per code), trim_code, bias_err_pct (worst
-|I - 10 uA| over imon and the four branches at the trim code), untrimmed_err_pct
-(signed imon error at code 16).  Currents are taken as magnitudes.
+ib_csa ib_sf ib_hi ib_lo vcm vdd vss).  One ngspice -b run, so that a mismatch
+sample holds for every code.
+
+Procedure (the datasheet's): vref 0.50 V from 1 kOhm, imon held at 0.9 V; for
+each code 0..31 one .op, imon read; the trim code is the one whose imon is nearest
+10 uA (the lower code on a tie).  Each output sources its current out of the pin:
+currents are signed, positive out of the cell, so a reversed output reads as an
+error above 100 %, never as a good one.  Every .op also holds the four branch pins
+at both ends of their compliance (0.4 V, then 0.8 V: the nfet diodes of the blocks).
+
+Figures: imon_ua_code<NN> (imon per code, uA), trim_code, imon_ua (at the trim
+code), bias_err_pct (worst |I - 10 uA| of imon and of the four branches at both
+pin voltages, at the trim code, % of 10 uA), untrimmed_err_pct (imon at code 16,
+signed, %), vcm_v (at the trim code).
 """
+import math
 import os
 import re
 import subprocess
@@ -19,20 +30,18 @@ from mlib import MeasureError, signoff_dir, run_cli  # noqa: E402
 TARGET_A = 10.0e-6
 NCODES = 32
 NOMINAL_CODE = 16
-VREF = 0.50        # V, through 1 kOhm
-V_IMON = 0.9       # V held on imon
-V_BRANCH = 0.6     # V held on each branch output (bench diode load)
-# (name in the figures, pin, measuring source)
-OUTPUTS = [("imon", "imon", "vimon"), ("ib_csa", "ib_csa", "vib_csa"),
-           ("ib_sf", "ib_sf", "vib_sf"), ("ib_hi", "ib_hi", "vib_hi"),
-           ("ib_lo", "ib_lo", "vib_lo")]
+VREF = 0.50                 # V, through 1 kOhm
+V_IMON = 0.9                # V held on imon
+V_BRANCH = (0.4, 0.8)       # V held on the branch pins: both ends of their compliance
+BRANCHES = [("ib_csa", "vib_csa"), ("ib_sf", "vib_sf"), ("ib_hi", "vib_hi"),
+            ("ib_lo", "vib_lo")]
 DECK = "trim_bench.spice"
 LOG = "trim_ngspice.log"
-TIMEOUT_S = 600
+TIMEOUT_S = 900
 _ERROR = re.compile(r"(^\s*error\b|\berror:|simulation\(s\) aborted|no convergence|"
-                    r"timestep too small|singular matrix|could not find|unknown subckt)",
-                    re.IGNORECASE)
-_ROW = re.compile(r"^TRIMROW\s+(\d+)((?:\s+\S+)*)\s*$")
+                    r"timestep too small|singular matrix|could not find|unknown subckt|"
+                    r"fatal)", re.IGNORECASE)
+_OP = re.compile(r"^TRIMOP\s+(\d+)\s+(\d+)\s+(\S+)((?:\s+\S+)*)\s*$")
 
 
 def write_deck(path, header, netlist):
@@ -51,59 +60,82 @@ def write_deck(path, header, netlist):
     for k in range(5):
         lines += [f"Vt{k} t{k}_s 0 {{b{k}*vdd}}", f"Rt{k} t{k}_s t{k} 1k"]
     lines.append(f"Vimon imon 0 {V_IMON}")
-    for _, pin, src in OUTPUTS[1:]:
-        lines.append(f"{src.capitalize()} {pin} 0 {V_BRANCH}")
+    for pin, src in BRANCHES:
+        lines.append(f"{src} {pin} 0 {V_BRANCH[0]}")
     lines += [
-        "Rvcm vcm 0 1g",
         "Xdut vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd 0 master_bias",
         ".control",
         "set num_threads=1",
     ]
+    outs = ["i(vimon)"] + [f"i({src})" for _, src in BRANCHES] + ["v(vcm)"]
     for code in range(NCODES):
-        lines += [f"alterparam code={code}", "reset", "op"]
-        lines += [f"let m_{name} = i({src})" for name, _, src in OUTPUTS]
-        lines.append(f'echo "TRIMROW {code} ' + " ".join(f"$&m_{n}" for n, _, _ in OUTPUTS) + '"')
+        lines += [f"alterparam code={code}", "reset"]
+        for k, vb in enumerate(V_BRANCH):
+            if k:
+                lines += [f"alter {src} dc={vb}" for _, src in BRANCHES]
+            lines.append("op")
+            lines.append(f'echo "TRIMOP {code} {k} $curplot '
+                         + " ".join(f"$&{o}" for o in outs) + '"')
     lines += [".endc", ".end", ""]
     with open(path, "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines))
 
 
 def parse_log(text):
-    """Return {code: [|I| per OUTPUTS]} or raise on any error or missing value."""
+    """Return {code: [imon, branches at 0.4 V, branches at 0.8 V, vcm]} (A, V, signed).
+
+    The log holds one TRIMOP line per .op: code, index of the branch voltage, plot
+    name, imon, the four branches, vcm.  Raises on any ngspice error, a missing or
+    unreadable value, a line missing or repeated, or an .op that made no new plot
+    (its values would be stale)."""
     errs = [ln.strip() for ln in text.splitlines() if _ERROR.search(ln)]
     if errs:
         raise MeasureError("ngspice: " + "; ".join(errs[:5]))
-    rows = {}
+    ops = {}
+    plots = set()
+    nval = 1 + len(BRANCHES) + 1
     for ln in text.splitlines():
-        m = _ROW.match(ln.strip())
+        m = _OP.match(ln.strip())
         if not m:
             continue
-        code = int(m.group(1))
-        toks = m.group(2).split()
-        if len(toks) != len(OUTPUTS):
-            raise MeasureError(f"code {code}: {len(toks)} values, expected {len(OUTPUTS)}")
+        code, k, plot = int(m.group(1)), int(m.group(2)), m.group(3)
+        where = f"code {code}, point {k}"
+        if not (0 <= code < NCODES and 0 <= k < len(V_BRANCH)):
+            raise MeasureError(f"{where}: out of range")
+        if (code, k) in ops:
+            raise MeasureError(f"{where}: reported twice")
+        if plot in plots:
+            raise MeasureError(f"{where}: plot {plot} seen before (an .op made no result)")
+        plots.add(plot)
+        toks = m.group(4).split()
+        if len(toks) != nval:
+            raise MeasureError(f"{where}: {len(toks)} values, expected {nval}")
         try:
-            vals = [abs(float(t)) for t in toks]
+            vals = [float(t) for t in toks]
         except ValueError:
-            raise MeasureError(f"code {code}: unreadable value in {toks}") from None
-        if any(v != v or v == float("inf") for v in vals):
-            raise MeasureError(f"code {code}: value not finite")
-        if code in rows:
-            raise MeasureError(f"code {code} reported twice")
-        rows[code] = vals
-    missing = [c for c in range(NCODES) if c not in rows]
+            raise MeasureError(f"{where}: unreadable value in {toks}") from None
+        if not all(math.isfinite(v) for v in vals):
+            raise MeasureError(f"{where}: value not finite")
+        ops[(code, k)] = vals
+    missing = [f"{c}/{k}" for c in range(NCODES) for k in range(len(V_BRANCH))
+               if (c, k) not in ops]
     if missing:
-        raise MeasureError(f"no result for code(s) {missing}")
-    return rows
+        raise MeasureError(f"no result for code/point {', '.join(missing)}")
+    nb = len(BRANCHES)
+    return {c: [ops[(c, 0)][0]] + ops[(c, 0)][1:1 + nb] + ops[(c, 1)][1:1 + nb]
+            + [ops[(c, 0)][-1]] for c in range(NCODES)}
 
 
 def trim_figures(rows):
-    """rows: {code: [|imon|, |ib_csa|, |ib_sf|, |ib_hi|, |ib_lo|]} in A."""
+    """rows: {code: [imon, 4 branches at 0.4 V, 4 branches at 0.8 V, vcm]}, signed."""
     code = min(range(NCODES), key=lambda c: (abs(rows[c][0] - TARGET_A), c))
-    worst = max(abs(i - TARGET_A) for i in rows[code]) / TARGET_A * 100
+    currents = rows[code][:-1]
+    worst = max(abs(i - TARGET_A) for i in currents) / TARGET_A * 100
     untrimmed = (rows[NOMINAL_CODE][0] - TARGET_A) / TARGET_A * 100
     figs = [(f"imon_ua_code{c:02d}", rows[c][0] * 1e6) for c in range(NCODES)]
-    figs += [("trim_code", code), ("bias_err_pct", worst), ("untrimmed_err_pct", untrimmed)]
+    figs += [("trim_code", code), ("imon_ua", rows[code][0] * 1e6),
+             ("bias_err_pct", worst), ("untrimmed_err_pct", untrimmed),
+             ("vcm_v", rows[code][-1])]
     return figs
 
 

@@ -1,0 +1,55 @@
+startup -- power-up of the whole IP: master current and vcm after a 10 us supply ramp
+* The whole IP through the harness. vdd ramps from 0 to {vdd} in 10 us, every node starts
+* at 0 (uic); rst is held high (reset closed) through the run, following the supply; the
+* calibration input follows the supply to 0.9 V.
+* Prints, in us from the moment vdd reaches 90 % of {vdd}:
+*   startup_us     until imon stays within 5 % of its final value (0 if it already is),
+*   vcm_settle_us  until vcm stays within 1 mV of its final value (0 if it already is),
+*   byp_open_us    when the vcm filter bypass opens (byp's last fall),
+* and the final imon_ua and vcm_v (taken at the end of the run, 60 us), vcm_hold_mv (vcm less
+* the R_ref tap vcmr at the end: the offset that the bypass opening left on the filter,
+* which decays only with R_f*C_f, about 0.1 s), trim_code (from the search).
+.param code=16
+.include $ROOT/benches/include/harness.sp
+* DC {vdd} serves the trim search's .op runs; the transient follows the ramp
+Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
+Ecal calsrc 0 vdd 0 {0.9/vdd}
+Erst rstsrc 0 vdd 0 1
+* the trim procedure first (.op runs only): the run then starts at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
+.save v(vdd) i(vimon) v(xdut.vcm) v(xdut.xbias.xcore.byp) v(xdut.xbias.xcore.vcmr)
+.control
+set num_threads=1
+tran 10n 60u 0 50n uic
+let imon = i(vimon)
+let vcm = v(xdut.vcm)
+let v90 = 0.9*vecmax(v(vdd))
+let vhalf = 0.5*vecmax(v(vdd))
+meas tran t90 when v(vdd)=$&v90 rise=1
+meas tran imon_end find imon at=59.9u
+meas tran vcm_end find vcm at=59.9u
+meas tran vcmr_end find v(xdut.xbias.xcore.vcmr) at=59.9u
+let ierr = abs(imon/imon_end - 1)
+let verr = abs(vcm - vcm_end)
+meas tran t_imon when ierr=0.05 cross=last
+meas tran t_vcm when verr=1m cross=last
+meas tran t_byp when v(xdut.xbias.xcore.byp)=$&vhalf fall=last
+let startup_us = 1e6*(t_imon - t90)
+let vcm_settle_us = 1e6*(t_vcm - t90)
+if startup_us < 0
+  let startup_us = 0
+end
+if vcm_settle_us < 0
+  let vcm_settle_us = 0
+end
+let byp_open_us = 1e6*(t_byp - t90)
+let imon_ua = 1e6*imon_end
+let vcm_hold_mv = 1e3*(vcm_end - vcmr_end)
+echo "startup_us = $&startup_us"
+echo "vcm_settle_us = $&vcm_settle_us"
+echo "byp_open_us = $&byp_open_us"
+echo "imon_ua = $&imon_ua"
+echo "vcm_v = $&vcm_end"
+echo "vcm_hold_mv = $&vcm_hold_mv"
+.endc
+.end

@@ -38,3 +38,39 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Seen: "could not find a valid modelname" for a pfet_01v8 of W = 2000 um.
 - Cause: the kit's model bins end at W = 1000 um per instance (wmax 1.0005e-3).
 - Fix: no instance wider than 1000 um; wider devices are split into instances.
+
+## F5 — ENC of 337 e: bias noise multiplied into the tail, the sinks and the follower
+- Seen: the first enc run of the two-stage amplifier gave 337 e rms at tt (estimate from
+  .noise, `signoff sim signoff/alfchargepreamp.toml enc --corner tt`, schematic): 281 e
+  from the amplifier's own bias devices, 164 e from master_bias, 75 e from the folding
+  sinks, 29 e from the follower's bias, against 80 e.
+- Cause: every branch current is a mirror of a 10 uA input, 75-120 times larger, so the
+  input's noise and the small bias diodes' 1/f noise come out 75-120 times larger too.
+  Tail-current noise moves the tail node, and the pair's C_gs carries it into `in`, which
+  has no low impedance; common-mode current in the sinks moves the folding nodes, and the
+  pair's C_gd carries that into `in`. The sinks themselves ran in weak inversion with
+  g_m 13 mS, above the pair's 8 mS, mostly as 1/f noise.
+- Fix, in steps (each an enc run at tt): a 5 Mohm / 40 pF filter on the tail's gate with
+  a power-up bypass (126 e, then 106 e); 325 ohm of degeneration under each sink, with the
+  folding nodes raised to 0.44 V and an lvt mirror to keep its diode above them, and a
+  filtered, bypassed gate on the follower's 1 mA source (56 e); pfet_01v8_lvt cascodes on
+  the pair's drains, so that the folding nodes no longer reach `in` (43 e); their gate
+  bias at 100 uA into 3.5 kohm instead of 10 uA into 35 kohm (37.6 e). The pair is now the
+  largest term (27.8 e, 1/f about 70 % of it).
+- Rejected on the way: a pfet pseudo-resistor as the filter resistor. ngspice's gmin
+  across its junctions is as large as its conductance, and the `.op` moved the tail gate.
+  Filters on the sinks' gates and on the nfet cascode bias (37.5 e with both) are not
+  kept: the pair cascodes remove the path that they served, without two more slow nodes
+  that must settle at power-up.
+
+## F6 — Power-up drift of amp_out from filters that open before the bias has settled
+- Seen: function bench at tt, drift of amp_out over the 10 us after the switch first
+  opens, beyond the leakage ramp: 266 mV with filters on the sinks and nfet cascodes;
+  10.7 mV with the tail filter alone; 2.8 mV (tt) and 5.4 mV (ss_cold) with its timer at
+  about 4 us. The limit is 1 mV.
+- Cause: a filter holds the tail gate where it was when its bypass opened. master_bias
+  was still settling then (ib_csa moved 26 mV between 8 and 9 us at tt); the held error
+  decays with the filter's 215 us and the tail current drifts with it. The tail node then
+  drifts, and through C_gs of the pair (0.8 pF against Cf of 53 fF) amp_out moves 15 times
+  as much: 0.05 % of tail current is about 1 mV.
+- Fix: open. The bypass must open only after master_bias has settled to about 0.01 %.
