@@ -12,6 +12,7 @@ ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 VENV    := $(ROOT)/build/venv
 PY      := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
+NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl venv run test pytest signoff pending dcplan clean
@@ -35,9 +36,10 @@ pytest: rtl venv
 	$(PY) -m pytest -q tests
 
 signoff: rtl venv
+	@mkdir -p build
 	@set -o pipefail; for c in $(CONFIGS); do \
 	    echo "== signoff run $$c"; \
-	    signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
+	    signoff run $$c -j $(NPROC) 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
 	done
 
 pending:
@@ -47,8 +49,13 @@ pending:
 test: pytest signoff pending
 
 dcplan: rtl venv
-	signoff sim signoff/alfchargepreamp.toml dcplan --corner ss_cold | tr ',' '\n' \
-	    | sed 's/^ *//' > doc/dcplan_ss_cold.txt
+	signoff sim signoff/alfchargepreamp.toml dcplan --corner ss_cold
+	@{ echo "# Operating points at ss_cold (ss, 1.62 V, -40 C), schematic: the output of"; \
+	   echo "# 'make dcplan' (benches/dcplan.sp through signoff sim).  margin = V_DS - V_DSAT."; \
+	   grep -E '^dc_[a-z0-9_]+ = ' build/signoff/alfchargepreamp.sim.dcplan/spec/dcplan/ss_cold/run.log; \
+	 } > doc/dcplan_ss_cold.txt
+	@test $$(grep -c '^dc_' doc/dcplan_ss_cold.txt) -eq $$(grep -c '^echo "dc_' benches/dcplan.sp) || \
+	    { echo "dcplan: the run log lacks some of the deck's figures" >&2; exit 1; }
 	cat doc/dcplan_ss_cold.txt
 
 clean:

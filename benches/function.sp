@@ -5,9 +5,9 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 * (the lines that start with '*@') and the saved waveforms, and prints `errors`.
 *
 * Schedule (times in us; q in fC of read charge, negative = positive charge; the window
-* is the harness's vth_lo and vth_hi; ramp = 10 pA / 53.3 fF, the leakage slope of amp_out):
+* is the harness's vth_lo and vth_hi; ramp = 10 pA / 52.4 fF, the leakage slope of amp_out):
 *@ window lo=0.22 hi=0.78
-*@ powerup release=15 ramp=0.188
+*@ powerup release=15 ramp=0.191
 *@ step t=27 q=1 src=cal reset=no
 *@ step t=31 q=20 src=det reset=no
 *@ req t=36

@@ -170,6 +170,15 @@ XMin1 i2 i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.12
 XMip1 i2 i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 XMin2 byp i2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XMip2 byp i2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+* wire-load estimates (schematic only; dropped once drawn)
+Cw_fb   fb   vss 10f  $ wire-load estimate (R_ref string)
+Cw_vg   vg   vss 20f  $ wire-load estimate (gate line of the unit array)
+Cw_vcm  vcm  vss 30f  $ wire-load estimate (route to csa_core)
+Cw_ibc  ib_csa vss 20f  $ wire-load estimate (route to csa_core)
+Cw_ibs  ib_sf  vss 20f  $ wire-load estimate (route to the follower)
+Cw_ibh  ib_hi  vss 10f  $ wire-load estimate
+Cw_ibl  ib_lo  vss 10f  $ wire-load estimate
+Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 .ends master_bias_core
 
 * ---------------------------------------------------------------------------

@@ -58,4 +58,9 @@ XM10 o1 n7 vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 * ---- output inverter: o1 is low when inp > inn ----
 XMon out o1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMop out o1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+* wire-load estimates (schematic only; dropped once drawn)
+Cw_inp  inp  vss 5f  $ wire-load estimate (threshold or amp_out route)
+Cw_inn  inn  vss 5f  $ wire-load estimate
+Cw_tail tail vss 2f  $ wire-load estimate
+Cw_out  out  vss 3f  $ wire-load estimate
 .ends window_comparator

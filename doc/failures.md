@@ -74,3 +74,39 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   drifts, and through C_gs of the pair (0.8 pF against Cf of 53 fF) amp_out moves 15 times
   as much: 0.05 % of tail current is about 1 mV.
 - Fix: open. The bypass must open only after master_bias has settled to about 0.01 %.
+
+## F7 — Window comparator dead at the low threshold
+- Seen: comparator bench, first cell: at 0.22 V in, 0.01 mV of hysteresis and 6 mV of
+  trip error at tt; at ff_hot the pair's V_SD went negative.
+- Cause: the pair's drains went into nfet diodes at V_GS 0.55-0.7 V, so at 0.22 V in the
+  pfet_01v8_lvt pair sat in triode.
+- Fix: the pair's drains fold into nfet sinks held at V_DS of about 0.17 V by cascodes; a
+  pfet_01v8 diode and cross-coupled load (beta 1.05) gives the hysteresis. Pair margin at
+  0.22 V is now 108 mV or more at every corner; hysteresis 7.1-9.4 mV. Loads of W/L 16/2
+  were tried for matching and gave 430-560 ns of delay; 8/1 gives 120-160 ns.
+- Still open: with mismatch (10 samples at tt) hysteresis spans 0.3-17 mV.
+
+## F8 — Master bias: start-up, mismatch and vcm
+- Start-up took 17 us (tt) and 30 us (ss_cold) after vdd reached 90 %: the starved OTA
+  slewed its first stage at 0.04 V/us and the analog sense signal hung half-way. Fixed by
+  squaring the sense into a full-swing kick that pulls vg down and lifts the OTA's first
+  stage: 2.1 / 4.0 / 0.8 us now (startup bench, tt / ss_cold / ff_hot).
+- Outputs mismatched by 2-4 % from small lvt mirror devices (W/L 10/2): now W/L 40/8, each
+  output its own instance; 2.6 % worst after trim over 30 samples.
+- `m=` alone gives a group of copies one mismatch draw of a single unit: `mult=m` on every
+  group, so each group draws for its whole area.
+- vcm spread 0.254-0.330 V with mismatch when it came from its own copy of the pass
+  device: now a tap on R_ref (0.276-0.288 V).
+- Phase margin 44.9 deg at ss_cold (crossover next to the vg pole): a longer OTA pair and
+  5 pF of compensation give 68-72.5 deg.
+- A vcm bypass that opened before vcm had settled left it at 0.588 V: the timer now runs
+  longer and is cleared by the kick.
+
+## F9 — Charge gain under 15 mV/fC at ss_cold
+- Seen: gain bench at ss_cold, 14.73 mV/fC with Cf = 55 fF, then 14.92 mV/fC with
+  53.3 fF (`signoff run`, 2026-12-22).
+- Cause: the kit's MIM corners are +15.8 % and -14.3 %, not the +-11 % first assumed;
+  the gain per charge through Ccal is A_sf/Cf, so its spread over the corners (1.30 with
+  the follower's gain) nearly fills the 15-20 window (1.33).
+- Fix: Cf = 52.4 fF (4.97 x 4.97 um), which centres both ends: 15.20 mV/fC at ss_cold and
+  19.80 mV/fC at ff_hot, about 1.2 % inside each limit.

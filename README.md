@@ -1,0 +1,117 @@
+# alfchargepreamp
+
+alfchargepreamp is a charge-sensitive preamplifier IP in SKY130 for point-contact
+germanium detectors in low-background dark-matter and neutrino experiments: one channel
+for a 1 pF detector with 10 pA of leakage, aiming at an equivalent noise charge of at most
+80 electrons rms behind a 1 us CR-RC shaper. A folded-cascode amplifier integrates the
+detector's charge on a 53 fF MIM feedback capacitor; a matched 50 fF capacitor injects
+test charge; a source follower drives 1 m of cable. Every branch current scales from one
+trimmable master bias: a V-to-I converter forces a reference voltage across a res_high_po
+resistor, and a 5-bit binary-weighted trim word at pins brings the current back to
+target across corners. Two window comparators and a reset controller (SystemVerilog)
+reset the feedback capacitor through a transmission gate with dummies and a 1 Mohm series
+resistor. Supply 1.62-1.98 V, -40 to 85 C. The kit's models do not cover cryostat
+temperatures; the trim range is the margin for them.
+
+The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked copy);
+`doc/` holds the review table, the failure notes and the plots.
+
+## Block diagram
+
+```
+              vref  t4..t0                          vth_hi   vth_lo
+               |       |                              |        |
+         +-----v-------v------+   ib_*, vcm    +-------v--------v-------+
+         |    master_bias     |--------------->| window_comparator  x2  |--> above, below
+         | V-to-I, 5-bit trim |---+            +-------^----------------+        |
+         +---------+----------+   |                    | amp_out                 v
+                   | imon         |   +----------------+-------+        reset_ctrl (SV,
+                   v              +-->|        csa_core        |        d_cosim in benches)
+  detector    Cdet 1 pF + 10 pA  in   | csa_amp + Cf 53f       |  amp_out     |  rst_pulse
+  ------------------------------->----| + Ccal 50f + reset_sw  |----+         v
+  cal (step, 50 ohm) -------> cal --->|   rst, rst_b <---------|--- kit cells (inv/buf)
+                                      +------------------------+    |
+                                                                    v
+                                       source_follower ------> out ---[1 m cable]---> far end
+```
+
+| block | file | what it is |
+|---|---|---|
+| `csa_core` | `ip/csa_core.spice` (+ `ip/csa_amp.spice`, `ip/reset_switch.spice`) | amplifier, Cf and Ccal (cap_mim_m3_1), reset switch |
+| `csa_amp` | `ip/csa_amp.spice` | PMOS-input folded cascode with lvt pair cascodes, degenerated sinks and an lvt cascode mirror, then an nfet common-source stage with Miller compensation; filtered tail bias with a power-up bypass |
+| `reset_switch` | `ip/reset_switch.spice` | nfet/pfet transmission gate, half-size dummies on both sides, 1 Mohm res_high_po |
+| `source_follower` | `ip/source_follower.spice` | pfet_01v8_lvt follower (n-well at its source), 1 mA source with a filtered gate |
+| `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm` with its power-up bypass |
+| `window_comparator` | `ip/window_comparator.spice` | continuous-time comparator, pfet_01v8_lvt pair, a few mV of hysteresis |
+| `alfchargepreamp` | `ip/alfchargepreamp.spice` | the top; sky130_fd_sc_hd cells drive `rst`/`rst_b` |
+| `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv` | level-sensitive reset controller and its d_cosim wrapper |
+
+## Results
+
+From `signoff run signoff/alfchargepreamp.toml` (signoff 1.6c) of 2026-12-22, the run
+that `make test` makes, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with fixed-seed
+mismatch samples where a row asks for them. Every figure is from the schematic: no block
+is drawn yet, so the rows that name the extracted core are judged on its schematic. Each
+ENC figure is an estimate from .noise. The verdict of that run was SIGNOFF OPEN: the rows
+"not measured" below belong to parts not built yet, listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| ENC, 1 pF and 10 pA detector, 1 us CR-RC, extracted core (estimate from .noise) | at most 80 | 47.533 | e rms | ff_hot | 33.767 | 47.533 | met on the schematic |
+| ENC stretch goal at typical (estimate from .noise) | at most 40 | 37.557 | e rms | tt | 37.557 | 37.557 | met on the schematic (stretch) |
+| charge gain at the cable output, per charge injected through Ccal | at least 15, at most 20 | 19.801 | mV/fC | ff_hot | 15.202 | 19.801 | met on the schematic |
+| charge gain with mismatch (Ccal to Cf matching, offsets), fixed seeds | at least 15, at most 20 | 17.242 | mV/fC | tt sample 3 | 17.242 | 17.302 | met on the schematic |
+| integral nonlinearity over 0 to 20 fC, of full scale | at most 1 | 0.14255 | % | ff_hot | 0.064143 | 0.14255 | met on the schematic |
+| output excursion at the cable output that stays within 1% of the 0 to 20 fC line | at least 0.4 | 0.48838 | V | ss_cold | 0.48838 | 0.64114 | met on the schematic |
+| 10-90% rise time at the cable output, extracted core | at most 100 | 46.24 | ns | ss_cold | 36.585 | 46.24 | met on the schematic |
+| time after the reset opens until the output stays within 5 mV of its baseline | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
+| pedestal: output step left by the opening reset switch, magnitude | at most 20 | 1.3146 | mV | tt | 0.061038 | 1.3146 | met on the schematic |
+| pedestal with mismatch between the switch and its dummies, fixed seeds | at most 20 | 0.97209 | mV | tt sample 5 | 0.00014223 | 0.97209 | met on the schematic |
+| master bias error after trim, magnitude, of target | at most 5 | 0.234 | % | ss_cold | 0.108 | 0.234 | met on the schematic |
+| master bias error after trim, with mismatch at every corner, fixed seeds | at most 5 | 2.569 | % | ff_hot sample 1 | 0.2682 | 2.569 | met on the schematic |
+| master bias error before trim, at the nominal code, signed (reported) | no limit | 0.036 | % | tt | -10.69 | 14.048 | measured on the schematic (stretch) |
+| power of the whole IP from vdd, from a settled transient | at most 8 | 5.0508 | mW | tt | 5.0508 | 5.0508 | met on the schematic |
+| whole-circuit transient at typical: wrong events counted | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| whole-circuit transient at every corner: wrong events counted | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| phase margin of the charge amplifier loop, reset open, 1 pF detector | at least 45 | 64.936 | deg | ff_hot | 64.936 | 67.322 | met on the schematic |
+| phase margin of the charge amplifier loop with the reset switch closed | at least 45 | 54.533 | deg | ff_hot | 54.533 | 61.42 | met on the schematic |
+| phase margin of the V-to-I regulation loop | at least 45 | 67.647 | deg | ss_cold | 67.647 | 72.273 | met on the schematic |
+| time from the supply reaching 90% until the master current is within 5% of its final value | at most 20 | 3.9952 | us | ss_cold | 0.82422 | 3.9952 | met on the schematic |
+| model ENC against the transistors' .noise ENC at 1 pF and 1 us, magnitude | at most 15 |  | % |  |  |  | not measured |
+| self-checking bench of the reset controller against its model | at most 0 |  | failures |  |  |  | not measured |
+| outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| routing, DRC and antenna violations of the routed controller | at most 0 |  | violations |  |  |  | not measured |
+| vth_hi less the highest amp_out while a single 20 fC event from the baseline is read | at least 0 | 31.058 | mV | ff_hot | 31.058 | 151.62 | met on the schematic |
+
+The whole-circuit transient at tt (`make run`), with the reset controller in the loop:
+
+![whole circuit at tt](doc/function_tt.png)
+
+## Tools
+
+The project needs `ngspice` (45, with XSPICE d_cosim and Icarus's `ivlng`), Icarus
+Verilog, Python 3 with venv, GNU make, and **`signoff`**, the sign-off command installed
+on this machine. `signoff run` ends with one line; only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Commands
+
+    make run     # the whole-circuit transient at typical (benches/function.sp, reset
+                 # controller in the loop), its figures and doc/function_tt.png
+    make test    # pytest, then `signoff run` on every configuration in signoff/, then
+                 # prints signoff/pending
+
+Both set up what they need on a fresh machine: the reset controller is compiled with
+Icarus (`make rtl`), and a Python environment with `requirements.txt` is made in
+`build/venv`. CI (`.ci/run`) installs what the machine lacks and runs `make test`.
+`make dcplan` records the operating points at ss_cold (DR4, DR5) in `doc/dcplan_ss_cold.txt`.
+
+## Layout of the repository
+
+`ip/` blocks · `rtl/` controller and its d_cosim wrapper · `benches/` decks and
+`include/` (harness, cable, controller) · `measure/` measurement code · `signoff/` limits
+copy, configuration, pending list · `tests/` pytest, `cases/`, `faults/` · `doc/`
+review table, failure notes, second-review cases, plots.
