@@ -57,15 +57,17 @@ class Wave:
                 fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
 
 
-def good():
+def good(gain_1fc=GAIN, gain_5fc=GAIN):
+    """The schedule's record with every reset in place; the 1 fC step and the first
+    5 fC step are given the gains asked for."""
     w = Wave()
     # power-up: held high until 10.6 us
     w.rst[w.t < 10.6 * US] = VDD
     w.inh[w.t < 11.6 * US] = VDD
-    w.step(22 * US, 1)
+    w.step(22 * US, 1, gain=gain_1fc)
     w.step(26 * US, 20)
     w.pulse(31.1 * US)
-    w.step(35 * US, 5)
+    w.step(35 * US, 5, gain=gain_5fc)
     w.step(45 * US, 5)
     w.pulse(45.15 * US)
     w.pulse(50.1 * US)
@@ -120,36 +122,14 @@ def test_pulse_length_counts(tmp_path):
 @pytest.mark.parametrize("gain,bad", [(GAIN, False), (GAIN * 2, True), (GAIN / 2, True),
                                       (-GAIN, True)])
 def test_gain_factor_two_and_sign(tmp_path, gain, bad):
-    w = Wave()
-    w.rst[w.t < 10.6 * US] = VDD
-    w.inh[w.t < 11.6 * US] = VDD
-    w.step(22 * US, 1, gain=gain)
-    w.step(26 * US, 20)
-    w.pulse(31.1 * US)
-    w.step(35 * US, 5, gain=gain)
-    w.step(45 * US, 5)
-    w.pulse(45.15 * US)
-    w.pulse(50.1 * US)
-    w.step(50.9 * US, 30)
-    w.pulse(51.65 * US)
+    w = good(gain, gain)
     f, notes = run(tmp_path, w)
     assert (f["errors"] == 2) if bad else (f["errors"] == 0), notes
 
 
 @pytest.mark.parametrize("first,second", [(1.0, 2.5), (2.5, 1.0)])
 def test_gain_extremes_in_both_orders(tmp_path, first, second):
-    w = Wave()
-    w.rst[w.t < 10.6 * US] = VDD
-    w.inh[w.t < 11.6 * US] = VDD
-    w.step(22 * US, 1, gain=GAIN * first / 2)
-    w.step(26 * US, 20)
-    w.pulse(31.1 * US)
-    w.step(35 * US, 5, gain=GAIN * second / 2)
-    w.step(45 * US, 5)
-    w.pulse(45.15 * US)
-    w.pulse(50.1 * US)
-    w.step(50.9 * US, 30)
-    w.pulse(51.65 * US)
+    w = good(GAIN * first / 2, GAIN * second / 2)
     f, _ = run(tmp_path, w)
     assert f["gain_min_mv_fc"] == pytest.approx(GAIN / 2, rel=0.01)
     assert f["gain_max_mv_fc"] == pytest.approx(GAIN * 1.25, rel=0.01)
