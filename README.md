@@ -48,8 +48,8 @@ The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked cop
 
 ## Results
 
-From `signoff run signoff/alfchargepreamp.toml` (signoff 1.6c) of 2026-12-22, the run
-that `make test` makes, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+From the CI run of commit 94c05e8 on 2026-12-22 (`.ci/run` in a fresh clone, which runs
+`make test` and so `signoff run signoff/alfchargepreamp.toml`, signoff 1.6c), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with fixed-seed
 mismatch samples where a row asks for them. Every figure is from the schematic: no block
 is drawn yet, so the rows that name the extracted core are judged on its schematic. Each
