@@ -15,8 +15,8 @@ would be lost. The gain, linearity and swing benches keep the comparators out of
 loop, and a staircase of 5 fC steps crosses either threshold, so no row showed it.
 
 Fix: vth_hi is 0.78 V (benches/include/harness.sp), inside the comparator's input range
-(0.20-0.84 V at ss_cold). Cf is 53.3 fF, so 20 fC moves amp_out by 0.38 V nominal and
-0.44 V at the low capacitor corner (the kit's MIM is 14.3 % low there). The function bench (benches/function.sp) injects a
+(0.20-0.84 V at ss_cold). Cf is 52.4 fF, so 20 fC moves amp_out by 0.38 V nominal and
+0.45 V at the low capacitor corner (the kit's MIM is 14.3 % low there). The function bench (benches/function.sp) injects a
 single 20 fC detector-charge step from the baseline that must not reset; it counts an
 extra reset as an error and prints ``fullscale_margin_mv``, vth_hi less the highest
 amp_out in the step's 1.9 us reading window. The project's configuration bounds that
@@ -34,8 +34,9 @@ Fix: the gain bench (benches/gain.sp) integrates the current through Ccal over t
 and divides the far-end step by that charge; the linearity bench takes its charges the
 same way, and sizes each step from the Ccal of its corner, so that the charge that flows
 is the one intended. The nominal gain was lowered to about 17 mV/fC by sizing Cf at
-53.3 fF. The kit's MIM corners are +15.8 % and -14.3 % (a spread of 1.35 against the
-window's 1.33); the follower's gain moves the other way (0.938 at ss_cold, 0.906 at
-ff_hot), so A_sf/Cf gives about 15.2 mV/fC at the high capacitor corner and 19.8 mV/fC
-at the low one. The margin is about 1 % at each end: Cf must lie between 52.9 and
-54.0 fF.
+52.4 fF. The kit's MIM corners are +15.8 % and -14.3 % (a spread of 1.35 against the
+window's 1.33); the follower's gain moves the other way, so the spread of A_sf/Cf is
+1.30. The CI run of commit 94c05e8 read 15.20 mV/fC at ss_cold (high capacitors) and
+19.80 mV/fC at ff_hot (low), about 1.2 % inside each limit, and 17.24-17.30 mV/fC over ten
+mismatch samples at tt. The first sizings, 55 fF and 53.3 fF, read 14.73 and 14.92 mV/fC
+at ss_cold (doc/failures.md F9).

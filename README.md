@@ -4,7 +4,7 @@ alfchargepreamp is a charge-sensitive preamplifier IP in SKY130 for point-contac
 germanium detectors in low-background dark-matter and neutrino experiments: one channel
 for a 1 pF detector with 10 pA of leakage, aiming at an equivalent noise charge of at most
 80 electrons rms behind a 1 us CR-RC shaper. A folded-cascode amplifier integrates the
-detector's charge on a 53 fF MIM feedback capacitor; a matched 50 fF capacitor injects
+detector's charge on a 52.4 fF MIM feedback capacitor; a matched 50 fF capacitor injects
 test charge; a source follower drives 1 m of cable. Every branch current scales from one
 trimmable master bias: a V-to-I converter forces a reference voltage across a res_high_po
 resistor, and a 5-bit binary-weighted trim word at pins brings the current back to
@@ -27,7 +27,7 @@ The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked cop
          +---------+----------+   |                    | amp_out                 v
                    | imon         |   +----------------+-------+        reset_ctrl (SV,
                    v              +-->|        csa_core        |        d_cosim in benches)
-  detector    Cdet 1 pF + 10 pA  in   | csa_amp + Cf 53f       |  amp_out     |  rst_pulse
+  detector    Cdet 1 pF + 10 pA  in   | csa_amp + Cf 52f       |  amp_out     |  rst_pulse
   ------------------------------->----| + Ccal 50f + reset_sw  |----+         v
   cal (step, 50 ohm) -------> cal --->|   rst, rst_b <---------|--- kit cells (inv/buf)
                                       +------------------------+    |

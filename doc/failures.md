@@ -71,7 +71,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Cause: a filter holds the tail gate where it was when its bypass opened. master_bias
   was still settling then (ib_csa moved 26 mV between 8 and 9 us at tt); the held error
   decays with the filter's 215 us and the tail current drifts with it. The tail node then
-  drifts, and through C_gs of the pair (0.8 pF against Cf of 53 fF) amp_out moves 15 times
+  drifts, and through C_gs of the pair (0.8 pF against Cf of 52-53 fF) amp_out moves 15 times
   as much: 0.05 % of tail current is about 1 mV.
 - Fix: open. The bypass must open only after master_bias has settled to about 0.01 %.
 
