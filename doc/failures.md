@@ -73,7 +73,24 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   decays with the filter's 215 us and the tail current drifts with it. The tail node then
   drifts, and through C_gs of the pair (0.8 pF against Cf of 52-53 fF) amp_out moves 15 times
   as much: 0.05 % of tail current is about 1 mV.
-- Fix: open. The bypass must open only after master_bias has settled to about 0.01 %.
+- Fix: the bypass must open only after master_bias has settled to about 0.01 %. The
+  timer's capacitor went to 1.15 pF, so it opens about 6.5 us after the tail bias starts,
+  and the function bench releases rst_n 10 us after the supply is up (15 us), not 10 us
+  after the start of its 5 us ramp. Drift 0.15 / -0.13 / 0.76 mV at tt / ss_cold / ff_hot
+  (`signoff run`, CI of commit 94c05e8). The timer is local and its delay moves with the
+  corner (8.7 us at tt, 9.7 us at ss_cold with the shorter capacitor); a bias whose
+  settling slows, or an earlier release, brings the drift back.
+
+## F10 — Reset-switch pfets leaked into `in`
+- Seen: reset bench, far-end slope from the 10 pA leakage 0.10 mV/us against about
+  0.17 expected; an `.op` with `in` held at 0.28 V showed 1.5 pA from each pfet junction
+  on `in` at tt (about 4.5 pA into `in`, against the detector's 10 pA).
+- Cause: the switch pfet and its dummy on `in` had their n-well at vdd, so each p+
+  junction on `in` was reverse-biased by 1.5 V. At tt most of those picoamperes are
+  ngspice's gmin (1e-12 S across each junction); at 85 C the junctions leak for real.
+- Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
+  the reset. With gmin at 1e-15 S the switch then leaks 1.7 fA at tt and 1.5 pA at ff_hot.
+
 
 ## F7 — Window comparator dead at the low threshold
 - Seen: comparator bench, first cell: at 0.22 V in, 0.01 mV of hysteresis and 6 mV of
