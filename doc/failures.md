@@ -89,7 +89,8 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   junction on `in` was reverse-biased by 1.5 V. At tt most of those picoamperes are
   ngspice's gmin (1e-12 S across each junction); at 85 C the junctions leak for real.
 - Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
-  the reset. With gmin at 1e-15 S the switch then leaks 1.7 fA at tt and 1.5 pA at ff_hot.
+  the reset. With gmin at 1e-15 S the junctions on `in` then leak about 3 fA at tt and
+  1.2 pA at ff_hot, mostly from the nfets.
 
 
 ## F7 — Window comparator dead at the low threshold
