@@ -81,18 +81,6 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   corner (8.7 us at tt, 9.7 us at ss_cold with the shorter capacitor); a bias whose
   settling slows, or an earlier release, brings the drift back.
 
-## F10 — Reset-switch pfets leaked into `in`
-- Seen: reset bench, far-end slope from the 10 pA leakage 0.10 mV/us against about
-  0.17 expected; an `.op` with `in` held at 0.28 V showed 1.5 pA from each pfet junction
-  on `in` at tt (about 4.5 pA into `in`, against the detector's 10 pA).
-- Cause: the switch pfet and its dummy on `in` had their n-well at vdd, so each p+
-  junction on `in` was reverse-biased by 1.5 V. At tt most of those picoamperes are
-  ngspice's gmin (1e-12 S across each junction); at 85 C the junctions leak for real.
-- Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
-  the reset. With gmin at 1e-15 S the junctions on `in` then leak about 3 fA at tt and
-  1.2 pA at ff_hot, mostly from the nfets.
-
-
 ## F7 — Window comparator dead at the low threshold
 - Seen: comparator bench, first cell: at 0.22 V in, 0.01 mV of hysteresis and 6 mV of
   trip error at tt; at ff_hot the pair's V_SD went negative.
@@ -128,3 +116,14 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   the follower's gain) nearly fills the 15-20 window (1.33).
 - Fix: Cf = 52.4 fF (4.97 x 4.97 um), which centres both ends: 15.20 mV/fC at ss_cold and
   19.80 mV/fC at ff_hot, about 1.2 % inside each limit.
+
+## F10 — Reset-switch pfets leaked into `in`
+- Seen: reset bench, far-end slope from the 10 pA leakage 0.10 mV/us against about
+  0.17 expected; an `.op` with `in` held at 0.28 V showed 1.5 pA from each pfet junction
+  on `in` at tt (about 4.5 pA into `in`, against the detector's 10 pA).
+- Cause: the switch pfet and its dummy on `in` had their n-well at vdd, so each p+
+  junction on `in` was reverse-biased by 1.5 V. At tt most of those picoamperes are
+  ngspice's gmin (1e-12 S across each junction); at 85 C the junctions leak for real.
+- Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
+  the reset. With gmin at 1e-15 S the junctions on `in` then leak about 3 fA at tt and
+  1.2 pA at ff_hot, mostly from the nfets.
