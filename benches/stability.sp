@@ -23,11 +23,12 @@ stability: loop gain of each feedback loop, broken in bench copies built from th
 .include $ROOT/benches/include/cable.sp
 * the charge loop's own blocks (csa_core's children are not listed cells)
 .include $ROOT/ip/csa_amp.spice
+.include $ROOT/ip/csa_feedback.spice
 .include $ROOT/ip/reset_switch.spice
 
 * the charge loop of csa_core, cut at amp_out; rsw/rswb drive the reset switch
 .subckt csa_loop_copy x a in rsw rswb vdd vss
-Xbias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss master_bias
+Xbias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss master_bias
 Vvref vrefs vss 0.5
 Rvref vrefs vref 1k
 * trim code 16: t4 high, the rest low, from 1 kohm
@@ -37,18 +38,17 @@ Rt2 t2 vss 1k
 Rt3 t3 vss 1k
 Rt4 vdd t4 1k
 Vimon imon vss 0.9
-* csa_core, as drawn in ip/csa_core.spice, with amp_out cut into a (amplifier) and x (network)
-Xamp  in vcm a ib_csa vdd vss csa_amp
-XCf   in  x   sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1 MF=1
-XCcal in  cal sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+* csa_core, as ip/csa_core.spice wires it (csa_amp and csa_feedback), with amp_out cut into
+* a (amplifier) and x (feedback network)
+Xamp  in vcm a ib_csa byp vdd vss csa_amp
+Xfb   in cal x rsw rswb vdd vss csa_feedback
 Rcal  cal vss 50
-Xrst  in  x rsw rswb vss vdd reset_switch
 Cw_in in  vss 30f
 Cw_out a  vss 20f
 * detector
 Cdet in vss 1p
 * what amp_out drives in the top: the follower into the cable, the two comparators
-Xsf   a out ib_sf vdd vss source_follower
+Xsf   a out ib_sf byp vdd vss source_follower
 Xcab  out far vss cable
 Rfar  far vss 1Meg
 Cfar  far vss 15p
@@ -92,7 +92,7 @@ Vb_hi b_ib_hi 0 0.6
 Vb_lo b_ib_lo 0 0.6
 Xb_ota b_vref b_x b_vg b_kick vdd 0 master_bias_ota
 Xb_core b_a b_vg b_kick b_t0 b_t1 b_t2 b_t3 b_t4 b_imon b_ib_csa b_ib_sf b_ib_hi b_ib_lo
-+ b_vcm vdd 0 master_bias_core
++ b_vcm b_byp vdd 0 master_bias_core
 Vib b_x b_a 0 ac 1
 Iib 0 b_x 0 ac 0
 

@@ -9,9 +9,9 @@
 * Needs the kit's sky130_fd_sc_hd cells (inv_1, buf_1).
 .subckt alfchargepreamp vdd vss in cal out amp_out vref imon t0 t1 t2 t3 t4 vth_hi vth_lo
 + above below rst
-Xbias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss master_bias
-Xcore in cal amp_out vcm rst_i rst_bi ib_csa vdd vss csa_core
-Xsf   amp_out out ib_sf vdd vss source_follower
+Xbias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss master_bias
+Xcore in cal amp_out vcm rst_i rst_bi ib_csa byp vdd vss csa_core
+Xsf   amp_out out ib_sf byp vdd vss source_follower
 * above: amp_out past vth_hi; below: amp_out under vth_lo
 Xchi  amp_out vth_hi chi ib_hi vdd vss window_comparator
 Xclo  vth_lo amp_out clo ib_lo vdd vss window_comparator

@@ -5,6 +5,8 @@
 *   imon ib_csa ib_sf ib_hi ib_lo : each SOURCES I_ref*(16+code)/32 out of the pin
 *          (I_ref = vref/R_ref = 10 uA nominal) into the load's nfet diode (0.4-0.8 V),
 *          imon into 0.9 V.
+*   byp    high while the bias is not yet valid: closes the vcm bypass here and the
+*          tail and follower filter bypasses (csa_core, source_follower).
 *   vcm    0.28 V = vref*14/25, a tap on R_ref, RC filtered (R_f 5-15 GOhm, C_f 20 pF:
 *          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
 * Structure: master_bias = master_bias_ota + master_bias_core; the split lets the
@@ -46,7 +48,7 @@ XMpre vdd kick o1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 * 2.9 mV: DNL under 0.3 LSB in 30 mismatch samples). Pass = 32 units. Trim: 16 fixed units
 * + 1,2,4,8,16 switched units. DAC and pass mismatch are common to every output: the
 * trim takes them out; only the output mirror's matching is left after trim.
-.subckt master_bias_core fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss
+.subckt master_bias_core fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
 XMpass fb vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 ; pass device, 32 units = 10 uA
 * R_ref = 25 x 2.0 kOhm units (res_high_po W=1.41 L=7.48: 50.0 kOhm at tt). The node with
 * 14 units below it is vcmr = vfb*14/25 = 0.28 V: vcm depends only on vref, the OTA offset
@@ -182,7 +184,7 @@ Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 .ends master_bias_core
 
 * ---------------------------------------------------------------------------
-.subckt master_bias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss
+.subckt master_bias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
 Xota vref fb vg kick vdd vss master_bias_ota
-Xcore fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss master_bias_core
+Xcore fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss master_bias_core
 .ends master_bias

@@ -1,5 +1,6 @@
 * source_follower: output stage into the 1 m cable.
-* Ports: in (amp_out), out (cable), ib (10 uA sourced into this pin by master_bias), vdd, vss.
+* Ports: in (amp_out), out (cable), ib (10 uA sourced into this pin by master_bias), byp
+* (high: the gate filter's bypass is closed; driven by master_bias), vdd, vss.
 * A pfet_01v8_lvt follower with its n-well at its source (no body effect: gain near 0.94
 * and a low V_SG), fed by a wide PMOS current source that keeps V_SD >= V_DSAT + 0.05 V at
 * ss, 1.62 V, -40 C with out at 1.45 V (DC plan: stack 1.43 + 0.09 = 1.52 V).
@@ -8,8 +9,8 @@
 * Noise: the 1 mA source is 100 times the 10 uA input; unfiltered, its bias (the ib diode's
 * 1/f and master_bias's output noise) gave about 30 e of ENC at the far end.  The source's
 * gate is filtered (5 Mohm into 40 pF, corner 0.8 kHz) and bypassed at power-up by a local
-* timer, as the tail bias of csa_amp is; the bias devices are long for low 1/f.
-.subckt source_follower in out ib vdd vss
+* signal from master_bias, as the tail bias of csa_amp is; the bias devices are long for low 1/f.
+.subckt source_follower in out ib byp vdd vss
 * ib diode, W/L = 8/4 (32 um2 for 1/f)
 XMb   ib  ib  vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 * 20 uA pulled from the PMOS diode (2 x the ib diode)
@@ -24,18 +25,8 @@ XRf3  rf2 rf3 vss sky130_fd_pr__res_high_po W=0.35 L=1000
 XRf4  rf3 rf4 vss sky130_fd_pr__res_high_po W=0.35 L=1000
 XRf5  rf4 pbf vss sky130_fd_pr__res_high_po W=0.35 L=1000
 XMcf  vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=240 L=20 nf=1 ad=70 as=70 pd=481 ps=481
-* power-up bypass of the filter: closed (byp high) until the timer has run
+* power-up bypass of the filter: closed while byp (from master_bias) is high
 XMfb  pbf byp pb  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* timer: a 1/90 copy of the PMOS diode (about 0.2 uA) charges 0.45 pF to the first
-* inverter's threshold, about 2 us after the bias starts
-XMtm  tm  pb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=4 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCtm  tm  vss sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1
-XMi1n i1  tm  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMi1p i1  tm  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMi2n i2  i1  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMi2p i2  i1  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMi3n byp i2  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMi3p byp i2  vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * current source: W/L = 1000/0.5 (the widest single device the models bin) puts it in
 * moderate inversion, V_DSAT about 0.1 V
 XMcs  out pbf vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058

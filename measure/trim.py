@@ -63,7 +63,7 @@ def write_deck(path, header, netlist):
     for pin, src in BRANCHES:
         lines.append(f"{src} {pin} 0 {V_BRANCH[0]}")
     lines += [
-        "Xdut vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd 0 master_bias",
+        "Xdut vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd 0 master_bias",
         ".control",
         "set num_threads=1",
     ]

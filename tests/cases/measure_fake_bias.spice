@@ -5,7 +5,7 @@
 * out of the pin, as master_bias does; each branch is a fixed ratio k of it and
 * moves by g per volt of its pin away from 0.6 V (its compliance).  A negative k
 * makes that output sink (a reversed output).  vcm = 0.56 * vref.
-.subckt master_bias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm vdd vss
+.subckt master_bias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
 + iref=18u kcsa=1.0 ksf=1.02 khi=0.97 klo=1.0 gcsa=0 gsf=0 ghi=0 glo=0
 Bcode code vss V = (v(t0,vss) > v(vdd,vss)/2) + 2*(v(t1,vss) > v(vdd,vss)/2)
 + + 4*(v(t2,vss) > v(vdd,vss)/2) + 8*(v(t3,vss) > v(vdd,vss)/2) + 16*(v(t4,vss) > v(vdd,vss)/2)
