@@ -4,6 +4,8 @@
 #   make test    pytest, then `signoff run` on every configuration in signoff/, then the
 #                pending list; fails on a failed test or SIGNOFF FAIL
 #   make dcplan  operating points at ss_cold (DR4, DR5), recorded in doc/dcplan_ss_cold.txt
+#   make crossings  each block's bench at the five crossings of the specification's ranges
+#                (outside CI), recorded in doc/crossings.md
 # Both set up what they need: the reset controller (Icarus) and a Python environment
 # in build/venv with requirements.txt.  The sign-off tool `signoff` must be on PATH.
 
@@ -15,7 +17,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings clean
 
 all: rtl venv
 
@@ -57,6 +59,21 @@ dcplan: rtl venv
 	@test $$(grep -c '^dc_' doc/dcplan_ss_cold.txt) -eq $$(grep -c '^echo "dc_' benches/dcplan.sp) || \
 	    { echo "dcplan: the run log lacks some of the deck's figures" >&2; exit 1; }
 	cat doc/dcplan_ss_cold.txt
+
+# The crossings (slow and cold; fast and hot at low supply; passives against transistors):
+# each block's bench once at each, on the schematic, no mismatch samples, from
+# crossings/crossings.toml (outside signoff/, so CI does not run it).  The report names
+# this run and lists misses and runs that gave no figure; it is written even when some
+# fail, and make then fails too.
+CROSS_CORNERS := ss_cold_plow,ff_hot_lowv,ff_hot_phigh,ss_hot_phigh,ff_cold_plow
+CROSS_BENCHES := trim gain linearity enc rise reset comparator stability startup dcplan function
+crossings: rtl venv
+	@mkdir -p build
+	-signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
+	    --schematic --samples 0 -j $(NPROC) --out build/crossings 2>&1 | tee build/crossings.log
+	$(PY) crossings/report.py build/crossings \
+	    "the run of commit $$(git rev-parse --short HEAD) on $$(date -u +%F) ($$(signoff --version 2>&1 | head -1))" \
+	    > build/crossings.md; rc=$$?; cp build/crossings.md doc/crossings.md; exit $$rc
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,62 @@
+"""Tests of crossings/report.py, the writer of doc/crossings.md."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("crossings_report", ROOT / "crossings" / "report.py")
+report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(report)
+
+
+def make_run(tmp_path, logs):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| gain | 15-20 |\n")
+    for (bench, corner), text in logs.items():
+        d = tmp_path / "spec" / bench / corner
+        d.mkdir(parents=True)
+        if text is not None:
+            (d / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_worst_margin_both_orders():
+    a = {"dc_base_margin_x_v": 0.30, "dc_full_margin_y_v": -0.07, "dc_base_out_v": -5.0}
+    b = dict(reversed(list(a.items())))
+    assert report.worst_margin(a) == (-0.07, "full", "y")
+    assert report.worst_margin(b) == (-0.07, "full", "y")
+
+
+def test_worst_margin_needs_margins():
+    with pytest.raises(ValueError):
+        report.worst_margin({"dc_base_out_v": 1.0})
+
+
+def test_figures_reads_only_name_equals_number(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+                   "gain_mv_fc          =  2.037880e+01\nnote = text\n")
+    assert report.figures(log) == {"gain_mv_fc": pytest.approx(20.3788)}
+
+
+def test_report_lists_failed_and_triode(tmp_path, capsys):
+    run = make_run(tmp_path, {
+        ("dcplan", "ff_hot_lowv"): "dc_base_margin_q1_v = -0.07\ndc_base_margin_s1_v = 0.2\n",
+        ("gain", "ss_cold_plow"): "gain_mv_fc = 20.38\n",
+        ("gain", "ff_hot_phigh"): None,               # log missing: a failed run
+    })
+    rc = report.main(["report.py", str(run), "test run"])
+    out = capsys.readouterr().out
+    assert rc == 1
+    assert "gain at ff_hot_phigh" in out.split("## Runs that gave no figure")[1]
+    assert "smallest V_DS - V_DSAT -0.070 V (q1, base)" in out
+    assert "in triode: q1 (base) -0.070 V" in out
+    assert "gain_mv_fc 20.38" in out
+
+
+def test_report_without_table_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(SystemExit) as e:
+        report.main(["report.py", str(tmp_path), "test run"])
+    assert "missing" in str(e.value)
