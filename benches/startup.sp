@@ -17,7 +17,7 @@ Ecal calsrc 0 vdd 0 {0.9/vdd}
 Erst rstsrc 0 vdd 0 1
 * the trim procedure first (.op runs only): the run then starts at the trimmed code
 .include $ROOT/benches/include/trim_search.sp
-.save v(vdd) i(vimon) v(xdut.vcm) v(xdut.xbias.xcore.byp) v(xdut.xbias.xcore.vcmr)
+.save v(vdd) i(vimon) v(xdut.vcm) v(xdut.byp) v(xdut.xbias.xcore.vcmr)
 .control
 set num_threads=1
 tran 10n 60u 0 50n uic
@@ -33,7 +33,7 @@ let ierr = abs(imon/imon_end - 1)
 let verr = abs(vcm - vcm_end)
 meas tran t_imon when ierr=0.05 cross=last
 meas tran t_vcm when verr=1m cross=last
-meas tran t_byp when v(xdut.xbias.xcore.byp)=$&vhalf fall=last
+meas tran t_byp when v(xdut.byp)=$&vhalf fall=last
 let startup_us = 1e6*(t_imon - t90)
 let vcm_settle_us = 1e6*(t_vcm - t90)
 if startup_us < 0

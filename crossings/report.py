@@ -3,10 +3,10 @@
 
 usage: python3 crossings/report.py OUT_FOLDER RUN_NAME > doc/crossings.md
 OUT_FOLDER is the run's --out folder: it holds spec/table.md (the rows at every crossing,
-as signoff printed them) and spec/BENCH/CORNER/run.log (each run's log).  The report
+as signoff printed them) and spec/BENCH/CORNER/{run,post,command}.log (each run's logs).  The report
 gives the rows' table as it is, then the printed figures of each bench by corner, and for
 the DC-plan bench the smallest V_DS - V_DSAT of the signal stack with the device that has
-it.  A bench whose log is missing, or holds no figure, is reported as a failed run: a
+it.  A run whose logs are missing, or hold no figure, is reported as a failed run: a
 crossing that did not run is never left out.
 """
 import re
@@ -15,6 +15,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 MARGIN = re.compile(r"^dc_(base|full)_margin_(.+)_v$")
+# what a run leaves: the deck's log, its post script's, or a command bench's
+LOGS = ("run.log", "post.log", "command.log")
 
 
 def figures(log):
@@ -66,11 +68,13 @@ def main(argv):
         corners = sorted(p for p in bench.iterdir() if p.is_dir())
         lines += [f"### {bench.name}", ""]
         for c in corners:
-            log = c / "run.log"
-            figs = figures(log) if log.is_file() else {}
+            figs = {}
+            for name in LOGS:
+                if (c / name).is_file():
+                    figs.update(figures(c / name))
             if not figs:
                 failed.append(f"{bench.name} at {c.name}")
-                lines.append(f"- {c.name}: FAILED, no figure (see its run.log)")
+                lines.append(f"- {c.name}: FAILED, no figure (see its logs)")
                 continue
             if bench.name == "dcplan":
                 mg, point, dev = worst_margin(figs)

@@ -60,3 +60,13 @@ def test_report_without_table_fails(tmp_path):
     with pytest.raises(SystemExit) as e:
         report.main(["report.py", str(tmp_path), "test run"])
     assert "missing" in str(e.value)
+
+
+def test_report_reads_post_and_command_logs(tmp_path, capsys):
+    run = make_run(tmp_path, {("function", "ff_hot_lowv"): "no figures here\n",
+                              ("trim", "ff_hot_lowv"): None})
+    (run / "spec" / "function" / "ff_hot_lowv" / "post.log").write_text("errors = 0\n")
+    (run / "spec" / "trim" / "ff_hot_lowv" / "command.log").write_text("bias_err_pct = 1.5\n")
+    assert report.main(["report.py", str(run), "test run"]) == 0
+    out = capsys.readouterr().out
+    assert "errors 0" in out and "bias_err_pct 1.5" in out
