@@ -127,3 +127,26 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
   the reset. With gmin at 1e-15 S the junctions on `in` then leak about 3 fA at tt and
   1.2 pA at ff_hot, mostly from the nfets.
+
+## F11 — Pair cascodes in triode at the fast, hot crossings
+- Seen: `make crossings` (dcplan bench, schematic, code 16) on the tree after commit 5267ea3
+  with the filter bypasses on one signal: XMq1/XMq2 at V_DS - V_DSAT = -0.094/-0.098 V
+  (ff, 1.62 V, 85 C, passives low), -0.135/-0.142 V (ff, 1.98 V, 85 C, passives high), and
+  -0.07 V at the locked ff_hot corner; XMpc1 at -0.028 to -0.064 V at those three.
+- Cause: vcq (50 uA into 3.5 kohm, 0.15-0.18 V) sets the pair's drains at vcq + V_SG of
+  the lvt cascodes; at ff, 85 C that V_SG is smallest, and the drains fell under the
+  folding nodes (0.45 V) plus the cascodes' V_DSAT. The DC plan had been run at ss_cold
+  only, where the pair, not its cascode, is the tight device.
+- Fix: vcq over 8.6 kohm (XRcq L = 75 um): XMq1/XMq2 keep +0.01 to +0.06 V at the three
+  fast, hot corners, the pair +0.22 V or more at ss_cold and ss, -40 C with passives low
+  (`signoff sim crossings/crossings.toml dcplan --schematic` at six corners). ENC moved
+  from 37.6 to 38.7 e at tt (vcq's own noise) and from 47.5 to 42.0 e at ff_hot (the
+  pair's drains shielded again); both estimates from .noise, schematic,
+  `signoff sim signoff/alfchargepreamp.toml enc --corner tt,ff_hot --schematic`.
+- Left as it is: XMpc1, the cascode on the diode side of the lvt mirror, stays at -0.03 to
+  -0.06 V at ff, 85 C. In this low-voltage cascode mirror V_SD(XMp1) + V_SD(XMpc1) =
+  V_SG(XMp1), which at ff, 85 C (lvt) is smaller than both V_DSAT with margins; moving
+  R_cp shifts the deficit onto XMp1. Its effect: the diode side's cascode loses its output
+  resistance, which moves the mirror's ratio by a fraction of a percent, an input offset
+  that the loop takes up; the output side's XMpc2 (0.29 V or more) sets the gain. Listed in
+  doc/crossings.md with its figures.
