@@ -138,7 +138,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   folding nodes (0.45 V) plus the cascodes' V_DSAT. The DC plan had been run at ss_cold
   only, where the pair, not its cascode, is the tight device.
 - Fix: vcq over 8.6 kohm (XRcq L = 75 um): XMq1/XMq2 keep +0.01 to +0.06 V at the three
-  fast, hot corners, the pair +0.22 V or more at ss_cold and ss, -40 C with passives low
+  fast, hot corners, the pair +0.22 V or more everywhere (0.27 V at ss_cold, 0.24 V at ss, -40 C with passives low)
   (`signoff sim crossings/crossings.toml dcplan --schematic` at six corners). ENC moved
   from 37.6 to 38.7 e at tt (vcq's own noise) and from 47.5 to 42.0 e at ff_hot (the
   pair's drains shielded again); both estimates from .noise, schematic,
@@ -148,5 +148,5 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   V_SG(XMp1), which at ff, 85 C (lvt) is smaller than both V_DSAT with margins; moving
   R_cp shifts the deficit onto XMp1. Its effect: the diode side's cascode loses its output
   resistance, which moves the mirror's ratio by a fraction of a percent, an input offset
-  that the loop takes up; the output side's XMpc2 (0.29 V or more) sets the gain. Listed in
+  that the loop takes up; the output side's XMpc2 (0.36 V or more) sets the gain. Listed in
   doc/crossings.md with its figures.
