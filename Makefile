@@ -4,6 +4,8 @@
 #   make test    pytest, then `signoff run` on every configuration in signoff/, then the
 #                pending list; fails on a failed test or SIGNOFF FAIL
 #   make dcplan  operating points at ss_cold (DR4, DR5), recorded in doc/dcplan_ss_cold.txt
+#   make layout  the drawn core: build/layout/csa_core.gds from layout/csa_core.tcl (Magic)
+#   make layout-png  doc/csa_core_layout.png from that GDS (KLayout)
 # Both set up what they need: the reset controller (Icarus) and a Python environment
 # in build/venv with requirements.txt.  The sign-off tool `signoff` must be on PATH.
 
@@ -15,7 +17,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan layout layout-png clean
 
 all: rtl venv
 
@@ -35,7 +37,7 @@ run: rtl venv
 pytest: rtl venv
 	$(PY) -m pytest -q tests
 
-signoff: rtl venv
+signoff: rtl venv layout
 	@mkdir -p build
 	@set -o pipefail; for c in $(CONFIGS); do \
 	    echo "== signoff run $$c"; \
@@ -57,6 +59,29 @@ dcplan: rtl venv
 	@test $$(grep -c '^dc_' doc/dcplan_ss_cold.txt) -eq $$(grep -c '^echo "dc_' benches/dcplan.sp) || \
 	    { echo "dcplan: the run log lacks some of the deck's figures" >&2; exit 1; }
 	cat doc/dcplan_ss_cold.txt
+
+# ---- the drawn core: one Magic script, run headless; each step prints its time
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/csa_core.gds
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_GDS)
+$(LAYOUT_GDS): layout/csa_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@t0=$$(date +%s.%N); \
+	 magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	 t1=$$(date +%s.%N); \
+	 if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then \
+	     grep -B2 -A2 '^Error' build/layout/magic.log; echo "layout: Magic failed (build/layout/magic.log)" >&2; rm -f $@; exit 1; fi; \
+	 grep '^csa_core:' build/layout/magic.log; \
+	 printf 'layout: Magic built %s in %.1f s\n' $@ $$(echo "$$t1 - $$t0" | bc)
+
+layout-png: $(LAYOUT_GDS)
+	@t0=$$(date +%s.%N); \
+	 $(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/csa_core_layout.png; \
+	 t1=$$(date +%s.%N); \
+	 printf 'layout-png: doc/csa_core_layout.png in %.1f s\n' $$(echo "$$t1 - $$t0" | bc)
 
 clean:
 	rm -rf build spec

@@ -7,6 +7,6 @@
 .subckt csa_core in cal amp_out vcm rst rst_b ib_csa byp vdd vss
 Xamp  in vcm amp_out ib_csa byp vdd vss csa_amp
 Xfb   in cal amp_out rst rst_b vdd vss csa_feedback
-Cw_in   in      vss 30f  $ wire-load estimate (input net and bond-pad route)
-Cw_out  amp_out vss 20f  $ wire-load estimate
+* No wire-load estimates: csa_core is drawn (layout/csa_core.tcl); its wiring capacitance
+* comes from the extracted layout (signoff/csa_core.toml, parasitics c).
 .ends csa_core

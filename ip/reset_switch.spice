@@ -21,5 +21,5 @@ XMndb m   rst_b m  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.1
 XMpdb m   rst   m  b   sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * R_s: 1 MOhm of res_high_po, 0.35 um wide: 325 ohm/sq x 3070 sq
 XRs   m   b   vss sky130_fd_pr__res_high_po W=0.35 L=1000
-Cw_m  m   vss 2f  $ wire-load estimate
+* No wire-load estimate: drawn inside csa_core (layout/csa_core.tcl).
 .ends reset_switch

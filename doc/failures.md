@@ -127,3 +127,87 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
   the reset. With gmin at 1e-15 S the junctions on `in` then leak about 3 fA at tt and
   1.2 pA at ff_hot, mostly from the nfets.
+
+## Layout of csa_core (F11-F18)
+
+## F11 — Switch devices drawn with their gates on the bulk
+- Seen: `signoff extract signoff/csa_core.toml csa_core`: amp_out, rst, rst_b and byp
+  shorted to vss (the substrate's net).
+- Cause: for the 0.42-0.84 um switch and bypass devices the script leaves out the bottom
+  poly contacts, and the kit's generator then moves the device off its cell's centre; the
+  guard ring hugs so small a device that the gate's m2 bar, placed from the nominal centre,
+  overlapped the m2 bar on the ring's strip.
+- Fix: the gate height is taken from the drawn ring (the top contacts sit 0.51 um under its
+  strip), and the bulk via sits 0.1 um over the strip, clear of the gate bar.
+
+## F12 — DRC: metal3 too near the MIM capacitors (capm.11, capm.2b)
+- Seen: `signoff run signoff/csa_core.toml --only drawn`: 12 KLayout and 38 Magic errors
+  around Cc (31 x 31 um): a stub 1.3 um from the capm against 1.34 um.
+- Cause: the pads were placed as if the generated MIM were centred on its cell's origin;
+  the 31 um one is not, so the top-plate pad and its stub came 0.5 um closer than drawn.
+- Fix: pads placed from the generated cell's extent (its bottom-plate metal3), the top-plate
+  pad 2 um under the plate, and the plate kept 1.1 um wider in the map that the stubs avoid.
+
+## F13 — DRC: 236 metal2 notches from via landings
+- Seen: Magic met2.2 (spacing < 0.14 um) along the gate and ring bars.
+- Cause: the kit's via1 draws 0.37 um of metal2 over bars drawn 0.36 um tall, leaving
+  5 nm steps at every via.
+- Fix: every via-carrying bar 0.38 um tall.
+
+## F14 — DRC: p-diffusion more than 15 um from an n-tap (LU.3)
+- Seen: Magic LU.3 at the middle of the 50 x 55 um input-pair well and along the 60 um
+  fingers of the tail-filter MOS capacitor.
+- Fix: n-tap strips between the pair's four rows, joined to its ring; the MOS capacitor
+  drawn as four stacked 60/20 units of three 20 um fingers.
+
+## F15 — LVS: snake resistors shorter than drawn
+- Seen: a 0.35 um res_high_po drawn as 4 segments of 50 um extracted as L = 196.23 um
+  against 200 um (1.9 %, outside LVS's 1 %).
+- Cause: Magic's length of a snake is not nx * l: it takes a fixed amount off for the
+  bends and ends (measured: 0p35 -3.77 um at nx = 4 and -1.69 um at 20; 1p41 -1.59 um at 4
+  and -3.45 at 6; 2p85 -5.91 um at 4).
+- Fix: l chosen per resistor from those amounts so that the extracted length is the
+  schematic's within 0.01 um; the LVS of the whole core matches.
+
+## F16 — `in` routed in the capacitor channel: crossings and 105 fF to ground
+- Seen: the extracted core (`signoff extract`): `in` in the channel's track order crossed
+  the amp_out, rst and rst_b stubs of the switch and Cf; with `in` given its own track
+  over row 4 instead, in-to-vss rose from 24 fF to 105 fF.
+- Cause: that track sat over the tallest device of row 4 (the 100 um filter resistors),
+  so the pair's four gate stubs were some 130 um long each.
+- Fix: the `in` track just over the switch, Ccal and Cf, which reach it northwards; the
+  pair's gate stubs rise through the empty part of row 4 over the pair block, each kept
+  2 um from any other metal3. `in` now has 116 fF of wiring in all (31 fF to vss, 40 fF
+  to tail, 23 fF to d1; `signoff extract`, final layout); it crosses
+  amp_out nowhere, rst and rst_b only over the switch devices themselves (their own gate
+  bars, about 1.1 fF each), and in the channel only the pair's own tracks.
+
+## F17 — Charge gain under 15 mV/fC at ss_cold on the extracted core (open)
+- Seen: gain deck with its Ccal probe replaced by the element's value at the corner (the
+  extracted netlist renames the element), `signoff sim`, samples 0, extracted core:
+  16.69 mV/fC at tt against 17.26 on the schematic (no wire loads), and 14.75 mV/fC at
+  ss_cold against the 15 limit. The leakage ramp at the far end falls 8 % at tt (0.186
+  to 0.171 mV/us), so the feedback capacitance seen by `in` grew by about 4.5 fF.
+- Cause: Magic extracts 2.6 fF between the plates of the kit's generated 5 um MIM beside
+  the device itself (measured on the generated Cf cell alone: 2.59 fF), so Cf reads about
+  55 fF and Ccal about 52.6 fF; the switch and the wiring add about 1 fF between `in`
+  and amp_out (3.8 fF in all, `signoff extract`).
+- Fix (not yet applied): draw Cf smaller by the extracted fringe (about 4.88 um for a
+  3 % lower total) and re-centre the window over the corners on the extracted core, with
+  the gain and linearity decks reading Ccal in a way that survives extraction.
+
+## F18 — ENC over the 40 e stretch on the extracted core; bias lines beside n1
+- Seen: core_enc (estimate from .noise) 36.8 e at tt on the schematic (no wire loads)
+  against 40.2 e on the first extracted layout, 43.9 against 50.5 e at ff_hot; the whole
+  IP's enc at tt 40.48 e on it, over the 40 e stretch row (the 80 e row holds at every
+  corner). Grouping the extracted devices by their nets: the vcn source (XMbcn) gives
+  20.9 e at ff_hot (14.2 e on the schematic), the pair 31 e, the resistors 22 e.
+- Cause, in part: the m4 tracks of vcn, vcp and vbt ran beside n1, the first stage's
+  high-impedance output (12 fF more from vcn to n1 than to x), and the spine kept the
+  same order.
+- Fix: n1 and x between vdd, amp_out and vss in both channels and in the spine, their
+  stubs 1 um from others: vcn couples 18.8 and 19.1 fF to n1 and x (the cascodes' own
+  overlap). core_enc is then 40.0 e at tt, 35.2 at ss_cold, 49.7 at ff_hot, and the whole
+  IP's enc 40.26 e at tt, still over the stretch. The rest (the vcn source's noise reaching
+  the output through the folding nodes, 14 e already on the schematic) is the amplifier's
+  bias design, not the layout's.
