@@ -91,13 +91,13 @@ $(LAYOUT_GDS): layout/csa_core.tcl
 	 if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then \
 	     grep -B2 -A2 '^Error' build/layout/magic.log; echo "layout: Magic failed (build/layout/magic.log)" >&2; rm -f $@; exit 1; fi; \
 	 grep '^csa_core:' build/layout/magic.log; \
-	 printf 'layout: Magic built %s in %.1f s\n' $@ $$(echo "$$t1 - $$t0" | bc)
+	 printf 'layout: Magic built %s in %.1f s\n' $@ $$(awk "BEGIN{print $$t1 - $$t0}")
 
 layout-png: $(LAYOUT_GDS)
 	@t0=$$(date +%s.%N); \
 	 $(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/csa_core_layout.png; \
 	 t1=$$(date +%s.%N); \
-	 printf 'layout-png: doc/csa_core_layout.png in %.1f s\n' $$(echo "$$t1 - $$t0" | bc)
+	 printf 'layout-png: doc/csa_core_layout.png in %.1f s\n' $$(awk "BEGIN{print $$t1 - $$t0}")
 
 clean:
 	rm -rf build spec

@@ -1,17 +1,16 @@
 gain: charge gain at the far end of the cable, per charge that flowed through Ccal
 * The whole IP (benches/include/harness.sp).  The reset is closed from the start and opens
 * at 1 us; the detector leakage (10 pA drawn out of `in`) is on.  At 6 us, 5 us after the
-* opening, the calibration source falls in 5 ns by 10 fC / Ccal, with Ccal the kit
-* element's value at this corner and sample (0.2 V at 50 fF; 0.17-0.23 V over the cap
-* corners), so that 10 fC of read charge flows whatever the corner (DR8: a falling step
-* injects read charge, which moves the output up).
+* opening, the calibration source falls in 5 ns by 10 fC / Ccal, with Ccal measured at
+* this corner and sample by benches/include/ccal_probe.sp (the capacitance from `cal` to
+* `in`, schematic or extracted; 0.2 V at 50 fF, 0.17-0.23 V over the cap corners), so that
+* 10 fC of read charge flows whatever the corner (DR8: a falling step injects read charge,
+* which moves the output up).
 *
 * gain_mv_fc = far-end step 1.5 us after the step / charge that really flowed through Ccal.
-*   charge: the integral of Ccal's own current (the kit capacitor's element, c0 = in,
-*     c1 = cal: positive from `in` to `cal`, i.e. read charge) from 50 ns before the step
-*     to the measurement, taken exactly as C x the change of v(in) - v(cal); finite loop
-*     gain leaves `in` moving a little, so this differs from 50 fF x 0.2 V, and Ccal
-*     moves with the cap corner and its mismatch draw.
+*   charge: Ccal x the change of v(in) - v(cal) from 50 ns before the step to the
+*     measurement; finite loop gain leaves `in` moving a little, so this differs from
+*     50 fF x 0.2 V, and Ccal moves with the cap corner and its mismatch draw.
 *   step: v(far) 1.5 us after the step, less the baseline extrapolated from the line
 *     through v(far) 2 us and 10 ns before the step (the leakage ramp, 10 pA / Cf x A_sf
 *     = 0.17 mV/us, plus any slow settling left from the opening).
@@ -29,14 +28,13 @@ Vrst rstsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 Vcal calsrc 0 pwl(0 {vcal_hi} {tstep} {vcal_hi} {tstep+5n} {vcal_hi-cal_dir*vcal_drop})
 * detector leakage, drawn out of `in`
 Ileak in 0 10p
+.include $ROOT/benches/include/ccal_probe.sp
 
-.save v(far) v(in) v(cal) v(calsrc) v(rstsrc) @c.xdut.xcore.xfb.xccal.c1[i]
+.save v(far) v(in) v(cal) v(calsrc) v(rstsrc)
 
 .control
 set num_threads=1
 * the step that puts 10 fC through this corner's Ccal
-op
-let ccal = @c.xdut.xcore.xfb.xccal.c1[capacitance]
 set ccals = "$&ccal"
 let drop = 10e-15 / ccal
 set drops = "$&drop"
@@ -54,18 +52,13 @@ let tq0 = gain_t_step - 50e-9
 let tm = gain_t_step + 1.5e-6
 let tb1 = gain_t_step - 2e-6
 let tb0 = gain_t_step - 10e-9
-* charge through Ccal: its element is a linear capacitor, so the integral of its current
-* is exactly C x the change of v(in) - v(cal), with C the element's own value at this
-* corner and sample.  The numerical integral of the current (printed beside it) carries
-* the solver's step error, about 0.6 % at these steps (0.06 % at 0.2 ns steps).
+* charge through Ccal: C x the change of v(in) - v(cal), C as measured by the probe
 meas tran gain_vin0 find v(in) at=$&tq0
 meas tran gain_vin1 find v(in) at=$&tm
 meas tran gain_vcal0 find v(cal) at=$&tq0
 meas tran gain_vcal1 find v(cal) at=$&tm
-meas tran gain_qint integ @c.xdut.xcore.xfb.xccal.c1[i] from=$&tq0 to=$&tm
 let ccal = $ccals
 let qfc = ccal * ((gain_vin1 - gain_vcal1) - (gain_vin0 - gain_vcal0)) * 1e15
-let qifc = gain_qint * 1e15
 let ccal_ff = ccal * 1e15
 * far-end step over the extrapolated baseline
 meas tran gain_vb1 find v(far) at=$&tb1
@@ -78,7 +71,6 @@ let slope_mv_us = slope * 1e-6 * 1e3
 let g = dvmv / qfc
 echo "gain_ccal_ff = $&ccal_ff"
 echo "gain_q_fc = $&qfc"
-echo "gain_q_integral_fc = $&qifc"
 echo "gain_step_mv = $&dvmv"
 echo "gain_leak_slope_mv_us = $&slope_mv_us"
 if qfc > 0 & dv > 0

@@ -2,12 +2,12 @@ linearity: far-end output against the charge through Ccal, 2 to 32 fC (INL and l
 * The whole IP (benches/include/harness.sp), one transient a step, each from a fresh
 * operating point with the reset closed; the reset opens at 1 us, the detector leakage
 * (10 pA drawn out of `in`) is on, and at 6 us the calibration source falls by
-* Q/Ccal in 5 ns, with Ccal the kit element's value at this corner and sample, so that
-* the charge that flows is Q at every corner (DR8: read charge, the output moves up).
+* Q/Ccal in 5 ns, with Ccal measured at this corner and sample by
+* benches/include/ccal_probe.sp (schematic or extracted), so that the charge that flows is
+* Q at every corner (DR8: read charge, the output moves up).
 * Steps of Q = 2 to 20 fC for the INL fit, and on to 32 fC for the swing.  Each step is measured as in benches/gain.sp:
-*   charge: the integral of Ccal's own current from 50 ns before the step to the
-*     measurement (positive for read charge), taken exactly as C x the change of
-*     v(in) - v(cal) of the kit element (a linear capacitor) at this corner;
+*   charge: Ccal x the change of v(in) - v(cal) from 50 ns before the step to the
+*     measurement (positive for read charge), Ccal as the probe measured it;
 *   output: v(far) 1.5 us after the step, less the baseline extrapolated from the line
 *     through v(far) 2 us and 10 ns before the step.
 * Written to linearity.txt in the run folder (nominal_fc = Q asked for, charge_fc, out_v) for
@@ -22,13 +22,12 @@ Vrst rstsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 Vcal calsrc 0 pwl(0 {vcal_hi} {tstep} {vcal_hi} {tstep+5n} {vcal_hi-vcal_drop})
 * detector leakage, drawn out of `in`
 Ileak in 0 10p
+.include $ROOT/benches/include/ccal_probe.sp
 
 .save v(far) v(in) v(cal) v(calsrc)
 
 .control
 set num_threads=1
-op
-let ccal = @c.xdut.xcore.xfb.xccal.c1[capacitance]
 set ccals = "$&ccal"
 echo nominal_fc charge_fc out_v > linearity.txt
 foreach q 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32

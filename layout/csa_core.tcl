@@ -363,7 +363,7 @@ set Xrow1 $X
 # so l is chosen for the schematic's total length
 set X $X0
 adv [res Rcp $r141 1.41 32.9   4 left:$X bot:$Y2 {vdd rcp} 2 5]
-adv [res Rcq $r285 2.85 30.7   1 left:$X bot:$Y2 {vcq vss} 2 5]
+adv [res Rcq $r285 2.85 20.2275 4 left:$X bot:$Y2 {vcq vss} 2 5]
 adv [res Rbn $r141 1.41 28.65  4 left:$X bot:$Y2 {sbn vss} 2 5]
 adv [res Rbt $r285 2.85 29.725 4 left:$X bot:$Y2 {sbt vss} 2 5]
 adv [res Rbc $r141 1.41 28.65  4 left:$X bot:$Y2 {sbc vss} 2 5]
@@ -403,7 +403,7 @@ adv [mos Mndb $nf1 0.42 0.15 1 left:$X bot:$Y4 {m rst_b m vss} 4 1 5]
 adv [mos Mpdb $pf1 0.42 0.15 1 left:$X bot:$Y4 {m rst m amp_out} 4 1 5]
 # Cf and Ccal side by side, same orientation, top plates on in
 adv [mim Ccal 4.85 left:[expr {$X+2.5}] bot:[expr {$Y4+6}] {in cal} 4]
-adv [mim Cf   4.97 left:[expr {$X+2.5}] bot:[expr {$Y4+6}] {in amp_out} 4]
+adv [mim Cf   4.75 left:[expr {$X+2.5}] bot:[expr {$Y4+6}] {in amp_out} 4]
 set Xrow4 $X
 
 # `in` has its own track just over the switch, Ccal and Cf: they reach it northwards and
