@@ -4,6 +4,8 @@
 #   make test    pytest, then `signoff run` on every configuration in signoff/, then the
 #                pending list; fails on a failed test or SIGNOFF FAIL
 #   make dcplan  operating points at ss_cold (DR4, DR5), recorded in doc/dcplan_ss_cold.txt
+#   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
+#                CI case (50 us power-off, trim write); recorded in doc/powerup.md
 # Both set up what they need: the reset controller (Icarus) and a Python environment
 # in build/venv with requirements.txt.  The sign-off tool `signoff` must be on PATH.
 
@@ -15,7 +17,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan powerup clean
 
 all: rtl venv
 
@@ -57,6 +59,33 @@ dcplan: rtl venv
 	@test $$(grep -c '^dc_' doc/dcplan_ss_cold.txt) -eq $$(grep -c '^echo "dc_' benches/dcplan.sp) || \
 	    { echo "dcplan: the run log lacks some of the deck's figures" >&2; exit 1; }
 	cat doc/dcplan_ss_cold.txt
+
+# Each signoff sim runs PU_J simulations at a time (default 2); a missed row is recorded, not
+# hidden: the doc gets every line that signoff prints, and the target fails after writing it.
+PU_RAMPS := tr=1u,10u,100u,200u,1m
+PU_J     ?= 2
+powerup: venv
+	@mkdir -p build
+	@rc=0; \
+	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
+	    --at $(PU_RAMPS) --at toff=0 --at tw=0 -j $(PU_J) --out build/powerup-ramps \
+	    > build/powerup-ramps.log 2>&1 || rc=1; \
+	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
+	    -j $(PU_J) --out build/powerup-cycle > build/powerup-cycle.log 2>&1 || rc=1; \
+	 { echo "# Power-up bench: the output of 'make powerup'"; echo; \
+	   echo "Figures from the schematic (the last line of each block below names the netlists used)."; \
+	   echo "Run on $$(date -u '+%Y-%m-%d %H:%M UTC') from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches || echo ' with uncommitted changes to ip/ or benches/')."; \
+	   echo "benches/powerup.sp through signoff sim; figures as the deck prints them; rows of"; \
+	   echo "signoff/alfchargepreamp.toml (powerup_*). Exit status of the two commands: $$rc (0: both passed)."; \
+	   echo; echo "## Ramps: tr = 1 us, 10 us, 100 us, 200 us, 1 ms; no power-off, no trim write"; echo; \
+	   echo "Row powerup_trim_close has no figure in these runs: they have no trim write."; echo; \
+	   echo '```'; echo "signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot --at $(PU_RAMPS) --at toff=0 --at tw=0"; \
+	   cat build/powerup-ramps.log; echo '```'; echo; \
+	   echo "## CI case: 10 us ramp, 50 us power-off, 10 us ramp, trim write (one LSB)"; echo; \
+	   echo '```'; echo "signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot"; \
+	   cat build/powerup-cycle.log; echo '```'; \
+	 } > doc/powerup.md; \
+	 cat doc/powerup.md; exit $$rc
 
 clean:
 	rm -rf build spec

@@ -28,7 +28,7 @@ Ileak in 0 10p
 .control
 set num_threads=1
 op
-let ccal = @c.xdut.xcore.xccal.c1[capacitance]
+let ccal = @c.xdut.xcore.xfb.xccal.c1[capacitance]
 set ccals = "$&ccal"
 echo nominal_fc charge_fc out_v > linearity.txt
 foreach q 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32

@@ -5,7 +5,8 @@ startup -- power-up of the whole IP: master current and vcm after a 10 us supply
 * Prints, in us from the moment vdd reaches 90 % of {vdd}:
 *   startup_us     until imon stays within 5 % of its final value (0 if it already is),
 *   vcm_settle_us  until vcm stays within 1 mV of its final value (0 if it already is),
-*   byp_open_us    when the vcm filter bypass opens (byp's last fall),
+*   byp_open_us    when the filter bypasses open (byp, from master_bias's bias-valid
+*                  timer: its last fall),
 * and the final imon_ua and vcm_v (taken at the end of the run, 60 us), vcm_hold_mv (vcm less
 * the R_ref tap vcmr at the end: the offset that the bypass opening left on the filter,
 * which decays only with R_f*C_f, about 0.1 s), trim_code (from the search).
@@ -17,7 +18,7 @@ Ecal calsrc 0 vdd 0 {0.9/vdd}
 Erst rstsrc 0 vdd 0 1
 * the trim procedure first (.op runs only): the run then starts at the trimmed code
 .include $ROOT/benches/include/trim_search.sp
-.save v(vdd) i(vimon) v(xdut.vcm) v(xdut.xbias.xcore.byp) v(xdut.xbias.xcore.vcmr)
+.save v(vdd) i(vimon) v(xdut.vcm) v(xdut.byp) v(xdut.xbias.xcore.vcmr)
 .control
 set num_threads=1
 tran 10n 60u 0 50n uic
@@ -33,7 +34,7 @@ let ierr = abs(imon/imon_end - 1)
 let verr = abs(vcm - vcm_end)
 meas tran t_imon when ierr=0.05 cross=last
 meas tran t_vcm when verr=1m cross=last
-meas tran t_byp when v(xdut.xbias.xcore.byp)=$&vhalf fall=last
+meas tran t_byp when v(xdut.byp)=$&vhalf fall=last
 let startup_us = 1e6*(t_imon - t90)
 let vcm_settle_us = 1e6*(t_vcm - t90)
 if startup_us < 0

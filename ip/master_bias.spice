@@ -1,17 +1,21 @@
 * master_bias -- regulated V-to-I reference, 5-bit trimmed current outputs, quiet vcm.
 * alfchargepreamp, SKY130A. Ports:
-*   vref   0.50 V reference input (bench drives it from 1 kOhm); only OTA gates.
-*   t0..t4 trim logic pins (0 / vdd), code = sum t_i 2^i; only nfet gates.
+*   vref   0.50 V reference input (bench drives it from 1 kOhm); gates only (OTA and the
+*          two bias-valid comparators).
+*   t0..t4 trim logic pins (0 / vdd), code = sum t_i 2^i; gates, and each a 0.4 pF delay
+*          capacitor through 560 kOhm (trim-write detector); no DC load.
 *   imon ib_csa ib_sf ib_hi ib_lo : each SOURCES I_ref*(16+code)/32 out of the pin
 *          (I_ref = vref/R_ref = 10 uA nominal) into the load's nfet diode (0.4-0.8 V),
 *          imon into 0.9 V.
-*   byp    high while the bias is not yet valid: closes the vcm bypass here and the
-*          tail and follower filter bypasses (csa_core, source_follower).
+*   byp    high while the bias is not yet valid (supply under 3*vref, fb more than
+*          ~5 % under vref, or a trim write) and ~5 us after: closes the vcm bypass
+*          here and the tail and follower filter bypasses (csa_core, source_follower).
 *   vcm    0.28 V = vref*14/25, a tap on R_ref, RC filtered (R_f 5-15 GOhm, C_f 20 pF:
 *          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
-* Structure: master_bias = master_bias_ota + master_bias_core; the split lets the
-* stability bench (benches/stab_bias.sp) rebuild the exact V-to-I loop with an
-* injection point between core pin fb and the OTA's fb input.
+* Structure: master_bias = master_bias_ota + master_bias_core + master_bias_valid; the
+* split lets the stability bench (benches/stability.sp) rebuild the exact V-to-I loop
+* with an injection point between core pin fb and the OTA's fb input. master_bias_valid
+* (bias-valid condition and the one bypass timer) loads that loop with gates only.
 * Mismatch: every group of unit copies carries mult = m, so its Vth draw is that of
 * its whole area; devices that must match one another are separate instances.
 
@@ -41,8 +45,8 @@ XMpre vdd kick o1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 .ends master_bias_ota
 
 * ---------------------------------------------------------------------------
-* Core: pass device, R_ref (with the vcm tap), trim DAC, output mirror, vcm filter,
-* start-up and the vcm bypass timer. Supply current 87 uA at tt, code 16 (50 of it into
+* Core: pass device, R_ref (with the vcm tap), trim DAC, output mirror, vcm filter and
+* its bypass (gate byp, from master_bias_valid), start-up. Supply current 87 uA at tt, code 16 (50 of it into
 * the five outputs).
 * Unit current cell: pfet_01v8 W=1 L=4 at I_ref/32 = 0.31 uA (gm/I ~ 10/V; sigma(Vth)
 * 2.9 mV: DNL under 0.3 LSB in 30 mismatch samples). Pass = 32 units. Trim: 16 fixed units
@@ -78,7 +82,12 @@ XRref21 rr21 rr22 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
 XRref22 rr22 rr23 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
 XRref23 rr23 rr24 vss sky130_fd_pr__res_high_po W=1.41 L=7.48
 XRref24 rr24 vss vss sky130_fd_pr__res_high_po W=1.41 L=7.48
-* trim DAC: units into the summing node s through nfet switches (gates = logic pins)
+* trim DAC: units into the summing node s through nfet switches (gates = logic pins).
+* Headroom: a switch conducts its unit current only with V_GS = vdd - s well above its
+* body-effected threshold. With nfet_01v8 summing devices (s = 0.76 V at ss/-40C) the units
+* left saturation below vdd = 1.6 V (imon 5.7 uA at 1.5 V): a supply still rising past
+* 1.5 V moved every output. With nfet_01v8_lvt summing devices s = 0.65 V and imon is
+* within 1 % of its final value from 1.5 V (ss/-40C, .op sweep of master_bias alone).
 XMu16f uf vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; 16 fixed units = I_ref/2
 XMsf s vdd uf vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; always-on switch, matches the switched ones
 XMu0 u0 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; bit 0: 1 unit(s)
@@ -91,8 +100,8 @@ XMu3 u3 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMs3 s t3 u3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 ; switch, on for t3=1
 XMu4 u4 vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; bit 4: 16 unit(s)
 XMs4 s t4 u4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 ; switch, on for t4=1
-XMsum s s vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 ; summing diode, 5-15 uA (L=4: low CLM error between diode and sink)
-XMsnk vpc s vss vss sky130_fd_pr__nfet_01v8 W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 ; 1:1 sink into the output diode; its error is common to all outputs (trimmed)
+XMsum s s vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 ; summing diode, 5-15 uA (L=4: low CLM error between diode and sink); lvt: s at 0.65 V, not 0.76 V, at ss/-40C
+XMsnk vpc s vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 ; 1:1 sink into the output diode; its error is common to all outputs (trimmed)
 * output mirror: pfet_01v8_lvt mains W=40 L=8 (W*L = 320 um2: sigma(Vth) 0.6 mV, gm/I ~ 6/V,
 * so two outputs match to ~0.5% sigma) with lvt cascodes W=20 L=1 (weak inversion, low V_SG).
 * (A first cut had W=10 L=2 lvt mains: 2-4% between outputs.) Self-biased high-swing
@@ -145,33 +154,20 @@ XMr11 rf10 gpr rf11 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.
 XMr12 rf11 gpr vcm vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XCf vcm vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 ; 20 pF filter cap, bottom plate on vss
 XMbyp vcm byp vcmr vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; bypass, isolated p-well (deep n-well) at vcmr; min size for small charge injection
+XMbk byp vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; off device (gate at vss): its drain junction is byp's DC path where this subcircuit runs without master_bias_valid (the V-to-I loop copy of the stability bench), so byp rests low there (bypass open); in use it leaks pA against the inverter that drives byp
 * start-up: while less than ~2 uA flows in the summing diode, a weak pull-up (< 1 uA)
-* holds su high; two inverters make it the full-swing kick, which pulls vg down (Msu),
-* lifts o1 in the OTA (Mpre) and clears the bypass timer. Once s carries current, Msen
+* holds su high; two inverters make it the full-swing kick, which pulls vg down (Msu)
+* and lifts o1 in the OTA (Mpre). Once s carries current, Msen
 * pulls su to ~0 (0.02-0.08 V at code 0..16, every corner) and kick is low.
 XMpu1 pu1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; weak pull-up, 3 x L=8 in series: < 1 uA at ff
 XMpu2 pu2 vss pu1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XMpu3 su vss pu2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMsen su s vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; sense: 1/5 of the summing diode's W/L
+XMsen su s vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; sense: 1/5 of the summing diode's W/L, same type
 XMk0 skb su vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; two inverters square su up: kick is a full-swing
 XMk1 skb su vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; logic level, high while the bias is off
 XMk2 kick skb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XMk3 kick skb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 XMsu vg kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; start-up kick on vg
-* bypass timer: a small copy of the output current (~100 nA) charges Ct (1.25 pF) to the
-* first inverter's threshold in ~10 us; kick clears Ct while the start-up is active; three
-* inverters make a clean edge: byp high (bypass closed) until tm crosses the threshold.
-* With a 10 us supply ramp the bypass opens 5-11 us after vdd reaches 90%, 3-7 us after
-* imon and vcm have settled.
-XMtm tm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; ~1/95 of an output: ~100 nA timer current
-XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 ; 1.25 pF
-XMclr tm kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clears Ct during start-up
-XMin0 i1 tm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMip0 i1 tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMin1 i2 i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMip1 i2 i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-XMin2 byp i2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMip2 byp i2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 * wire-load estimates (schematic only; dropped once drawn)
 Cw_fb   fb   vss 10f  $ wire-load estimate (R_ref string)
 Cw_vg   vg   vss 20f  $ wire-load estimate (gate line of the unit array)
@@ -184,7 +180,134 @@ Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 .ends master_bias_core
 
 * ---------------------------------------------------------------------------
+* Bias-valid condition and the one bypass timer (drives byp for the whole IP).
+* valid = supply in range AND master current regulated AND no trim write; while it is
+* false the timer capacitor Ct is held at 0 and byp is high (every filter bypass closed);
+* once it is true, Ct charges from a unit copy of the pass device and byp falls when tm
+* crosses the first inverter's threshold, a few us later. Each condition clears Ct through
+* its own nfet, so any one of them closes the bypasses again and restarts the timer.
+* - supply: vdd/3 (res_high_po divider, ratio set by unit count) against vref; true above
+*   vdd = 3*vref = 1.5 V (the supply range is 1.62-1.98 V).
+* - regulation: fb (= I_ref*R_ref) against vref with a built-in offset (the vref side of
+*   the pair is twice as wide): true while fb > vref - n*V_T*ln2, estimated 18-28 mV
+*   (3.6-5.5 %, weak inversion) from -40 to 85 C: the master current within a few % of
+*   its final value; the pair's offset (sigma 3.8 mV) and the OTA's (2.7 mV) stay inside it.
+* - trim write: each pin t_i against a copy delayed by R_d*C_d (~0.2 us); while they
+*   differ, a series nfet pair pulls tw_b low (pseudo-nmos wired NOR): any change of the
+*   code closes the bypasses and restarts the timer, so the filters follow the new current.
+* Each comparator is a 5-transistor stage (pfet_01v8_lvt pair with its n-well at the common
+* source, as the OTA: vref = 0.5 V) with a tail copied from vg (one unit, I_ref/32), into an
+* nfet common-source stage whose load is a weak pull-up (three L=8 pfets in series, < 1 uA):
+* with no master current (vg at vdd) every tail is off, the first stages sit low and the
+* pull-ups hold both x nodes high, so the condition reads false until the bias runs.
+* The timer's current is a unit copy of the pass device, so it runs only with the bias.
+* Loads the reference loop with gate capacitance only: one W=2 L=8 lvt gate on fb (tens of
+* fF, next to R_ref's 50 kOhm: a pole above 30 MHz against the loop's 1 MHz crossover), one
+* unit gate per tail and the timer on vg (next to 112 unit gates), two gates on vref.
+.subckt master_bias_valid vref fb vg t0 t1 t2 t3 t4 byp vdd vss
+* supply divider: 3 x 200 kOhm (res_high_po W=0.35 L=215), 3 uA at 1.8 V; vdv = vdd/3
+XRdv0 vdd dv1 vss sky130_fd_pr__res_high_po W=0.35 L=215
+XRdv1 dv1 vdv vss sky130_fd_pr__res_high_po W=0.35 L=215
+XRdv2 vdv vss vss sky130_fd_pr__res_high_po W=0.35 L=215
+* supply comparator: os high when vdv > vref; xs low (valid) then
+XMst st vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; tail: one unit, 0.31 uA
+XMsa sd vdv st st sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; pair as the OTA's: sigma(Vth) 2.7 mV each, so 3.8 mV of offset, 11 mV of supply trip point
+XMsb os vref st st sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMsm sd sd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; mirror load
+XMso os sd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMsx xs os vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; gain stage: > 1 uA once os is up, so it beats the pull-up
+XMsu1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; weak pull-up: xs high (not valid) by default
+XMsu2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMsu3 xs vss su2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* regulation comparator: orr high when fb > vref - n*V_T*ln2; xr low (valid) then
+XMrt rt vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; tail: one unit, 0.31 uA (pair in weak inversion)
+XMra rd fb rt rt sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; fb side, one device
+XMrb1 orr vref rt rt sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; vref side, two devices: the 2:1 offset
+XMrb2 orr vref rt rt sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMrm rd rd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; mirror load
+XMro orr rd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMrx xr orr vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; gain stage
+XMru1 ru1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; weak pull-up: xr high by default
+XMru2 ru2 vss ru1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMru3 xr vss ru2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* trim-write detector: per bit, R_d (res_high_po W=0.35 L=600, 560 kOhm) into C_d (MIM
+* 14 x 14 um, 0.4 pF): td_i follows t_i with tau ~0.2 us, so a write pulls tw_b low for
+* 0.15-0.3 us, far longer than the clear needs to empty Ct; tdb_i = not td_i, tb_i = not t_i.
+* Rising edge: t_i and tdb_i both high; falling edge: tb_i and td_i both high.
+XRd0 t0 td0 vss sky130_fd_pr__res_high_po W=0.35 L=600
+XCd0 td0 vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XMnd0 tdb0 td0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpd0 tdb0 td0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMnb0 tb0 t0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpb0 tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMwr0 tw_b t0 wr0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwr0b wr0 tdb0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf0 tw_b tb0 wf0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf0b wf0 td0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XRd1 t1 td1 vss sky130_fd_pr__res_high_po W=0.35 L=600
+XCd1 td1 vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XMnd1 tdb1 td1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpd1 tdb1 td1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMnb1 tb1 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpb1 tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMwr1 tw_b t1 wr1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwr1b wr1 tdb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf1 tw_b tb1 wf1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf1b wf1 td1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XRd2 t2 td2 vss sky130_fd_pr__res_high_po W=0.35 L=600
+XCd2 td2 vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XMnd2 tdb2 td2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpd2 tdb2 td2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMnb2 tb2 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpb2 tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMwr2 tw_b t2 wr2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwr2b wr2 tdb2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf2 tw_b tb2 wf2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf2b wf2 td2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XRd3 t3 td3 vss sky130_fd_pr__res_high_po W=0.35 L=600
+XCd3 td3 vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XMnd3 tdb3 td3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpd3 tdb3 td3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMnb3 tb3 t3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpb3 tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMwr3 tw_b t3 wr3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwr3b wr3 tdb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf3 tw_b tb3 wf3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf3b wf3 td3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XRd4 t4 td4 vss sky130_fd_pr__res_high_po W=0.35 L=600
+XCd4 td4 vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XMnd4 tdb4 td4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpd4 tdb4 td4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMnb4 tb4 t4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMpb4 tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMwr4 tw_b t4 wr4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwr4b wr4 tdb4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf4 tw_b tb4 wf4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwf4b wf4 td4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMwu tw_b vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; pseudo-nmos pull-up, ~2 uA: the series pairs (~100 uA) win
+XMntw tw tw_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; tw high during a trim write
+XMptw tw tw_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+* timer: a unit copy of the pass device (I_ref/32 = 0.31 uA) charges Ct (MIM 29 x 29 um,
+* 1.7 pF) to the first inverter's threshold (~vdd/2) in ~5 us; three clears, one per
+* condition; three inverters make a clean edge: byp high until tm crosses.
+XMtm tm vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; timer current, one unit
+XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 ; 1.7 pF
+XMcs tm xs vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: supply out of range
+XMcr tm xr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: master current not regulated
+XMcw tm tw vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: trim write (empties Ct in ~20 ns of the 0.15-0.3 us pulse)
+XMin0 i1 tm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMip0 i1 tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMn1 i2 i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMp1 i2 i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+XMn2 byp i2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMp2 byp i2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+Cw_tm tm vss 5f  $ wire-load estimate
+Cw_byp byp vss 50f  $ wire-load estimate (route to csa_core and the follower)
+.ends master_bias_valid
+
+* ---------------------------------------------------------------------------
 .subckt master_bias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
 Xota vref fb vg kick vdd vss master_bias_ota
 Xcore fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss master_bias_core
+Xvalid vref fb vg t0 t1 t2 t3 t4 byp vdd vss master_bias_valid
 .ends master_bias

@@ -26,7 +26,8 @@ XRf4  rf3 rf4 vss sky130_fd_pr__res_high_po W=0.35 L=1000
 XRf5  rf4 pbf vss sky130_fd_pr__res_high_po W=0.35 L=1000
 XMcf  vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=240 L=20 nf=1 ad=70 as=70 pd=481 ps=481
 * power-up bypass of the filter: closed while byp (from master_bias) is high
-XMfb  pbf byp pb  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W=2 (not 0.42), as in csa_amp: enough conductance at ff_hot, where pb sits 1 V up
+XMfb  pbf byp pb  vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * current source: W/L = 1000/0.5 (the widest single device the models bin) puts it in
 * moderate inversion, V_DSAT about 0.1 V
 XMcs  out pbf vdd vdd sky130_fd_pr__pfet_01v8 W=1000 L=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058

@@ -200,7 +200,7 @@ def test_enc_signal_peak_is_q_over_e_cf_and_sign_free():
 
 
 PAIR = "m.xdut.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8"    # ngspice: onoise.<MOS>.<gen>
-RS = "r.xdut.xcore.xrst.xrs.rbody"                        # ngspice: onoise_<R>_<gen>
+RS = "r.xdut.xcore.xfb.xrst.xrs.rbody"                        # ngspice: onoise_<R>_<gen>
 
 
 def test_enc_groups_both_orders(tmp_path):

@@ -108,6 +108,9 @@ Both set up what they need on a fresh machine: the reset controller is compiled 
 Icarus (`make rtl`), and a Python environment with `requirements.txt` is made in
 `build/venv`. CI (`.ci/run`) installs what the machine lacks and runs `make test`.
 `make dcplan` records the operating points at ss_cold (DR4, DR5) in `doc/dcplan_ss_cold.txt`.
+`make powerup` runs the power-up bench (supply ramps of 1 us to 1 ms, and the CI case: a
+50 us power-off and a trim write) at the three corners and records its output, misses
+included, in `doc/powerup.md` (about 25 minutes on two cores).
 
 ## Layout of the repository
 

@@ -127,3 +127,71 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
   the reset. With gmin at 1e-15 S the junctions on `in` then leak about 3 fA at tt and
   1.2 pA at ff_hot, mostly from the nfets.
+
+## Power-up, power cycles and trim changes (design review R6)
+
+### F11 — Filter bypass timers that nothing cleared
+- Seen: powerup bench (benches/powerup.sp, tt, schematic) on commit 5267ea3, whose
+  csa_amp and source_follower had their own bypass timers: after a 50 us power-off and a
+  10 us ramp the csa_amp tail bypass opened 1.5 us after the supply was back, and held
+  the tail 12.2 % off its settled value (follower 1.1 %, vcm 1.3 mV); a trim write never
+  closed a bypass (the run has no `byp_close_us`). On the next tree (one `byp` from
+  master_bias's vcm timer, cleared only by the start-up kick) the bypass opened 3.5 us
+  after the supply returned and a trim write again left it open.
+- Cause: each timer capacitor was cleared only by a start-up event (or never); a supply
+  that collapses leaves it at 0.3-0.5 V (junction clamp), a slow ramp starts it at about
+  1 V, and a trim write does not touch it.
+- Fix: one timer in master_bias (subcircuit master_bias_valid), held at 0 while any of
+  three conditions is false: supply above 3*vref = 1.5 V (divider against vref), fb
+  within n*V_T*ln2 (18-28 mV) of vref, no trim write (each pin against a copy delayed
+  ~0.2 us). Its current is a unit copy of the pass device. The CI case (10 us ramp, 50 us
+  off, 10 us ramp, then a one-LSB trim write) now gives at tt: bypass open 13.5 us after
+  the last ramp starts, closed 0.02 us after the write and open again 4.2 us later; tail
+  0.055 %, follower 0.064 %, vcm 0.077 mV; at most 0.075 %, 0.085 % and 0.077 mV over the
+  three corners (schematic, `make powerup`: doc/powerup.md).
+- A first trim-write detector with a 60 ns delay (R_d 280 kOhm, C_d 0.2 pF) gave a pulse
+  that a 35 ns time step stepped over: Ct was left at 0.67 V and the bypass opened again
+  0.4 us after the write. The delay is now R_d 560 kOhm into 0.4 pF (pulse 0.15-0.3 us),
+  and the bench's write has a PWL corner, so the simulator steps onto it.
+
+### F12 — Master current 43 % low at 1.5 V at ss_cold (trim DAC headroom)
+- Seen: powerup bench, 1 ms ramp at ss_cold: the bypass opened at vdd = 1.51 V with imon
+  at 5.9 uA (10.0 final) and fb already regulated (0.4999 V); tail and follower errors
+  34 % once the supply reached 1.62 V.
+- Cause: the DAC's nfet switches (gate at vdd, source at the summing node s = 0.76 V at
+  ss/-40C) need vdd - s above their body-effected threshold; below vdd = 1.6 V the unit
+  sources fall into triode (.op sweep of master_bias at ss_cold: imon 3.5 / 5.7 / 8.6 /
+  10.0 uA at 1.45 / 1.5 / 1.55 / 1.6 V). The regulation check cannot see it: the loop
+  regulates, the DAC after it does not deliver.
+- Fix: the summing diode, its sink and the start-up sense are nfet_01v8_lvt: s = 0.65 V,
+  imon 9.71 / 9.92 / 9.97 / 10.03 uA at 1.45 / 1.5 / 1.55 / 1.62 V (same sweep).
+
+### F13 — Tail bypass too weak at ff_hot
+- Seen: `make powerup`, 1 us ramp at ff_hot: the bypass opened 5.4 us after the ramp
+  started with vbtf 1.1 mV behind vbt, about 1 % of the tail current, decaying with the
+  filter (the bench then read 1.28 %: its replica gates, fed straight from ideal sources, also
+  carried the integration's ringing; they are now fed through 10 kOhm).
+- Cause: the bypass nfet (W=0.42 L=0.15) sees vbt at 1.0 V, so little overdrive with its
+  body at vss; its on-resistance with the 40 pF gate capacitor was still a few us.
+- Fix: both filter bypasses (csa_amp XMfb, source_follower XMfb) W=2: tail 0.13 %,
+  follower 0.08 % in `make powerup` (doc/powerup.md).
+
+### F14 — Slow ramps at ss_cold: the tail bias still moves after the bypass opens (open)
+- Seen: `make powerup` at ss_cold (doc/powerup.md): tail error 2.06 % with a 200 us ramp
+  and 4.60 % with a 1 ms ramp (limit 1 %); follower 0.43 and 0.64 %. Every other ramp
+  (1 us to 1 ms at tt and ff_hot, 1 to 100 us at ss_cold) stays under 0.31 % (tail) and
+  0.83 % (follower). The bypass opens at vdd = 1.51 V, while
+  the supply still rises to 1.62 V.
+- Cause: csa_amp's tail-bias generator is not final below the corner's own supply: at
+  ss_cold XMbt (the nfet that pulls 20 uA from the tail-bias diode, over 13 kOhm) has
+  V_DS = 0.05 V at vdd = 1.51 V and 0.15 V at 1.62 V, so V_SG of the diode moves 2-3 mV
+  after the opening; the filter holds the old value (the tail, near triode there, turns
+  3 mV into 4.6 %) and lets it go with its ~200 us time constant. Putting the filter
+  resistors' body at vdd instead of vss (a scratch run) changed nothing (4.9 %): the lag
+  is the bias moving, not the resistor's capacitance.
+- Not fixed: master_bias cannot know csa_amp's headroom. A supply threshold near 1.6 V
+  leaves 20 mV at ss_cold against a comparator offset of ~11 mV (sigma) of supply; a
+  supply-still-rising detector that sees 1.6 mV/us delays the opening after a fast ramp
+  by ~20 us (the function bench releases the reset 10 us after the supply is up). The fix
+  belongs in csa_amp: XMbt with more V_DS at 1.5 V (less degeneration drop, or vbt
+  higher), so that its bias is final from the 1.5 V at which the bypass may open.

@@ -16,3 +16,9 @@ estimates from .noise.
 | DR6 — vcm takes milliseconds to settle after power-up | `startup` bench: `vcm_settle_us`; `function`: amp_out drift in the 10 us after the first opening, beyond the leakage ramp | vcm within 1 mV 4.3 us (tt), 5.8 us (ss_cold), 1.7 us (ff_hot) after vdd reaches 90 %; drift 0.15 / -0.13 / 0.76 mV (tt / ss_cold / ff_hot), limit 1 mV, with rst_n released 10 us after the supply is up. The same check found the tail-bias filter's drift (doc/failures.md F6): closed |
 | DR7 — an edge-triggered controller can lock the channel out | `function` cases "step during a hold-off" and "power-up"; the logic bench | function: the hold-off case fires again at the hold-off's end, and the power-up case holds the switch closed until one pulse after release, at every corner (0 errors). The logic bench of reset_ctrl is not built yet (signoff/pending): open in the logic bench |
 | DR8 — the bench models gave the wrong charge sign | tests of the measurement code with a swapped sign (`tests/test_measure.py`: `test_linearity_negative_sign_fails`, `test_rise_falling_step_fails`, `test_reset_without_read_charge_signal_fails`; `tests/test_measure_function.py::test_gain_factor_two_and_sign`); the gain bench's own check | a swapped sign fails in every test named; the gain bench prints no figure for a rising calibration step (`--at cal_dir=-1`, run while it was written); detector leakage drawn out of `in`, read charge from a falling step: closed |
+
+## Draft rows (power-up)
+
+| finding | shown by | result at this landing |
+|---|---|---|
+| R6 — a slow supply ramp leaves vcm frozen far from its tap; bypass timers that nothing clears; a trim change filtered with no bypass | `powerup` bench (benches/powerup.sp, whole IP through the harness, trimmed by benches/include/trim_search.sp), rows `powerup_vcm`, `powerup_tail`, `powerup_follower`, `powerup_amp_out_low`, `powerup_amp_out_high`, `powerup_trim_close` in CI on its default case (10 us ramp, 50 us off, 10 us ramp, one-LSB trim write); `make powerup` (doc/powerup.md): ramps of 1 us, 10 us, 100 us, 200 us and 1 ms at tt, ss_cold, ff_hot; the same deck on commit 5267ea3 (csa_amp's own bypass probed) | One timer in master_bias (master_bias_valid), held clear while the supply is under 3*vref (1.5 V), fb is more than ~5 % under vref, or a trim pin changes. CI case, schematic, three corners: vcm within 0.077 mV of vcmr, tail within 0.075 %, follower within 0.085 %, amp_out 0.2795-0.2800 V, bypass closed 0.016-0.034 us after the trim write and open again 3.6-4.6 us later. On 5267ea3 the same case at tt gives tail 12.2 %, follower 1.1 %, vcm 1.3 mV after the power-off, and the trim write never closes the bypass (the run is void). Ramps: 13 of 15 cases within 0.31 % (tail), 0.83 % (follower), 0.49 mV (vcm); 1 ms at ff_hot (the R6 case that sat at 0.144 V) now 0.15 % / 0.44 % / 0.47 mV, amp_out 0.2795-0.2800 V. Open: ss_cold with 200 us and 1 ms ramps, tail 2.06 % and 4.60 % (limit 1 %): csa_amp's tail-bias generator still moves between 1.5 and 1.62 V (doc/failures.md F14) |
