@@ -5,7 +5,8 @@ startup -- power-up of the whole IP: master current and vcm after a 10 us supply
 * Prints, in us from the moment vdd reaches 90 % of {vdd}:
 *   startup_us     until imon stays within 5 % of its final value (0 if it already is),
 *   vcm_settle_us  until vcm stays within 1 mV of its final value (0 if it already is),
-*   byp_open_us    when the vcm filter bypass opens (byp's last fall),
+*   byp_open_us    when the filter bypasses open (byp, from master_bias's bias-valid
+*                  timer: its last fall),
 * and the final imon_ua and vcm_v (taken at the end of the run, 60 us), vcm_hold_mv (vcm less
 * the R_ref tap vcmr at the end: the offset that the bypass opening left on the filter,
 * which decays only with R_f*C_f, about 0.1 s), trim_code (from the search).

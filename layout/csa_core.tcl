@@ -389,7 +389,7 @@ foreach k {1 2 3 4 5} {
     adv [res Rf$k $r035 0.35 100.3 10 left:$X bot:$Y4 [list $prev $nx] 4 5]
     set prev $nx
 }
-adv [mos Mfb $nf1 0.42 0.15 1 left:$X bot:$Y4 {vbtf byp vbt vss} 4 1 5]
+adv [mos Mfb $nf1 2 0.15 1 left:$X bot:$Y4 {vbtf byp vbt vss} 4 1 5]
 # Miller capacitor, 31 x 31 um: top plate n1, bottom plate amp_out
 adv [mim Cc 31 left:[expr {$X+2.5}] bot:[expr {$Y4+6}] {n1 amp_out} 4]
 # reset switch: series resistor, transmission gate and its half-size dummies
