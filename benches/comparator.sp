@@ -1,12 +1,16 @@
 comparator bench: window_comparator at both thresholds (DR5)
-* One cell, two uses.  `hi`: inp = a slow ramp across vth_hi 0.78 V, inn = the threshold;
-* `lo`: inp = a slow ramp across vth_lo 0.22 V, inn = the threshold.  The ramp stands in for
-* amp_out (closed-loop CSA output: 1 kohm and the test-point load); the threshold comes from
-* 10 kohm as in the harness.  Each output drives a kit sky130_fd_sc_hd__buf_1, as in the top.
+* One cell, two uses, wired as the top wires them.  `hi` (above): inp = a slow ramp across
+* vth_hi, inn = the threshold; `lo` (below): inp = the threshold, inn = a slow ramp across
+* vth_lo.  The ramp stands in for amp_out (closed-loop CSA output: 1 kohm and the
+* test-point load); the thresholds (benches/include/thresholds.sp, as in the harness) come
+* from 10 kohm.  Each output drives a kit sky130_fd_sc_hd__buf_1, as in the top.
 * ib: 10 uA sourced into the pin (master_bias output, bench stand-in with 10 Mohm).
-* Transient 1, both ways at 0.5 mV/us (delay x slope < 0.1 mV of trip error):
-*   trip points = v(inp) - v(inn) when out crosses vdd/2, rising and falling;
-*   trip_err = their mean, hyst = their difference.
+* Transient 1, both ways at 0.5 mV/us (delay x slope < 0.1 mV of trip error): the trip
+* points as amp_out less its threshold when the output crosses vdd/2:
+*   hi_assert_mv, hi_release_mv   amp_out - vth_hi where `above` rises, falls;
+*   lo_assert_mv, lo_release_mv   amp_out - vth_lo where `below` rises, falls;
+*   *_trip_err_mv = the mean of the two, *_hyst_mv = their distance (positive).
+* The project's rows bound them with mismatch (signoff/alfchargepreamp.toml).
 * Transient 2 (fine time step): steps of +-20 mV about the threshold with 2 ns edges;
 *   delay from the input crossing the threshold to out at vdd/2, each way.
 * Common-mode range from .op points (a dc sweep of the common mode, both inputs from
@@ -14,11 +18,12 @@ comparator bench: window_comparator at both thresholds (DR5)
 * input are both decided right and the tail and pair stay saturated (|V_DS| >= |V_DSAT|).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param thi=0.78 tlo=0.22 dvr=0.025 dvs=0.020
+.include $ROOT/benches/include/thresholds.sp
+.param thi={vthhi} tlo={vthlo} dvr=0.025 dvs=0.020
 .csparam thi_c={thi} tlo_c={tlo} dvs_c={dvs}
 Vdd vdd 0 {vdd}
 
-* ---- hi: ramp across 0.78 V ----
+* ---- hi: ramp across vth_hi, on inp ----
 Vrh rh 0 PWL(0 {thi-dvr} 2u {thi-dvr} 102u {thi+dvr} 104u {thi+dvr} 204u {thi-dvr})
 Rrh rh inph 1k
 Cinh inph 0 0.5p
@@ -30,12 +35,12 @@ Xhi inph innh outh ibh vdd 0 window_comparator
 Xbh outh 0 0 vdd vdd bufh sky130_fd_sc_hd__buf_1
 Cbh bufh 0 5f
 
-* ---- lo: ramp across 0.22 V ----
+* ---- lo: ramp across vth_lo, on inn (the threshold on inp, as in the top) ----
 Vrl rl 0 PWL(0 {tlo-dvr} 2u {tlo-dvr} 102u {tlo+dvr} 104u {tlo+dvr} 204u {tlo-dvr})
-Rrl rl inpl 1k
-Cinl inpl 0 0.5p
+Rrl rl innl 1k
+Cinl innl 0 0.5p
 Vtl tl 0 {tlo}
-Rtl tl innl 10k
+Rtl tl inpl 10k
 Iibl vdd ibl 10u
 Ribl vdd ibl 10Meg
 Xlo inpl innl outl ibl vdd 0 window_comparator
@@ -134,16 +139,26 @@ meas tran vh_up find dh at=th_up
 meas tran vh_dn find dh at=th_dn
 meas tran vl_up find dl at=tl_up
 meas tran vl_dn find dl at=tl_dn
-let hi_trip_err_mv = 1e3*(vh_up + vh_dn)/2
-let hi_hyst_mv = 1e3*(vh_up - vh_dn)
-let lo_trip_err_mv = 1e3*(vl_up + vl_dn)/2
-let lo_hyst_mv = 1e3*(vl_up - vl_dn)
+* amp_out less the threshold: +dh for `above`, -dl for `below` (amp_out on inn)
+let hi_assert_mv = 1e3*vh_up
+let hi_release_mv = 1e3*vh_dn
+let lo_assert_mv = -1e3*vl_up
+let lo_release_mv = -1e3*vl_dn
+let hi_trip_err_mv = (hi_assert_mv + hi_release_mv)/2
+let hi_hyst_mv = hi_assert_mv - hi_release_mv
+let lo_trip_err_mv = (lo_assert_mv + lo_release_mv)/2
+let lo_hyst_mv = lo_release_mv - lo_assert_mv
+echo "hi_assert_mv = $&hi_assert_mv"
+echo "hi_release_mv = $&hi_release_mv"
+echo "lo_assert_mv = $&lo_assert_mv"
+echo "lo_release_mv = $&lo_release_mv"
 echo "hi_trip_err_mv = $&hi_trip_err_mv"
 echo "hi_hyst_mv = $&hi_hyst_mv"
 echo "lo_trip_err_mv = $&lo_trip_err_mv"
 echo "lo_hyst_mv = $&lo_hyst_mv"
 * ---------------- steps of +-20 mV about each threshold, 2 ns edges ----------------
-* delay: from the input through the threshold (differential zero) to out at vdd/2
+* delay: from the input through the threshold (differential zero) to out at vdd/2; the lo
+* instance's amp_out is on inn, so its output rises as amp_out falls (dl = inp - inn rises)
 let h1 = thi_c - dvs_c
 let h2 = thi_c + dvs_c
 let l1 = tlo_c - dvs_c

@@ -46,6 +46,8 @@ Iac 0 in dc 0 ac 1
 .option gmin=1e-15
 * no .save: it would also cut the per-device vectors out of the noise plot
 
+* the trim procedure first (.op runs only): the analysis below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
 .control
 set num_threads=1
 set wr_singlescale

@@ -5,8 +5,9 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 * (the lines that start with '*@') and the saved waveforms, and prints `errors`.
 *
 * Schedule (times in us; q in fC of read charge, negative = positive charge; the window
-* is the harness's vth_lo and vth_hi; ramp = 10 pA / 52.4 fF, the leakage slope of amp_out):
-*@ window lo=0.22 hi=0.78
+* is the harness's vth_lo and vth_hi (benches/include/thresholds.sp), which measure/function.py
+* reads from the record, v(vth_lo) and v(vth_hi); ramp = 10 pA / 52.4 fF, the leakage slope of
+* amp_out):
 *@ powerup release=15 ramp=0.191
 *@ step t=27 q=1 src=cal reset=no
 *@ step t=31 q=20 src=det reset=no
@@ -25,7 +26,7 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 *   up (15 us); the switch is held closed until then and opens after one pulse; amp_out
 *   must then drift < 1 mV in 10 us beyond the leakage ramp (DR6).
 * - 1 fC step that must not reset; a single 20 fC detector-charge step from baseline that
-*   must not reset (vth_hi = 0.78 V lies above full scale; ff_hot is the low-Cf corner).
+*   must not reset (vth_hi lies above full scale; ff_hot is the low-Cf corner).
 * - an external request; a staircase of 5 fC steps that crosses vth_hi at its sixth step;
 *   a request followed by a 30 fC step inside the hold-off, which must fire again at the
 *   hold-off's end (DR7); a positive-charge step that crosses vth_lo.
@@ -36,8 +37,8 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 .include $ROOT/benches/include/harness.sp
 .include $ROOT/benches/include/reset_ctrl_dig.spice
 
-* supply: 0 to {vdd} in 5 us
-Vdd vdd 0 pwl(0 0 5u {vdd})
+* supply: 0 to {vdd} in 5 us; DC {vdd} serves the trim search's .op runs (in the copy)
+Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd})
 
 * calibration source: 1.7 V, then falling steps of 0.02 V (1 fC), 6 x 0.1 V (5 fC),
 * 0.6 V (30 fC) and a rising 0.1 V step (-5 fC)
@@ -68,12 +69,25 @@ Rreq reqs req 1k
 Xrc clk rst_n above below req rstsrc inhibit vdd 0 reset_ctrl_dig
 
 .save v(amp_out) v(far) v(rst) v(inhibit) v(above) v(below) v(xdut.vcm) v(vdd)
++ v(vth_hi) v(vth_lo) i(vimon)
 .options method=gear
 .control
 set num_threads=1
+* The trim procedure first (benches/include/trim_search.sp, .op runs only), on this deck's
+* own circuit: the Icarus image runs once per ngspice process, so any analysis before the
+* transient would leave the controller dead.  measure/function_trim.py runs the search on
+* a copy of this run's deck without the controller (same seed, same transistors: the same
+* mismatch sample) and writes the code into trim_code.raw; measure/function.py checks the
+* transient's imon against the copy's.  No analysis has run yet, so the reset is safe.
+shell python3 $ROOT/measure/function_trim.py
+load trim_code.raw
+set tcode = "$&trimcode"
+echo "trim_code = $tcode"
+alterparam code = $tcode
+reset
 set wr_vecnames
 set wr_singlescale
 tran 2n 65u 0 5n
-wrdata function.txt v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below)
+wrdata function.txt v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below) v(vth_hi) v(vth_lo) i(vimon)
 .endc
 .end

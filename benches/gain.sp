@@ -30,13 +30,15 @@ Vcal calsrc 0 pwl(0 {vcal_hi} {tstep} {vcal_hi} {tstep+5n} {vcal_hi-cal_dir*vcal
 * detector leakage, drawn out of `in`
 Ileak in 0 10p
 
-.save v(far) v(in) v(cal) v(calsrc) v(rstsrc) @c.xdut.xcore.xccal.c1[i]
+.save v(far) v(in) v(cal) v(calsrc) v(rstsrc) @c.xdut.xcore.xfb.xccal.c1[i] i(vimon)
 
+* the trim procedure first (.op runs only): the analysis below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
 .control
 set num_threads=1
 * the step that puts 10 fC through this corner's Ccal
 op
-let ccal = @c.xdut.xcore.xccal.c1[capacitance]
+let ccal = @c.xdut.xcore.xfb.xccal.c1[capacitance]
 set ccals = "$&ccal"
 let drop = 10e-15 / ccal
 set drops = "$&drop"
@@ -62,7 +64,7 @@ meas tran gain_vin0 find v(in) at=$&tq0
 meas tran gain_vin1 find v(in) at=$&tm
 meas tran gain_vcal0 find v(cal) at=$&tq0
 meas tran gain_vcal1 find v(cal) at=$&tm
-meas tran gain_qint integ @c.xdut.xcore.xccal.c1[i] from=$&tq0 to=$&tm
+meas tran gain_qint integ @c.xdut.xcore.xfb.xccal.c1[i] from=$&tq0 to=$&tm
 let ccal = $ccals
 let qfc = ccal * ((gain_vin1 - gain_vcal1) - (gain_vin0 - gain_vcal0)) * 1e15
 let qifc = gain_qint * 1e15

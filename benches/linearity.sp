@@ -23,12 +23,14 @@ Vcal calsrc 0 pwl(0 {vcal_hi} {tstep} {vcal_hi} {tstep+5n} {vcal_hi-vcal_drop})
 * detector leakage, drawn out of `in`
 Ileak in 0 10p
 
-.save v(far) v(in) v(cal) v(calsrc)
+.save v(far) v(in) v(cal) v(calsrc) i(vimon)
 
+* the trim procedure first (.op runs only): the analysis below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
 .control
 set num_threads=1
 op
-let ccal = @c.xdut.xcore.xccal.c1[capacitance]
+let ccal = @c.xdut.xcore.xfb.xccal.c1[capacitance]
 set ccals = "$&ccal"
 echo nominal_fc charge_fc out_v > linearity.txt
 foreach q 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32

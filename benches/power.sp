@@ -7,11 +7,14 @@ power bench: mean vdd power of the whole IP, idle, from a settled transient
 * transient that may leave the comparators' latches anywhere.
 .param code=16
 .include $ROOT/benches/include/harness.sp
-Vdd vdd 0 PWL(0 0 10u {vdd})
+* DC {vdd} serves the trim search's .op runs (reset closed); the transient follows the PWLs
+Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Ileak in 0 10p
 Vcal calsrc 0 0.9
-Vrst rstsrc 0 PWL(0 0 10u {vdd} 80u {vdd} 80.002u 0)
+Vrst rstsrc 0 DC {vdd} PWL(0 0 10u {vdd} 80u {vdd} 80.002u 0)
 
+* the trim procedure first (.op runs only): the analysis below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(amp_out) v(xdut.vcm) v(above) v(below)

@@ -1,4 +1,4 @@
-reset bench: settling and pedestal after a 500 ns reset of a 10 fC signal (DR1)
+reset bench: settling and pedestal after a 500 ns reset of 10 fC and of a signal just past vth_hi (DR1, R3)
 * The whole IP in the harness (detector 1 pF and 10 pA leakage, 1 m cable, far end).
 * rstsrc (50 ohm to rst, 2 ns edges; high = switch closed):
 *   0-4 us      closed.  At 0.5 us a 10 fC calibration step kicks the reset-closed loop;
@@ -7,23 +7,52 @@ reset bench: settling and pedestal after a 500 ns reset of a 10 fC signal (DR1)
 *               over its last 1.5 us (a stable loop leaves well under 1 mV);
 *               closed_offset_mv = amp_out - vcm at 3.9 us (a stuck amplifier shows here).
 *   4 us        opens; the detector leakage ramps the output by 0.2 mV/us.
-*   5 us        falling cal step of 0.2 V = 10 fC of read charge: the output rises.
-*   7-7.5 us    the reset pulse, 500 ns (rstsrc 50 % to 50 %), clears the 10 fC.
-*   7.5-18.5 us after the opening: 11 us for the baseline fit (6-10 us after the opening).
-* Written to the run folder: reset.txt (time, far-end output v_out) and
-* reset_info.txt (t_close, t_open: rst_i, the switch drive, crossing vdd/2).
-* measure/reset.py prints settle_us, pedestal_mv and signal_mv.
+*   5 us        falling cal step of 10 fC of read charge: the output rises.
+*   7-7.5 us    reset pulse 1, 500 ns (rstsrc 50 % to 50 %), clears the 10 fC.
+*   18 us       falling cal step of the charge that takes amp_out just past vth_hi at this
+*               corner: the level at which the controller resets (R3).  The charge is
+*               set from this corner's own Cf (the kit element's value) and the .op
+*               baseline: Q = Cf (vth_hi + 15 mV - baseline - leakage ramp to 18 us);
+*               about 26 fC at tt, 0.52 V at amp_out.
+*   20-20.5 us  reset pulse 2 clears it.
+*   6-10 us after each opening: the baseline fit of measure/reset.py.
+* The calibration source starts at 1.5 V so that every step stays above 0.4 V.
+* Written to the run folder: reset.txt (time, far-end output v_out) and reset_info.txt
+* (t_close, t_open, t_close_hi, t_open_hi: rst_i, the switch drive, crossing vdd/2;
+* amp_hi_v: amp_out over the 200 ns before reset 2; vth_hi_v: the threshold node).
+* measure/reset.py prints, for each case, the settling time from the opening and from the
+* start of the reset, the pedestal and the signal, and settle_us and pedestal_mv, the worse
+* of the two cases.
 .param code=16
+.param vcal_hi_drop=0.5
 .include $ROOT/benches/include/harness.sp
 Vdd vdd 0 {vdd}
 Ileak in 0 10p
-Vcal calsrc 0 PWL(0 0.9 0.5u 0.9 0.505u 0.7 5u 0.7 5.005u 0.5)
-Vrst rstsrc 0 PWL(0 {vdd} 4u {vdd} 4.002u 0 7u 0 7.002u {vdd} 7.5u {vdd} 7.502u 0)
+Vcal calsrc 0 PWL(0 1.5 0.5u 1.5 0.505u 1.3 5u 1.3 5.005u 1.1 18u 1.1 18.005u {1.1-vcal_hi_drop})
+Vrst rstsrc 0 PWL(0 {vdd} 4u {vdd} 4.002u 0 7u 0 7.002u {vdd} 7.5u {vdd} 7.502u 0
++ 20u 0 20.002u {vdd} 20.5u {vdd} 20.502u 0)
 
+* the trim procedure first (.op runs only): the analysis below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
 .control
 set num_threads=1
-save v(far) v(amp_out) v(xdut.rst_i) v(vdd) v(xdut.vcm)
-tran 0.5n 18.5u 0 5n
+* ---- the charge that takes amp_out 15 mV past vth_hi at this corner ----
+op
+let cf = @c.xdut.xcore.xfb.xcf.c1[capacitance]
+let ccal = @c.xdut.xcore.xfb.xccal.c1[capacitance]
+let base = v(amp_out)
+let vth = v(vth_hi)
+* leakage ramp of amp_out from the opening of reset 1 (7.5 us) to the step (18 us)
+let ramp = 10e-12*10.5e-6/cf
+let qhi = cf*(vth + 15e-3 - base - ramp)
+let drop = qhi/ccal
+let qhi_fc = qhi*1e15
+set drops = "$&drop"
+echo "reset_hi_q_fc = $&qhi_fc"
+alterparam vcal_hi_drop = $drops
+reset
+save v(far) v(amp_out) v(xdut.rst_i) v(vdd) v(xdut.vcm) v(vth_hi)
+tran 0.5n 31u 0 5n
 let half = mean(v(vdd))/2
 meas tran closed_pp pp v(amp_out) from=2.5u to=4u
 let closed_pp_mv = 1e3*closed_pp
@@ -35,8 +64,18 @@ let closed_offset_mv = 1e3*(amp_closed - vcm_closed)
 echo "closed_offset_mv = $&closed_offset_mv"
 meas tran t_close when v(xdut.rst_i)=half rise=1 from=6u
 meas tran t_open when v(xdut.rst_i)=half fall=1 from=7.2u
+meas tran t_close_hi when v(xdut.rst_i)=half rise=1 from=19u
+meas tran t_open_hi when v(xdut.rst_i)=half fall=1 from=20.2u
+let tb0 = t_close_hi - 200e-9
+let tb1 = t_close_hi - 10e-9
+meas tran amp_hi avg v(amp_out) from=$&tb0 to=$&tb1
+meas tran vth_hi_v avg v(vth_hi) from=$&tb0 to=$&tb1
 echo "t_close = $&t_close" > reset_info.txt
 echo "t_open = $&t_open" >> reset_info.txt
+echo "t_close_hi = $&t_close_hi" >> reset_info.txt
+echo "t_open_hi = $&t_open_hi" >> reset_info.txt
+echo "amp_hi_v = $&amp_hi" >> reset_info.txt
+echo "vth_hi_v = $&vth_hi_v" >> reset_info.txt
 set wr_singlescale
 set wr_vecnames
 let v_out = v(far)

@@ -13,6 +13,8 @@ Ileak in 0 10p
 Vcal calsrc 0 PWL(0 0.9 1u 0.9 1.005u 0.86)
 Vrst rstsrc 0 PWL(0 {vdd} 0.2u {vdd} 0.202u 0)
 
+* the trim procedure first (.op runs only): the analysis below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,50 +1,81 @@
-stability: loop gain of each feedback loop, broken in bench copies built from the block files
+stability: loop gain of each feedback loop, and the closed-loop step of the real core
 * Loops:
-*   csa_pm_deg        charge loop, reset open, 1 pF detector (DC held by 1 Gohm, noisy=0)
+*   csa_pm_deg        charge loop, reset open, 1 pF detector (DC held by a 1 MH inductor)
 *   csa_reset_pm_deg  charge loop, reset closed: feedback through R_s (DR1)
 *   bias_pm_deg       V-to-I loop of master_bias: OTA, pass device, R_ref, back to the OTA
-* Each copy is the top of ip/alfchargepreamp.spice with the wire amp_out cut between the
-* amplifier's output (side a: it keeps the follower, the comparators and csa_core's
-* wire-load estimate) and the feedback network (side x: Cf and the reset switch), built
-* from the same block files (csa_amp, reset_switch, source_follower, window_comparator,
-* master_bias) and csa_core's capacitors.  Tian's double injection: Vi with + on the
-* network side, Ii into the network side; T = -1/(1 - 1/(2(ip1 vx2 - vx1 ip2) + vx1 + ip2)).
+* Each charge-loop copy is the top of ip/alfchargepreamp.spice with the wire amp_out cut
+* between the amplifier's output (side a: it keeps the follower, the comparators and
+* csa_core's output wire load) and the feedback network (side x: csa_feedback, that is Cf,
+* Ccal and the reset switch), built from the block files themselves (csa_amp,
+* csa_feedback, source_follower, window_comparator, master_bias).  csa_core's own two
+* wire-load estimates (Cw_in on `in`, Cw_out on amp_out) are not copied: the copies hold
+* placeholders that the .control block sets, after the trim, to the values of the csa_core
+* that the harness instantiates (@c.xdut.xcore.cw_in, cw_out), so csa_core.spice is their
+* one source.  Tian's double injection: Vi with + on the network side, Ii into the network
+* side; T = -1/(1 - 1/(2(ip1 vx2 - vx1 ip2) + vx1 + ip2)).
 * The bias loop is master_bias_ota and master_bias_core from ip/master_bias.spice, wired
 * as master_bias wires them, cut between the core's fb (R_ref, driven by the pass device)
-* and the OTA's fb input.  It holds fb = vref at any trim code (the DAC sits outside the
-* loop), so code 16 serves; at its operating point the start-up kick is low and the vcm
+* and the OTA's fb input; at its operating point the start-up kick is low and the vcm
 * bypass is open, as in use.
 * The probe and its orientation are checked on a loop with a known answer by
 * tests/cases/tian_check.sp (tests/test_stability_probe.py).
 * The phase margin is 180 deg plus the phase of T where |T| first falls through 1, taken
 * into (-180, 180] deg.
-.param code=16
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/benches/include/cable.sp
-* the charge loop's own blocks (csa_core's children are not listed cells)
+*
+* Trim: every copy of master_bias is trimmed on its own imon by the one trim procedure
+* (benches/include/trim_search.sp), all four in the same 7 .op runs: the whole IP of the
+* closed-loop check (code), the reset-open copy (code_open), the reset-closed copy
+* (code_closed) and the bias loop (code_bias).
+*
+* Closed-loop check on the real core (R7): the whole IP of the harness, csa_core as it is
+* instantiated there (so the drawn and extracted core once it exists), the reset open and
+* the DC point held by a 1 MH inductor from amp_out to in (as in the open copy; no
+* leakage).  A 1 fC calibration step (20 mV from 50 ohm, 0.5 ns edge, fast against the
+* loop's 1/(2 pi f_c) of about 8 ns) moves amp_out by about 19 mV, small against the
+* amplifier's slew.  Overshoot OS = (peak - final)/(final - initial), final the mean of
+* amp_out 330-380 ns after the step (the inductor, resonating with Cf at about 700 Hz,
+* takes back under 0.01 % of the charge by then).  Second-order relation:
+* zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2),
+* PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)); an overshoot under 0.01 % is
+* taken as 0.01 % (zeta 0.95, PM 76 deg: the relation's ceiling).  Printed:
+*   csa_step_overshoot_pct, csa_step_pm_deg, and csa_pm_agree_deg = |csa_step_pm_deg -
+*   csa_pm_deg|, the row that the loop-cut copy and the real core agree.
+.param code=16 code_open=16 code_closed=16 code_bias=16
+.include $ROOT/benches/include/harness.sp
+* the charge loop's own blocks (csa_core's children are not listed cells; a listed csa_core
+* brings its schematic files, which these are)
 .include $ROOT/ip/csa_amp.spice
 .include $ROOT/ip/csa_feedback.spice
 .include $ROOT/ip/reset_switch.spice
 
-* the charge loop of csa_core, cut at amp_out; rsw/rswb drive the reset switch
-.subckt csa_loop_copy x a in rsw rswb vdd vss
+* the charge loop of csa_core, cut at amp_out; rsw/rswb drive the reset switch; tcode is
+* the copy's own trim word
+.subckt csa_loop_copy x a in rsw rswb vdd vss tcode=16
+.param tb0={tcode-2*floor(tcode/2)} tb1={floor(tcode/2)-2*floor(tcode/4)}
+.param tb2={floor(tcode/4)-2*floor(tcode/8)} tb3={floor(tcode/8)-2*floor(tcode/16)}
+.param tb4={floor(tcode/16)-2*floor(tcode/32)}
 Xbias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss master_bias
 Vvref vrefs vss 0.5
 Rvref vrefs vref 1k
-* trim code 16: t4 high, the rest low, from 1 kohm
-Rt0 t0 vss 1k
-Rt1 t1 vss 1k
-Rt2 t2 vss 1k
-Rt3 t3 vss 1k
-Rt4 vdd t4 1k
+* trim word from 1 kohm, as in the harness
+Et0 t0s vss vdd vss {tb0}
+Et1 t1s vss vdd vss {tb1}
+Et2 t2s vss vdd vss {tb2}
+Et3 t3s vss vdd vss {tb3}
+Et4 t4s vss vdd vss {tb4}
+Rt0 t0s t0 1k
+Rt1 t1s t1 1k
+Rt2 t2s t2 1k
+Rt3 t3s t3 1k
+Rt4 t4s t4 1k
 Vimon imon vss 0.9
 * csa_core, as ip/csa_core.spice wires it (csa_amp and csa_feedback), with amp_out cut into
-* a (amplifier) and x (feedback network)
+* a (amplifier) and x (feedback network); its wire loads set from the harness's csa_core
 Xamp  in vcm a ib_csa byp vdd vss csa_amp
 Xfb   in cal x rsw rswb vdd vss csa_feedback
 Rcal  cal vss 50
-Cw_in in  vss 30f
-Cw_out a  vss 20f
+Cw_in in vss 1a
+Cw_out a vss 1a
 * detector
 Cdet in vss 1p
 * what amp_out drives in the top: the follower into the cable, the two comparators
@@ -52,9 +83,9 @@ Xsf   a out ib_sf byp vdd vss source_follower
 Xcab  out far vss cable
 Rfar  far vss 1Meg
 Cfar  far vss 15p
-Vthhi vths vss 0.78
+Vthhi vths vss {vthhi}
 Rthhi vths vth_hi 10k
-Vthlo vtls vss 0.22
+Vthlo vtls vss {vthlo}
 Rthlo vtls vth_lo 10k
 Xchi  a vth_hi chi ib_hi vdd vss window_comparator
 Xclo  vth_lo a clo ib_lo vdd vss window_comparator
@@ -64,26 +95,47 @@ Xblo  clo vss vss vdd vdd below sky130_fd_sc_hd__buf_1
 
 Vdd vdd 0 {vdd}
 
-* ---- charge loop, reset open: the DC point held by 1 Gohm from amp_out to in ----
-Xo xo ao ino 0 vdd vdd 0 csa_loop_copy
-Ro_dc xo ino 1G noisy=0
+* ---- closed-loop check: the whole IP (harness), reset open, DC held by 1 MH ----
+Vrst rstsrc 0 0
+Lhold amp_out in 1e6
+Vcal calsrc 0 pwl(0 0.9 20n 0.9 20.5n 0.88)
+
+* DC hold of the reset-open circuits (this one and the open copy below): a 1 MH inductor
+* from amp_out to in, a short at DC, so the operating point is the one of a unity
+* follower, as with the reset closed; it resonates with Cf at about 700 Hz and is an open
+* above (1.2e14 ohm at the 19 MHz crossover).  A 1 Gohm hold left the operating point to a
+* 1 Gohm x 1 pF node: at ss_cold, trimmed to code 20, Newton failed and ngspice's
+* pseudo-transient fallback landed on the folded amplifier's railed state (amp_out 13 mV;
+* doc/failures.md F12).  The nodeset is a first guess only.
+.nodeset v(in)=0.28 v(amp_out)=0.28 v(ino)=0.28 v(xo)=0.28 v(ao)=0.28
+
+* ---- charge loop, reset open: the DC point held by 1 MH from amp_out to in ----
+Xo xo ao ino 0 vdd vdd 0 csa_loop_copy tcode={code_open}
+Lo_dc xo ino 1e6
 Vio xo ao 0 ac 1
 Iio 0 xo 0 ac 0
 
 * ---- charge loop, reset closed ----
-Xc xc ac inc vdd 0 vdd 0 csa_loop_copy
+Xc xc ac inc vdd 0 vdd 0 csa_loop_copy tcode={code_closed}
 Vic xc ac 0 ac 1
 Iic 0 xc 0 ac 0
 
 * ---- V-to-I loop of master_bias, cut at fb ----
+.param bb0={code_bias-2*floor(code_bias/2)} bb1={floor(code_bias/2)-2*floor(code_bias/4)}
+.param bb2={floor(code_bias/4)-2*floor(code_bias/8)} bb3={floor(code_bias/8)-2*floor(code_bias/16)}
+.param bb4={floor(code_bias/16)-2*floor(code_bias/32)}
 Vb_ref b_vrefs 0 0.5
 Rb_ref b_vrefs b_vref 1k
-Vb_t4 b_t4s 0 {vdd}
+Eb_t0 b_t0s 0 vdd 0 {bb0}
+Eb_t1 b_t1s 0 vdd 0 {bb1}
+Eb_t2 b_t2s 0 vdd 0 {bb2}
+Eb_t3 b_t3s 0 vdd 0 {bb3}
+Eb_t4 b_t4s 0 vdd 0 {bb4}
+Rb_t0 b_t0s b_t0 1k
+Rb_t1 b_t1s b_t1 1k
+Rb_t2 b_t2s b_t2 1k
+Rb_t3 b_t3s b_t3 1k
 Rb_t4 b_t4s b_t4 1k
-Rb_t0 b_t0 0 1k
-Rb_t1 b_t1 0 1k
-Rb_t2 b_t2 0 1k
-Rb_t3 b_t3 0 1k
 * outputs: imon into 0.9 V, the branches at 0.6 V (inside their compliance)
 Vb_imon b_imon 0 0.9
 Vb_csa b_ib_csa 0 0.6
@@ -96,12 +148,36 @@ Xb_core b_a b_vg b_kick b_t0 b_t1 b_t2 b_t3 b_t4 b_imon b_ib_csa b_ib_sf b_ib_hi
 Vib b_x b_a 0 ac 1
 Iib 0 b_x 0 ac 0
 
+* ---- every copy of master_bias trimmed on its own imon, in the same .op runs ----
+.control
+set tr_params = ( code code_open code_closed code_bias )
+set tr_imons = ( vimon v.xo.vimon v.xc.vimon vb_imon )
+set tr_bits = ( et e.xo.et e.xc.et eb_t )
+.endc
+.include $ROOT/benches/include/trim_search.sp
+
 .control
 set num_threads=1
+* csa_core's wire-load estimates into the loop copies (their one source: csa_core.spice)
+let cwin = @c.xdut.xcore.cw_in[capacitance]
+let cwout = @c.xdut.xcore.cw_out[capacitance]
+set cwins = "$&cwin"
+set cwouts = "$&cwout"
+alter @c.xo.cw_in[capacitance] = $cwins
+alter @c.xo.cw_out[capacitance] = $cwouts
+alter @c.xc.cw_in[capacitance] = $cwins
+alter @c.xc.cw_out[capacitance] = $cwouts
+let cwin_ff = cwin*1e15
+let cwout_ff = cwout*1e15
+echo "stab_cw_in_ff = $&cwin_ff"
+echo "stab_cw_out_ff = $&cwout_ff"
 op
 echo "stab_amp_out_open_v = $&v(ao)"
 echo "stab_amp_out_closed_v = $&v(ac)"
+echo "stab_amp_out_core_v = $&v(amp_out)"
 ac dec 40 1 3e9
+* the first injection's plot (the trim's resets shift the plot numbers)
+set acp = $curplot
 let vxo1 = v(xo)
 let ipo1 = i(vio)
 let vxc1 = v(xc)
@@ -115,9 +191,9 @@ alter iic acmag=1
 alter vib acmag=0
 alter iib acmag=1
 ac dec 40 1 3e9
-let to = -1/(1-1/(2*(ac1.ipo1*v(xo) - ac1.vxo1*i(vio)) + ac1.vxo1 + i(vio)))
-let tc = -1/(1-1/(2*(ac1.ipc1*v(xc) - ac1.vxc1*i(vic)) + ac1.vxc1 + i(vic)))
-let tb = -1/(1-1/(2*(ac1.ipb1*v(b_x) - ac1.vxb1*i(vib)) + ac1.vxb1 + i(vib)))
+let to = -1/(1-1/(2*({$acp}.ipo1*v(xo) - {$acp}.vxo1*i(vio)) + {$acp}.vxo1 + i(vio)))
+let tc = -1/(1-1/(2*({$acp}.ipc1*v(xc) - {$acp}.vxc1*i(vic)) + {$acp}.vxc1 + i(vic)))
+let tb = -1/(1-1/(2*({$acp}.ipb1*v(b_x) - {$acp}.vxb1*i(vib)) + {$acp}.vxb1 + i(vib)))
 let tdbb = vdb(tb)
 let tphb = 180/pi*cph(tb)
 meas ac fcb when tdbb=0 fall=1
@@ -149,5 +225,34 @@ echo "bias_fc_khz = $&fcb_khz"
 echo "bias_loop_gain_10hz_db = $&t0b"
 echo "csa_loop_gain_1khz_db = $&t0o"
 echo "csa_reset_loop_gain_10hz_db = $&t0c"
+set pmos = "$&pmo"
+* ---- closed-loop step of the real core: overshoot to phase margin ----
+save v(amp_out)
+tran 0.05n 400n 0 0.1n
+meas tran st_v0 avg v(amp_out) from=10n to=19.5n
+meas tran st_vpk max v(amp_out) from=20n to=300n
+meas tran st_vf avg v(amp_out) from=350n to=400n
+let st_step_mv = 1e3*(st_vf - st_v0)
+let st_os = (st_vpk - st_vf)/(st_vf - st_v0)
+let st_os_pct = 100*st_os
+echo "csa_step_mv = $&st_step_mv"
+echo "csa_step_overshoot_pct = $&st_os_pct"
+if st_vf - st_v0 < 5e-3
+  echo "stability: the closed-loop step moved amp_out by under 5 mV (read charge moves it up)"
+  echo "csa_step_pm_deg = failed"
+  echo "csa_pm_agree_deg = failed"
+else
+  let st_osc = st_os
+  if st_osc < 1e-4
+    let st_osc = 1e-4
+  end
+  let st_l = ln(st_osc)
+  let st_z = -st_l/sqrt(pi*pi + st_l*st_l)
+  let st_pm = 180/pi*atan(2*st_z/sqrt(sqrt(1 + 4*st_z*st_z*st_z*st_z) - 2*st_z*st_z))
+  let st_agree = abs(st_pm - $pmos)
+  echo "csa_step_zeta = $&st_z"
+  echo "csa_step_pm_deg = $&st_pm"
+  echo "csa_pm_agree_deg = $&st_agree"
+end
 .endc
 .end

@@ -25,12 +25,17 @@
 * - Second stage: copies of the two diode currents, differential to single-ended, and an
 *   inverter to CMOS levels.
 * Mirrors are built from unit devices (nfet W/L = 4/2 at 2 uA; pfet W/L = 4/1 at 2 uA) so
-* that narrow-width effects cancel.
+* that narrow-width effects cancel; each group of copies carries mult = m, so that its
+* mismatch draw is that of its whole area (m alone draws one unit's for the group).
+* Mismatch (R4): the project's rows on the trip points and hysteresis miss with this cell
+* (hysteresis down to 0.3 mV, `below` releasing up to 17 mV over vth_lo, 10 samples at
+* tt); a mended cell (doc/failures.md F11) meets them, but was taken out while the
+* stability bench had no operating point at ss_cold (F12), and is not landed yet.
 * Supply current about 30 uA: ib 10 + tail bias 2 + cascode bias 2 + sinks 2 x 6 +
 * second stage about 4.
 .subckt window_comparator inp inn out ib vdd vss
 * ---- biases from the one input current ----
-XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 ; receives ib: 5 units, 10 uA, pin about 0.6-0.75 V
+XMb0 ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=5 m=5 ; receives ib: 5 units, 10 uA, pin about 0.6-0.75 V
 XMb1 pb ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; 1 unit, 2 uA into the pfet diode
 XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; pfet diode, 2 uA
 * cascode gate: replica of a cascode at its current density over 85 kOhm: vcn = V_GS + 0.17 V
@@ -38,11 +43,11 @@ XMcb vcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=
 XMcr vcn vcn rcb vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; replica: half a cascode at half its balance current
 XRcb rcb vss vss sky130_fd_pr__res_high_po W=0.35 L=84 ; 85 kOhm: 0.17 V at 2 uA, the sinks' V_DS
 * ---- input stage ----
-XMtl tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; tail I_t = 4 uA, V_DSAT about 0.1 V
+XMtl tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 ; tail I_t = 4 uA, V_DSAT about 0.1 V
 XM1 f1 inp tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 m=1 ; input pair, separate instances, weak inversion:
 XM2 f2 inn tail tail sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 m=1 ; V_SG 0.6 V at ss, -40 C, 0.2 V at ff, 85 C
-XMs1 f1 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 ; folding sinks I_s = 6 uA = 1.5 I_t:
-XMs2 f2 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 ; a branch carries 2-6 uA, never reverses
+XMs1 f1 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 ; folding sinks I_s = 6 uA = 1.5 I_t:
+XMs2 f2 ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 ; a branch carries 2-6 uA, never reverses
 XMc1 a vcn f1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; cascodes, 4 uA at balance
 XMc2 b vcn f2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 * ---- hysteresis load: diodes and cross-coupled devices, beta = 8.4/8 ----

@@ -36,7 +36,7 @@ BASELINE_MIN, BASELINE_MAX = 0.15, 0.60   # V: the reset-closed amp_out (0.25-0.
                                          # outside this the amplifier sits at a rail
 # Device groups of the whole IP, over the device path after "onoise." / "onoise_"
 # (ngspice names a MOS m.xdut.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8, a kit resistor
-# r.xdut.xcore.xrst.xrs.rbody, a bench element by its own name).  First match wins;
+# r.xdut.xcore.xfb.xrst.xrs.rbody, a bench element by its own name).  First match wins;
 # a device that matches none is printed under "other", so nothing is hidden.
 DEFAULT_GROUPS = [
     ("detector_leakage", r"^dleak$"),
@@ -49,7 +49,7 @@ DEFAULT_GROUPS = [
     ("pmos_load", r"\.xcore\.xamp\.xmp\d+\."),
     ("second_stage", r"\.xcore\.xamp\.xm(n2|l2)\."),
     ("amp_local_bias", r"\.xcore\.xamp\."),
-    ("reset_switch_rs", r"\.xcore\.xrst\."),
+    ("reset_switch_rs", r"\.xcore\.xfb\.xrst\."),
     ("vcm", r"\.xbias\.xcore\.x(mcm|rcm\d+|mpr|mbyp)\."),
     ("master_bias", r"\.xbias\."),
     ("follower", r"\.xsf\."),

@@ -4,14 +4,20 @@
 usage: function.py DECK [--vdd V]
 
 DECK holds the schedule as lines that start with '*@':
-  *@ window lo=0.22 hi=0.78            comparator thresholds (V) of the harness
   *@ powerup release=10 ramp=0.182     rst_n release (us); leakage ramp of amp_out (mV/us)
   *@ step t=22 q=1 src=cal reset=no    a charge step at t (us), q fC of read charge
   *@ req t=31                          an external reset request at t
   *@ holdoff t=50.9 q=30 src=cal       a step inside a hold-off: must fire at its end
   *@ end t=60
 function.txt in $SIGNOFF_DIR (wrdata): time, v(rst), v(inhibit), v(amp_out), v(far),
-v(above), v(below).  The supply of the corner is $SIGNOFF_VDD (or --vdd).
+v(above), v(below), v(vth_hi), v(vth_lo), i(vimon).  The supply of the corner is $SIGNOFF_VDD (or
+--vdd).  The window (lo, hi) is the thresholds as the comparators saw them: the medians of
+v(vth_lo) and v(vth_hi), each held within 1 mV for 90 % of the record's time (kickback
+glitches aside; their one source is benches/include/thresholds.sp, through the harness).
+trim_check.txt (written by measure/function_trim.py, the trim search on a copy of the
+run's circuit): trim_code and imon_a, imon at that code; the transient's imon (mean over
+its last 5 us) must agree within 0.3 %, or the copy was not this run's circuit and
+sample, and the run gives no figure.
 
 Each of these counts one error:
 - power-up: rst not high just before the release, or not falling within 1.5 us of it;
@@ -36,7 +42,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, in_dir, read_wrdata, require, run_cli  # noqa: E402
+from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
 
 US = 1e-6
 GAIN_NOMINAL = 17.5        # mV/fC, the gain budget of the architecture
@@ -46,7 +52,12 @@ PULSE_TOL = 10e-9
 DRIFT_MAX_MV = 1.0
 WINDOW_AFTER = 2 * US
 VECTORS = ["v(rst)", "v(inhibit)", "v(amp_out)", "v(far)"]
-KINDS = {"window", "powerup", "step", "req", "holdoff", "end"}
+THRESHOLDS = ["v(vth_lo)", "v(vth_hi)"]
+THRESHOLD_HOLD = 1e-3      # V: a threshold held within this of its median ...
+THRESHOLD_TIME = 0.9       # ... for this part of the record's time, or it is no threshold
+IMON = "i(vimon)"
+IMON_TOL = 3e-3            # relative: the transient's imon against the trim copy's
+KINDS = {"powerup", "step", "req", "holdoff", "end"}
 
 
 def parse_schedule(text):
@@ -72,11 +83,11 @@ def parse_schedule(text):
             kv[m.group(1)] = val
         events.append((parts[0], kv))
     kinds = [k for k, _ in events]
-    for need in ("window", "powerup", "end"):
+    for need in ("powerup", "end"):
         if kinds.count(need) != 1:
             raise MeasureError(f"schedule: needs exactly one '{need}' line")
     for k, kv in events:
-        need = {"window": ("lo", "hi"), "powerup": ("release", "ramp"), "end": ("t",),
+        need = {"powerup": ("release", "ramp"), "end": ("t",),
                 "step": ("t", "q", "reset"), "req": ("t",), "holdoff": ("t", "q")}[k]
         for n in need:
             if n not in kv:
@@ -114,6 +125,41 @@ def at(t, v, when):
     return float(np.interp(when, t, v))
 
 
+def window(w):
+    """(lo, hi): the thresholds of the record.  Each is the median of its node, which must
+    lie within THRESHOLD_HOLD of it for at least THRESHOLD_TIME of the record's time (the
+    comparators' kickback through the 10 kohm source leaves short glitches of some mV)."""
+    t = w["time"]
+    dt = np.diff(t)
+    out = []
+    for name in THRESHOLDS:
+        v = w[name]
+        med = float(np.median(v))
+        held = float(np.sum(dt[np.abs(v[:-1] - med) <= THRESHOLD_HOLD]) / np.sum(dt))
+        if held < THRESHOLD_TIME:
+            raise MeasureError(f"{name} holds within {THRESHOLD_HOLD * 1e3:.0f} mV of its "
+                               f"median {med:.4g} V for {held * 100:.3g} % of the record "
+                               "only: not a steady threshold")
+        out.append(med)
+    lo, hi = out
+    if not lo < hi:
+        raise MeasureError(f"thresholds turned round: vth_lo {lo:.4g} V, vth_hi {hi:.4g} V")
+    return lo, hi
+
+
+def trim_check(w, check):
+    """The transient's imon (mean of its last 5 us) against the trim copy's: returns the
+    imon in A; fails where they differ by more than IMON_TOL."""
+    t = w["time"]
+    sel = t >= t[-1] - 5 * US
+    imon = float(np.mean(w[IMON][sel]))
+    ref = check["imon_a"]
+    if not ref > 0 or abs(imon / ref - 1) > IMON_TOL:
+        raise MeasureError(f"imon {imon * 1e6:.4f} uA in the transient against "
+                           f"{ref * 1e6:.4f} uA in the trim copy: not the same circuit")
+    return imon
+
+
 def evaluate(events, w, vdd):
     t = w["time"]
     half = vdd / 2
@@ -121,8 +167,7 @@ def evaluate(events, w, vdd):
     t_end = [kv["t"] for k, kv in events if k == "end"][0] * US
     if t[-1] < t_end * 0.999:
         raise MeasureError(f"record ends at {t[-1] * 1e6:.2f} us, before the schedule's end")
-    win = [kv for k, kv in events if k == "window"][0]
-    lo, hi = win["lo"], win["hi"]
+    lo, hi = window(w)
     pw = [kv for k, kv in events if k == "powerup"][0]
     release = pw["release"] * US
     notes, errors = [], 0
@@ -244,9 +289,12 @@ def compute(argv, folder=None):
     vdd = float(vdd)
     path = in_dir("function.txt", folder)
     w = read_wrdata(path)
-    require(w, VECTORS, path)
+    require(w, VECTORS + THRESHOLDS + [IMON], path)
     w["time"] = w[next(iter(w))]
+    check = read_keyvals(in_dir("trim_check.txt", folder), ("trim_code", "imon_a"))
+    imon = trim_check(w, check)
     figs, notes = evaluate(events, w, vdd)
+    figs += [("trim_imon_ua", imon * 1e6)]
     return figs + [f"# {n}" for n in notes]
 
 

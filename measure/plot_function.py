@@ -21,7 +21,7 @@ def main(argv):
     path = os.path.join(argv[0], "function.txt")
     try:
         w = read_wrdata(path)
-        require(w, ["v(amp_out)", "v(far)", "v(rst)"], path)
+        require(w, ["v(amp_out)", "v(far)", "v(rst)", "v(vth_hi)", "v(vth_lo)"], path)
     except MeasureError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
@@ -30,8 +30,9 @@ def main(argv):
                            gridspec_kw={"height_ratios": [3, 1]})
     ax[0].plot(t, w["v(amp_out)"], label="amp_out")
     ax[0].plot(t, w["v(far)"], label="cable far end")
-    ax[0].axhline(0.78, color="grey", ls=":", lw=0.8)
-    ax[0].axhline(0.22, color="grey", ls=":", lw=0.8)
+    # the thresholds as the record holds them (their one source: benches/include/thresholds.sp)
+    for name in ("v(vth_hi)", "v(vth_lo)"):
+        ax[0].axhline(float(w[name].mean()), color="grey", ls=":", lw=0.8)
     ax[0].set_ylabel("V")
     ax[0].legend(loc="upper left", fontsize=8)
     ax[0].set_title("alfchargepreamp, whole circuit at tt (schematic, benches/function.sp)",

@@ -3,22 +3,31 @@
 
 Inputs in $SIGNOFF_DIR (written by benches/reset.sp):
   reset.txt       wrdata: time [s], v_out [V] (far end of the cable)
-  reset_info.txt  t_close = <s>, t_open = <s> (the switch drive crossing vdd/2)
+  reset_info.txt  t_close, t_open (reset of the 10 fC case), t_close_hi, t_open_hi
+                  (reset of the case just past vth_hi), the switch drive crossing vdd/2,
+                  in s; amp_hi_v (amp_out over the 200 ns before the second reset) and
+                  vth_hi_v (the threshold), in V
 
 The bench puts a read-charge signal on the output, closes the reset for a pulse and
-opens it again, with the detector leakage on.
+opens it again, with the detector leakage on; twice: 10 fC, then a signal that takes
+amp_out just past vth_hi (0 to 50 mV over it, else the run gives no figure), the level
+at which the controller resets.  Each case is judged over its own record, from 200 ns
+before its reset to 10 us after its opening.
   before     mean of v_out over 200..10 ns before t_close (the signal held on the output)
   closed     mean of v_out over 105..5 ns before t_open: the settled output while the
              switch was closed.  It must hold within 2 mV there (else the pulse did not
              clear the signal and no pedestal can be defined).
   baseline   a straight line fitted to v_out 6..10 us after t_open (the leakage ramp),
              extrapolated back to t_open.
-Figures:
-  settle_us    time from t_open after which |v_out - baseline| <= 5 mV holds to the end
-               of the record (interpolated at the last crossing of the band)
-  pedestal_mv  |baseline(t_open) - closed|
-  signal_mv    before - closed: must be positive (read charge moves the output up) and
-               at least 20 mV, or the bench did not test a reset of a signal.
+Figures, for each case (suffix _10fc and _hi):
+  settle_*_us        time from t_open after which |v_out - baseline| <= 5 mV holds to
+                     t_open + 10 us (interpolated at the last crossing of the band)
+  settle_start_*_us  the same time counted from t_close, the start of the reset
+  pedestal_*_mv      |baseline(t_open) - closed|
+  signal_*_mv        before - closed: must be positive (read charge moves the output up)
+                     and at least 20 mV, or the bench did not test a reset of a signal
+and hi_over_mv (amp_hi_v - vth_hi_v), settle_us and pedestal_mv (the worse case of the
+two: the rows' figures).
 """
 import os
 import sys
@@ -35,6 +44,7 @@ FIT_FROM, FIT_TO = 6e-6, 10e-6    # baseline fit window after t_open
 SETTLE_BAND = 5e-3
 MIN_SIGNAL = 20e-3
 MIN_POINTS = 5
+HI_OVER_MAX = 50e-3               # the second case: amp_out at most this far past vth_hi
 
 
 def _window(t, v, t0, t1, what):
@@ -46,15 +56,23 @@ def _window(t, v, t0, t1, what):
 
 
 def reset_figures(t, v, t_close, t_open):
-    """Return (settle [s], pedestal [V], signal [V])."""
+    """Return (settle [s], pedestal [V], signal [V]) of the reset from t_close to t_open,
+    judged on the record from 200 ns before t_close to 10 us after t_open."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
         raise MeasureError("time and v_out must be vectors of one length")
+    # this case's record: from the last sample at or before t_close - 200 ns to the
+    # first at or after t_open + 10 us (another case may come before or after it)
+    i0 = max(int(np.searchsorted(t, t_close - BEFORE_WIN[0], side="right")) - 1, 0)
+    i1 = int(np.searchsorted(t, t_open + FIT_TO, side="left")) + 1
+    t, v = t[i0:i1], v[i0:i1]
+    if len(t) < 2:
+        raise MeasureError("no record around the reset")
     if not t_open - t_close > CLOSED_WIN[0] + 10e-9:
         raise MeasureError(f"t_open - t_close = {(t_open - t_close) * 1e9:.4g} ns: "
                            "the reset pulse is missing or too short to measure")
-    if t[0] > t_close - BEFORE_WIN[0]:
+    if t[0] > t_close - BEFORE_WIN[0] * (1 - 1e-9):
         raise MeasureError("record starts less than 200 ns before t_close")
     if t[-1] < t_open + FIT_TO * (1 - 1e-9):
         raise MeasureError(f"record ends {(t[-1] - t_open) * 1e6:.3g} us after t_open, "
@@ -84,22 +102,49 @@ def reset_figures(t, v, t_close, t_open):
     else:
         k = int(bad[-1])
         if k == len(ta) - 1:
-            raise MeasureError("output never settles within 5 mV of its baseline")
+            raise MeasureError("output never settles within 5 mV of its baseline "
+                               f"(reset at {t_close * 1e6:.4g} us)")
         d0, d1 = dev[k], dev[k + 1]
         settle = ta[k] + (d0 - SETTLE_BAND) / (d0 - d1) * (ta[k + 1] - ta[k]) - t_open
     pedestal = abs(icpt - closed)
     return float(settle), float(pedestal), float(signal)
 
 
+def hi_over(amp_hi, vth_hi):
+    """amp_out past vth_hi before the second reset [V]: must be over it, by at most
+    HI_OVER_MAX, or the case is not the controller's reset level."""
+    over = amp_hi - vth_hi
+    if not 0 < over <= HI_OVER_MAX:
+        raise MeasureError(f"amp_out before the second reset is {over * 1e3:.4g} mV from "
+                           f"vth_hi: not just past it (0 to {HI_OVER_MAX * 1e3:.0f} mV)")
+    return over
+
+
 def compute(argv, folder=None):
     if argv:
         raise MeasureError(f"unexpected arguments: {argv}")
-    info = read_keyvals(in_dir("reset_info.txt", folder), ("t_close", "t_open"))
+    info = read_keyvals(in_dir("reset_info.txt", folder),
+                        ("t_close", "t_open", "t_close_hi", "t_open_hi", "amp_hi_v",
+                         "vth_hi_v"))
     path = in_dir("reset.txt", folder)
     d = read_wrdata(path)
     require(d, ["time", "v_out"], path)
-    settle, ped, sig = reset_figures(d["time"], d["v_out"], info["t_close"], info["t_open"])
-    return [("settle_us", settle * 1e6), ("pedestal_mv", ped * 1e3), ("signal_mv", sig * 1e3)]
+    if not info["t_close_hi"] > info["t_open"] + FIT_TO:
+        raise MeasureError("the second reset starts inside the first case's record")
+    over = hi_over(info["amp_hi_v"], info["vth_hi_v"])
+    figs = []
+    worst_settle, worst_ped = [], []
+    for case, tc, to in (("10fc", info["t_close"], info["t_open"]),
+                         ("hi", info["t_close_hi"], info["t_open_hi"])):
+        settle, ped, sig = reset_figures(d["time"], d["v_out"], tc, to)
+        figs += [(f"settle_{case}_us", settle * 1e6),
+                 (f"settle_start_{case}_us", (settle + to - tc) * 1e6),
+                 (f"pedestal_{case}_mv", ped * 1e3), (f"signal_{case}_mv", sig * 1e3)]
+        worst_settle.append(settle)
+        worst_ped.append(ped)
+    figs += [("hi_over_mv", over * 1e3), ("settle_us", max(worst_settle) * 1e6),
+             ("pedestal_mv", max(worst_ped) * 1e3)]
+    return figs
 
 
 def main(argv=None):

@@ -6,17 +6,22 @@ Environment: SIGNOFF_DIR (bench and log written there), SIGNOFF_HEADER (models,
 ib_csa ib_sf ib_hi ib_lo vcm vdd vss).  One ngspice -b run, so that a mismatch
 sample holds for every code.
 
-Procedure (the datasheet's): vref 0.50 V from 1 kOhm, imon held at 0.9 V; for
-each code 0..31 one .op, imon read; the trim code is the one whose imon is nearest
-10 uA (the lower code on a tie).  Each output sources its current out of the pin:
+Procedure (the datasheet's): vref 0.50 V from 1 kOhm, imon held at 0.9 V; the
+trim code is the one that benches/include/trim_search.sp picks by .op runs on imon
+(a successive approximation, then the found code against the next: the one
+procedure that every bias-dependent bench runs).  The deck written here includes
+that file, so the code judged is the code the procedure picks, and then sweeps all
+32 codes (one .op each) for the imon of every code and the error before trim.
+Each output sources its current out of the pin:
 currents are signed, positive out of the cell, so a reversed output reads as an
 error above 100 %, never as a good one.  Every .op also holds the four branch pins
 at both ends of their compliance (0.4 V, then 0.8 V: the nfet diodes of the blocks).
 
-Figures: imon_ua_code<NN> (imon per code, uA), trim_code, imon_ua (at the trim
-code), bias_err_pct (worst |I - 10 uA| of imon and of the four branches at both
+Figures: imon_ua_code<NN> (imon per code, uA), trim_code (from the search),
+imon_ua (at the trim code), bias_err_pct (worst |I - 10 uA| of imon and of the four branches at both
 pin voltages, at the trim code, % of 10 uA), untrimmed_err_pct (imon at code 16,
-signed, %), vcm_v (at the trim code).
+signed, %), vcm_v (at the trim code), step_pct_min and step_pct_max (the
+smallest and largest step of imon between neighbouring codes, % of 10 uA).
 """
 import math
 import os
@@ -36,12 +41,15 @@ V_BRANCH = (0.4, 0.8)       # V held on the branch pins: both ends of their comp
 BRANCHES = [("ib_csa", "vib_csa"), ("ib_sf", "vib_sf"), ("ib_hi", "vib_hi"),
             ("ib_lo", "vib_lo")]
 DECK = "trim_bench.spice"
+SEARCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                      "benches", "include", "trim_search.sp")
 LOG = "trim_ngspice.log"
 TIMEOUT_S = 900
 _ERROR = re.compile(r"(^\s*error\b|\berror:|simulation\(s\) aborted|no convergence|"
                     r"timestep too small|singular matrix|could not find|unknown subckt|"
                     r"fatal)", re.IGNORECASE)
 _OP = re.compile(r"^TRIMOP\s+(\d+)\s+(\d+)\s+(\S+)((?:\s+\S+)*)\s*$")
+_CODE = re.compile(r"^trim_code\s*=\s*(.*?)\s*$")
 
 
 def write_deck(path, header, netlist):
@@ -58,12 +66,16 @@ def write_deck(path, header, netlist):
         "Rvref vref_s vref 1k",
     ]
     for k in range(5):
-        lines += [f"Vt{k} t{k}_s 0 {{b{k}*vdd}}", f"Rt{k} t{k}_s t{k} 1k"]
+        # the bit sources as the harness has them (VCVS, gain = the bit): the trim
+        # search sets the word through their gains
+        lines += [f"Et{k} t{k}_s 0 vdd 0 {{b{k}}}", f"Rt{k} t{k}_s t{k} 1k"]
     lines.append(f"Vimon imon 0 {V_IMON}")
     for pin, src in BRANCHES:
         lines.append(f"{src} {pin} 0 {V_BRANCH[0]}")
     lines += [
         "Xdut vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd 0 master_bias",
+        "* the trim procedure (prints trim_code), then the sweep of all codes",
+        f'.include "{SEARCH}"',
         ".control",
         "set num_threads=1",
     ]
@@ -126,16 +138,34 @@ def parse_log(text):
             + [ops[(c, 0)][-1]] for c in range(NCODES)}
 
 
-def trim_figures(rows):
-    """rows: {code: [imon, 4 branches at 0.4 V, 4 branches at 0.8 V, vcm]}, signed."""
-    code = min(range(NCODES), key=lambda c: (abs(rows[c][0] - TARGET_A), c))
+def parse_code(text):
+    """The code that the trim procedure picked: its one `trim_code = N` line, 0..31."""
+    found = [m.group(1) for m in (_CODE.match(ln.strip()) for ln in text.splitlines()) if m]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} trim_code lines from the trim search, expected 1")
+    tok = found[0]
+    if not re.fullmatch(r"\d+", tok):
+        raise MeasureError(f"trim_code {tok!r} is not a code")
+    code = int(tok)
+    if not 0 <= code < NCODES:
+        raise MeasureError(f"trim_code {code} out of 0..{NCODES - 1}")
+    return code
+
+
+def trim_figures(rows, code):
+    """rows: {code: [imon, 4 branches at 0.4 V, 4 branches at 0.8 V, vcm]}, signed;
+    code: the code the trim procedure picked."""
+    if code not in rows:
+        raise MeasureError(f"no sweep result for the trim code {code}")
     currents = rows[code][:-1]
     worst = max(abs(i - TARGET_A) for i in currents) / TARGET_A * 100
     untrimmed = (rows[NOMINAL_CODE][0] - TARGET_A) / TARGET_A * 100
+    steps = [(rows[c + 1][0] - rows[c][0]) / TARGET_A * 100 for c in range(NCODES - 1)]
     figs = [(f"imon_ua_code{c:02d}", rows[c][0] * 1e6) for c in range(NCODES)]
     figs += [("trim_code", code), ("imon_ua", rows[code][0] * 1e6),
              ("bias_err_pct", worst), ("untrimmed_err_pct", untrimmed),
-             ("vcm_v", rows[code][-1])]
+             ("vcm_v", rows[code][-1]),
+             ("step_pct_min", min(steps)), ("step_pct_max", max(steps))]
     return figs
 
 
@@ -167,7 +197,7 @@ def compute(argv):
         fh.write(text)
     if proc.returncode != 0:
         raise MeasureError(f"ngspice exited {proc.returncode} (see {LOG})")
-    return trim_figures(parse_log(text))
+    return trim_figures(parse_log(text), parse_code(text))
 
 
 def main(argv=None):

@@ -200,7 +200,7 @@ def test_enc_signal_peak_is_q_over_e_cf_and_sign_free():
 
 
 PAIR = "m.xdut.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8"    # ngspice: onoise.<MOS>.<gen>
-RS = "r.xdut.xcore.xrst.xrs.rbody"                        # ngspice: onoise_<R>_<gen>
+RS = "r.xdut.xcore.xfb.xrst.xrs.rbody"                        # ngspice: onoise_<R>_<gen>
 
 
 def test_enc_groups_both_orders(tmp_path):
@@ -522,23 +522,38 @@ def test_rise_missing_or_garbled_input_fails(tmp_path, victim):
 T_CLOSE = 1.0e-6
 T_OPEN = 1.5e-6
 TR = np.arange(0, T_OPEN + 12e-6, 2e-9)
+# the second case (a signal just past vth_hi) follows the first one's record
+T_CLOSE_HI = T_OPEN + 13e-6
+T_OPEN_HI = T_CLOSE_HI + 0.5e-6
+TR_HI = np.arange(TR[-1] + 2e-9, T_OPEN_HI + 10.5e-6, 2e-9)
 
 
-def reset_wave(closed, pedestal, slope, transient, signal=0.17, tau_dis=30e-9, t=TR):
-    """signal held before T_CLOSE, discharged with tau_dis while closed, then the
-    pedestal, the leakage slope and a transient after T_OPEN."""
+def reset_wave(closed, pedestal, slope, transient, signal=0.17, tau_dis=30e-9, t=TR,
+               t_close=T_CLOSE, t_open=T_OPEN):
+    """signal held before t_close, discharged with tau_dis while closed, then the
+    pedestal, the leakage slope and a transient after t_open."""
     v = np.full_like(t, closed + signal)
-    on = (t >= T_CLOSE) & (t < T_OPEN)
-    v[on] = closed + signal * np.exp(-(t[on] - T_CLOSE) / tau_dis)
-    after = t >= T_OPEN
-    x = t[after] - T_OPEN
+    on = (t >= t_close) & (t < t_open)
+    v[on] = closed + signal * np.exp(-(t[on] - t_close) / tau_dis)
+    after = t >= t_open
+    x = t[after] - t_open
     v[after] = closed + pedestal + slope * x + transient(x)
     return v
 
 
-def reset_case(folder, t, v, **info):
-    write_wrdata(folder / "reset.txt", ["time", "v_out"], [t, v])
-    kv = dict(t_close=T_CLOSE, t_open=T_OPEN)
+def hi_wave(pedestal=0.0, transient=lambda x: 0 * x, signal=0.48, t=TR_HI):  # noqa: E731
+    return reset_wave(0.75, pedestal, 2e2, transient, signal=signal, t=t,
+                      t_close=T_CLOSE_HI, t_open=T_OPEN_HI)
+
+
+def reset_case(folder, t, v, t2=TR_HI, v2=None, **info):
+    """The record of both cases: (t, v) for the 10 fC case, (t2, v2) for the one just
+    past vth_hi (a clean one unless given)."""
+    v2 = hi_wave() if v2 is None else v2
+    write_wrdata(folder / "reset.txt", ["time", "v_out"],
+                 [np.concatenate([t, t2]), np.concatenate([v, v2])])
+    kv = dict(t_close=T_CLOSE, t_open=T_OPEN, t_close_hi=T_CLOSE_HI, t_open_hi=T_OPEN_HI,
+              amp_hi_v=0.795, vth_hi_v=0.78)
     kv.update(info)
     write_kv(folder / "reset_info.txt", **kv)
     return run("reset.py", folder)
@@ -550,9 +565,64 @@ def test_reset_exponential_known_answer(tmp_path):
     p = reset_case(tmp_path, TR, v)
     assert p.returncode == 0, p.stderr
     fg = figures(p.stdout)
-    assert fg["settle_us"] == pytest.approx(tau * np.log(a / 5e-3) * 1e6, rel=0.005)
+    expect = tau * np.log(a / 5e-3) * 1e6
+    assert fg["settle_10fc_us"] == pytest.approx(expect, rel=0.005)
+    assert fg["settle_start_10fc_us"] == pytest.approx(expect + 0.5, rel=0.005)
+    assert fg["settle_hi_us"] == 0.0
+    assert fg["settle_start_hi_us"] == pytest.approx(0.5, abs=1e-6)
+    assert fg["settle_us"] == pytest.approx(expect, rel=0.005)
     assert fg["pedestal_mv"] == pytest.approx(0, abs=1e-3)
-    assert fg["signal_mv"] == pytest.approx(170, rel=1e-3)
+    assert fg["signal_10fc_mv"] == pytest.approx(170, rel=1e-3)
+    assert fg["signal_hi_mv"] == pytest.approx(480, rel=1e-3)
+    assert fg["hi_over_mv"] == pytest.approx(15, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow", ["10fc", "hi"])
+def test_reset_worse_case_in_both_orders(tmp_path, slow):
+    # one case settles with 0.6 us and leaves 4 mV of pedestal, the other with 0.2 us
+    # and 1 mV: settle_us and pedestal_mv are the slow case's, whichever it is
+    def tr(tau):
+        return lambda x: 0.1 * np.exp(-x / tau)
+    v1 = reset_wave(0.75, 0.004 if slow == "10fc" else 0.001, 2e2,
+                    tr(0.6e-6 if slow == "10fc" else 0.2e-6))
+    v2 = hi_wave(pedestal=0.001 if slow == "10fc" else 0.004,
+                 transient=tr(0.2e-6 if slow == "10fc" else 0.6e-6))
+    p = reset_case(tmp_path, TR, v1, v2=v2)
+    assert p.returncode == 0, p.stderr
+    fg = figures(p.stdout)
+    assert fg["settle_us"] == pytest.approx(0.6 * np.log(20), rel=0.005)
+    assert fg[f"settle_{slow}_us"] == pytest.approx(0.6 * np.log(20), rel=0.005)
+    # (the 0.6 us tail still lifts the 6-10 us line by a few uV)
+    assert fg["pedestal_mv"] == pytest.approx(4, abs=0.02)
+    other = "hi" if slow == "10fc" else "10fc"
+    assert fg[f"settle_{other}_us"] == pytest.approx(0.2 * np.log(20), rel=0.005)
+    assert fg[f"pedestal_{other}_mv"] == pytest.approx(1, rel=1e-3)
+
+
+@pytest.mark.parametrize("amp_hi", [0.779, 0.78, 0.831])
+def test_reset_second_case_not_just_past_vth_hi_fails(tmp_path, amp_hi):
+    # under or at vth_hi the controller would not have reset; 51 mV over is not its level
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    assert_fails(reset_case(tmp_path, TR, v, amp_hi_v=amp_hi))
+
+
+def test_reset_second_case_overlapping_the_first_fails(tmp_path):
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    assert_fails(reset_case(tmp_path, TR, v, t_close_hi=T_OPEN + 9e-6,
+                            t_open_hi=T_OPEN + 9.5e-6))
+
+
+def test_reset_second_case_slow_is_caught(tmp_path):
+    # the 10 fC case clean, the second case's output never back within 5 mV
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    v2 = hi_wave(transient=lambda x: 0.02 * np.cos(2 * np.pi * 1e6 * x))
+    assert_fails(reset_case(tmp_path, TR, v, v2=v2))
+
+
+def test_reset_second_record_too_short_fails(tmp_path):
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    keep = TR_HI <= T_OPEN_HI + 8e-6
+    assert_fails(reset_case(tmp_path, TR, v, t2=TR_HI[keep], v2=hi_wave()[keep]))
 
 
 def test_reset_closed_level_is_the_settled_one():
@@ -563,6 +633,17 @@ def test_reset_closed_level_is_the_settled_one():
     assert ped == pytest.approx(0.003, rel=1e-3)
     assert sig == pytest.approx(0.17, rel=1e-3)
     assert settle == 0.0
+
+
+def test_reset_figures_judge_only_their_own_case():
+    # the record of both cases: the first case's figures ignore the second's signal
+    t = np.concatenate([TR, TR_HI])
+    v = np.concatenate([reset_wave(0.75, 0.002, 0.0, lambda x: 0 * x), hi_wave()])
+    settle, ped, sig = reset.reset_figures(t, v, T_CLOSE, T_OPEN)
+    assert (settle, ped, sig) == (0.0, pytest.approx(0.002, rel=1e-3),
+                                  pytest.approx(0.17, rel=1e-3))
+    settle, ped, sig = reset.reset_figures(t, v, T_CLOSE_HI, T_OPEN_HI)
+    assert settle == 0.0 and sig == pytest.approx(0.48, rel=1e-3)
 
 
 def test_reset_ringing_known_answer():
@@ -605,7 +686,7 @@ def test_reset_bad_times_fail(tmp_path):
 def test_reset_window_too_short_fails(tmp_path):
     keep = TR <= T_OPEN + 8e-6
     v = reset_wave(0.75, 0.01, 0.0, lambda x: 0 * x)
-    assert_fails(reset_case(tmp_path, TR[keep], v[keep]))
+    assert_fails(reset_case(tmp_path, TR[keep], v[keep], t2=TR_HI[:0], v2=TR_HI[:0]))
 
 
 def test_reset_never_settles_fails():
@@ -624,4 +705,13 @@ def test_reset_missing_or_garbled_input_fails(tmp_path, victim):
     (tmp_path / victim).write_text("\n".join(text) + "\n")
     assert_fails(run("reset.py", tmp_path))
     (tmp_path / victim).unlink()
+    assert_fails(run("reset.py", tmp_path))
+
+
+def test_reset_info_missing_the_second_case_fails(tmp_path):
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    assert reset_case(tmp_path, TR, v).returncode == 0
+    lines = [ln for ln in (tmp_path / "reset_info.txt").read_text().splitlines()
+             if not ln.startswith("amp_hi_v")]
+    (tmp_path / "reset_info.txt").write_text("\n".join(lines) + "\n")
     assert_fails(run("reset.py", tmp_path))

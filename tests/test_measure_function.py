@@ -14,7 +14,6 @@ from mlib import MeasureError  # noqa: E402
 US = 1e-6
 VDD = 1.8
 SCHEDULE = """\
-*@ window lo=0.22 hi=0.78
 *@ powerup release=10 ramp=0.182
 *@ step t=22 q=1 src=cal reset=no
 *@ step t=26 q=20 src=det reset=no
@@ -38,6 +37,10 @@ class Wave:
         self.inh = np.zeros_like(self.t)
         self.amp = np.full_like(self.t, 0.28)
         self.ramp_mv_us = 0.182
+        self.vth_lo = np.full_like(self.t, 0.22)
+        self.vth_hi = np.full_like(self.t, 0.78)
+        self.imon = np.full_like(self.t, 10.02e-6)
+        self.imon_trim = 10.02e-6          # imon of the trim search's copy
 
     def pulse(self, t0, width=500e-9, holdoff=1 * US):
         self.rst[(self.t >= t0) & (self.t < t0 + width)] = VDD
@@ -52,9 +55,16 @@ class Wave:
         amp = self.amp + self.ramp_mv_us * 1e-3 * self.t / US
         far = 0.75 + A_SF * (amp - 0.28)
         with open(os.path.join(folder, "function.txt"), "w") as fh:
-            fh.write("time v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below)\n")
-            for row in zip(self.t, self.rst, self.inh, amp, far, 0 * amp, 0 * amp):
+            fh.write("time v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below) "
+                     "v(vth_hi) v(vth_lo) i(vimon)\n")
+            for row in zip(self.t, self.rst, self.inh, amp, far, 0 * amp, 0 * amp,
+                           self.vth_hi, self.vth_lo, self.imon):
                 fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+    def write_check(self, folder):
+        with open(os.path.join(folder, "trim_check.txt"), "w") as fh:
+            fh.write(f"trim_code = 18\nimon_a = {self.imon_trim!r}\n")
 
 
 def good(gain_1fc=GAIN, gain_5fc=GAIN):
@@ -78,6 +88,7 @@ def good(gain_1fc=GAIN, gain_5fc=GAIN):
 
 def run(folder, w, schedule=SCHEDULE):
     w.write(folder)
+    w.write_check(folder)
     deck = os.path.join(folder, "deck.sp")
     with open(deck, "w") as fh:
         fh.write("title\n" + schedule)
@@ -95,6 +106,80 @@ def test_good_record_has_no_error(tmp_path):
     # amp_out after 1 + 20 fC: 0.28 + 21 x 17.0 / 0.93 mV, plus the leakage ramp to 27.9 us
     peak = 0.28 + 21 * GAIN / A_SF * 1e-3 + 0.182e-3 * 27.9
     assert f["fullscale_margin_mv"] == pytest.approx((0.78 - peak) * 1e3, abs=0.05)
+
+
+def test_window_is_read_from_the_record(tmp_path):
+    # vth_hi 0.70 V in the record: the margin of the 20 fC step falls by 80 mV, and
+    # amp_out after the 30 fC hold-off step's reset is still inside (0.28 V)
+    w = good()
+    w.vth_hi[:] = 0.70
+    f, notes = run(tmp_path, w)
+    peak = 0.28 + 21 * GAIN / A_SF * 1e-3 + 0.182e-3 * 27.9
+    assert f["fullscale_margin_mv"] == pytest.approx((0.70 - peak) * 1e3, abs=0.05)
+    # vth_lo 0.30 V, above the 0.28 V baseline: every output after a reset is outside
+    w = good()
+    w.vth_lo[:] = 0.30
+    f, notes = run(tmp_path, w)
+    assert any("outside the window" in n for n in notes)
+
+
+def test_window_ignores_kickback_glitches(tmp_path):
+    # 12 mV for 100 ns at each comparator edge: the window stays 0.22 / 0.78 V
+    w = good()
+    for t0 in (31.1, 45.15, 51.65):
+        sel = (w.t >= t0 * US) & (w.t < t0 * US + 100e-9)
+        w.vth_hi[sel] += 0.012
+        w.vth_lo[sel] -= 0.012
+    f, notes = run(tmp_path, w)
+    assert f["errors"] == 0, notes
+    peak = 0.28 + 21 * GAIN / A_SF * 1e-3 + 0.182e-3 * 27.9
+    assert f["fullscale_margin_mv"] == pytest.approx((0.78 - peak) * 1e3, abs=0.05)
+
+
+def test_window_lines_and_bad_thresholds_fail(tmp_path):
+    # a schedule line that repeats the thresholds is no longer read: it fails
+    with pytest.raises(MeasureError):
+        run(tmp_path, good(), schedule="*@ window lo=0.22 hi=0.78\n" + SCHEDULE)
+    w = good()                               # a threshold that moves is no threshold
+    w.vth_hi[w.t > 30 * US] = 0.77
+    with pytest.raises(MeasureError):
+        run(tmp_path, w)
+    w = good()                               # turned round
+    w.vth_lo, w.vth_hi = w.vth_hi.copy(), w.vth_lo.copy()
+    with pytest.raises(MeasureError):
+        run(tmp_path, w)
+    w = good()                               # a threshold column missing
+    w.write(tmp_path)
+    lines = (tmp_path / "function.txt").read_text().splitlines()
+    cut = [" ".join(ln.split()[:-2] + ln.split()[-1:]) for ln in lines]   # v(vth_lo) out
+    (tmp_path / "function.txt").write_text("\n".join(cut) + "\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n" + SCHEDULE)
+    with pytest.raises(MeasureError):
+        fn.compute([str(deck), "--vdd", "1.8"], folder=str(tmp_path))
+
+
+def test_trim_copy_must_match_the_transient(tmp_path):
+    f, _ = run(tmp_path, good())
+    assert f["trim_imon_ua"] == pytest.approx(10.02, abs=1e-6)
+    for ref in (10.02e-6 * 1.004, 10.02e-6 / 1.004):     # 0.4 % off, both ways
+        w = good()
+        w.imon_trim = ref
+        with pytest.raises(MeasureError):
+            run(tmp_path, w)
+    w = good()
+    w.imon_trim = 10.02e-6 * 1.002                        # 0.2 %: the same circuit
+    f, _ = run(tmp_path, w)
+    assert f["errors"] == 0
+
+
+def test_trim_check_missing_fails(tmp_path):
+    w = good()
+    w.write(tmp_path)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n" + SCHEDULE)
+    with pytest.raises(MeasureError):
+        fn.compute([str(deck), "--vdd", "1.8"], folder=str(tmp_path))
 
 
 def test_missing_reset_counts(tmp_path):

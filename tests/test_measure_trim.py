@@ -61,6 +61,9 @@ def test_trim_known_code_and_errors(tmp_path):
     assert fg["vcm_v"] == pytest.approx(0.28, abs=1e-4)
     for c in range(32):
         assert fg[f"imon_ua_code{c:02d}"] == pytest.approx(18 * (16 + c) / 32, rel=1e-5)
+    # one step is 18/32 uA = 5.625 % of 10 uA
+    assert fg["step_pct_min"] == pytest.approx(5.625, abs=1e-3)
+    assert fg["step_pct_max"] == pytest.approx(5.625, abs=1e-3)
 
 
 def test_trim_worst_branch_other_order(tmp_path):
@@ -106,13 +109,31 @@ def test_trim_reversed_branch_reads_as_error(tmp_path):
 
 
 def test_trim_reversed_imon_reads_as_error(tmp_path):
-    # imon sinks: -18 (16 + c)/32 uA; the nearest to +10 uA is code 0 (-9 uA,
-    # -190 %); code 16 reads -18 uA (-280 %).
+    # imon sinks: -18 (16 + c)/32 uA, under 10 uA at every code, so the search climbs
+    # to code 31 (-26.4375 uA, -364.375 %); code 16 reads -18 uA (-280 %).
     text = fake_text().replace("Bimon vss imon", "Bimon imon vss")
     fg = ok(bench(tmp_path, netlist_text=text))
-    assert fg["trim_code"] == 0
-    assert fg["bias_err_pct"] == pytest.approx(190.0, abs=1e-3)
+    assert fg["trim_code"] == 31
+    assert fg["bias_err_pct"] == pytest.approx(364.375, abs=1e-3)
     assert fg["untrimmed_err_pct"] == pytest.approx(-280.0, abs=1e-3)
+
+
+def test_trim_judges_the_code_the_search_picks(tmp_path):
+    # A DAC whose MSB weighs 12, not 16: imon = iref (16 + c')/32 with c' = code - 4 for
+    # codes 16-31, so codes 13 and 17 both give c' = 13 (9.8636 uA at iref 10.884 uA).
+    # The search (16 kept, 24, 20, 18 rejected, 17 kept; 18 is farther) picks 17; a
+    # nearest-of-the-sweep rule would pick 13 (the lower on a tie).  Worst output at 17:
+    # ib_hi 0.97 x 9.8636 = 9.5677 uA (-4.3228 %).
+    text = fake_text("iref=10.884u kcsa=1.0 ksf=1.02 khi=0.97 klo=1.0 "
+                     "gcsa=0 gsf=0 ghi=0 glo=0")
+    text = text.replace("16*(v(t4,vss) > v(vdd,vss)/2)", "12*(v(t4,vss) > v(vdd,vss)/2)")
+    fg = ok(bench(tmp_path, netlist_text=text))
+    assert fg["trim_code"] == 17
+    assert fg["imon_ua"] == pytest.approx(10.884 * 29 / 32, abs=1e-4)
+    assert fg["bias_err_pct"] == pytest.approx((1 - 0.97 * 10.884 * 29 / 320) * 100, abs=1e-3)
+    # the step from code 15 (c' 15) to 16 (c' 12) is negative: -3 x 10.884/32 uA
+    assert fg["step_pct_min"] == pytest.approx(-3 * 10.884 / 32 * 10, abs=1e-3)
+    assert fg["step_pct_max"] == pytest.approx(10.884 / 32 * 10, abs=1e-3)
 
 
 def test_trim_wrong_subckt_fails(tmp_path):
@@ -206,3 +227,25 @@ def test_parse_log_missing_or_bad_values():
         trim.parse_log(good + "\nError: no such vector m_ib_sf\n")
     with pytest.raises(mlib.MeasureError):
         trim.parse_log(good + "\nop simulation(s) aborted\n")
+
+
+def test_parse_code_one_good_line():
+    assert trim.parse_code("x\ntrim_code = 7\ny") == 7
+    assert trim.parse_code("trim_code = 31") == 31
+
+
+def test_parse_code_missing_repeated_or_garbled_fails():
+    for text in ("", "trim_code = ", "trim_code = 3\ntrim_code = 4", "trim_code = 32",
+                 "trim_code = 1.5", "trim_code = $tr_code", "trim_code = -1"):
+        with pytest.raises(mlib.MeasureError):
+            trim.parse_code(text)
+
+
+def test_trim_figures_need_the_picked_code():
+    rows = {c: [1e-5 * (16 + c) / 24] * 9 + [0.28] for c in range(32)}
+    figs = dict(trim.trim_figures(rows, 8))
+    assert figs["trim_code"] == 8 and figs["bias_err_pct"] == pytest.approx(0, abs=1e-9)
+    figs = dict(trim.trim_figures(rows, 9))
+    assert figs["bias_err_pct"] == pytest.approx(100 / 24, abs=1e-9)
+    with pytest.raises(mlib.MeasureError):
+        trim.trim_figures(rows, 40)

@@ -4,15 +4,17 @@
 *   a calibration source on node calsrc (it reaches `cal` through 50 ohm),
 *   the reset drive on node rstsrc (it reaches `rst` through 50 ohm) or the controller,
 *   the detector leakage where wanted (Ileak in 0 10p: drawn out of `in`, DR8),
-*   and .param code (trim word, 0-31; the typical benches hold 16).
+*   and .param code (trim word, 0-31, from 16); every bias-dependent bench then runs the
+*   trim procedure, benches/include/trim_search.sp, which sets the word through the gains
+*   of Et0..Et4 and leaves code at the found value.
 * Stated values: detector 1 pF; vref 0.50 V from 1 kohm; trim pins from 1 kohm;
-* imon into 0.9 V; thresholds from 10 kohm (vth_hi 0.78 V, vth_lo 0.22 V);
+* imon into 0.9 V; thresholds from 10 kohm (vthhi, vthlo: benches/include/thresholds.sp);
 * cable 10 x (25 nH, 0.03 ohm, 10 pF); far end 1 Mohm || 15 pF.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/ip/alfchargepreamp.spice
 .include $ROOT/benches/include/cable.sp
 
-.param vthhi=0.78 vthlo=0.22
+.include $ROOT/benches/include/thresholds.sp
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)}

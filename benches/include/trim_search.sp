@@ -1,43 +1,121 @@
-* trim_search: the trim procedure of master_bias, as a .control block for whole-IP decks.
-* Include it after the harness and before the deck's own .control block:
+* trim_search: the trim procedure of master_bias, as a .control block.  The one copy of
+* the procedure: every bias-dependent deck includes it, and measure/trim.py includes it in
+* the deck it writes for the trim bench.
+* Include it after the circuit and before the deck's own .control block:
 *   .param code=16
 *   .include $ROOT/benches/include/harness.sp
 *   .include $ROOT/benches/include/trim_search.sp
-* It needs .param code and the harness's Vimon (imon held at 0.9 V; imon is sourced by
-* the IP, so i(vimon) > 0) and a supply whose DC value is {vdd} (a ramped supply takes
-* "DC {vdd} PWL(...)"). Procedure, by .op runs only: a successive approximation on imon
-* (imon rises with the code) finds the highest code with imon <= 10 uA in 5 runs, then
-* that code and the next are compared and the nearer to 10 uA kept (the lower on a tie).
-* It leaves the circuit reset at that code (alterparam) for the deck's analysis, and
-* prints trim_code. A run keeps its mismatch sample through alterparam and reset.
+* It needs, as the harness has them: .param code; the trim pins t0..t4 driven by VCVS
+* Et0..Et4 (gain = the bit, 0 or 1, times vdd); a V source Vimon holding imon at 0.9 V
+* (imon is sourced by the IP, so i(vimon) > 0); a supply whose DC value is {vdd} (a
+* ramped supply takes "DC {vdd} PWL(...)").  A deck with .save lines saves i(vimon) too.
+* Procedure, by .op runs only: a successive approximation on imon (imon rises with the
+* code) finds the highest code with imon <= 10 uA in 5 runs, then that code and the next
+* are compared and the nearer to 10 uA kept (the lower on a tie): 7 .op runs in all.
+* Each trial sets the trim word by `alter` of the bit sources' gains, so the circuit is
+* never re-loaded (a co-simulated controller survives, and a run keeps its mismatch
+* sample).  At the end the word is left at the found code, `alterparam code` is set to it
+* (so a later `reset` in the deck rebuilds the circuit at that code), and trim_code is
+* printed.
+*
+* A deck with several copies of master_bias (the stability bench's loop copies) trims each
+* copy on its own imon in the same 7 runs: before this include, a .control block sets
+*   set tr_params = ( code code_open ... )     the trim parameter of each copy
+*   set tr_imons  = ( vimon v.xo.vimon ... )   the V source on that copy's imon
+*   set tr_bits   = ( et e.xo.et ... )         its bit sources, less the bit's digit
+* (each imon source in the deck's .save lines, if it has any), and each copy's code is
+* printed as trim_<parameter> (trim_code, trim_code_open, ...).  The copies are separate
+* circuits on one ideal supply, so one .op reads them all.
 .control
-set tr_code = 0
-foreach tr_bit 16 8 4 2 1
-  let tr_try = $tr_code + $tr_bit
-  set tr_tryv = "$&tr_try"
-  alterparam code = $tr_tryv
-  reset
-  op
-  if i(vimon) <= 10e-6
-    set tr_code = "$tr_tryv"
+if $?tr_params = 0
+  set tr_params = ( code )
+  set tr_imons = ( vimon )
+  set tr_bits = ( et )
+end
+if $#tr_params <> $#tr_imons
+  echo "error: trim_search: tr_params and tr_imons differ in length"
+  quit 1
+end
+if $#tr_params <> $#tr_bits
+  echo "error: trim_search: tr_params and tr_bits differ in length"
+  quit 1
+end
+set tr_codes = ( )
+set tr_errs = ( )
+foreach tr_p $tr_params
+  set tr_codes = ( $tr_codes 0 )
+  set tr_errs = ( $tr_errs 1 )
+end
+* steps 16 8 4 2 1: the successive approximation, each copy at its code plus the bit;
+* 0: the found codes (their errors kept); -1: the next code up (31 has none), kept where
+* nearer to 10 uA; -2: the word left at the chosen codes (no .op)
+foreach tr_step 16 8 4 2 1 0 -1 -2
+  * the trial word of each copy, set by its bit sources
+  set trk = 0
+  set tr_tries = ( )
+  foreach tr_p $tr_params
+    let tr_t = $trk + 1
+    set trk = "$&tr_t"
+    let tr_c = $tr_codes[$trk]
+    if $tr_step > 0
+      let tr_c = tr_c + $tr_step
+    end
+    if $tr_step = -1
+      let tr_c = tr_c + 1
+      if tr_c > 31
+        let tr_c = 31
+      end
+    end
+    set tr_cv = "$&tr_c"
+    set tr_tries = ( $tr_tries $tr_cv )
+    set tr_pf = $tr_bits[$trk]
+    set tri = 0
+    foreach tr_w 1 2 4 8 16
+      let tr_t = floor($tr_cv/$tr_w) - 2*floor($tr_cv/(2*$tr_w))
+      set tr_bv = "$&tr_t"
+      alter @{$tr_pf}{$tri}[gain] = $tr_bv
+      let tr_t = $tri + 1
+      set tri = "$&tr_t"
+    end
+  end
+  if $tr_step > -2
+    op
+    set trk = 0
+    set tr_new = ( )
+    set tr_newe = ( )
+    foreach tr_v $tr_imons
+      let tr_t = $trk + 1
+      set trk = "$&tr_t"
+      let tr_e = abs(i($tr_v) - 10e-6)
+      set tr_ev = "$&tr_e"
+      set tr_keep = $tr_codes[$trk]
+      set tr_kerr = $tr_errs[$trk]
+      if $tr_step > 0
+        if i($tr_v) <= 10e-6
+          set tr_keep = $tr_tries[$trk]
+        end
+      end
+      if $tr_step = 0
+        set tr_kerr = $tr_ev
+      end
+      if $tr_step = -1
+        if tr_e < $tr_errs[$trk]
+          set tr_keep = $tr_tries[$trk]
+        end
+      end
+      set tr_new = ( $tr_new $tr_keep )
+      set tr_newe = ( $tr_newe $tr_kerr )
+    end
+    set tr_codes = ( $tr_new )
+    set tr_errs = ( $tr_newe )
   end
 end
-alterparam code = $tr_code
-reset
-op
-let tr_elo = abs(i(vimon) - 10e-6)
-set tr_elov = "$&tr_elo"
-let tr_up = $tr_code + 1
-set tr_upv = "$&tr_up"
-if $tr_upv <= 31
-  alterparam code = $tr_upv
-  reset
-  op
-  if abs(i(vimon) - 10e-6) < $tr_elov
-    set tr_code = "$tr_upv"
-  end
+* the chosen codes into the parameters (a later reset rebuilds at them), and printed
+set trk = 0
+foreach tr_p $tr_params
+  let tr_t = $trk + 1
+  set trk = "$&tr_t"
+  alterparam $tr_p = $tr_codes[$trk]
+  echo "trim_$tr_p = $tr_codes[$trk]"
 end
-alterparam code = $tr_code
-reset
-echo "trim_code = $tr_code"
 .endc

@@ -127,3 +127,53 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Fix: the pfets' n-well on b (amp_out): the junctions on `in` see 0 V at rest and during
   the reset. With gmin at 1e-15 S the junctions on `in` then leak about 3 fA at tt and
   1.2 pA at ff_hot, mostly from the nfets.
+
+## Corners and mismatch as a trimmed part (first corners landing)
+
+## F11 — Comparator trip points and hysteresis spread with mismatch
+- Seen: comparator bench, 10 fixed-seed samples at tt (`signoff sim ... comparator
+  --corner tt --samples 10`), first cut: hysteresis of `above` 0.33-15.3 mV, trip error
+  -16.0 to +14.1 mV; `below` released up to 16.9 mV above vth_lo. The project's new
+  rows (R4) ask for at least 1 mV of hysteresis and a release at most 10 mV above vth_lo.
+  The same cell (with `mult`) at ff_hot: release up to 16.0 mV, hysteresis down to
+  0.46 mV; at ss_cold one of 10 samples trips at -17.8 mV and releases at -21.2 mV from
+  vth_hi, beyond the bench's +-20 mV delay steps, so that sample gives no figure.
+- Cause: the hysteresis comes from cross-coupled loads 5 % stronger than the diodes, and
+  each W/L = 8/1 pfet_01v8 load carried about 3 % of current error (sigma(Vth) 2.1 mV
+  times g_m/I of about 14/V), as much as the 5 % itself; the pfet_01v8_lvt pair (W/L
+  20/0.5, 10.9 mV um / sqrt(WL): 3.4 mV a device) added the rest of the offset; groups of
+  copies written with `m` alone drew one unit's mismatch for the whole group.
+- Mend found: loads and their copies at L = 2 um (current error halved at the same
+  V_ov), pair W/L 80/2, every current doubled with every width (same densities), `mult`
+  on every group, cross devices 1.04 times the diodes. With 10 samples at tt / ss_cold /
+  ff_hot: hysteresis 4.7-13.4 / 4.5-16.1 / 4.8-12.2 mV (`above`), release at most 8.6 /
+  8.9 / 8.2 mV over vth_lo, `above` asserting -3.5 to +12.2 mV from vth_hi: every R4 row
+  met; input ceiling at ss_cold down from 0.95 V to 0.82-0.845 V. Tried on the way: the
+  pair alone at 40/1 (trip error -13.6 to +8.9 mV, hysteresis 0.33-16.1 mV: the loads
+  dominated); loads 8/2 at the old currents (release up to 11.7 mV).
+- Not landed: with the mended cell the stability bench has no operating point at
+  ss_cold (F12), before and after that bench's own fix, so the cell is back at the first
+  cut, with `mult` on its groups of copies (a correction of its mismatch draw only); the
+  R4 rows that miss are listed in signoff/pending with their figures. The mended cell's
+  sizes are the ones above; every other bench ran with it at the three corners (function
+  0 errors, full-scale margin 93.4 / 147.6 / 24.1 mV at tt / ss_cold / ff_hot).
+
+## F12 — Stability bench without an operating point at ss_cold
+- Seen: `signoff sim ... stability --corner ss_cold` once the loop copies were trimmed
+  (code 20): the `.op` runs failed gmin and source stepping, and ngspice's
+  pseudo-transient fallback left the reset-open circuits (the open loop copy and the
+  closed-loop check, each held by 1 Gohm from amp_out to in) at amp_out 12-13 mV; no
+  crossover was found, so the run gave no csa_pm_deg. Code 16 (the untrimmed bench)
+  converged with the first-cut comparator, not with the mended one of F11
+  (`ngspice -b` on the run's deck with signoff's .spiceinit).
+- Cause: a folded amplifier whose input starts at 0 V has a second, railed state, where
+  the pseudo-transient lands; a 1 Gohm hold gives Newton almost nothing to pull `in`
+  to amp_out with.
+- Tried without success (ss_cold, signoff's HSPICE-compatible mode): a nodeset of in,
+  amp_out and the open copy's nodes at 0.28 V; gminsteps = srcsteps = 100; itl1 = 1000;
+  optran to 5 ms; rshunt = 1e12.
+- Fix: the DC hold is a 1 MH inductor from amp_out to in (a short at DC, an open above
+  its 700 Hz resonance with Cf): the operating point is the unity follower's, found by
+  gmin stepping at code 20 (amp_out 0.28002 V) with the first-cut comparator. With the
+  mended comparator of F11 the search's `.op` runs at ss_cold still fell to the
+  pseudo-transient: open, and the reason that cell is not landed.
