@@ -28,10 +28,12 @@ Vrst rstsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
 Vcal calsrc 0 pwl(0 {vcal_hi} {tstep} {vcal_hi} {tstep+5n} {vcal_hi-cal_dir*vcal_drop})
 * detector leakage, drawn out of `in`
 Ileak in 0 10p
+
+.save v(far) v(in) v(cal) v(calsrc) v(rstsrc) i(vimon)
+
+* the trim procedure first (.op runs only): the analysis below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
 .include $ROOT/benches/include/ccal_probe.sp
-
-.save v(far) v(in) v(cal) v(calsrc) v(rstsrc)
-
 .control
 set num_threads=1
 * the step that puts 10 fC through this corner's Ccal

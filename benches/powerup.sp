@@ -61,12 +61,14 @@ Erst rstsrc 0 vdd 0 1
 * turns the pin over, to (1-b0)*vdd, in 20 ns at twr; no current before, so no load
 Vtws tws 0 PWL(0 0 {twr} 0 {twr+20n} {tw})
 Btw 0 t0 I = (v(vdd) - 2*v(t0s)) / 1k * v(tws)
-* replicas (bench only): the csa_amp tail at its filtered gate and at the diode's voltage
-Egtf gtfe 0 xdut.xcore.xamp.vbtf 0 1
-Egtr gtre 0 xdut.xcore.xamp.vbt 0 1
+* replicas (bench only): the csa_amp tail at its filtered gate and at the diode's voltage.
+* The core is drawn: its inner nets carry the extracted netlist's names (xamp_vbtf for
+* xamp.vbtf; a run with --schematic needs the dotted names).
+Egtf gtfe 0 xdut.xcore.xamp_vbtf 0 1
+Egtr gtre 0 xdut.xcore.xamp_vbt 0 1
 Rgtf gtfe gtf 10k noisy=0
 Rgtr gtre gtr 10k noisy=0
-Edt  dt  0 xdut.xcore.xamp.tail 0 1
+Edt  dt  0 xdut.xcore.xamp_tail 0 1
 Vtf vdd stf 0
 Vtr vdd str 0
 XRtf dt gtf stf vdd sky130_fd_pr__pfet_01v8 W=1000 L=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
