@@ -55,7 +55,7 @@ pending:
 test: pytest signoff pending
 
 dcplan: rtl venv
-	signoff sim signoff/alfchargepreamp.toml dcplan --corner ss_cold
+	signoff sim crossings/crossings.toml dcplan --corner ss_cold --schematic --out build/signoff/alfchargepreamp.sim.dcplan
 	@{ echo "# Operating points at ss_cold (ss, 1.62 V, -40 C), schematic: the output of"; \
 	   echo "# 'make dcplan' (benches/dcplan.sp through signoff sim).  margin = V_DS - V_DSAT."; \
 	   grep -E '^dc_[a-z0-9_]+ = ' build/signoff/alfchargepreamp.sim.dcplan/spec/dcplan/ss_cold/run.log; \

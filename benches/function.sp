@@ -6,18 +6,18 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 *
 * Schedule (times in us; q in fC of read charge, negative = positive charge; the window
 * is the harness's vth_lo and vth_hi (benches/include/thresholds.sp), which measure/function.py
-* reads from the record, v(vth_lo) and v(vth_hi); ramp = 10 pA / 52.4 fF, the leakage slope of
+* reads from the record, v(vth_lo) and v(vth_hi); ramp = 10 pA / 52.4 fF, about Cf as the loop sees it, the leakage slope of
 * amp_out):
 *@ powerup release=15 ramp=0.191
 *@ step t=27 q=1 src=cal reset=no
 *@ step t=31 q=20 src=det reset=no
 *@ req t=36
-*@ step t=40 q=5 src=cal reset=no
-*@ step t=42 q=5 src=cal reset=no
-*@ step t=44 q=5 src=cal reset=no
-*@ step t=46 q=5 src=cal reset=no
-*@ step t=48 q=5 src=cal reset=no
-*@ step t=50 q=5 src=cal reset=yes
+*@ step t=40 q=4.5 src=cal reset=no
+*@ step t=42 q=4.5 src=cal reset=no
+*@ step t=44 q=4.5 src=cal reset=no
+*@ step t=46 q=4.5 src=cal reset=no
+*@ step t=48 q=4.5 src=cal reset=no
+*@ step t=50 q=4.5 src=cal reset=yes
 *@ req t=55
 *@ holdoff t=55.9 q=30 src=cal
 *@ step t=61 q=-5 src=cal reset=yes
@@ -27,7 +27,7 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 *   must then drift < 1 mV in 10 us beyond the leakage ramp (DR6).
 * - 1 fC step that must not reset; a single 20 fC detector-charge step from baseline that
 *   must not reset (vth_hi lies above full scale; ff_hot is the low-Cf corner).
-* - an external request; a staircase of 5 fC steps that crosses vth_hi at its sixth step;
+* - an external request; a staircase of 4.5 fC steps that crosses vth_hi at its sixth step;
 *   a request followed by a 30 fC step inside the hold-off, which must fire again at the
 *   hold-off's end (DR7); a positive-charge step that crosses vth_lo.
 * Sources: calibration steps from 50 ohm with 5 ns edges (Q = 50 fF x |dV|, falling =
@@ -40,18 +40,22 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 * supply: 0 to {vdd} in 5 us; DC {vdd} serves the trim search's .op runs (in the copy)
 Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd})
 
-* calibration source: 1.7 V, then falling steps of 0.02 V (1 fC), 6 x 0.1 V (5 fC),
-* 0.6 V (30 fC) and a rising 0.1 V step (-5 fC)
+* calibration source: 1.7 V, then falling steps of 0.02 V (1 fC), 6 x 0.09 V (4.5 fC),
+* 0.6 V (30 fC) and a rising 0.1 V step (-5 fC).  The staircase step is sized for the
+* crossing at the sixth step with room on both sides: amp_out moves 0.09 V x Ccal/Cf per
+* step, 89 mV on the extracted core (Ccal 52.5 fF and Cf 53 fF with what the layout adds),
+* so five steps leave it 0.06 V under vth_hi and six take it 0.03 V over, at every corner
+* (the MIM corners move Ccal and Cf together)
 Vcal calsrc 0 pwl(0 1.7
 + 27u 1.7    27.005u 1.68
-+ 40u 1.68   40.005u 1.58
-+ 42u 1.58   42.005u 1.48
-+ 44u 1.48   44.005u 1.38
-+ 46u 1.38   46.005u 1.28
-+ 48u 1.28   48.005u 1.18
-+ 50u 1.18   50.005u 1.08
-+ 55.9u 1.08 55.905u 0.48
-+ 61u 0.48   61.005u 0.58)
++ 40u 1.68   40.005u 1.59
++ 42u 1.59   42.005u 1.50
++ 44u 1.50   44.005u 1.41
++ 46u 1.41   46.005u 1.32
++ 48u 1.32   48.005u 1.23
++ 50u 1.23   50.005u 1.14
++ 55.9u 1.14 55.905u 0.54
++ 61u 0.54   61.005u 0.64)
 
 * detector: 1 pF in the harness; 10 pA leakage drawn out of `in`, and at 26 us a
 * 20 fC read-charge pulse (2 uA for 10 ns, 2 ns edges)

@@ -56,7 +56,9 @@ let cf = pre_q / (pre_a1 - pre_a0)
 let cf = pre_q / (pre_a1 - pre_a0 - 10e-12*1.95e-6/cf)
 let cf_ff = cf*1e15
 echo "reset_cf_ff = $&cf_ff"
+set cfs = "$&cf"
 op
+let cf = $cfs
 let base = v(amp_out)
 let vth = v(vth_hi)
 * leakage ramp of amp_out from the opening of reset 1 (7.5 us) to the step (18 us)

@@ -92,12 +92,12 @@ Xblo  clo vss vss vdd vdd below sky130_fd_sc_hd__buf_1
 
 Vdd vdd 0 {vdd}
 
-* ---- closed-loop check: the whole IP (harness), reset open, DC held by 1 MH ----
-Vrst rstsrc 0 0
-Lhold amp_out in 1e6
-Vcal calsrc 0 pwl(0 0.9 20n 0.9 20.5n 0.88)
+* ---- closed-loop check: the whole IP (harness); the reset is closed for the operating
+* point (no hold element on the real core) and opens at 50 ns, 250 ns before the step ----
+Vrst rstsrc 0 pwl(0 {vdd} 50n {vdd} 52n 0)
+Vcal calsrc 0 pwl(0 0.9 300n 0.9 300.5n 0.88)
 
-* DC hold of the reset-open circuits (this one and the open copy below): a 1 MH inductor
+* DC hold of the reset-open copy below: a 1 MH inductor
 * from amp_out to in, a short at DC, so the operating point is the one of a unity
 * follower, as with the reset closed; it resonates with Cf at about 700 Hz and is an open
 * above (1.2e14 ohm at the 19 MHz crossover).  A 1 Gohm hold left the operating point to a
@@ -212,10 +212,10 @@ echo "csa_reset_loop_gain_10hz_db = $&t0c"
 set pmos = "$&pmo"
 * ---- closed-loop step of the real core: overshoot to phase margin ----
 save v(amp_out)
-tran 0.05n 400n 0 0.1n
-meas tran st_v0 avg v(amp_out) from=10n to=19.5n
-meas tran st_vpk max v(amp_out) from=20n to=300n
-meas tran st_vf avg v(amp_out) from=350n to=400n
+tran 0.05n 700n 0 0.1n
+meas tran st_v0 avg v(amp_out) from=280n to=299.5n
+meas tran st_vpk max v(amp_out) from=300n to=600n
+meas tran st_vf avg v(amp_out) from=650n to=700n
 let st_step_mv = 1e3*(st_vf - st_v0)
 let st_os = (st_vpk - st_vf)/(st_vf - st_v0)
 let st_os_pct = 100*st_os

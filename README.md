@@ -4,13 +4,14 @@ alfchargepreamp is a charge-sensitive preamplifier IP in SKY130 for point-contac
 germanium detectors in low-background dark-matter and neutrino experiments: one channel
 for a 1 pF detector with 10 pA of leakage, aiming at an equivalent noise charge of at most
 80 electrons rms behind a 1 us CR-RC shaper. A folded-cascode amplifier integrates the
-detector's charge on a 52.4 fF MIM feedback capacitor; a matched 50 fF capacitor injects
-test charge; a source follower drives 1 m of cable. Every branch current scales from one
+detector's charge on a MIM feedback capacitor (48.1 fF drawn, about 53 fF with what the
+layout adds); a 50 fF capacitor of the same kind injects test charge; a source follower drives 1 m of cable. Every branch current scales from one
 trimmable master bias: a V-to-I converter forces a reference voltage across a res_high_po
 resistor, and a 5-bit binary-weighted trim word at pins brings the current back to
 target across corners. Two window comparators and a reset controller (SystemVerilog)
 reset the feedback capacitor through a transmission gate with dummies and a 1 Mohm series
-resistor. Supply 1.62-1.98 V, -40 to 85 C. The kit's models do not cover cryostat
+resistor. The core (amplifier, capacitors and switch) is drawn in Magic from the kit's
+device generators and signed off on its extracted layout. Supply 1.62-1.98 V, -40 to 85 C. The kit's models do not cover cryostat
 temperatures; the trim range is the margin for them.
 
 The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked copy);
@@ -23,11 +24,11 @@ The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked cop
                |       |                              |        |
          +-----v-------v------+   ib_*, vcm    +-------v--------v-------+
          |    master_bias     |--------------->| window_comparator  x2  |--> above, below
-         | V-to-I, 5-bit trim |---+            +-------^----------------+        |
+         | V-to-I, 5-bit trim |---+ byp        +-------^----------------+        |
          +---------+----------+   |                    | amp_out                 v
                    | imon         |   +----------------+-------+        reset_ctrl (SV,
                    v              +-->|        csa_core        |        d_cosim in benches)
-  detector    Cdet 1 pF + 10 pA  in   | csa_amp + Cf 52f       |  amp_out     |  rst_pulse
+  detector    Cdet 1 pF + 10 pA  in   | csa_amp + Cf 48f       |  amp_out     |  rst_pulse
   ------------------------------->----| + Ccal 50f + reset_sw  |----+         v
   cal (step, 50 ohm) -------> cal --->|   rst, rst_b <---------|--- kit cells (inv/buf)
                                       +------------------------+    |
@@ -35,13 +36,17 @@ The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked cop
                                        source_follower ------> out ---[1 m cable]---> far end
 ```
 
+`byp` (from master_bias to csa_core and source_follower) holds every filter bypass closed
+until the bias is valid; `ib_*` are the trimmed branch currents.
+
 | block | file | what it is |
 |---|---|---|
-| `csa_core` | `ip/csa_core.spice` (+ `ip/csa_amp.spice`, `ip/reset_switch.spice`) | amplifier, Cf and Ccal (cap_mim_m3_1), reset switch |
-| `csa_amp` | `ip/csa_amp.spice` | PMOS-input folded cascode with lvt pair cascodes, degenerated sinks and an lvt cascode mirror, then an nfet common-source stage with Miller compensation; filtered tail bias with a power-up bypass |
+| `csa_core` | `ip/csa_core.spice` (+ `ip/csa_amp.spice`, `ip/csa_feedback.spice`, `ip/reset_switch.spice`); drawn by `layout/csa_core.tcl` | amplifier, Cf and Ccal (cap_mim_m3_1), reset switch; the one drawn block |
+| `csa_amp` | `ip/csa_amp.spice` | PMOS-input folded cascode with lvt pair cascodes, degenerated sinks and an lvt cascode mirror, then an nfet common-source stage with Miller compensation; filtered tail bias whose bypass `byp` comes from master_bias |
+| `csa_feedback` | `ip/csa_feedback.spice` | Cf, Ccal and the reset switch: the network that the stability bench cuts the loop on |
 | `reset_switch` | `ip/reset_switch.spice` | nfet/pfet transmission gate, half-size dummies on both sides, 1 Mohm res_high_po |
-| `source_follower` | `ip/source_follower.spice` | pfet_01v8_lvt follower (n-well at its source), 1 mA source with a filtered gate |
-| `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm` with its power-up bypass |
+| `source_follower` | `ip/source_follower.spice` | pfet_01v8_lvt follower (n-well at its source), 1 mA source with a filtered gate (bypass on `byp`) |
+| `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm`; a bias-valid condition (supply above 1.5 V, regulation within about 5 %, no trim write) holds the one power-up timer clear, whose output `byp` closes every filter bypass of the IP |
 | `window_comparator` | `ip/window_comparator.spice` | continuous-time comparator, pfet_01v8_lvt pair, a few mV of hysteresis |
 | `alfchargepreamp` | `ip/alfchargepreamp.spice` | the top; sky130_fd_sc_hd cells drive `rst`/`rst_b` |
 | `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv` | level-sensitive reset controller and its d_cosim wrapper |
@@ -93,7 +98,8 @@ The whole-circuit transient at tt (`make run`), with the reset controller in the
 ## Tools
 
 The project needs `ngspice` (45, with XSPICE d_cosim and Icarus's `ivlng`), Icarus
-Verilog, Python 3 with venv, GNU make, and **`signoff`**, the sign-off command installed
+Verilog, Python 3 with venv, GNU make, Magic (8.3, headless) with the sky130A kit in
+`$PDK_ROOT`, netgen and KLayout (which signoff runs for DRC and LVS), and **`signoff`**, the sign-off command installed
 on this machine. `signoff run` ends with one line; only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -107,14 +113,24 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 Both set up what they need on a fresh machine: the reset controller is compiled with
 Icarus (`make rtl`), and a Python environment with `requirements.txt` is made in
 `build/venv`. CI (`.ci/run`) installs what the machine lacks and runs `make test`.
-`make dcplan` records the operating points at ss_cold (DR4, DR5) in `doc/dcplan_ss_cold.txt`.
+`make layout` builds the drawn core (`build/layout/csa_core.gds`, from `layout/csa_core.tcl`
+in Magic, in about 5 s; `make test` does it first) and `make layout-png` draws
+`doc/csa_core_layout.png` from it.
+`make dcplan` records the operating points at ss_cold (DR4, DR5) in `doc/dcplan_ss_cold.txt`;
+it reads devices inside csa_core, so it runs on the schematic (`--schematic`), from
+`crossings/crossings.toml`.
+`make crossings` runs each block's bench at the five crossings of the specification's
+ranges (outside CI, on the schematic) and records them in `doc/crossings.md`.
 `make powerup` runs the power-up bench (supply ramps of 1 us to 1 ms, and the CI case: a
 50 us power-off and a trim write) at the three corners and records its output, misses
 included, in `doc/powerup.md` (about 25 minutes on two cores).
 
 ## Layout of the repository
 
-`ip/` blocks · `rtl/` controller and its d_cosim wrapper · `benches/` decks and
-`include/` (harness, cable, controller) · `measure/` measurement code · `signoff/` limits
-copy, configuration, pending list · `tests/` pytest, `cases/`, `faults/` · `doc/`
-review table, failure notes, second-review cases, plots.
+`ip/` blocks · `layout/` Magic script of csa_core and its plot · `rtl/` controller and its
+d_cosim wrapper · `benches/` decks and `include/` (harness, thresholds, trim search, Ccal
+probe, cable, controller) · `measure/` measurement code · `signoff/` limits copies,
+configurations (`alfchargepreamp.toml` of kind models, `csa_core.toml` of kind analog),
+pending list · `crossings/` the crossings configuration and its report · `tests/` pytest,
+`cases/`, `faults/` · `doc/` review table, failure notes, second-review cases, records
+(crossings, power-up, DC plan), plots.
