@@ -22,25 +22,16 @@ stability: loop gain of each feedback loop, and the closed-loop step of the real
 * into (-180, 180] deg.
 *
 * Trim: every copy of master_bias is trimmed on its own imon by the one trim procedure
-* (benches/include/trim_search.sp), all four in the same 7 .op runs: the whole IP of the
-* closed-loop check (code), the reset-open copy (code_open), the reset-closed copy
-* (code_closed) and the bias loop (code_bias).
+* (benches/include/trim_search.sp), all three in the same 7 .op runs: the reset-open copy
+* (code_open), the reset-closed copy (code_closed) and the bias loop (code_bias).
 *
-* Closed-loop check on the real core (R7): the whole IP of the harness, csa_core as it is
-* instantiated there (so the drawn and extracted core once it exists), the reset open and
-* the DC point held by a 1 MH inductor from amp_out to in (as in the open copy; no
-* leakage).  A 1 fC calibration step (20 mV from 50 ohm, 0.5 ns edge, fast against the
-* loop's 1/(2 pi f_c) of about 8 ns) moves amp_out by about 19 mV, small against the
-* amplifier's slew.  Overshoot OS = (peak - final)/(final - initial), final the mean of
-* amp_out 330-380 ns after the step (the inductor, resonating with Cf at about 700 Hz,
-* takes back under 0.01 % of the charge by then).  Second-order relation:
-* zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2),
-* PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)); an overshoot under 0.01 % is
-* taken as 0.01 % (zeta 0.95, PM 76 deg: the relation's ceiling).  Printed:
-*   csa_step_overshoot_pct, csa_step_pm_deg, and csa_pm_agree_deg = |csa_step_pm_deg -
-*   csa_pm_deg|, the row that the loop-cut copy and the real core agree.
-.param code=16 code_open=16 code_closed=16 code_bias=16
-.include $ROOT/benches/include/harness.sp
+* The closed-loop check on the real core (R7) is benches/loopstep.sp: it runs on the
+* harness's csa_core (the extracted layout), whose operating point ngspice does not find
+* together with the copies' 1 MH holds; each deck's own .op converges alone.
+.param code_open=16 code_closed=16 code_bias=16
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/include/cable.sp
+.include $ROOT/benches/include/thresholds.sp
 * the charge loop's own blocks (csa_core's children are not listed cells; a listed csa_core
 * brings its schematic files, which these are)
 .include $ROOT/ip/csa_amp.spice
@@ -92,23 +83,20 @@ Xblo  clo vss vss vdd vdd below sky130_fd_sc_hd__buf_1
 
 Vdd vdd 0 {vdd}
 
-* ---- closed-loop check: the whole IP (harness); the reset is closed for the operating
-* point (no hold element on the real core) and opens at 50 ns, 250 ns before the step ----
-Vrst rstsrc 0 pwl(0 {vdd} 50n {vdd} 52n 0)
-Vcal calsrc 0 pwl(0 0.9 300n 0.9 300.5n 0.88)
+* DC hold of the reset-open copy below: 100 Mohm from amp_out to in, so the operating
+* point is the one of a unity follower, as with the reset closed.  Its pole with Cf,
+* 1/(2 pi 100M 52f) = 31 kHz, is three decades under the 15-26 MHz crossover, where it
+* moves the loop gain's phase by under 0.1 deg; it lowers the loop gain under 31 kHz
+* (csa_loop_gain_1khz_db is read with it).  A 1 Gohm hold left the operating point to a
+* 1 Gohm x 1 pF node: at ss_cold, trimmed to code 20, Newton failed and the
+* pseudo-transient landed on the railed state; a 1 MH inductor held the point in Newton
+* but, being open over the pseudo-transient's time scale, railed it whenever Newton failed
+* (doc/failures.md F25).  The nodeset is a first guess only.
+.nodeset v(ino)=0.28 v(xo)=0.28 v(ao)=0.28
 
-* DC hold of the reset-open copy below: a 1 MH inductor
-* from amp_out to in, a short at DC, so the operating point is the one of a unity
-* follower, as with the reset closed; it resonates with Cf at about 700 Hz and is an open
-* above (1.2e14 ohm at the 19 MHz crossover).  A 1 Gohm hold left the operating point to a
-* 1 Gohm x 1 pF node: at ss_cold, trimmed to code 20, Newton failed and ngspice's
-* pseudo-transient fallback landed on the folded amplifier's railed state (amp_out 13 mV;
-* doc/failures.md F25).  The nodeset is a first guess only.
-.nodeset v(in)=0.28 v(amp_out)=0.28 v(ino)=0.28 v(xo)=0.28 v(ao)=0.28
-
-* ---- charge loop, reset open: the DC point held by 1 MH from amp_out to in ----
+* ---- charge loop, reset open: the DC point held by 100 Mohm from amp_out to in ----
 Xo xo ao ino 0 vdd vdd 0 csa_loop_copy tcode={code_open}
-Lo_dc xo ino 1e6
+Ro_dc xo ino 100Meg noisy=0
 Vio xo ao 0 ac 1
 Iio 0 xo 0 ac 0
 
@@ -147,9 +135,9 @@ Iib 0 b_x 0 ac 0
 
 * ---- every copy of master_bias trimmed on its own imon, in the same .op runs ----
 .control
-set tr_params = ( code code_open code_closed code_bias )
-set tr_imons = ( vimon v.xo.vimon v.xc.vimon vb_imon )
-set tr_bits = ( et e.xo.et e.xc.et eb_t )
+set tr_params = ( code_open code_closed code_bias )
+set tr_imons = ( v.xo.vimon v.xc.vimon vb_imon )
+set tr_bits = ( e.xo.et e.xc.et eb_t )
 .endc
 .include $ROOT/benches/include/trim_search.sp
 
@@ -158,7 +146,6 @@ set num_threads=1
 op
 echo "stab_amp_out_open_v = $&v(ao)"
 echo "stab_amp_out_closed_v = $&v(ac)"
-echo "stab_amp_out_core_v = $&v(amp_out)"
 ac dec 40 1 3e9
 * the first injection's plot (the trim's resets shift the plot numbers)
 set acp = $curplot
@@ -209,34 +196,5 @@ echo "bias_fc_khz = $&fcb_khz"
 echo "bias_loop_gain_10hz_db = $&t0b"
 echo "csa_loop_gain_1khz_db = $&t0o"
 echo "csa_reset_loop_gain_10hz_db = $&t0c"
-set pmos = "$&pmo"
-* ---- closed-loop step of the real core: overshoot to phase margin ----
-save v(amp_out)
-tran 0.05n 700n 0 0.1n
-meas tran st_v0 avg v(amp_out) from=280n to=299.5n
-meas tran st_vpk max v(amp_out) from=300n to=600n
-meas tran st_vf avg v(amp_out) from=650n to=700n
-let st_step_mv = 1e3*(st_vf - st_v0)
-let st_os = (st_vpk - st_vf)/(st_vf - st_v0)
-let st_os_pct = 100*st_os
-echo "csa_step_mv = $&st_step_mv"
-echo "csa_step_overshoot_pct = $&st_os_pct"
-if st_vf - st_v0 < 5e-3
-  echo "stability: the closed-loop step moved amp_out by under 5 mV (read charge moves it up)"
-  echo "csa_step_pm_deg = failed"
-  echo "csa_pm_agree_deg = failed"
-else
-  let st_osc = st_os
-  if st_osc < 1e-4
-    let st_osc = 1e-4
-  end
-  let st_l = ln(st_osc)
-  let st_z = -st_l/sqrt(pi*pi + st_l*st_l)
-  let st_pm = 180/pi*atan(2*st_z/sqrt(sqrt(1 + 4*st_z*st_z*st_z*st_z) - 2*st_z*st_z))
-  let st_agree = abs(st_pm - $pmos)
-  echo "csa_step_zeta = $&st_z"
-  echo "csa_step_pm_deg = $&st_pm"
-  echo "csa_pm_agree_deg = $&st_agree"
-end
 .endc
 .end

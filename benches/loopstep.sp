@@ -1,0 +1,54 @@
+loopstep: the closed-loop step of the real core, its overshoot turned into a phase margin
+* The whole IP (benches/include/harness.sp): csa_core as the harness instantiates it, that
+* is the extracted layout of the drawn core, trimmed by benches/include/trim_search.sp.
+* Its stability is also taken by a loop cut (benches/stability.sp, csa_pm_deg) on copies
+* of csa_amp and csa_feedback, which can't be cut inside the drawn core; this step is the
+* check on the real core that the two agree (R7).
+* The reset is closed for the operating point (no hold element on the core, no detector
+* leakage) and opens at 50 ns; at 300 ns a 1 fC calibration step (20 mV from 50 ohm,
+* 0.5 ns edge, fast against the loop's 1/(2 pi f_c) of about 8 ns) moves amp_out by about
+* 19 mV, small against the amplifier's slew.  Overshoot OS = (peak - final)/(final -
+* initial): initial the mean of amp_out 280-299.5 ns, peak over 300-600 ns, final the mean
+* over 650-700 ns.  Second-order relation:
+*   zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2),
+*   PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2));
+* an overshoot under 0.01 % is taken as 0.01 % (zeta 0.95, PM 76 deg: the relation's
+* ceiling, so the figure says "76 deg or more" there).  Printed: csa_step_mv,
+* csa_step_overshoot_pct, csa_step_zeta, csa_step_pm_deg.
+.param code=16
+.include $ROOT/benches/include/harness.sp
+Vdd vdd 0 {vdd}
+Vrst rstsrc 0 pwl(0 {vdd} 50n {vdd} 52n 0)
+Vcal calsrc 0 pwl(0 0.9 300n 0.9 300.5n 0.88)
+.save v(amp_out) i(vimon)
+
+* the trim procedure first (.op runs only): the step below runs at the trimmed code
+.include $ROOT/benches/include/trim_search.sp
+
+.control
+set num_threads=1
+tran 0.05n 700n 0 0.1n
+meas tran st_v0 avg v(amp_out) from=280n to=299.5n
+meas tran st_vpk max v(amp_out) from=300n to=600n
+meas tran st_vf avg v(amp_out) from=650n to=700n
+let st_step_mv = 1e3*(st_vf - st_v0)
+let st_os = (st_vpk - st_vf)/(st_vf - st_v0)
+let st_os_pct = 100*st_os
+echo "csa_step_mv = $&st_step_mv"
+echo "csa_step_overshoot_pct = $&st_os_pct"
+if st_vf - st_v0 < 5e-3
+  echo "loopstep: the closed-loop step moved amp_out by under 5 mV (read charge moves it up)"
+  echo "csa_step_pm_deg = failed"
+else
+  let st_osc = st_os
+  if st_osc < 1e-4
+    let st_osc = 1e-4
+  end
+  let st_l = ln(st_osc)
+  let st_z = -st_l/sqrt(pi*pi + st_l*st_l)
+  let st_pm = 180/pi*atan(2*st_z/sqrt(sqrt(1 + 4*st_z*st_z*st_z*st_z) - 2*st_z*st_z))
+  echo "csa_step_zeta = $&st_z"
+  echo "csa_step_pm_deg = $&st_pm"
+end
+.endc
+.end
