@@ -279,7 +279,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Fix: both filter bypasses (csa_amp XMfb, source_follower XMfb) W=2: tail 0.13 %,
   follower 0.08 % in `make powerup` (doc/powerup.md).
 
-## F23 — Slow ramps at ss_cold: the tail bias still moves after the bypass opens (open)
+## F23 — Slow ramps at ss_cold: the tail bias still moves after the bypass opens
 - Seen: `make powerup` at ss_cold (doc/powerup.md): tail error 2.06 % with a 200 us ramp
   and 4.60 % with a 1 ms ramp (limit 1 %); follower 0.43 and 0.64 %. Every other ramp
   (1 us to 1 ms at tt and ff_hot, 1 to 100 us at ss_cold) stays under 0.31 % (tail) and
@@ -292,12 +292,91 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   3 mV into 4.6 %) and lets it go with its ~200 us time constant. Putting the filter
   resistors' body at vdd instead of vss (a scratch run) changed nothing (4.9 %): the lag
   is the bias moving, not the resistor's capacitance.
-- Not fixed: master_bias cannot know csa_amp's headroom. A supply threshold near 1.6 V
+- Not fixed in master_bias: it cannot know csa_amp's headroom. A supply threshold near 1.6 V
   leaves 20 mV at ss_cold against a comparator offset of ~11 mV (sigma) of supply; a
   supply-still-rising detector that sees 1.6 mV/us delays the opening after a fast ramp
   by ~20 us (the function bench releases the reset 10 us after the supply is up). The fix
   belongs in csa_amp: XMbt with more V_DS at 1.5 V (less degeneration drop, or vbt
   higher), so that its bias is final from the 1.5 V at which the bypass may open.
+- Tried, in csa_amp's tail-bias generator alone (scratch decks, not kept: XMbn/XRbn,
+  XMbt/XRbt, XMtb and one 1000/0.5 tail copy with its drain at vdd/2, an ideal 10 uA into
+  ib; schematic; DC sweeps of vdd). Present circuit: tail 1.153 / 1.131 / 1.169 mA at tt /
+  ss_cold / ff_hot; at ss_cold XMbt's V_DS 0.042 V at 1.51 V and V_SG of XMtb 4.7 mV
+  lower there than at 1.62 V.
+  1. Less degeneration on XMbt, width re-ratioed for 20 uA at tt: 6.5 kOhm (0.13 V) and
+     W = 2.5: V_DS 0.165 V at 1.51 V, but V_SG still moves 3.3 mV (the small,
+     undegenerated device has a far lower output resistance) and the tail spreads to
+     1.033 / 1.151 / 0.921 mA (the ratio no longer holds: V_GS at two densities);
+     3.25 kOhm and W = 1.5: V_DS 0.23 V, 3.7 mV, 0.985 / 1.177 / 0.832 mA. Rejected. A
+     wider XMbt at the same 13 kOhm is worse (W = 80: 9.3 mV), since its I R rises.
+  2. vbt higher by a lower diode density (XMtb W = 33.4 at 20 uA): V_SG 40 mV lower,
+     still 1.4 mV of movement, and the tail would have to double in width with it.
+     Rejected.
+  3. Level-shifted diode: XMtb's drain on a new node d (vbd) that XMbt pulls
+     from, 430 kOhm of res_high_po (0.35 x 430 um) from d down to vbt (XMtb's gate), and an
+     undegenerated nfet W/L = 0.5/16 on ib taking about 0.6 uA from vbt, so d sits
+     0.18-0.34 V over
+     vbt: XMbt has 0.32 V at 1.50 V, V_SG moves 0.5 mV from 1.51 to 1.62 V, tail 1.219 /
+     1.222 / 1.221 mA (XMtb at a V_SD nearer the tail's). A 0.5 uA step into d settles
+     with about 10 % overshoot at each corner (0.3 pF on vbt). In a transient scratch
+     deck (vdd ramped from 0, ib ideal, byp ideal and high until 1.5 V plus 2 us, filter,
+     XMfb, XMcft, XMbcq as in csa_amp, the powerup bench's replicas, error judged from 2
+     us after the opening): 1 ms ramp at ss_cold 0.11 % against 5.69 % for the present
+     circuit in the same deck. But after a 1 us ramp vbt does not come down in time
+     (error 100 % at tt, ss_cold and ff_hot; present circuit 0.03 %): while the 40 pF
+     are bypassed, only the 0.6 uA and the current through 430 kOhm pull vbt down. An
+     lvt nfet clamp from vbt to d (on while vbt is over d) leaves V_SG still 30 mV short
+     10 us after a 1 us ramp at ss_cold.
+  4. As 3, with an nfet that shorts d to vbt while byp is high (a plain diode, with all
+     20 uA to slew, during the bypass) and the filter bypass's gate delayed by 450 kOhm
+     and a 14 pF MOS capacitor, so that vbt settles to the level-shifted value before
+     vbtf is let go: 1 ms ramp at ss_cold 0.73 %. The RC delays the bypass's closing too,
+     so after a 1 us ramp the bypass never closes (100 %). With an ideal release instead
+     (the short opened at 1.5 V plus 2 us, the filter 5 us later; same deck): 0.05 %
+     after a 1 us ramp at each corner, 0.11 % after 1 ms at ss_cold (tt and ff_hot 0.71 %,
+     where the deck gives the present circuit 0.56 and 0.76 %: the deck, not the fix).
+  5. (drawn and run, not landed) 3 and 4 with a fast-close, slow-open gate for the filter
+     bypass in csa_amp: byp drives an inverter whose output turns a pfet pull-up on bypd
+     (XMfb's gate) at
+     once; when byp falls, bypd falls through 1 Mohm (res_high_po 0.35 x 1000 um) into a
+     40/20 nfet gate (~7 pF), and XMfb lets the filter go 1-3 us after XMsw has let vbt
+     take the level-shifted value. XMbt re-ratioed to 18.9 uA (W 18.9, XRbt 13.8 kOhm, same
+     I R) for the 0.6 uA of the shift and the diode's lower V_SD: tail 1.154 / 1.158 /
+     1.156 mA in the scratch DC deck (present 1.153 / 1.131 / 1.169). Eight devices and
+     three nets (vbd, bypd, bypb) more in csa_core, drawn in row 4's band past the pair
+     block (layout/csa_core.tcl; first drawn inside row 4, which lengthened every signal
+     track of bus 2 by 127 um): 481.3 x 248.9 um against 352.7 x 244.4 um; `signoff run
+     signoff/csa_core.toml --only drawn`: DRC and LVS pass.
+     powerup bench, ss_cold, no power-off, no trim write (with XMsw W = 1 and XMbt at 20
+     uA, schematic, probes renamed for --schematic): 1 ms ramp tail 0.21 % (was 4.60 %),
+     follower 0.64 %, vcm 0.75 mV; 1 us ramp tail 0.043 %.
+     Extracted core, drawn inside row 4 (the rest of the IP schematic), `signoff sim
+     signoff/alfchargepreamp.toml powerup --corner ss_cold --at tr=200u,1m --at toff=0
+     --at tw=0`: tail 0.55 % and 0.75 % (was 2.06 and 4.60 %), follower 0.43 and 0.64 %,
+     vcm 0.55 and 0.84 mV (limit 1 mV; 0.18 and 0.33 mV before), amp_out 0.2795-0.2809 V.
+     Rows met, with 0.25 % of margin on the tail at 1 ms: more than the schematic's 0.21 %,
+     not yet traced (vbd's and bypd's wiring in the longer row 4 is the first suspect).
+     Default case (10 us ramp, 50 us off, 10 us ramp, one-LSB trim write), extracted
+     core, `signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold`: tail
+     0.17 / 0.16 %, follower 0.06 / 0.07 %, vcm 0.17 / 0.24 mV, bypass closed 0.022 /
+     0.036 us after the write and open again 4.1 / 4.6 us later.
+     Final placement (past the pair block), same command at tr=1m only: tail 0.75 %,
+     follower 0.64 %, vcm 0.84 mV. enc at tt (`signoff sim signoff/alfchargepreamp.toml
+     enc --corner tt`, extracted core, estimate from .noise): 41.87 e, against 41.85 e for
+     the present circuit in the same run setup (README: 37.6 e, from an older run).
+     function at ss_cold (`signoff sim signoff/alfchargepreamp.toml function --corner
+     ss_cold`, extracted core): 4 errors against 3 for the present circuit in the same
+     run setup. The three are the present circuit's own (an extra reset at 49 us, the
+     step at 48 us read at -75 mV/fC, the reset of the 50 us step missing); the fourth is
+     new: amp_out drifts -1.68 mV beyond the leakage ramp after power-up (present
+     circuit +0.03 mV), most likely the tail still settling after the later filter
+     release when the reset opens 10 us after the supply is up.
+  Open: 5 meets the powerup rows at ss_cold (200 us and 1 ms) but adds the power-up
+  drift error to the function bench at ss_cold, so ip/ and layout/ are left as they
+  were. Next: shorten bypd's delay (the level shift settles in well under 1 us with the
+  40 pF bypassed) or release the short earlier, then rerun function at ss_cold; and
+  trace the 0.21 % (schematic) against 0.75 % (extracted) at 1 ms.
+
 ## F24 — Comparator trip points and hysteresis spread with mismatch
 - Seen: comparator bench, 10 fixed-seed samples at tt (`signoff sim ... comparator
   --corner tt --samples 10`), first cut: hysteresis of `above` 0.33-15.3 mV, trip error
