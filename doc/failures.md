@@ -325,6 +325,14 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   R4 rows that miss are listed in signoff/pending with their figures. The mended cell's
   sizes are the ones above; every other bench ran with it at the three corners (function
   0 errors, full-scale margin 93.4 / 147.6 / 24.1 mV at tt / ss_cold / ff_hot).
+- Checked again at ss_cold (`signoff sim ... comparator --corner ss_cold --samples 10`,
+  schematic): all five rows met (`above` asserting -3.5 to +12.2 mV, release at most
+  8.9 mV, catch down to -7.3 mV, hysteresis 4.5-16.1 / 6.2-13.0 mV). Found on the way: in
+  the decided state at ss_cold the 12 uA side's load (16/2) needs V_SG = 1.33 V, which
+  leaves its cascode V_DS = 0.10 V (b = 0.29 V, f2 = 0.19 V: triode); the trips, near
+  balance, are not affected. Loads 32/2 (the first cut's current density, the same current
+  error as 16/2) would give the headroom back; not characterised, as they did not help the
+  stability bench either (F25).
 
 ## F25 — Stability bench without an operating point at ss_cold
 - Seen: `signoff sim ... stability --corner ss_cold` once the loop copies were trimmed
@@ -345,3 +353,30 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   gmin stepping at code 20 (amp_out 0.28002 V) with the first-cut comparator. With the
   mended comparator of F24 the search's `.op` runs at ss_cold still fell to the
   pseudo-transient: open, and the reason that cell is not landed.
+- Found (ss_cold, mended comparator, the bench's circuit at trim code 24, its second .op,
+  run by hand with `ngspice -b` and signoff's .spiceinit): each of its four circuits alone
+  (the whole IP on the extracted core, the open copy, the closed copy, the bias loop)
+  reaches its operating point, amp_out 0.28 V, and each only by true gmin stepping, never
+  by plain Newton; the four together fail gmin and source stepping, and the
+  pseudo-transient railed amp_out (1.62 V). The first-cut comparator's open copy alone at
+  code 24 fails the same way (railed, 1.62 V). So the cell's bias is not the cause: the
+  Newton steps of separate circuits are independent, but the stepping schedule is one for
+  all, started from what the failed dynamic gmin stepping left, so whether the joint .op
+  converges is chance and changes with any cell; and the pseudo-transient fallback cannot
+  hold a copy through 1 MH (an open over its time scale), so it always rails.
+- Tried without success: a nodeset of each comparator's latch (a 1.57 V, b 0.30 V, the
+  state its inputs decide) made even the code-16 .op fail at ss_cold (at tt, on the
+  extracted core, the mended cell's code-16 .op fell to the pseudo-transient with or
+  without it);
+  itl1 = 1000; gminsteps = 10 (fixed spice3 steps in place of the adaptive ones: the
+  code-16 .op failed); loads 32/2 (F24: the code-16 .op failed). The op after the trim is
+  not only spoilt by what the failed .op runs left: in one run code 20 converged at the
+  trim's third step and not at its sixth, but a fresh circuit at code 20 (no .op before
+  it) failed too, railing amp_out at 1.62 V and the reset-closed copy at 0.47 V, so a
+  `reset` before the bench's `op` is no fix.
+- A nodeset of every node of the bias loop, from its own converged .op, lets plain Newton
+  converge for that circuit. Left to do: an .op that does not hang on the joint schedule,
+  either every circuit of the bench converging by plain Newton from fair first guesses,
+  or each loop in its own circuit (`source` and `setcirc` in one control block), or a DC
+  hold that also holds during the pseudo-transient. Until then the comparator stays at the
+  first cut and its five R4 rows stay in signoff/pending.
