@@ -65,67 +65,23 @@ dcplan: rtl venv
 	cat doc/dcplan_ss_cold.txt
 
 # The crossings (slow and cold; fast and hot at low supply; passives against transistors):
-# each block's bench once at each, on the schematic, no mismatch samples, from
-# crossings/crossings.toml (outside signoff/, so CI does not run it).  The report names
-# this run and lists misses and runs that gave no figure; it is written even when some
-# fail, and make then fails too.
+# each block's bench once at each, no mismatch samples, from crossings/crossings.toml
+# (outside signoff/, so CI does not run it): on the extracted core, except the DC plan,
+# which reads devices inside csa_core and so runs on the schematic.  The report names this
+# run and lists misses and runs that gave no figure; it is written even when some fail,
+# and make then fails too.
 CROSS_CORNERS := ss_cold_plow,ff_hot_lowv,ff_hot_phigh,ss_hot_phigh,ff_cold_plow
-CROSS_BENCHES := trim gain linearity enc rise reset comparator stability startup dcplan function
-crossings: rtl venv
+CROSS_BENCHES := trim gain linearity enc rise reset comparator stability loopstep startup function
+crossings: rtl venv layout
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
-	    --schematic --samples 0 -j $(NPROC) --out build/crossings 2>&1 | tee build/crossings.log
-	$(PY) crossings/report.py build/crossings \
+	    --samples 0 -j $(NPROC) --out build/crossings 2>&1 | tee build/crossings.log
+	-signoff sim crossings/crossings.toml dcplan --corner $(CROSS_CORNERS) --schematic \
+	    -j $(NPROC) --out build/crossings-dcplan 2>&1 | tee build/crossings-dcplan.log
+	$(PY) crossings/report.py \
 	    "the run of commit $$(git rev-parse --short HEAD) on $$(date -u +%F) ($$(signoff --version 2>&1 | head -1))" \
-	    > build/crossings.md; rc=$$?; cp build/crossings.md doc/crossings.md; exit $$rc
-# ---- the drawn core: one Magic script, run headless; each step prints its time
-MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/csa_core.gds
-PYTHON_EXE ?= python3
-
-layout: $(LAYOUT_GDS)
-$(LAYOUT_GDS): layout/csa_core.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	@t0=$$(date +%s.%N); \
-	 magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
-	 t1=$$(date +%s.%N); \
-	 if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then \
-	     grep -B2 -A2 '^Error' build/layout/magic.log; echo "layout: Magic failed (build/layout/magic.log)" >&2; rm -f $@; exit 1; fi; \
-	 grep '^csa_core:' build/layout/magic.log; \
-	 printf 'layout: Magic built %s in %.1f s\n' $@ $$(awk "BEGIN{print $$t1 - $$t0}")
-
-layout-png: $(LAYOUT_GDS)
-	@t0=$$(date +%s.%N); \
-	 $(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/csa_core_layout.png; \
-	 t1=$$(date +%s.%N); \
-	 printf 'layout-png: doc/csa_core_layout.png in %.1f s\n' $$(awk "BEGIN{print $$t1 - $$t0}")
-# Each signoff sim runs PU_J simulations at a time (default 2); a missed row is recorded, not
-# hidden: the doc gets every line that signoff prints, and the target fails after writing it.
-PU_RAMPS := tr=1u,10u,100u,200u,1m
-PU_J     ?= 2
-powerup: venv
-	@mkdir -p build
-	@rc=0; \
-	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
-	    --at $(PU_RAMPS) --at toff=0 --at tw=0 -j $(PU_J) --out build/powerup-ramps \
-	    > build/powerup-ramps.log 2>&1 || rc=1; \
-	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
-	    -j $(PU_J) --out build/powerup-cycle > build/powerup-cycle.log 2>&1 || rc=1; \
-	 { echo "# Power-up bench: the output of 'make powerup'"; echo; \
-	   echo "Figures from the schematic (the last line of each block below names the netlists used)."; \
-	   echo "Run on $$(date -u '+%Y-%m-%d %H:%M UTC') from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches || echo ' with uncommitted changes to ip/ or benches/')."; \
-	   echo "benches/powerup.sp through signoff sim; figures as the deck prints them; rows of"; \
-	   echo "signoff/alfchargepreamp.toml (powerup_*). Exit status of the two commands: $$rc (0: both passed)."; \
-	   echo; echo "## Ramps: tr = 1 us, 10 us, 100 us, 200 us, 1 ms; no power-off, no trim write"; echo; \
-	   echo "Row powerup_trim_close has no figure in these runs: they have no trim write."; echo; \
-	   echo '```'; echo "signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot --at $(PU_RAMPS) --at toff=0 --at tw=0"; \
-	   cat build/powerup-ramps.log; echo '```'; echo; \
-	   echo "## CI case: 10 us ramp, 50 us power-off, 10 us ramp, trim write (one LSB)"; echo; \
-	   echo '```'; echo "signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot"; \
-	   cat build/powerup-cycle.log; echo '```'; \
-	 } > doc/powerup.md; \
-	 cat doc/powerup.md; exit $$rc
+	    build/crossings build/crossings-dcplan > build/crossings.md; rc=$$?; \
+	    cp build/crossings.md doc/crossings.md; exit $$rc
 
 clean:
 	rm -rf build spec

@@ -46,7 +46,7 @@ def test_report_lists_failed_and_triode(tmp_path, capsys):
         ("gain", "ss_cold_plow"): "gain_mv_fc = 20.38\n",
         ("gain", "ff_hot_phigh"): None,               # log missing: a failed run
     })
-    rc = report.main(["report.py", str(run), "test run"])
+    rc = report.main(["report.py", "test run", str(run)])
     out = capsys.readouterr().out
     assert rc == 1
     assert "gain at ff_hot_phigh" in out.split("## Runs that gave no figure")[1]
@@ -58,7 +58,7 @@ def test_report_lists_failed_and_triode(tmp_path, capsys):
 def test_report_without_table_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(SystemExit) as e:
-        report.main(["report.py", str(tmp_path), "test run"])
+        report.main(["report.py", "test run", str(tmp_path)])
     assert "missing" in str(e.value)
 
 
@@ -67,6 +67,6 @@ def test_report_reads_post_and_command_logs(tmp_path, capsys):
                               ("trim", "ff_hot_lowv"): None})
     (run / "spec" / "function" / "ff_hot_lowv" / "post.log").write_text("errors = 0\n")
     (run / "spec" / "trim" / "ff_hot_lowv" / "command.log").write_text("bias_err_pct = 1.5\n")
-    assert report.main(["report.py", str(run), "test run"]) == 0
+    assert report.main(["report.py", "test run", str(run)]) == 0
     out = capsys.readouterr().out
     assert "errors 0" in out and "bias_err_pct 1.5" in out
