@@ -81,7 +81,56 @@ crossings: rtl venv layout
 	$(PY) crossings/report.py \
 	    "the run of commit $$(git rev-parse --short HEAD) on $$(date -u +%F) ($$(signoff --version 2>&1 | head -1))" \
 	    build/crossings build/crossings-dcplan > build/crossings.md; rc=$$?; \
-	    cp build/crossings.md doc/crossings.md; exit $$rc
+	    if [ -s build/crossings.md ]; then cp build/crossings.md doc/crossings.md; fi; exit $$rc
+
+# ---- the drawn core: one Magic script, run headless; each step prints its time
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/csa_core.gds
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_GDS)
+$(LAYOUT_GDS): layout/csa_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@t0=$$(date +%s.%N); \
+	 magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	 t1=$$(date +%s.%N); \
+	 if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then \
+	     grep -B2 -A2 '^Error' build/layout/magic.log; echo "layout: Magic failed (build/layout/magic.log)" >&2; rm -f $@; exit 1; fi; \
+	 grep '^csa_core:' build/layout/magic.log; \
+	 printf 'layout: Magic built %s in %.1f s\n' $@ $$(awk "BEGIN{print $$t1 - $$t0}")
+
+layout-png: $(LAYOUT_GDS)
+	@t0=$$(date +%s.%N); \
+	 $(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/csa_core_layout.png; \
+	 t1=$$(date +%s.%N); \
+	 printf 'layout-png: doc/csa_core_layout.png in %.1f s\n' $$(awk "BEGIN{print $$t1 - $$t0}")
+# Each signoff sim runs PU_J simulations at a time (default 2); a missed row is recorded, not
+# hidden: the doc gets every line that signoff prints, and the target fails after writing it.
+PU_RAMPS := tr=1u,10u,100u,200u,1m
+PU_J     ?= 2
+powerup: venv layout
+	@mkdir -p build
+	@rc=0; \
+	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
+	    --at $(PU_RAMPS) --at toff=0 --at tw=0 -j $(PU_J) --out build/powerup-ramps \
+	    > build/powerup-ramps.log 2>&1 || rc=1; \
+	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
+	    -j $(PU_J) --out build/powerup-cycle > build/powerup-cycle.log 2>&1 || rc=1; \
+	 { echo "# Power-up bench: the output of 'make powerup'"; echo; \
+	   echo "Figures from the schematic (the last line of each block below names the netlists used)."; \
+	   echo "Run on $$(date -u '+%Y-%m-%d %H:%M UTC') from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches || echo ' with uncommitted changes to ip/ or benches/')."; \
+	   echo "benches/powerup.sp through signoff sim; figures as the deck prints them; rows of"; \
+	   echo "signoff/alfchargepreamp.toml (powerup_*). Exit status of the two commands: $$rc (0: both passed)."; \
+	   echo; echo "## Ramps: tr = 1 us, 10 us, 100 us, 200 us, 1 ms; no power-off, no trim write"; echo; \
+	   echo "Row powerup_trim_close has no figure in these runs: they have no trim write."; echo; \
+	   echo '```'; echo "signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot --at $(PU_RAMPS) --at toff=0 --at tw=0"; \
+	   cat build/powerup-ramps.log; echo '```'; echo; \
+	   echo "## CI case: 10 us ramp, 50 us power-off, 10 us ramp, trim write (one LSB)"; echo; \
+	   echo '```'; echo "signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot"; \
+	   cat build/powerup-cycle.log; echo '```'; \
+	 } > doc/powerup.md; \
+	 cat doc/powerup.md; exit $$rc
 
 clean:
 	rm -rf build spec

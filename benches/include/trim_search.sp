@@ -49,6 +49,11 @@ end
 * steps 16 8 4 2 1: the successive approximation, each copy at its code plus the bit;
 * 0: the found codes (their errors kept); -1: the next code up (31 has none), kept where
 * nearer to 10 uA; -2: the word left at the chosen codes (no .op)
+* warm-up: one .op at the deck's own word before the first trial.  On the whole IP with
+* the extracted core a cold .op can fail and fall back to ngspice's pseudo-transient, which
+* may leave the master bias off (imon near 0: every trial would then read "under
+* 10 uA"); the trials after it start from a converged circuit.
+op
 foreach tr_step 16 8 4 2 1 0 -1 -2
   * the trial word of each copy, set by its bit sources
   set trk = 0
@@ -117,5 +122,17 @@ foreach tr_p $tr_params
   set trk = "$&tr_t"
   alterparam $tr_p = $tr_codes[$trk]
   echo "trim_$tr_p = $tr_codes[$trk]"
+end
+* check: at the chosen words every imon is within 4 % of 10 uA (a step is 3.1 %, so the
+* nearest code is within 1.6 % and mismatch adds a fraction of that); a search misled by
+* a failed .op stops the run here rather than leave the deck at a wrong word
+op
+foreach tr_v $tr_imons
+  let tr_e = abs(i($tr_v) - 10e-6)/10e-6
+  if tr_e > 0.04
+    let tr_pc = 100*tr_e
+    echo "error: trim_search: $tr_v is $&tr_pc % from 10 uA at the chosen word"
+    quit 1
+  end
 end
 .endc
