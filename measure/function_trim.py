@@ -9,7 +9,7 @@ dead.  So the deck's .control block calls this script first (ngspice `shell`, in
 folder), which:
   - copies the deck as signoff wrote it (RUN_DECK: models, seed, cells and bench, all
     inline) without its .control blocks and without the controller instance (the one
-    line that instantiates reset_ctrl_dig), holds rstsrc at vdd (the reset closed, as
+    line that instantiates reset_ctrl_dig), holds the supply at its DC value and rstsrc at vdd (the reset closed, as
     while rst_n is low) and includes benches/include/trim_search.sp, the one trim
     procedure;
   - runs it with ngspice (same seed and the same transistors in the same order, so the
@@ -37,11 +37,16 @@ CHECK = "trim_check.txt"
 TIMEOUT_S = 600
 _CTRL = re.compile(r"^\s*x\S*\s.*\breset_ctrl_dig\s*$", re.IGNORECASE)
 _IMON = re.compile(r"^trim_imon_a\s*=\s*(\S+)\s*$")
+# the deck's supply, DC {vdd} with its power-up waveform: in the copy it is held at DC.
+# ngspice's .op runs after the first, with the search's alter commands between them, did
+# not take the DC value of such a source: at ff_hot the search read imon 20 % low and
+# picked code 19 (12.6 uA) where the trim bench picks 12 (10.2 uA).
+_SUPPLY = re.compile(r"^(\s*vdd\s+vdd\s+0)\s+dc\s+\{vdd\}\s+pwl\(.*\)\s*$", re.IGNORECASE)
 
 
 def trim_deck(text, search=SEARCH):
     """The run deck without its .control blocks and its controller, with the search."""
-    out, in_ctrl, dropped, ended = [], False, 0, False
+    out, in_ctrl, dropped, ended, supplies = [], False, 0, False, 0
     for ln in text.splitlines():
         low = ln.strip().lower()
         if low.startswith(".control"):
@@ -59,6 +64,11 @@ def trim_deck(text, search=SEARCH):
         if _CTRL.match(ln):
             dropped += 1
             continue
+        m = _SUPPLY.match(ln)
+        if m:
+            supplies += 1
+            out.append(f"{m.group(1)} {{vdd}}")
+            continue
         if low == ".end":
             ended = True
             break
@@ -69,6 +79,8 @@ def trim_deck(text, search=SEARCH):
         raise MeasureError(f"{dropped} instances of reset_ctrl_dig in the deck, expected 1")
     if not ended:
         raise MeasureError("the deck has no .end")
+    if supplies != 1:
+        raise MeasureError(f"{supplies} supplies 'Vdd vdd 0 DC {{vdd}} pwl(...)' in the deck, expected 1")
     out += ["* the trim search, without the co-simulated controller: the reset held closed",
             "Vtrim_rst rstsrc 0 {vdd}",
             f'.include "{search}"',

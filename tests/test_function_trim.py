@@ -33,7 +33,8 @@ def test_trim_deck_drops_controller_and_control_blocks():
     lines = out.splitlines()
     assert "Xrc" not in out and "reset_ctrl_dig" not in out
     assert "shell" not in out and "tran 2n" not in out and "second block" not in out
-    assert "R1 a 0 1k" in lines and "Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd})" in lines
+    # the supply held at its DC value in the copy (its power-up waveform dropped)
+    assert "R1 a 0 1k" in lines and "Vdd vdd 0 {vdd}" in lines and "pwl(0 0 5u" not in out
     assert "Vtrim_rst rstsrc 0 {vdd}" in lines
     assert '.include "/x/trim_search.sp"' in lines
     assert lines.count(".control") == 1 and lines[-1] == ".end"
@@ -46,6 +47,7 @@ def test_trim_deck_drops_controller_and_control_blocks():
     DECK.replace("R1 a 0 1k", "Xrc2 a b c d e f g h i reset_ctrl_dig"),     # two
     DECK.replace(".endc\n.control\necho", ".control\necho"),              # nested
     DECK.replace(".end\n", ""),                                           # no .end
+    DECK.replace("Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd})", "Vdd vdd 0 1.8"),  # supply not found
 ])
 def test_trim_deck_garbled_fails(bad):
     with pytest.raises(MeasureError):
