@@ -459,3 +459,30 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   or each loop in its own circuit (`source` and `setcirc` in one control block), or a DC
   hold that also holds during the pseudo-transient. Until then the comparator stays at the
   first cut and its five R4 rows stay in signoff/pending.
+
+## F26 — Function bench: the staircase crossed vth_hi one step early on the extracted core
+- Seen: `signoff sim signoff/alfchargepreamp.toml function --corner tt` with the extracted
+  core: 3 errors (an extra reset at 48.6 us, the 48 us step read at -73.5 mV/fC, no reset
+  for the 50 us step).
+- Cause: the staircase of 0.1 V steps moves amp_out by 0.1 V x Ccal/Cf. On the schematic
+  that was 95 mV (50/52.4 fF): five steps left amp_out 23 mV under vth_hi. On the extracted
+  core both capacitors carry about 2.6 fF more between their plates and Cf is drawn smaller
+  (Ccal 52.5 fF, Cf about 53 fF), so a step is 99 mV and the fifth one already reached
+  vth_hi.
+- Fix: steps of 0.09 V (4.5 fC nominal): 89 mV a step, five steps 0.06 V under vth_hi and
+  six 0.03 V over; 0 errors at tt (same command).
+
+## F27 — Function bench: the trim search on its copy read imon 20 % low at ff_hot
+- Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot`: trim_code 19,
+  imon 12.59 uA in the transient (target 10 uA; the trim bench picks 12 there), then
+  1.05 mV of power-up drift (limit 1 mV). With the check that trim_search.sp now makes at
+  the chosen word, the run stops: "vimon is 25.9 % from 10 uA".
+- Cause: found by trying, not explained: in measure/function_trim.py's copy of the deck,
+  whose supply is `DC {vdd} pwl(0 0 5u {vdd})`, the search's .op runs read imon lower than
+  a later .op at the same word. The same copy with the supply written `Vdd vdd 0 {vdd}`
+  picks code 12 (10.16 uA) in 60 s (ngspice on the run's own trim_run.sp).
+- Fix: the copy holds the supply at its DC value (its waveform is not used by .op runs).
+  trim_search.sp also gained a warm-up .op and a check at the chosen word (every imon
+  within 4 % of 10 uA, or the run stops), so that a misled search can't pass silently.
+  The powerup bench (the same kind of supply, its search in its own deck) picked 12 at
+  ff_hot with the check in place.
