@@ -108,14 +108,17 @@ def test_trim_reversed_branch_reads_as_error(tmp_path):
     assert fg["bias_err_pct"] == pytest.approx(201.25, abs=1e-3)
 
 
-def test_trim_reversed_imon_reads_as_error(tmp_path):
+def test_trim_reversed_imon_stops_the_run(tmp_path):
     # imon sinks: -18 (16 + c)/32 uA, under 10 uA at every code, so the search climbs
-    # to code 31 (-26.4375 uA, -364.375 %); code 16 reads -18 uA (-280 %).
+    # to code 31 (-26.4375 uA, 364 % from 10 uA); the search's own check at the chosen
+    # word (within 4 % of 10 uA) stops ngspice, and the bench prints no figure.
     text = fake_text().replace("Bimon vss imon", "Bimon imon vss")
-    fg = ok(bench(tmp_path, netlist_text=text))
-    assert fg["trim_code"] == 31
-    assert fg["bias_err_pct"] == pytest.approx(364.375, abs=1e-3)
-    assert fg["untrimmed_err_pct"] == pytest.approx(-280.0, abs=1e-3)
+    p = bench(tmp_path, netlist_text=text)
+    assert p.returncode != 0
+    assert "ngspice exited" in p.stderr
+    assert "bias_err_pct" not in p.stdout
+    log = (tmp_path / "run" / "trim_ngspice.log").read_text()
+    assert "trim_search" in log and "% from 10 uA at the chosen word" in log
 
 
 def test_trim_judges_the_code_the_search_picks(tmp_path):
