@@ -53,13 +53,28 @@ until the bias is valid; `ib_*` are the trimmed branch currents.
 
 ## Results
 
-From the CI run of commit 94c05e8 on 2026-12-22 (`.ci/run` in a fresh clone, which runs
-`make test` and so `signoff run signoff/alfchargepreamp.toml`, signoff 1.6c), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with fixed-seed
-mismatch samples where a row asks for them. Every figure is from the schematic: no block
-is drawn yet, so the rows that name the extracted core are judged on its schematic. Each
-ENC figure is an estimate from .noise. The verdict of that run was SIGNOFF OPEN: the rows
-"not measured" below belong to parts not built yet, listed in `signoff/pending`.
+This landing draws csa_core and simulates its extracted layout in every bench, trims every
+bench on its own circuit and adds the power-up, comparator-mismatch and closed-loop-step
+rows. Figures of this tree from single bench runs (`signoff sim signoff/alfchargepreamp.toml
+BENCH --corner C`, 2026-12-23, csa_core extracted, the other blocks schematic; each ENC
+figure an estimate from .noise):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core_enc, csa_core alone (`signoff run signoff/csa_core.toml`), e rms | 40.00 | 35.24 | 49.74 |
+| enc, whole IP, e rms (limit 80; stretch 40 at tt, missed) | 40.26 | | |
+| charge gain, mV/fC (15 to 20), code 16 | 17.30 | 15.38 | 19.61 |
+| INL, % / swing, V | 0.11 / 0.559 | | |
+| rise, ns | 39.7 | | |
+| reset: settle, us / pedestal, mV | 0 / 0.52 | | |
+| closed-loop step of the real core, phase margin, deg (loopstep) | 73.1 | | |
+| power-up CI case: tail / follower error, % | 0.17 / 0.06 | | 0.20 / 0.06 |
+| function, errors | 0 | | |
+
+csa_core: 352.7 x 244.4 um, DRC 0 in KLayout's and Magic's decks, LVS match. The whole
+`.ci/run` of this tree was started but not seen to its end while this page was written;
+what is not met is listed in `signoff/pending`. The table below is the previous landing's
+(CI run of commit 94c05e8, schematic, untrimmed code 16), kept for comparison:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
