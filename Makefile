@@ -7,6 +7,8 @@
 #   make crossings  each block's bench at the five crossings of the specification's ranges
 #                (outside CI), recorded in doc/crossings.md
 #   make layout  the drawn core: build/layout/csa_core.gds from layout/csa_core.tcl (Magic)
+#   make extract Magic's extraction of that core with each transistor's fingers merged
+#                (layout/merge_fingers.py): the netlist that the benches simulate
 #   make layout-png  doc/csa_core_layout.png from that GDS (KLayout)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
@@ -21,7 +23,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout layout-png powerup clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png powerup clean
 
 all: rtl venv
 
@@ -33,7 +35,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-run: rtl venv
+run: rtl venv layout extract
 	signoff sim signoff/alfchargepreamp.toml function --corner tt
 	$(PY) measure/plot_function.py build/signoff/alfchargepreamp.sim.function/spec/function/tt \
 	    doc/function_tt.png
@@ -41,7 +43,7 @@ run: rtl venv
 pytest: rtl venv
 	$(PY) -m pytest -q tests
 
-signoff: rtl venv layout
+signoff: rtl venv layout extract
 	@mkdir -p build
 	@set -o pipefail; for c in $(CONFIGS); do \
 	    echo "== signoff run $$c"; \
@@ -72,7 +74,7 @@ dcplan: rtl venv
 # and make then fails too.
 CROSS_CORNERS := ss_cold_plow,ff_hot_lowv,ff_hot_phigh,ss_hot_phigh,ff_cold_plow
 CROSS_BENCHES := trim gain linearity enc rise reset comparator stability loopstep startup function
-crossings: rtl venv layout
+crossings: rtl venv layout extract
 	@mkdir -p build
 	-signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) \
 	    --samples 0 -j $(NPROC) --out build/crossings 2>&1 | tee build/crossings.log
@@ -100,6 +102,16 @@ $(LAYOUT_GDS): layout/csa_core.tcl
 	 grep '^csa_core:' build/layout/magic.log; \
 	 printf 'layout: Magic built %s in %.1f s\n' $@ $$(awk "BEGIN{print $$t1 - $$t0}")
 
+# Magic's extraction (signoff extract) with each transistor's fingers merged into one
+# multi-finger device: the netlist that the models configuration simulates
+EXTRACTED := build/extracted/csa_core_merged.spice
+extract: $(EXTRACTED)
+$(EXTRACTED): $(LAYOUT_GDS) layout/merge_fingers.py ip/csa_core.spice ip/csa_amp.spice \
+              ip/csa_feedback.spice ip/reset_switch.spice signoff/csa_core.toml
+	@rm -f $@ build/extracted/csa_core.spice
+	signoff extract signoff/csa_core.toml csa_core
+	python3 layout/merge_fingers.py build/extracted/csa_core.spice $@
+
 layout-png: $(LAYOUT_GDS)
 	@t0=$$(date +%s.%N); \
 	 $(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/csa_core_layout.png; \
@@ -109,7 +121,7 @@ layout-png: $(LAYOUT_GDS)
 # hidden: the doc gets every line that signoff prints, and the target fails after writing it.
 PU_RAMPS := tr=1u,10u,100u,200u,1m
 PU_J     ?= 2
-powerup: venv layout
+powerup: venv layout extract
 	@mkdir -p build
 	@rc=0; \
 	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
