@@ -486,3 +486,18 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   within 4 % of 10 uA, or the run stops), so that a misled search can't pass silently.
   The powerup bench (the same kind of supply, its search in its own deck) picked 12 at
   ff_hot with the check in place.
+
+## F28 — CI over its two hours: every bench on 527 extracted fingers
+- Seen: `.ci/run` did not finish in 7200 s; the models configuration's spec step alone
+  took 5476 s, and the powerup bench at tt ran over its 10 minutes (three times).
+- Cause: Magic extracts each gate of a multi-finger transistor as a device of its own:
+  build/extracted/csa_core.spice holds 527 MOSFETs where the schematic has 43, and every
+  bench that simulates the extracted core solved five to ten times more devices.
+- Fix: `make extract` runs signoff's extraction and then layout/merge_fingers.py, which
+  writes each group of parallel fingers (one model, gate, bulk, length and finger width,
+  the same pair of drain and source nodes) back as one device with nf fingers, junction
+  areas and perimeters summed on the node each finger's diffusion joins; every capacitor
+  and resistor that Magic extracted is kept. 527 fingers become 32 devices. The gain
+  bench at tt on both netlists: 17.2969 mV/fC on each; wall time 6 min 07 s unmerged,
+  1 min 53 s merged (`signoff sim signoff/alfchargepreamp.toml gain --corner tt`).
+  Tests: tests/test_merge_fingers.py.
