@@ -1,7 +1,7 @@
 loopstep: the closed-loop step of the real core, its overshoot turned into a phase margin
 * The whole IP (benches/include/harness.sp): csa_core as the harness instantiates it, that
 * is the extracted layout of the drawn core, trimmed by benches/include/trim_search.sp.
-* Its stability is also taken by a loop cut (benches/stability.sp, csa_pm_deg) on copies
+* Its stability is also taken by a loop cut (benches/stability_open.sp, csa_pm_deg) on copies
 * of csa_amp and csa_feedback, which can't be cut inside the drawn core; this step is the
 * check on the real core that the two agree (R7).
 * The reset is closed for the operating point (no hold element on the core, no detector

@@ -13,7 +13,7 @@
 *   vcm    0.28 V = vref*14/25, a tap on R_ref, RC filtered (R_f 5-15 GOhm, C_f 20 pF:
 *          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
 * Structure: master_bias = master_bias_ota + master_bias_core + master_bias_valid; the
-* split lets the stability bench (benches/stability.sp) rebuild the exact V-to-I loop
+* split lets the stability bench (benches/stability_bias.sp) rebuild the exact V-to-I loop
 * with an injection point between core pin fb and the OTA's fb input. master_bias_valid
 * (bias-valid condition and the one bypass timer) loads that loop with gates only.
 * Mismatch: every group of unit copies carries mult = m, so its Vth draw is that of

@@ -1,0 +1,72 @@
+stability_open: loop gain of the charge loop, reset open, 1 pF detector
+* One of the stability bench's three decks (measure/stability.py runs each in an ngspice
+* of its own, with signoff's header and cells included before it): each loop is a circuit
+* of its own, with its own trim search and its own .op (doc/failures.md F25: the three
+* loops in one circuit had no joint operating point at ss_cold).
+* The loop copy (benches/include/stability_loop.sp) is cut at amp_out: x on the feedback
+* network's side, a on the amplifier's.  Tian's double injection: Vi with + on the network
+* side, Ii into the network side; T = -1/(1 - 1/(2(ip1 vx2 - vx1 ip2) + vx1 + ip2)),
+* checked on a loop with a known answer by tests/cases/tian_check.sp
+* (tests/test_stability_probe.py).  The phase margin is 180 deg plus the phase of T where
+* |T| first falls through 1, taken into (-180, 180] deg.
+* Prints: trim_code_open, stab_amp_out_open_v, csa_pm_deg, csa_fc_mhz,
+* csa_loop_gain_1khz_db; writes every node voltage of its operating point to
+* stability_open_op.txt, from which measure/stability.py writes the nodesets of
+* benches/stability_closed.sp (the same copy under the same node names).
+.param code_open=16
+.include $ROOT/benches/include/stability_loop.sp
+
+Vdd vdd 0 {vdd}
+
+* DC hold: 100 Mohm from amp_out to in, so the operating point is the one of a unity
+* follower, as with the reset closed.  Its pole with Cf, 1/(2 pi 100M 52f) = 31 kHz, is
+* three decades under the 15-26 MHz crossover, where it moves the loop gain's phase by
+* under 0.1 deg; it lowers the loop gain under 31 kHz (csa_loop_gain_1khz_db is read with
+* it).  A 1 Gohm hold left the operating point to a 1 Gohm x 1 pF node: at ss_cold,
+* trimmed to code 20, Newton failed and the pseudo-transient landed on the railed state; a
+* 1 MH inductor held the point in Newton but, being open over the pseudo-transient's time
+* scale, railed it whenever Newton failed (doc/failures.md F25).  The nodeset is a first
+* guess only.
+.nodeset v(in)=0.28 v(x)=0.28 v(a)=0.28
+Xl x a in 0 vdd vdd 0 csa_loop_copy tcode={code_open}
+Ro_dc x in 100Meg noisy=0
+Vi x a 0 ac 1
+Ii 0 x 0 ac 0
+
+* the copy's master_bias trimmed on its own imon (prints trim_code_open)
+.control
+set tr_params = ( code_open )
+set tr_imons = ( v.xl.vimon )
+set tr_bits = ( e.xl.et )
+.endc
+.include $ROOT/benches/include/trim_search.sp
+
+.control
+set num_threads=1
+op
+echo "stab_amp_out_open_v = $&v(a)"
+* every node voltage of this operating point: the reset-closed deck's first guess
+set width=1000
+print all > stability_open_op.txt
+ac dec 40 1 3e9
+* the first injection's plot (the trim's .op runs shift the plot numbers)
+set acp = $curplot
+let vx1 = v(x)
+let ip1 = i(vi)
+alter vi acmag=0
+alter ii acmag=1
+ac dec 40 1 3e9
+let t = -1/(1-1/(2*({$acp}.ip1*v(x) - {$acp}.vx1*i(vi)) + {$acp}.vx1 + i(vi)))
+let tdb = vdb(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=1
+meas ac ph find tph at=fc
+meas ac t0 find tdb at=1e3
+* 180 + phase, brought into (-180, 180]: the unwrapped phase may start a turn away
+let pm = 180 + ph - 360*floor((360 + ph)/360)
+let fc_mhz = fc/1e6
+echo "csa_pm_deg = $&pm"
+echo "csa_fc_mhz = $&fc_mhz"
+echo "csa_loop_gain_1khz_db = $&t0"
+.endc
+.end

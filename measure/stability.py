@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""Stability bench: the loop gain of each feedback loop, each loop in a circuit of its own.
+
+Three plain decks, one a loop, each run by an ngspice -b of its own in $SIGNOFF_DIR:
+  benches/stability_open.sp    charge loop, reset open, 1 pF detector (csa_pm_deg)
+  benches/stability_closed.sp  charge loop, reset closed (csa_reset_pm_deg)
+  benches/stability_bias.sp    master_bias's V-to-I loop (bias_pm_deg)
+Each has its own trim search (benches/include/trim_search.sp) and its own .op: in one
+circuit the three had no joint operating point at ss_cold, though each alone has one
+(doc/failures.md F25).  The deck run is the bench's deck after $SIGNOFF_HEADER (models,
+.temp, .param vdd) and $SIGNOFF_NETLIST (master_bias, source_follower, window_comparator
+and the kit's buffer); $ROOT is the project's root (the folder above this file's).  To run
+one by hand: ROOT=<root> ngspice -b stability_open.sp in the run folder, with signoff's
+.spiceinit (SPICE_USERINIT_DIR); stability_closed.sp needs the stability_seed.sp that this
+script wrote there.
+
+The reset-open deck runs first and writes every node voltage of its operating point
+(stability_open_op.txt); the reset-closed deck, the same copy under the same node names,
+takes them as nodesets (stability_seed.sp, written here): at ss_cold its .op runs found
+only a second state (amp_out 0.61 V) without them (F25).  A nodeset steers Newton's first
+iterations only, so the point found is still the closed circuit's own, and this script
+checks it.
+
+ngspice runs under `stdbuf -o0 -e0` with its stderr into its stdout, so that its log keeps
+the order of its notes (stderr) and the deck's echo lines (stdout): a fallback note is
+then placed against the analysis it belongs to.
+
+A run fails (exit 1, no figure) on: an ngspice exit code other than 0 (the trim search
+quits 1 when its check fails), an ngspice error line, an operating point after the trim
+search that only ngspice's pseudo-transient fallback found (F25: it rails the copy), a
+charge-loop copy's amp_out outside 0.20-0.40 V (the unity follower's point is vcm, 0.25 to
+0.30 V by the DC plan; the second states of F25 were 12 mV, 0.47-0.61 V and 1.62 V), a
+missing or unreadable operating-point file, a figure missing, repeated or unreadable, or a
+trim code outside 0..31.
+
+Figures, every one the single deck printed before: trim_code_open, stab_amp_out_open_v,
+csa_pm_deg, csa_fc_mhz, csa_loop_gain_1khz_db; trim_code_closed, stab_amp_out_closed_v,
+csa_reset_pm_deg, csa_reset_fc_mhz, csa_reset_loop_gain_10hz_db; trim_code_bias,
+bias_pm_deg, bias_fc_khz, bias_loop_gain_10hz_db.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from mlib import MeasureError, signoff_dir, run_cli  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# (loop, deck, its figures in the order printed; the first is its trim code)
+LOOPS = [
+    ("open", "benches/stability_open.sp",
+     ["trim_code_open", "stab_amp_out_open_v", "csa_pm_deg", "csa_fc_mhz",
+      "csa_loop_gain_1khz_db"]),
+    ("closed", "benches/stability_closed.sp",
+     ["trim_code_closed", "stab_amp_out_closed_v", "csa_reset_pm_deg", "csa_reset_fc_mhz",
+      "csa_reset_loop_gain_10hz_db"]),
+    ("bias", "benches/stability_bias.sp",
+     ["trim_code_bias", "bias_pm_deg", "bias_fc_khz", "bias_loop_gain_10hz_db"]),
+]
+NCODES = 32
+TIMEOUT_S = 1500
+# a charge-loop copy's amp_out at its operating point: around vcm (0.25-0.30 V)
+AMP_OUT_V = {"stab_amp_out_open_v": (0.20, 0.40), "stab_amp_out_closed_v": (0.20, 0.40)}
+OP_FILE = "stability_open_op.txt"     # written by benches/stability_open.sp
+SEED_FILE = "stability_seed.sp"       # included by benches/stability_closed.sp
+_NODE = re.compile(r"^\s*([A-Za-z_][\w.#\[\]]*)\s*=\s*(\S+)\s*$")
+_ERROR = re.compile(r"(^\s*error\b|\berror:|simulation\(s\) aborted|no convergence|"
+                    r"timestep too small|singular matrix|could not find|unknown subckt|"
+                    r"fatal|undefined parameter|no such vector|failed!)", re.IGNORECASE)
+_FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
+_FALLBACK = "Transient op finished"
+
+
+def write_deck(path, deck_text, header, netlist, loop):
+    """The bench's deck with its title replaced and signoff's header and cells first."""
+    lines = deck_text.splitlines()
+    if not lines or lines[0].lstrip().startswith((".", "*")) or not lines[0].strip():
+        raise MeasureError(f"the deck of loop {loop} has no title line")
+    body = "\n".join(lines[1:]).replace("$ROOT", ROOT)
+    text = "\n".join([
+        f"stability_{loop}: written by measure/stability.py from benches/stability_{loop}.sp",
+        f'.include "{os.path.abspath(header)}"',
+        f'.include "{os.path.abspath(netlist)}"',
+        body, ""])
+    with open(path, "w", encoding="utf-8") as fh:
+        fh.write(text)
+
+
+def parse_log(text, names):
+    """The figures `names` of one loop's ngspice log, as [(name, value)] in that order.
+
+    The first name is the loop's trim code (an integer 0..31).  Raises on an ngspice
+    error line, an .op after the trim search that converged only by the pseudo-transient
+    fallback, and a figure missing, repeated or unreadable."""
+    errs = [ln.strip() for ln in text.splitlines() if _ERROR.search(ln)]
+    if errs:
+        raise MeasureError("ngspice: " + "; ".join(errs[:5]))
+    found = {}
+    for ln in text.splitlines():
+        m = _FIGURE.match(ln.strip())
+        if not m or m.group(1) not in names:
+            continue
+        name = m.group(1)
+        if name in found:
+            raise MeasureError(f"{name} printed twice")
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise MeasureError(f"{name}: unreadable value {m.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name}: value not finite")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    code = found[names[0]]
+    if code != int(code) or not 0 <= code < NCODES:
+        raise MeasureError(f"{names[0]} = {code} is not a code 0..{NCODES - 1}")
+    # the trim search prints its code, then its check .op; the deck's own .op follows
+    after = text[text.index(f"{names[0]} = "):]
+    if _FALLBACK in after:
+        raise MeasureError(f"an operating point after the trim search ({names[0]}) was found "
+                           "only by ngspice's pseudo-transient fallback")
+    for n, (lo, hi) in AMP_OUT_V.items():
+        if n in found and not lo <= found[n] <= hi:
+            raise MeasureError(f"{n} = {found[n]} V is outside {lo}-{hi} V: the copy's "
+                               "operating point is not the unity follower's")
+    return [(n, int(found[n]) if n == names[0] else found[n]) for n in names]
+
+
+def parse_op(text):
+    """The node voltages of an ngspice `print all` of an operating point, as
+    [(node, volts)]: branch currents (names with '#') are left out.  Raises on a line
+    that is not `name = number`, a value not finite, a node named twice, or no node."""
+    nodes, seen = [], set()
+    for k, ln in enumerate(text.splitlines(), start=1):
+        if not ln.strip():
+            continue
+        m = _NODE.match(ln)
+        if not m:
+            raise MeasureError(f"operating point, line {k}: not 'name = value': {ln.strip()!r}")
+        name = m.group(1).lower()
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise MeasureError(f"operating point, line {k}: unreadable value "
+                               f"{m.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"operating point, line {k}: {name} not finite")
+        if "#" in name:
+            continue
+        if name in seen:
+            raise MeasureError(f"operating point: {name} named twice")
+        seen.add(name)
+        nodes.append((name, value))
+    if not nodes:
+        raise MeasureError("operating point: no node voltage")
+    return nodes
+
+
+def write_seed(folder):
+    """stability_seed.sp: a .nodeset of every node of the reset-open copy's operating
+    point, for the reset-closed deck."""
+    path = os.path.join(folder, OP_FILE)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{OP_FILE} missing: the reset-open deck wrote no operating point")
+    with open(path, encoding="utf-8") as fh:
+        nodes = parse_op(fh.read())
+    lines = ["* first guess of benches/stability_closed.sp: the reset-open copy's operating "
+             "point (measure/stability.py)"]
+    lines += [f".nodeset v({n})={v:.10g}" for n, v in nodes]
+    with open(os.path.join(folder, SEED_FILE), "w", encoding="utf-8") as fh:
+        fh.write("\n".join(lines) + "\n")
+    return len(nodes)
+
+
+def run_loop(folder, loop, deck_rel, names, header, netlist):
+    deck_path = os.path.join(ROOT, deck_rel)
+    if not os.path.isfile(deck_path):
+        raise MeasureError(f"{deck_rel} missing")
+    with open(deck_path, encoding="utf-8") as fh:
+        deck_text = fh.read()
+    deck = f"stability_{loop}.sp"
+    log = f"stability_{loop}.log"
+    write_deck(os.path.join(folder, deck), deck_text, header, netlist, loop)
+    env = dict(os.environ, OMP_NUM_THREADS="1", ROOT=ROOT)
+    if shutil.which("stdbuf") is None:
+        raise MeasureError("stdbuf not found on PATH (it keeps ngspice's log in order)")
+    if shutil.which("ngspice", path=env.get("PATH")) is None:
+        raise MeasureError("ngspice not found on PATH")
+    try:
+        proc = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", deck], cwd=folder,
+                              env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"loop {loop}: ngspice ran over {TIMEOUT_S} s") from None
+    text = proc.stdout
+    with open(os.path.join(folder, log), "w", encoding="utf-8") as fh:
+        fh.write(text)
+    if proc.returncode != 0:
+        raise MeasureError(f"loop {loop}: ngspice exited {proc.returncode} (see {log})")
+    try:
+        return parse_log(text, names)
+    except MeasureError as exc:
+        raise MeasureError(f"loop {loop}: {exc} (see {log})") from None
+
+
+def compute(argv):
+    if argv:
+        raise MeasureError(f"unexpected arguments: {argv}")
+    folder = signoff_dir()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    for name, p in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not p:
+            raise MeasureError(f"{name} not set")
+        if not os.path.isfile(p):
+            raise MeasureError(f"{name}: {p} missing")
+    if not os.path.isdir(folder):
+        raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
+    for stale in (OP_FILE, SEED_FILE):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
+    figures = []
+    for loop, deck_rel, names in LOOPS:
+        if loop == "closed":
+            write_seed(folder)
+        figures += run_loop(folder, loop, deck_rel, names, header, netlist)
+    return figures
+
+
+def main(argv=None):
+    return run_cli(compute, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -459,6 +459,33 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   or each loop in its own circuit (`source` and `setcirc` in one control block), or a DC
   hold that also holds during the pseudo-transient. Until then the comparator stays at the
   first cut and its five R4 rows stay in signoff/pending.
+- Later, before this fix: the reset-open hold became 100 Mohm from amp_out to in (the 1 MH
+  inductor railed the copy whenever the pseudo-transient ran); the joint .op still failed
+  at ss_cold.
+- Fix: each loop in a circuit of its own, one ngspice run each, run by
+  measure/stability.py: benches/stability_open.sp, stability_closed.sp and
+  stability_bias.sp (the copy in benches/include/stability_loop.sp), each with its own trim
+  search and .op; the method is the old deck's (Tian's double injection at the cut, the
+  100 Mohm hold of the reset-open copy). Split alone, the reset-closed copy at ss_cold
+  (code 20) still failed gmin and source stepping and the pseudo-transient landed on the
+  second state, amp_out 0.609 V, with 41.5 deg read around it (`ngspice -b` on the run's
+  stability_closed.sp with signoff's .spiceinit, log kept in order). The reset-open copy
+  found 0.280 V there by true gmin stepping, so the reset-open deck writes every node
+  voltage of its operating point (`print all`) and the script gives them to the
+  reset-closed deck, the same copy under the same node names, as nodesets: its .op runs
+  after the trim then converge by plain Newton, amp_out 0.280 V. The script fails a run
+  whose .op after the trim only the pseudo-transient found, or whose charge-loop amp_out
+  is outside 0.20-0.40 V.
+- Found on the way: the script first joined ngspice's stdout and stderr one after the
+  other, so a fallback note of the trim search (stderr) read as if after the trim code
+  (stdout), and the tt run stopped on it; ngspice now runs under `stdbuf -o0 -e0` with
+  stderr into stdout. At tt the reset-closed deck's own .op had fallen to the
+  pseudo-transient, at amp_out 0.272 V against 0.280 V by Newton from the nodesets.
+- Figures (`signoff sim signoff/alfchargepreamp.toml stability --corner C`, schematic
+  copies, first-cut comparator), reset-open / reset-closed / bias-loop margin: tt 69.38 /
+  59.60 / 70.47 deg (codes 16), ss_cold 70.05 / 63.13 / 67.84 deg (codes 20), ff_hot
+  68.78 / 54.90 / 72.15 deg (codes 12); crossovers 18.2 / 18.7 MHz / 869 kHz at tt. With
+  the planted fault (R_s 50 kohm) on a patched copy at tt: reset-closed margin -7.43 deg.
 
 ## F26 — Function bench: the staircase crossed vth_hi one step early on the extracted core
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner tt` with the extracted
