@@ -486,6 +486,11 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   59.60 / 70.47 deg (codes 16), ss_cold 70.05 / 63.13 / 67.84 deg (codes 20), ff_hot
   68.78 / 54.90 / 72.15 deg (codes 12); crossovers 18.2 / 18.7 MHz / 869 kHz at tt. With
   the planted fault (R_s 50 kohm) on a patched copy at tt: reset-closed margin -7.43 deg.
+- With the mended comparator of F24 (its sizes as F24 gives them: pair 80/2, loads and
+  their copies 16/2, cross devices 16.64/2, every other current and width doubled; in a
+  scratch copy, not landed) the same command at ss_cold finds all three operating points
+  (after the trim: reset-open and bias loop by true gmin stepping, reset-closed by plain
+  Newton): margins 68.70 / 61.71 / 67.84 deg, amp_out 0.2801 / 0.2800 V, codes 20.
 
 ## F26 — Function bench: the staircase crossed vth_hi one step early on the extracted core
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner tt` with the extracted
