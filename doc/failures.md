@@ -398,7 +398,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   met; input ceiling at ss_cold down from 0.95 V to 0.82-0.845 V. Tried on the way: the
   pair alone at 40/1 (trip error -13.6 to +8.9 mV, hysteresis 0.33-16.1 mV: the loads
   dominated); loads 8/2 at the old currents (release up to 11.7 mV).
-- Not landed: with the mended cell the stability bench has no operating point at
+- Not landed at first: with the mended cell the stability bench has no operating point at
   ss_cold (F25), before and after that bench's own fix, so the cell is back at the first
   cut, with `mult` on its groups of copies (a correction of its mismatch draw only); the
   R4 rows that miss are listed in signoff/pending with their figures. The mended cell's
@@ -412,6 +412,29 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   balance, are not affected. Loads 32/2 (the first cut's current density, the same current
   error as 16/2) would give the headroom back; not characterised, as they did not help the
   stability bench either (F25).
+- Landed: ip/window_comparator.spice carries the mended sizes: pair 80/2 (nf = 8), loads,
+  cross devices (16.64/2) and copies at 16/2, tail 8 uA, sinks 12 uA, cascodes 8/0.5, the
+  bias branches at 4 uA (cascode-bias resistor two 85 kOhm in parallel), the second
+  stage's nfet mirror 4/1; ib stays 10 uA (master_bias unchanged), every ratio is taken in
+  the cell. Comparator bench, schematic, 10 fixed-seed samples
+  (`signoff sim signoff/alfchargepreamp.toml comparator --corner C --samples 10`), at
+  tt / ss_cold / ff_hot: `above` asserting +1.27 to +10.0 / +1.37 to +12.2 / +1.05 to
+  +9.10 mV from vth_hi (rows -14 to 20); `below` releasing at most 8.93 / 9.31 / 8.39 mV
+  over vth_lo (row 10) and asserting down to -10.5 / -11.0 / -9.92 mV (row -20);
+  hysteresis 6.06-14.7 / 6.25-17.7 / 6.01-13.4 mV (`above`) and 6.19-10.9 / 5.73-11.1 /
+  6.20-10.3 mV (`below`) (rows 1 to 30); input range up to 1.165 / 0.81 / 1.50 V at the
+  lowest sample; delay 201-517 / 203-776 / 191-436 ns. Whole IP with the core extracted
+  (`signoff sim signoff/alfchargepreamp.toml BENCH --corner C`): `function` 0 errors at tt and ss_cold, full-scale margin 80.0 / 136.1 / 10.6 mV
+  (tt / ss_cold / ff_hot); at ff_hot 1 error, the power-up drift of 1.13 mV, which the
+  first cut gives too (F28); `power` 5.196 mW at tt (row 8 mW; the two cells draw about
+  2 x 50 uA, 2 x 20 uA more than the first cut); `loopstep` 70.6 / 72.6 / 68.7 deg
+  (overshoot 1.13 / 0.36 / 2.18 %; the first cut at ff_hot 71.6 deg, 0.71 %). The larger pair
+  loads amp_out more: at ff_hot the 20 fC step overshoots 16 mV against 7 mV
+  with the first cut, so the full-scale margin falls from 19.9 to 10.6 mV (`function
+  --corner ff_hot`, both cells). Loads 32/2 (copies 32/2, cross 33.28/2), same three
+  comparator runs: every row met, but the hysteresis wider (7.3-18.5 mV) and `below`
+  releasing up to 9.44 / 9.84 / 8.88 mV, 0.16 mV under its bound at ss_cold, with delays
+  up to 1.43 us: not taken.
 
 ## F25 — Stability bench without an operating point at ss_cold
 - Seen: `signoff sim ... stability --corner ss_cold` once the loop copies were trimmed
@@ -486,3 +509,14 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   within 4 % of 10 uA, or the run stops), so that a misled search can't pass silently.
   The powerup bench (the same kind of supply, its search in its own deck) picked 12 at
   ff_hot with the check in place.
+
+## F28 — Function bench at ff_hot: power-up drift over 1 mV
+- Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot` on the
+  extracted core (trim code 12): 1 error, amp_out drifts 1.13 mV beyond the leakage ramp
+  in the 10 us after the power-up reset opens (limit 1 mV); the same with the first-cut
+  comparator (1.1298 mV) and with the mended one (1.1292 mV). tt 0.28 mV, ss_cold 0.02 mV.
+- Cause (not settled): the drift is a straight line, 0.113 mV/us over the 10 us, as from
+  a further constant current of about 6 pA into `in` on top of the bench's 10 pA (0.191
+  mV/us); at 85 C junction leakage of the core's `in` node is the likely source. The
+  comparator is not the cause.
+- Fix: none yet; open.

@@ -16,8 +16,8 @@ another run. The README's table gives this landing's figures.
 | DR2 — the noise bench had no valid operating point | `enc` bench: noiseless 10 Gohm from amp_out to `in`, diode at `temp=27`; the post prints the `.op` amp_out against the reset-closed baseline and the diode current, and no figure if they are off; tests of `measure/enc.py` that feed it a railed operating point, a railed baseline and a diode turned round (`tests/test_measure.py`, the `enc` tests) | amp_out op against baseline: 0.07 mV (tt), 0.10 mV (ss_cold), 8.5 mV (ff_hot), limit 50 mV; diode current -9.990 pA at every corner; the railed cases fail as they must: closed |
 | DR3 — white-noise terms of the ENC budget ten times too small | `enc` bench prints its contributions by device group | at tt, 37.6 e in all (ss_cold 33.8, ff_hot 47.5), against 80: input pair 27.7 (about 70 % 1/f), folding sinks 11.2, detector leakage 10.7, sink degeneration 10.4, pfet load 10.3, bias filters 10.0, tail 6.7, local bias 5.0, master_bias 3.9, follower 1.5. The budget's pair and sink terms (12-15 and 10-14 e) hold; bias noise, absent from the budget, was 380 e before the filters (doc/failures.md F5): closed |
 | DR4 — the chain does not fit 1.62 V at ss_cold | `make dcplan` (benches/dcplan.sp at ss_cold, recorded in doc/dcplan_ss_cold.txt); row `output_swing` at every corner | pair V_SG 1.124 V at ss_cold; every device of the signal stack saturated at the baseline and at full scale (amp_out 0.75 V), smallest margin V_DS - V_DSAT 0.067 V (degenerated sinks); output swing 0.488 V (ss_cold) to 0.641 V, limit 0.4 V: closed |
-| DR5 — one comparator cell must work at both thresholds | `comparator` bench (both thresholds, trip error, delay, hysteresis, input range from `.op`), run by `signoff sim ... comparator --corner ss_cold`; `function` at every corner | the pfet_01v8_lvt pair is folded into cascoded nfet sinks, so it works at 0.22 V too: at ss_cold trip error 0.015 / 0.010 mV, hysteresis 9.4 / 8.0 mV, delay 161 / 142 ns (0.78 / 0.22 V), input range held across 0.20-0.80 V (`cmr_hi_v` 0.95 V; `signoff sim ... comparator --corner ss_cold`, this tree); function 0 errors at every corner: closed. Open point: with mismatch (10 samples at tt) the hysteresis ranged 0.3-17 mV, which no row bounds yet |
-| DR6 — vcm takes milliseconds to settle after power-up | `startup` bench: `vcm_settle_us`; `function`: amp_out drift in the 10 us after the first opening, beyond the leakage ramp | vcm within 1 mV 4.3 us (tt), 5.8 us (ss_cold), 1.7 us (ff_hot) after vdd reaches 90 %; drift 0.15 / -0.13 / 0.76 mV (tt / ss_cold / ff_hot), limit 1 mV, with rst_n released 10 us after the supply is up. The same check found the tail-bias filter's drift (doc/failures.md F6): closed |
+| DR5 — one comparator cell must work at both thresholds | `comparator` bench (both thresholds, trip error, delay, hysteresis, input range from `.op`), run by `signoff sim ... comparator --corner ss_cold`; `function` at every corner | the pfet_01v8_lvt pair is folded into cascoded nfet sinks, so it works at 0.22 V too: at ss_cold trip error 0.015 / 0.010 mV, hysteresis 9.4 / 8.0 mV, delay 161 / 142 ns (0.78 / 0.22 V), input range held across 0.20-0.80 V (`cmr_hi_v` 0.95 V; `signoff sim ... comparator --corner ss_cold`, this tree); function 0 errors at every corner: closed. Open point: with mismatch (10 samples at tt) the hysteresis ranged 0.3-17 mV, which no row bounds yet. Mended cell (F24): input range up to 1.165 / 0.81 / 1.50 V at the lowest of 10 samples (tt / ss_cold / ff_hot), 10 mV over the 0.80 V ceiling at ss_cold; delay 201-517 / 203-776 / 191-436 ns |
+| DR6 — vcm takes milliseconds to settle after power-up | `startup` bench: `vcm_settle_us`; `function`: amp_out drift in the 10 us after the first opening, beyond the leakage ramp | vcm within 1 mV 4.3 us (tt), 5.8 us (ss_cold), 1.7 us (ff_hot) after vdd reaches 90 %; drift 0.15 / -0.13 / 0.76 mV (tt / ss_cold / ff_hot), limit 1 mV, with rst_n released 10 us after the supply is up. The same check found the tail-bias filter's drift (doc/failures.md F6): closed. On the extracted core (`signoff sim ... function --corner ff_hot`, first-cut and mended comparator alike) the ff_hot drift is 1.13 mV (doc/failures.md F28): open |
 | DR7 — an edge-triggered controller can lock the channel out | `function` cases "step during a hold-off" and "power-up"; the logic bench | function: the hold-off case fires again at the hold-off's end, and the power-up case holds the switch closed until one pulse after release, at every corner (0 errors). The logic bench of reset_ctrl is not built yet (signoff/pending): open in the logic bench |
 | DR8 — the bench models gave the wrong charge sign | tests of the measurement code with a swapped sign (`tests/test_measure.py`: `test_linearity_negative_sign_fails`, `test_rise_falling_step_fails`, `test_reset_without_read_charge_signal_fails`; `tests/test_measure_function.py::test_gain_factor_two_and_sign`); the gain bench's own check | a swapped sign fails in every test named; the gain bench prints no figure for a rising calibration step (`--at cal_dir=-1`, run while it was written); detector leakage drawn out of `in`, read charge from a falling step: closed |
 
@@ -30,7 +30,7 @@ Results at this landing; each row names its runs.
 | R1 — corners run untrimmed | one trim procedure, benches/include/trim_search.sp (successive approximation on imon, 7 `.op` runs, the word set through the gains of the bit sources), run on its own circuit by enc, gain, linearity, rise, reset, power, stability (each of its four copies of master_bias), startup and dcplan, and by the function bench on a copy of its own deck (measure/function_trim.py: the Icarus controller runs once per ngspice process; function.py checks the transient's imon against the copy's within 0.3 %); the trim bench's deck includes the same file and judges its code (`tests/test_measure_trim.py::test_trim_judges_the_code_the_search_picks`); every bench prints `trim_code` | codes 16 / 20 / 12 at tt / ss_cold / ff_hot in every bench run; trim bench: error after trim 0.108 / 0.234 / 0.218 %, before trim (code 16) +0.036 / -10.69 / +14.05 %, with 3 mismatch samples at most 2.12 / 1.31 / 2.57 %, steps 3.03-3.10 % at tt. Function, landed cell: 0 errors, full-scale margin 99.1 / 151.4 / 31.9 mV. Trimmed, mended cell: gain 17.26 / 15.19 / 19.81 mV/fC (3 samples at tt: 17.24 lowest), ENC 37.6 / 33.1 / 45.5 e, INL 0.10 / 0.06 / 0.15 %, swing 0.557 / 0.488 / 0.601 V, rise 43.0 / 43.4 / 43.3 ns, function 0 errors with full-scale margin 93.4 / 147.6 / 24.1 mV, power 5.13 mW at tt |
 | R2 — the charge gain leaves its window at the passives-against-transistors crossings | `make crossings` (crossings/crossings.toml outside signoff/, five crossings, doc/crossings.md); signoff/pending `crossing-charge-gain` | the MIM spread alone (1.35) exceeds the window (1.33): on the earlier tree (schematic, code 16) 20.38, 20.20, 14.74 and 14.93 mV/fC at four of the five crossings; listed with the analysis; the fix is a gain trim after the specification is built: open, listed |
 | R3 — the reset is tested from 10 fC only | reset bench: a second case, a charge set from the corner's own Cf and baseline that takes amp_out just past vth_hi (the post fails unless amp_out is 0-50 mV over it), the time printed from the reset's start (`settle_start_*_us`) and from its opening; `settle_us` and `pedestal_mv` are the worse case; tests in `tests/test_measure.py` (the worse case in both orders, a second case under or at vth_hi or 51 mV over, overlapping or short records) | landed cell: amp_out 8.0 / 9.3 / 12.5 mV past vth_hi (26.9 / 31.1 / 23.1 fC) at tt / ss_cold / ff_hot; both cases within 5 mV at the opening (settle 0 us; 0.50 us from the reset's start) at every corner; pedestal 10 fC case 0.03 / 0.44 / 4.36 mV, vth_hi case 1.71 / 0.47 / 0.05 mV. Mended cell: 8.0 / 8.5 / 7.6 mV past vth_hi at tt / ss_cold / ff_hot, settle 0 us at every corner, pedestal at most 0.12 / 3.51 / 4.55 mV; 3 mismatch samples at tt at most 0.54 mV |
-| R4 — the comparators' mismatch is unbounded | the project's rows `cmp_above_kept`, `cmp_below_release`, `cmp_below_catch`, `cmp_hi_hysteresis`, `cmp_lo_hysteresis` (signoff/alfchargepreamp.toml, derivation beside them), 10 fixed-seed samples at each corner; the comparator bench wires both uses as the top does and prints the trip points as amp_out less the threshold | landed (first-cut) cell, 10 samples: hysteresis of `above` down to 0.33 / 0.46 mV at tt / ff_hot (bound 1), `below` released up to 17.3 / 16.0 mV over vth_lo (bound 10); at ss_cold one sample trips beyond the bench's 20 mV delay steps and gives no figure: open, listed in signoff/pending. Mended cell (F24), 10 samples at tt / ss_cold / ff_hot: every row met, release at most 8.6 / 8.9 / 8.2 mV, hysteresis at least 4.7 / 4.5 / 4.8 mV; it leaves the stability bench without an operating point at ss_cold (F25): open |
+| R4 — the comparators' mismatch is unbounded | the project's rows `cmp_above_kept`, `cmp_below_release`, `cmp_below_catch`, `cmp_hi_hysteresis`, `cmp_lo_hysteresis` (signoff/alfchargepreamp.toml, derivation beside them), 10 fixed-seed samples at each corner; the comparator bench wires both uses as the top does and prints the trip points as amp_out less the threshold | landed (first-cut) cell, 10 samples: hysteresis of `above` down to 0.33 / 0.46 mV at tt / ff_hot (bound 1), `below` released up to 17.3 / 16.0 mV over vth_lo (bound 10); at ss_cold one sample trips beyond the bench's 20 mV delay steps and gives no figure: open, listed in signoff/pending. Mended cell (F24), landed: 10 samples at tt / ss_cold / ff_hot (`signoff sim ... comparator --corner C --samples 10`, schematic), every row met: `above` asserting at most 10.0 / 12.2 / 9.1 mV over vth_hi, `below` releasing at most 8.93 / 9.31 / 8.39 mV over vth_lo and asserting down to -10.5 / -11.0 / -9.9 mV, hysteresis at least 6.06 / 6.25 / 6.01 mV (`above`) and 6.19 / 5.73 / 6.20 mV (`below`); the five rows are off signoff/pending; the old stability bench had no operating point at ss_cold with it (F25) |
 | R5 — duplicated design data | the thresholds in one file, benches/include/thresholds.sp (harness, stability copies, comparator bench); measure/function.py and measure/plot_function.py read them from the record, v(vth_hi) and v(vth_lo) (a '*@ window' line now fails: `tests/test_measure_function.py::test_window_lines_and_bad_thresholds_fail`); the trim procedure in one file (R1); the power-up timer already one signal from master_bias | one source each: closed |
 | R6 — a slow supply ramp leaves vcm frozen far from its tap; bypass timers that nothing clears; a trim change filtered with no bypass | `powerup` bench (benches/powerup.sp, whole IP through the harness, trimmed by benches/include/trim_search.sp), rows `powerup_vcm`, `powerup_tail`, `powerup_follower`, `powerup_amp_out_low`, `powerup_amp_out_high`, `powerup_trim_close` in CI on its default case (10 us ramp, 50 us off, 10 us ramp, one-LSB trim write); `make powerup` (doc/powerup.md): ramps of 1 us, 10 us, 100 us, 200 us and 1 ms at tt, ss_cold, ff_hot; the same deck on commit 5267ea3 (csa_amp's own bypass probed) | One timer in master_bias (master_bias_valid), held clear while the supply is under 3*vref (1.5 V), fb is more than ~5 % under vref, or a trim pin changes. CI case, schematic, three corners: vcm within 0.077 mV of vcmr, tail within 0.075 %, follower within 0.085 %, amp_out 0.2795-0.2800 V, bypass closed 0.016-0.034 us after the trim write and open again 3.6-4.6 us later. On 5267ea3 the same case at tt gives tail 12.2 %, follower 1.1 %, vcm 1.3 mV after the power-off, and the trim write never closes the bypass (the run is void). Ramps: 13 of 15 cases within 0.31 % (tail), 0.83 % (follower), 0.49 mV (vcm); 1 ms at ff_hot (the R6 case that sat at 0.144 V) now 0.15 % / 0.44 % / 0.47 mV, amp_out 0.2795-0.2800 V. Open: ss_cold with 200 us and 1 ms ramps, tail 2.06 % and 4.60 % (limit 1 %): csa_amp's tail-bias generator still moves between 1.5 and 1.62 V (doc/failures.md F23) |
 | R7 — the stability bench simulates a hand copy of csa_core | loop copies of csa_amp + csa_feedback (ip/csa_feedback.spice, the very file that csa_core uses; no size in the bench); a closed-loop check on the harness's csa_core, the extracted layout (benches/loopstep.sp: 1 fC step, reset open after the operating point): overshoot to phase margin by the second-order relation, row `csa_step_stability` (at least 45 deg) | landed cell: loop-cut / closed-loop margin 67.5 / 74.8 deg at tt (7.3 apart), 68.1 / 74.9 at ss_cold (6.8 apart), 66.7 / 72.9 at ff_hot (6.2 apart); reset-closed margin 59.0 / 62.2 / 54.3 deg; bias loop 70.5 / 67.7 / 72.2 deg. The overshoot is 0.01-0.28 %, near the relation's ceiling. The reset-open DC hold is now a 1 MH inductor (F25). Open: once csa_core is drawn, its extracted netlist has no Cw_in / Cw_out for the copies to read. At this landing: the agreement row of the draft (the two figures in one deck) was dropped: with the extracted core and the loop copies in one deck ngspice found no joint operating point (doc/failures.md F25), so the step is its own bench; loopstep at tt on the extracted core 73.1 deg (overshoot 0.23 %) against the loop cut's 67.5 deg (tt, schematic copies), 5.6 deg apart. Open: the loop copies at ss_cold (code 20) have no operating point that ngspice finds, so csa_stability, csa_reset_stability and bias_stability print nothing there and are listed in signoff/pending |
