@@ -434,7 +434,11 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   --corner ff_hot`, both cells). Loads 32/2 (copies 32/2, cross 33.28/2), same three
   comparator runs: every row met, but the hysteresis wider (7.3-18.5 mV) and `below`
   releasing up to 9.44 / 9.84 / 8.88 mV, 0.16 mV under its bound at ss_cold, with delays
-  up to 1.43 us: not taken.
+  up to 1.43 us: not taken. The stability bench as it stands (`signoff sim ... stability
+  --corner tt`) with the landed cell: its .op runs failed gmin and source stepping and
+  fell to the pseudo-transient, which found the operating point (amp_out 0.298 V open,
+  0.259 V closed); csa / reset-closed / bias margins 72.1 / 58.5 / 70.4 deg. ss_cold not
+  run again (F25).
 
 ## F25 — Stability bench without an operating point at ss_cold
 - Seen: `signoff sim ... stability --corner ss_cold` once the loop copies were trimmed
