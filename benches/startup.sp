@@ -12,8 +12,10 @@ startup -- power-up of the whole IP: master current and vcm after a 10 us supply
 * which decays only with R_f*C_f, about 0.1 s), trim_code (from the search).
 .param code=16
 .include $ROOT/benches/include/harness.sp
-* DC {vdd} serves the trim search's .op runs; the transient follows the ramp
-Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
+* A plain DC supply for the trim search's .op runs; the ramp is put on it by `alter` just
+* before the transient.  Written as `DC {vdd} PWL(...)` from the start, the search's .op
+* runs read imon some 5 % low at ff_hot and picked a word 5.1 % off (doc/failures.md F27).
+Vdd vdd 0 {vdd}
 Ecal calsrc 0 vdd 0 {0.9/vdd}
 Erst rstsrc 0 vdd 0 1
 * the trim procedure first (.op runs only): the run then starts at the trimmed code
@@ -21,6 +23,10 @@ Erst rstsrc 0 vdd 0 1
 .save v(vdd) i(vimon) v(xdut.vcm) v(xdut.byp) v(xdut.xbias.xcore.vcmr)
 .control
 set num_threads=1
+* the supply ramp: 0 to {vdd} in 10 us (the .op runs above used its DC value)
+op
+let vsup = v(vdd)
+alter @vdd[pwl] = [ 0 0 10u $&vsup ]
 tran 10n 60u 0 50n uic
 let imon = i(vimon)
 let vcm = v(xdut.vcm)

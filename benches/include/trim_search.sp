@@ -12,11 +12,12 @@
 * Procedure, by .op runs only: a successive approximation on imon (imon rises with the
 * code) finds the highest code with imon <= 10 uA in 5 runs, then that code and the next
 * are compared and the nearer to 10 uA kept (the lower on a tie): 7 .op runs in all.
-* Each trial sets the trim word by `alter` of the bit sources' gains, so the circuit is
-* never re-loaded (a co-simulated controller survives, and a run keeps its mismatch
-* sample).  At the end the word is left at the found code, `alterparam code` is set to it
-* (so a later `reset` in the deck rebuilds the circuit at that code), and trim_code is
-* printed.
+* Each trial sets the trim word by `alter` of the bit sources' gains.  At the end
+* `alterparam code` is set to the found code, the circuit is rebuilt by `reset` at that code
+* (a deck with a co-simulated controller, whose image runs once per ngspice process, trims
+* a copy of itself: measure/function_trim.py), trim_code is printed and the word checked.
+* The mismatch sample survives the reset: a device's threshold read before and after it
+* agreed to 1e-9 V (ngspice on a gain run's deck at tt, sample 1).
 *
 * A deck with several copies of master_bias (the stability bench's loop copies) trims each
 * copy on its own imon in the same 7 runs: before this include, a .control block sets
@@ -123,6 +124,14 @@ foreach tr_p $tr_params
   alterparam $tr_p = $tr_codes[$trk]
   echo "trim_$tr_p = $tr_codes[$trk]"
 end
+* a fresh circuit at the chosen words: `reset` rebuilds the deck from its parameters (the
+* trial words' alters go; the mismatch sample stays, as its draws are made in the same
+* order from the same seed).  The trials' .op runs only read imon; on the whole IP an .op
+* after a run of them can fail and fall back to ngspice's pseudo-transient, which leaves
+* vcm and csa_amp's filtered tail bias unsettled (amp_out 0.53-0.61 V at ss_cold); from a
+* fresh start, with the harness's nodesets, the .op at the chosen word converges
+* (doc/failures.md F29).  Every analysis after this include starts from it.
+reset
 * check: at the chosen words every imon is within 4 % of 10 uA (a step is 3.1 %, so the
 * nearest code is within 1.6 % and mismatch adds a fraction of that); a search misled by
 * a failed .op stops the run here rather than leave the deck at a wrong word

@@ -545,6 +545,11 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   within 4 % of 10 uA, or the run stops), so that a misled search can't pass silently.
   The powerup bench (the same kind of supply, its search in its own deck) picked 12 at
   ff_hot with the check in place.
+- The startup bench had the same supply (`DC {vdd} PWL(0 0 10u {vdd})`) and its search
+  picked a word 5.1 % off at ff_hot, which the check stopped. Its supply is now a plain DC
+  source for the search's .op runs, and the ramp is put on it by `alter @vdd[pwl]` just
+  before the transient: trim code 12, startup 0.97 us at ff_hot (`signoff sim
+  signoff/alfchargepreamp.toml startup --corner ff_hot`).
 
 ## F28 — CI over its two hours: every bench on 527 extracted fingers
 - Seen: `.ci/run` did not finish in 7200 s; the models configuration's spec step alone
@@ -571,3 +576,27 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   mV/us); at 85 C junction leakage of the core's `in` node is the likely source. The
   comparator is not the cause.
 - Fix: none yet; open.
+
+## F29 — Operating points on the unsettled filter nodes: railed vcm, wrong figures
+- Seen: in the models configuration on the merged extraction (a `make signoff` run, shared
+  cores), enc at ss_cold stopped on its own check ("amplifier output op 0.01255 V is
+  267.4 mV from its baseline"), rise at ss_cold read 157 ns (then 204 ns, limit 100), the
+  powerup bench's trim check at ss_cold found imon 464 % off, and the reset bench at one
+  mismatch sample started its second case 41 mV under vth_hi. The logs show each .op
+  failing Newton, gmin and source stepping and falling back to ngspice's pseudo-transient.
+- Cause: the IP's .op has nodes that hang on very small conductances: vcm behind its
+  5-15 Gohm R_f chain (more at -40 C) and csa_amp's filtered tail bias vbtf. Newton fails
+  from a cold start at ss_cold (on the schematic core as well: ngspice on an .op-only
+  deck, code 20, amp_out 0.606 V), and the pseudo-transient stops with them unsettled:
+  vcm, and amp_out and `in` that follow it, at 0.53-0.61 V (ss_cold, code 20). A chain of
+  trial .op runs (the trim search) made it worse: the .op after them fell back where a
+  fresh .op of the same circuit converged.
+- Fix: the harness includes benches/include/nodeset.sp, first guesses (from a converged
+  .op at tt) for in, amp_out, vcm, vcm's filter chain and csa_amp's tail bias; with them
+  the fresh .op converges by gmin stepping at tt, ss_cold and ff_hot at their trimmed codes
+  (amp_out 0.2799 / 0.2800 / 0.2795 V). A nodeset on master_bias's fb and vg as well made
+  the .op at tt fall back again, so it is not used. The trim search ends with `reset`: the
+  analysis starts from a fresh circuit at the chosen code (a device's threshold at a
+  mismatch sample read the same before and after it). Runs after the fix (`signoff sim
+  signoff/alfchargepreamp.toml BENCH --corner ss_cold`): rise 44.6 ns (amp_out 0.28003 V
+  with the reset closed), powerup at ss_cold code 20 with every row met.
