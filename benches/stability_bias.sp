@@ -42,6 +42,7 @@ Iib 0 b_x 0 ac 0
 
 * master_bias trimmed on its own imon (prints trim_code_bias)
 .control
+set tr_keep_circuit
 set tr_params = ( code_bias )
 set tr_imons = ( vb_imon )
 set tr_bits = ( eb_t )

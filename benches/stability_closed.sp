@@ -28,6 +28,7 @@ Ii 0 x 0 ac 0
 
 * the copy's master_bias trimmed on its own imon (prints trim_code_closed)
 .control
+set tr_keep_circuit
 set tr_params = ( code_closed )
 set tr_imons = ( v.xl.vimon )
 set tr_bits = ( e.xl.et )

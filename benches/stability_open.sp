@@ -35,6 +35,7 @@ Ii 0 x 0 ac 0
 
 * the copy's master_bias trimmed on its own imon (prints trim_code_open)
 .control
+set tr_keep_circuit
 set tr_params = ( code_open )
 set tr_imons = ( v.xl.vimon )
 set tr_bits = ( e.xl.et )

@@ -130,8 +130,13 @@ end
 * after a run of them can fail and fall back to ngspice's pseudo-transient, which leaves
 * vcm and csa_amp's filtered tail bias unsettled (amp_out 0.53-0.61 V at ss_cold); from a
 * fresh start, with the harness's nodesets, the .op at the chosen word converges
-* (doc/failures.md F29).  Every analysis after this include starts from it.
-reset
+* (doc/failures.md F29).  Every analysis after this include starts from it.  A deck
+* that sets tr_keep_circuit keeps its circuit as the trials left it: the stability bench's
+* loop copies, whose own .op runs after the search converge that way at every corner and
+* whose check .op on a rebuilt copy fell back (the copies carry no harness nodesets).
+if $?tr_keep_circuit = 0
+  reset
+end
 * check: at the chosen words every imon is within 4 % of 10 uA (a step is 3.1 %, so the
 * nearest code is within 1.6 % and mismatch adds a fraction of that); a search misled by
 * a failed .op stops the run here rather than leave the deck at a wrong word

@@ -233,6 +233,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   IP's enc 40.26 e at tt, still over the stretch. The rest (the vcn source's noise reaching
   the output through the folding nodes, 14 e already on the schematic) is the amplifier's
   bias design, not the layout's.
+
 ## F20 — Filter bypass timers that nothing cleared
 - Seen: powerup bench (benches/powerup.sp, tt, schematic) on commit 5267ea3, whose
   csa_amp and source_follower had their own bypass timers: after a 50 us power-off and a
@@ -566,17 +567,6 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   1 min 53 s merged (`signoff sim signoff/alfchargepreamp.toml gain --corner tt`).
   Tests: tests/test_merge_fingers.py.
 
-## F30 — Function bench at ff_hot: power-up drift over 1 mV
-- Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot` on the
-  extracted core (trim code 12): 1 error, amp_out drifts 1.13 mV beyond the leakage ramp
-  in the 10 us after the power-up reset opens (limit 1 mV); the same with the first-cut
-  comparator (1.1298 mV) and with the mended one (1.1292 mV). tt 0.28 mV, ss_cold 0.02 mV.
-- Cause (not settled): the drift is a straight line, 0.113 mV/us over the 10 us, as from
-  a further constant current of about 6 pA into `in` on top of the bench's 10 pA (0.191
-  mV/us); at 85 C junction leakage of the core's `in` node is the likely source. The
-  comparator is not the cause.
-- Fix: none yet; open.
-
 ## F29 — Operating points on the unsettled filter nodes: railed vcm, wrong figures
 - Seen: in the models configuration on the merged extraction (a `make signoff` run, shared
   cores), enc at ss_cold stopped on its own check ("amplifier output op 0.01255 V is
@@ -595,8 +585,40 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   .op at tt) for in, amp_out, vcm, vcm's filter chain and csa_amp's tail bias; with them
   the fresh .op converges by gmin stepping at tt, ss_cold and ff_hot at their trimmed codes
   (amp_out 0.2799 / 0.2800 / 0.2795 V). A nodeset on master_bias's fb and vg as well made
-  the .op at tt fall back again, so it is not used. The trim search ends with `reset`: the
-  analysis starts from a fresh circuit at the chosen code (a device's threshold at a
+  the .op at tt fall back again, so it is not used. The trim search ends with `reset`
+  (except in the stability bench's decks, below): the analysis starts from a fresh circuit at the chosen code (a device's threshold at a
   mismatch sample read the same before and after it). Runs after the fix (`signoff sim
   signoff/alfchargepreamp.toml BENCH --corner ss_cold`): rise 44.6 ns (amp_out 0.28003 V
   with the reset closed), powerup at ss_cold code 20 with every row met.
+- Not resolved for the stability bench: its loop copies carry no harness nodesets, and with
+  the mended comparator of F24 the reset-open copy's .op after the trim search falls back
+  at tt and ss_cold (amp_out railed at 1.62 V at ss_cold) whether the copy is rebuilt by
+  `reset` or kept as the trials left it, and with the same filter-node nodesets on the
+  copy; ff_hot converges (`signoff sim signoff/alfchargepreamp.toml stability --corner C`).
+  The stability decks keep their circuit (tr_keep_circuit); the three rows are listed.
+
+## F30 — Function bench at ff_hot: power-up drift over 1 mV
+- Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot` on the
+  extracted core (trim code 12): 1 error, amp_out drifts 1.13 mV beyond the leakage ramp
+  in the 10 us after the power-up reset opens (limit 1 mV); the same with the first-cut
+  comparator (1.1298 mV) and with the mended one (1.1292 mV). tt 0.28 mV, ss_cold 0.02 mV.
+- Cause (not settled): the drift is a straight line, 0.113 mV/us over the 10 us, as from
+  a further constant current of about 6 pA into `in` on top of the bench's 10 pA (0.191
+  mV/us); at 85 C junction leakage of the core's `in` node is the likely source. The
+  comparator is not the cause.
+- Fix: none yet; open.
+
+## F31 — Reset pedestal at ff_hot from the level past vth_hi (open)
+- Seen: `signoff sim signoff/alfchargepreamp.toml reset --corner ff_hot` (extracted core,
+  fingers merged, trim code 12): the second case (amp_out 16.9 mV past vth_hi) leaves the
+  far end 33.2 mV under its closed level when the switch opens (578.3 to 545.3 mV within
+  50 ns of the opening, then the leakage ramp); the 10 fC case from the same closed level
+  leaves 0.37 mV. Limit 20 mV. On Magic's unmerged extraction, same bench and corner:
+  22.7 mV. The morning's run with the first-cut comparator (merged): 31.5 mV. An earlier
+  CI run (unmerged, first-cut comparator) met it at ff_hot; before the core was drawn the
+  case gave 0.05-4.55 mV there.
+- Cause: not found. Both cases open from the same closed level, so the step comes from a
+  state that the large excursion leaves behind and the closed 500 ns does not clear
+  (candidates: a filtered bias inside csa_amp moved by the excursion; the `above`
+  comparator releasing near the opening); not yet probed.
+- Fix: none yet; listed in signoff/pending with its figure.
