@@ -10,6 +10,9 @@
 #   make extract Magic's extraction of that core with each transistor's fingers merged
 #                (layout/merge_fingers.py): the netlist that the benches simulate
 #   make layout-png  doc/csa_core_layout.png from that GDS (KLayout)
+#   make nodeset the whole IP's .op at tt (benches/nodeset_dump.sp), written by
+#                benches/gen_nodeset.py into benches/include/nodeset_op.sp: the first
+#                guesses of every bench's .op (committed; rerun after a circuit change)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
 # Both set up what they need: the reset controller (Icarus) and a Python environment
@@ -23,7 +26,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png powerup clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup clean
 
 all: rtl venv
 
@@ -55,6 +58,10 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+nodeset: rtl venv layout extract
+	signoff sim crossings/crossings.toml nodeset_dump --corner tt --out build/signoff/alfchargepreamp.sim.nodeset
+	$(PY) benches/gen_nodeset.py build/signoff/alfchargepreamp.sim.nodeset/spec/nodeset_dump/tt
 
 dcplan: rtl venv
 	signoff sim crossings/crossings.toml dcplan --corner ss_cold --schematic --out build/signoff/alfchargepreamp.sim.dcplan

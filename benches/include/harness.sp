@@ -13,7 +13,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/ip/alfchargepreamp.spice
 .include $ROOT/benches/include/cable.sp
-.include $ROOT/benches/include/nodeset.sp
+.include $ROOT/benches/include/nodeset_op.sp
 
 .include $ROOT/benches/include/thresholds.sp
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}

@@ -581,15 +581,24 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   vcm, and amp_out and `in` that follow it, at 0.53-0.61 V (ss_cold, code 20). A chain of
   trial .op runs (the trim search) made it worse: the .op after them fell back where a
   fresh .op of the same circuit converged.
-- Fix: the harness includes benches/include/nodeset.sp, first guesses (from a converged
-  .op at tt) for in, amp_out, vcm, vcm's filter chain and csa_amp's tail bias; with them
-  the fresh .op converges by gmin stepping at tt, ss_cold and ff_hot at their trimmed codes
-  (amp_out 0.2799 / 0.2800 / 0.2795 V). A nodeset on master_bias's fb and vg as well made
-  the .op at tt fall back again, so it is not used. The trim search ends with `reset`
-  (except in the stability bench's decks, below): the analysis starts from a fresh circuit at the chosen code (a device's threshold at a
-  mismatch sample read the same before and after it). Runs after the fix (`signoff sim
-  signoff/alfchargepreamp.toml BENCH --corner ss_cold`): rise 44.6 ns (amp_out 0.28003 V
-  with the reset closed), powerup at ss_cold code 20 with every row met.
+- Tried: a hand-written nodeset of in, amp_out, vcm, vcm's chain and csa_amp's tail bias
+  (the fresh .op then converged at tt, ss_cold and ff_hot with the first-cut comparator,
+  but fell back at tt with the mended one); the same with master_bias's fb and vg (the .op
+  at tt fell back); ngspice's `optran` with a longer pseudo-transient (200 us: vcm still
+  0.536 V at ss_cold, the supplies being at full value from t = 0) and with its supply
+  ramp (vcm 0.27997 V, right, but every .op after such a fallback read all nodes at 0 V:
+  the ramp's source factor is left behind, so it is not used).
+- Fix: the first guesses are the IP's own settled state. `make nodeset` runs
+  benches/nodeset_dump.sp at tt (code 16, reset closed, extracted core): the supply
+  ramps from 0 in 10 us, the IP powers up as in use and by 80 us has settled (amp_out
+  0.28069 V, vcm 0.28084 V on vcmr 0.28003 V, imon 10.094 uA); benches/gen_nodeset.py
+  writes every node of the IP at that point into benches/include/nodeset_op.sp (generated
+  and committed; tests/test_gen_nodeset.py), which the harness includes. The trim search
+  ends with `reset`, so the analysis starts from a fresh circuit at the chosen code (a
+  device's threshold at a mismatch sample read the same before and after it). Runs after
+  the fix (`signoff sim signoff/alfchargepreamp.toml BENCH --corner C`, extracted core):
+  enc at ss_cold 38.20 e rms (amp_out 0.27993 V with the reset open, 0.27999 V closed),
+  power at tt 5.196 mW, the reset bench at ss_cold, powerup at tt, all met.
 - Not resolved for the stability bench: its loop copies carry no harness nodesets, and with
   the mended comparator of F24 the reset-open copy's .op after the trim search falls back
   at tt and ss_cold (amp_out railed at 1.62 V at ss_cold) whether the copy is rebuilt by
