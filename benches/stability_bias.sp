@@ -1,5 +1,5 @@
 stability_bias: loop gain of master_bias's V-to-I loop (OTA, pass device, R_ref, back)
-* One of the stability bench's three decks (measure/stability.py runs each in an ngspice
+* One of the stability bench's four decks (measure/stability.py runs each in an ngspice
 * of its own, with signoff's header and cells included before it): each loop is a circuit
 * of its own, with its own trim search and its own .op (doc/failures.md F25).
 * master_bias_ota and master_bias_core from ip/master_bias.spice, wired as master_bias

@@ -1,5 +1,5 @@
 stability_closed: loop gain of the charge loop, reset closed (feedback through R_s, DR1)
-* One of the stability bench's three decks (measure/stability.py runs each in an ngspice
+* One of the stability bench's four decks (measure/stability.py runs each in an ngspice
 * of its own, with signoff's header and cells included before it): each loop is a circuit
 * of its own, with its own trim search and its own .op (doc/failures.md F25).
 * The loop copy (benches/include/stability_loop.sp) is cut at amp_out, its reset switch
@@ -18,13 +18,13 @@ Vi x a 0 ac 1
 Ii 0 x 0 ac 0
 
 * First guess: every node at its voltage in the reset-open copy's operating point (the same
-* copy, node names and trim search; measure/stability.py writes stability_seed.sp from
-* benches/stability_open.sp's stability_open_op.txt).  A nodeset steers Newton's first
+* copy, node names and trim search; measure/stability.py writes stability_closed_seed.sp
+* from benches/stability_open.sp's stability_open_op.txt).  A nodeset steers Newton's first
 * iterations only, so the point found is this circuit's own.  With nodesets of in, x and a
 * alone, the .op runs at ss_cold (code 20) failed gmin and source stepping and the
 * pseudo-transient landed on a second state, amp_out 0.61 V in place of 0.28 V, with a
 * 41.5 deg margin read around it (doc/failures.md F25).
-.include stability_seed.sp
+.include stability_closed_seed.sp
 
 * the copy's master_bias trimmed on its own imon (prints trim_code_closed)
 .control

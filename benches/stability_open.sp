@@ -1,5 +1,5 @@
 stability_open: loop gain of the charge loop, reset open, 1 pF detector
-* One of the stability bench's three decks (measure/stability.py runs each in an ngspice
+* One of the stability bench's four decks (measure/stability.py runs each in an ngspice
 * of its own, with signoff's header and cells included before it): each loop is a circuit
 * of its own, with its own trim search and its own .op (doc/failures.md F25: the three
 * loops in one circuit had no joint operating point at ss_cold).
@@ -9,6 +9,7 @@ stability_open: loop gain of the charge loop, reset open, 1 pF detector
 * checked on a loop with a known answer by tests/cases/tian_check.sp
 * (tests/test_stability_probe.py).  The phase margin is 180 deg plus the phase of T where
 * |T| first falls through 1, taken into (-180, 180] deg.
+* Runs after benches/stability_follow.sp, whose operating point is its first guess (below).
 * Prints: trim_code_open, stab_amp_out_open_v, csa_pm_deg, csa_fc_mhz,
 * csa_loop_gain_1khz_db; writes every node voltage of its operating point to
 * stability_open_op.txt, from which measure/stability.py writes the nodesets of
@@ -25,9 +26,16 @@ Vdd vdd 0 {vdd}
 * it).  A 1 Gohm hold left the operating point to a 1 Gohm x 1 pF node: at ss_cold,
 * trimmed to code 20, Newton failed and the pseudo-transient landed on the railed state; a
 * 1 MH inductor held the point in Newton but, being open over the pseudo-transient's time
-* scale, railed it whenever Newton failed (doc/failures.md F25).  The nodeset is a first
-* guess only.
-.nodeset v(in)=0.28 v(x)=0.28 v(a)=0.28
+* scale, railed it whenever Newton failed (doc/failures.md F25).
+* First guess: every node at its voltage in the operating point of the same copy held by
+* 1 ohm, a unity follower (benches/stability_follow.sp, run before this deck;
+* measure/stability.py writes stability_open_seed.sp from its stability_follow_op.txt).
+* With nodesets of in, x and a alone, or with the filter-node guesses of the harness as
+* well, this copy's .op runs failed gmin and source stepping at tt and ss_cold once the
+* comparator was mended (F24) and the pseudo-transient left `in` 40 mV under amp_out (tt)
+* or railed amp_out (ss_cold); from the follower's point they converge by plain Newton.  A
+* nodeset steers Newton's first iterations only, so the point found is this circuit's own.
+.include stability_open_seed.sp
 Xl x a in 0 vdd vdd 0 csa_loop_copy tcode={code_open}
 Ro_dc x in 100Meg noisy=0
 Vi x a 0 ac 1

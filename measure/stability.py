@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Stability bench: the loop gain of each feedback loop, each loop in a circuit of its own.
 
-Three plain decks, one a loop, each run by an ngspice -b of its own in $SIGNOFF_DIR:
+Three plain decks, one a loop, each run by an ngspice -b of its own in $SIGNOFF_DIR, after
+a fourth that measures nothing:
+  benches/stability_follow.sp  the reset-open copy held by 1 ohm: its operating point only
   benches/stability_open.sp    charge loop, reset open, 1 pF detector (csa_pm_deg)
   benches/stability_closed.sp  charge loop, reset closed (csa_reset_pm_deg)
   benches/stability_bias.sp    master_bias's V-to-I loop (bias_pm_deg)
@@ -10,16 +12,20 @@ circuit the three had no joint operating point at ss_cold, though each alone has
 (doc/failures.md F25).  The deck run is the bench's deck after $SIGNOFF_HEADER (models,
 .temp, .param vdd) and $SIGNOFF_NETLIST (master_bias, source_follower, window_comparator
 and the kit's buffer); $ROOT is the project's root (the folder above this file's).  To run
-one by hand: ROOT=<root> ngspice -b stability_open.sp in the run folder, with signoff's
-.spiceinit (SPICE_USERINIT_DIR); stability_closed.sp needs the stability_seed.sp that this
-script wrote there.
+one by hand: ROOT=<root> ngspice -b stability_follow.sp in the run folder, with signoff's
+.spiceinit (SPICE_USERINIT_DIR); stability_open.sp and stability_closed.sp need the
+stability_open_seed.sp and stability_closed_seed.sp that this script wrote there.
 
-The reset-open deck runs first and writes every node voltage of its operating point
-(stability_open_op.txt); the reset-closed deck, the same copy under the same node names,
-takes them as nodesets (stability_seed.sp, written here): at ss_cold its .op runs found
-only a second state (amp_out 0.61 V) without them (F25).  A nodeset steers Newton's first
-iterations only, so the point found is still the closed circuit's own, and this script
-checks it.
+The decks run in the order of LOOPS, each seeding the next charge-loop copy: the follower
+(the reset-open copy with its DC hold at 1 ohm in place of 100 Mohm, the same DC point)
+writes every node voltage of its operating point (stability_follow_op.txt), which the
+reset-open deck takes as nodesets (stability_open_seed.sp, written here): with the mended
+comparator the 100 Mohm copy's .op runs fell back to the pseudo-transient at tt and ss_cold
+without them.  The reset-open deck writes its own (stability_open_op.txt) for the
+reset-closed deck (stability_closed_seed.sp): at ss_cold its .op runs found only a second
+state (amp_out 0.61 V) without them (F25).  All three are the same copy under the same
+node names.  A nodeset steers Newton's first iterations only, so the point found is still
+each circuit's own, and this script checks it.
 
 ngspice runs under `stdbuf -o0 -e0` with its stderr into its stdout, so that its log keeps
 the order of its notes (stderr) and the deck's echo lines (stdout): a fallback note is
@@ -27,13 +33,15 @@ then placed against the analysis it belongs to.
 
 A run fails (exit 1, no figure) on: an ngspice exit code other than 0 (the trim search
 quits 1 when its check fails), an ngspice error line, an operating point after the trim
-search that only ngspice's pseudo-transient fallback found (F25: it rails the copy), a
+search that only ngspice's pseudo-transient fallback found (F25: it rails the copy; for the
+follower, which measures nothing, its seed .op after the search's check .op), a
 charge-loop copy's amp_out outside 0.20-0.40 V (the unity follower's point is vcm, 0.25 to
 0.30 V by the DC plan; the second states of F25 were 12 mV, 0.47-0.61 V and 1.62 V), a
 missing or unreadable operating-point file, a figure missing, repeated or unreadable, or a
 trim code outside 0..31.
 
-Figures, every one the single deck printed before: trim_code_open, stab_amp_out_open_v,
+Figures: trim_code_follow, stab_amp_out_follow_v (the follower's); then every one the
+single deck printed before: trim_code_open, stab_amp_out_open_v,
 csa_pm_deg, csa_fc_mhz, csa_loop_gain_1khz_db; trim_code_closed, stab_amp_out_closed_v,
 csa_reset_pm_deg, csa_reset_fc_mhz, csa_reset_loop_gain_10hz_db; trim_code_bias,
 bias_pm_deg, bias_fc_khz, bias_loop_gain_10hz_db.
@@ -49,29 +57,47 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from mlib import MeasureError, signoff_dir, run_cli  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# (loop, deck, its figures in the order printed; the first is its trim code)
+# (loop, deck, its figures in the order printed (the first is its trim code), the loop whose
+# operating point is its first guess), in the order run
 LOOPS = [
+    ("follow", "benches/stability_follow.sp",
+     ["trim_code_follow", "stab_amp_out_follow_v"], None),
     ("open", "benches/stability_open.sp",
      ["trim_code_open", "stab_amp_out_open_v", "csa_pm_deg", "csa_fc_mhz",
-      "csa_loop_gain_1khz_db"]),
+      "csa_loop_gain_1khz_db"], "follow"),
     ("closed", "benches/stability_closed.sp",
      ["trim_code_closed", "stab_amp_out_closed_v", "csa_reset_pm_deg", "csa_reset_fc_mhz",
-      "csa_reset_loop_gain_10hz_db"]),
+      "csa_reset_loop_gain_10hz_db"], "open"),
     ("bias", "benches/stability_bias.sp",
-     ["trim_code_bias", "bias_pm_deg", "bias_fc_khz", "bias_loop_gain_10hz_db"]),
+     ["trim_code_bias", "bias_pm_deg", "bias_fc_khz", "bias_loop_gain_10hz_db"], None),
 ]
 NCODES = 32
 TIMEOUT_S = 1500
 # a charge-loop copy's amp_out at its operating point: around vcm (0.25-0.30 V)
-AMP_OUT_V = {"stab_amp_out_open_v": (0.20, 0.40), "stab_amp_out_closed_v": (0.20, 0.40)}
-OP_FILE = "stability_open_op.txt"     # written by benches/stability_open.sp
-SEED_FILE = "stability_seed.sp"       # included by benches/stability_closed.sp
+AMP_OUT_V = {"stab_amp_out_follow_v": (0.20, 0.40), "stab_amp_out_open_v": (0.20, 0.40),
+             "stab_amp_out_closed_v": (0.20, 0.40)}
+
+
+def op_file(loop):
+    """The operating point written by benches/stability_<loop>.sp (`print all`)."""
+    return f"stability_{loop}_op.txt"
+
+
+def seed_file(loop):
+    """The nodesets included by benches/stability_<loop>.sp, written here."""
+    return f"stability_{loop}_seed.sp"
+
+
 _NODE = re.compile(r"^\s*([A-Za-z_][\w.#\[\]]*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"(^\s*error\b|\berror:|simulation\(s\) aborted|no convergence|"
                     r"timestep too small|singular matrix|could not find|unknown subckt|"
                     r"fatal|undefined parameter|no such vector|failed!)", re.IGNORECASE)
 _FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 _FALLBACK = "Transient op finished"
+# where the check for a fallback starts, for a loop other than the trim code's line: the
+# follower's seed .op, after the trim search's check .op (it measures nothing, and its
+# seed must be a converged operating point)
+FALLBACK_FROM = {"trim_code_follow": "follow_seed_op"}
 
 
 def write_deck(path, deck_text, header, netlist, loop):
@@ -121,6 +147,12 @@ def parse_log(text, names):
         raise MeasureError(f"{names[0]} = {code} is not a code 0..{NCODES - 1}")
     # the trim search prints its code, then its check .op; the deck's own .op follows
     after = text[text.index(f"{names[0]} = "):]
+    mark = FALLBACK_FROM.get(names[0])
+    if mark is not None:
+        k = after.find(mark)
+        if k < 0:
+            raise MeasureError(f"no line {mark!r} before the seed's .op")
+        after = after[k:]
     if _FALLBACK in after:
         raise MeasureError(f"an operating point after the trim search ({names[0]}) was found "
                            "only by ngspice's pseudo-transient fallback")
@@ -161,18 +193,19 @@ def parse_op(text):
     return nodes
 
 
-def write_seed(folder):
-    """stability_seed.sp: a .nodeset of every node of the reset-open copy's operating
-    point, for the reset-closed deck."""
-    path = os.path.join(folder, OP_FILE)
+def write_seed(folder, loop, source):
+    """stability_<loop>_seed.sp: a .nodeset of every node of the operating point that the
+    deck of loop `source` wrote, for the deck of `loop` (the same copy, the same names)."""
+    path = os.path.join(folder, op_file(source))
     if not os.path.isfile(path):
-        raise MeasureError(f"{OP_FILE} missing: the reset-open deck wrote no operating point")
+        raise MeasureError(f"{op_file(source)} missing: the {source} deck wrote no "
+                           "operating point")
     with open(path, encoding="utf-8") as fh:
         nodes = parse_op(fh.read())
-    lines = ["* first guess of benches/stability_closed.sp: the reset-open copy's operating "
-             "point (measure/stability.py)"]
+    lines = [f"* first guess of benches/stability_{loop}.sp: the operating point of "
+             f"benches/stability_{source}.sp (measure/stability.py)"]
     lines += [f".nodeset v({n})={v:.10g}" for n, v in nodes]
-    with open(os.path.join(folder, SEED_FILE), "w", encoding="utf-8") as fh:
+    with open(os.path.join(folder, seed_file(loop)), "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines) + "\n")
     return len(nodes)
 
@@ -221,13 +254,14 @@ def compute(argv):
             raise MeasureError(f"{name}: {p} missing")
     if not os.path.isdir(folder):
         raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
-    for stale in (OP_FILE, SEED_FILE):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
+    for loop, _, _, _ in LOOPS:
+        for stale in (op_file(loop), seed_file(loop)):
+            if os.path.exists(os.path.join(folder, stale)):
+                os.remove(os.path.join(folder, stale))
     figures = []
-    for loop, deck_rel, names in LOOPS:
-        if loop == "closed":
-            write_seed(folder)
+    for loop, deck_rel, names, source in LOOPS:
+        if source is not None:
+            write_seed(folder, loop, source)
         figures += run_loop(folder, loop, deck_rel, names, header, netlist)
     return figures
 

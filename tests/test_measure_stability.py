@@ -14,7 +14,9 @@ sys.path.insert(0, MEASURE)
 import mlib  # noqa: E402
 import stability  # noqa: E402
 
-OPEN = stability.LOOPS[0][2]
+LOOP_NAMES = {loop: names for loop, _, names, _ in stability.LOOPS}
+OPEN = LOOP_NAMES["open"]
+FOLLOW = LOOP_NAMES["follow"]
 
 # the tail of a reset-open log as ngspice 45 prints it (meas lines padded, echo lines not)
 GOOD = """\
@@ -85,11 +87,11 @@ def test_fallback_before_the_trim_code_is_allowed():
 
 
 def test_every_loop_prints_its_figures():
-    names = [n for _, _, ns in stability.LOOPS for n in ns]
+    names = [n for _, _, ns, _ in stability.LOOPS for n in ns]
     assert len(names) == len(set(names))
     for want in ("csa_pm_deg", "csa_reset_pm_deg", "bias_pm_deg"):
         assert want in names
-    for loop, deck, ns in stability.LOOPS:
+    for loop, deck, ns, _ in stability.LOOPS:
         text = open(os.path.join(ROOT, deck)).read()
         assert ns[0] == f"trim_code_{loop}"
         assert f"set tr_params = ( code_{loop} )" in text
@@ -147,7 +149,7 @@ def test_missing_figures_exit_nonzero(tmp_path):
     p = _run(tmp_path, "echo 'Circuit: stability'\nexit 0\n")
     assert p.returncode != 0
     assert p.stdout == ""
-    assert "no value for trim_code_open" in p.stderr
+    assert "no value for trim_code_follow" in p.stderr
 
 
 def test_missing_environment_fails(tmp_path):
@@ -191,21 +193,69 @@ def test_bad_op_fails(bad, why):
 
 def test_write_seed(tmp_path):
     with pytest.raises(mlib.MeasureError, match="missing"):
-        stability.write_seed(str(tmp_path))
-    (tmp_path / stability.OP_FILE).write_text(OP)
-    assert stability.write_seed(str(tmp_path)) == 4
-    lines = (tmp_path / stability.SEED_FILE).read_text().splitlines()
+        stability.write_seed(str(tmp_path), "closed", "open")
+    (tmp_path / stability.op_file("open")).write_text(OP)
+    assert stability.write_seed(str(tmp_path), "closed", "open") == 4
+    lines = (tmp_path / stability.seed_file("closed")).read_text().splitlines()
     assert lines[0].startswith("*")
     assert ".nodeset v(a)=0.2800372443" in lines
     assert ".nodeset v(x)=-0.015" in lines
     assert not any("#" in ln for ln in lines[1:])
 
 
-def test_closed_deck_takes_the_seed():
-    text = open(os.path.join(ROOT, "benches/stability_closed.sp")).read()
-    assert f".include {stability.SEED_FILE}" in text
-    text = open(os.path.join(ROOT, "benches/stability_open.sp")).read()
-    assert f"print all > {stability.OP_FILE}" in text
+def test_seeded_decks_take_their_seed():
+    """Each seeded deck includes its seed file, and its source deck writes the operating
+    point the seed is made from; the source runs before it."""
+    order = [loop for loop, _, _, _ in stability.LOOPS]
+    seeded = 0
+    for loop, deck, _, source in stability.LOOPS:
+        if source is None:
+            continue
+        seeded += 1
+        text = open(os.path.join(ROOT, deck)).read()
+        assert f".include {stability.seed_file(loop)}" in text
+        text = open(os.path.join(ROOT, f"benches/stability_{source}.sp")).read()
+        assert f"print all > {stability.op_file(source)}" in text
+        assert order.index(source) < order.index(loop)
+    assert seeded == 2
+
+
+def test_follower_holds_the_open_copy_by_1_ohm():
+    """The follower is the reset-open copy with its hold at 1 ohm: the same instance line,
+    the same cut, so that its node names are the open deck's."""
+    def lines(deck):
+        text = open(os.path.join(ROOT, deck)).read()
+        return [ln.split() for ln in text.splitlines() if ln[:1] in ("X", "R", "V")]
+    follow, open_ = lines("benches/stability_follow.sp"), lines("benches/stability_open.sp")
+    xl = [ln for ln in follow if ln[0] == "Xl"][0]
+    assert xl[:8] == [ln for ln in open_ if ln[0] == "Xl"][0][:8]
+    assert ["Ro_dc", "x", "in", "1", "noisy=0"] in follow
+    assert ["Ro_dc", "x", "in", "100Meg", "noisy=0"] in open_
+
+
+def test_follower_seed_op_is_judged():
+    """The follower measures nothing: the search's check .op may fall back before its seed
+    .op (marked), the seed .op itself may not, and the mark must be there."""
+    fb = "Note: Transient op finished successfully\n"
+    head, tail = "trim_code_follow = 12\n", "stab_amp_out_follow_v = 0.2796\n"
+    got = stability.parse_log(head + fb + "follow_seed_op\n" + tail, FOLLOW)
+    assert dict(got)["trim_code_follow"] == 12
+    with pytest.raises(mlib.MeasureError, match="pseudo-transient"):
+        stability.parse_log(head + "follow_seed_op\n" + fb + tail, FOLLOW)
+    with pytest.raises(mlib.MeasureError, match="follow_seed_op"):
+        stability.parse_log(head + tail, FOLLOW)
+    with pytest.raises(mlib.MeasureError, match="unity follower"):
+        stability.parse_log(head + "follow_seed_op\nstab_amp_out_follow_v = 1.62\n", FOLLOW)
+    # the open deck has no such mark: a fallback anywhere after its trim code fails
+    with pytest.raises(mlib.MeasureError, match="pseudo-transient"):
+        marked = "trim_code_open = 20\n" + fb + "follow_seed_op\n"
+        stability.parse_log(GOOD.replace("trim_code_open = 20\n", marked), OPEN)
+
+
+def test_follower_deck_marks_its_seed_op():
+    text = open(os.path.join(ROOT, "benches/stability_follow.sp")).read()
+    ctl = text[text.rindex(".control"):]
+    assert ctl.index('echo "follow_seed_op"') < ctl.index("\nop\n") < ctl.index("print all")
 
 
 @pytest.mark.parametrize("v", ["0.61", "0.012", "1.62"])
@@ -218,11 +268,10 @@ def test_second_state_fails(v):
 
 def test_log_keeps_the_order_of_stderr_and_stdout(tmp_path):
     """A fallback note (stderr) after the trim code (stdout) must be seen as after it."""
-    body = ("echo 'trim_code_open = 20'\n"
+    body = ("echo 'trim_code_follow = 20'\necho 'follow_seed_op'\n"
             "echo 'Note: Transient op finished successfully' >&2\n"
-            "echo 'stab_amp_out_open_v = 0.28'\n"
-            "echo 'csa_pm_deg = 67.6'\necho 'csa_fc_mhz = 17.3'\n"
-            "echo 'csa_loop_gain_1khz_db = 38.1'\nexit 0\n")
+            "echo 'stab_amp_out_follow_v = 0.28'\n"
+            "echo 'a = 0.28' > stability_follow_op.txt\nexit 0\n")
     p = _run(tmp_path, body)
     assert p.returncode != 0 and p.stdout == ""
     assert "pseudo-transient" in p.stderr
@@ -231,12 +280,16 @@ def test_log_keeps_the_order_of_stderr_and_stdout(tmp_path):
 FAKE_ALL = """\
 echo 'Note: Transient op finished successfully' >&2
 case "$2" in
+stability_follow.sp)
+  echo 'trim_code_follow = 20'; echo 'follow_seed_op'; echo 'stab_amp_out_follow_v = 0.28'
+  printf 'a = 0.28\\nin = 0.2799\\nx = 0.28\\n' > stability_follow_op.txt;;
 stability_open.sp)
+  grep -q 'nodeset v(in)=0.2799' stability_open_seed.sp || exit 3
   echo 'trim_code_open = 20'; echo 'stab_amp_out_open_v = 0.28'
   printf 'a = 0.28\\nin = 0.279\\nx = 0.28\\n' > stability_open_op.txt
   echo 'csa_pm_deg = 67.6'; echo 'csa_fc_mhz = 17.3'; echo 'csa_loop_gain_1khz_db = 38.1';;
 stability_closed.sp)
-  grep -q 'nodeset v(in)=0.279' stability_seed.sp || exit 3
+  grep -q 'nodeset v(in)=0.279$' stability_closed_seed.sp || exit 3
   echo 'trim_code_closed = 20'; echo 'stab_amp_out_closed_v = 0.281'
   echo 'csa_reset_pm_deg = -7.4'; echo 'csa_reset_fc_mhz = 35.9'
   echo 'csa_reset_loop_gain_10hz_db = 95.8';;
@@ -250,7 +303,8 @@ exit 0
 
 def test_whole_run_with_a_fallback_before_the_trim(tmp_path):
     """Notes of the trim search's .op runs (stderr, before the code on stdout) are allowed;
-    the closed deck gets the open copy's nodesets; every figure is printed once."""
+    the open deck gets the follower's nodesets and the closed deck the open copy's; every
+    figure is printed once."""
     p = _run(tmp_path, FAKE_ALL)
     assert p.returncode == 0, p.stderr
     got = dict(ln.split(" = ") for ln in p.stdout.splitlines())
@@ -258,3 +312,4 @@ def test_whole_run_with_a_fallback_before_the_trim(tmp_path):
     assert float(got["csa_reset_pm_deg"]) == pytest.approx(-7.4)
     assert float(got["bias_pm_deg"]) == pytest.approx(67.8)
     assert got["trim_code_closed"] == "20"
+    assert float(got["stab_amp_out_follow_v"]) == pytest.approx(0.28)

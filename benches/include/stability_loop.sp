@@ -1,5 +1,6 @@
-* stability_loop: the charge loop's copy for the stability bench (benches/stability_open.sp
-* and benches/stability_closed.sp), each deck one copy in a circuit of its own.
+* stability_loop: the charge loop's copy for the stability bench
+* (benches/stability_follow.sp, stability_open.sp and stability_closed.sp), each deck one
+* copy in a circuit of its own.
 * The copy is the top of ip/alfchargepreamp.spice with the wire amp_out cut between the
 * amplifier's output (side a: it keeps the follower, the comparators and csa_core's output
 * wire load) and the feedback network (side x: csa_feedback, that is Cf, Ccal and the reset

@@ -68,8 +68,8 @@ figure an estimate from .noise):
 | rise, ns | 39.7 | | |
 | reset: settle, us / pedestal, mV | 0 / 0.52 | | |
 | closed-loop step of the real core, phase margin, deg (loopstep) | 73.1 | | |
-| charge loop, reset open: phase margin, deg (stability, schematic copies) | 69.38 | 70.05 | 68.78 |
-| charge loop, reset closed: phase margin, deg | 59.60 | 63.13 | 54.90 |
+| charge loop, reset open: phase margin, deg (stability, schematic copies) | 67.84 | 68.68 | 67.14 |
+| charge loop, reset closed: phase margin, deg | 58.00 | 61.70 | 53.24 |
 | V-to-I loop of master_bias: phase margin, deg | 70.47 | 67.84 | 72.15 |
 | power-up CI case: tail / follower error, % | 0.17 / 0.06 | | 0.20 / 0.06 |
 | function, errors | 0 | | |

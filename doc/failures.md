@@ -519,6 +519,33 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   scratch copy, not landed) the same command at ss_cold finds all three operating points
   (after the trim: reset-open and bias loop by true gmin stepping, reset-closed by plain
   Newton): margins 68.70 / 61.71 / 67.84 deg, amp_out 0.2801 / 0.2800 V, codes 20.
+- Fix (mended comparator, landed): a fourth deck runs first, benches/stability_follow.sp,
+  the reset-open copy with its DC hold at 1 ohm in place of 100 Mohm (a unity follower: the
+  same DC point, the hold carrying only the leakage into `in`, 0.1 mV across 100 Mohm),
+  with the harness's filter-node guesses (F29) under the copy's names. It measures nothing:
+  it writes every node voltage of its operating point, and measure/stability.py gives them
+  to the reset-open deck as nodesets (stability_open_seed.sp), as the reset-closed deck is
+  seeded from the reset-open one. The loop, the 100 Mohm hold in the ac analyses, Tian's
+  probe and the fallback check of the three measuring decks are unchanged. Found on the way
+  (`ngspice -b` by hand, signoff's .spiceinit, code 16 at tt): the 100 Mohm copy's .op
+  failed gmin and source stepping with the filter-node guesses too, and the
+  pseudo-transient left `in` 40 mV under amp_out (0.258 / 0.298 V: the 100 Mohm x 1 pF node
+  unsettled); the 1 ohm copy with them converged by true gmin stepping (amp_out
+  0.28000 V), and from its point the 100 Mohm copy by plain Newton (in 84 uV under amp_out).
+  At ff_hot (code 12) the follower's first .op at the chosen code fell back whether the copy
+  was rebuilt by `reset` or kept, and with the master bias's nodes from the bias deck's own
+  operating point as well, or a 10 us `tran uic` before it; the .op after it, started from
+  what it left, converges by true gmin stepping (amp_out 0.2796 V). So the follower's seed
+  .op is judged from a marked line after the search's check .op (which reads imon only),
+  and must not fall back; every .op after the trim in the three measuring decks still must
+  not. After the trim the reset-open deck's .op runs converge by plain Newton at all three
+  corners. Runs (`signoff sim signoff/alfchargepreamp.toml stability --corner C -j 1`,
+  schematic copies), reset-open / reset-closed / bias-loop margin, codes, amp_out of the
+  reset-open / reset-closed copy, wall time: tt 67.84 / 58.00 / 70.47 deg (codes 16,
+  0.2800 / 0.2799 V, crossovers 18.2 / 18.6 MHz / 869 kHz), 132 s; ss_cold 68.68 / 61.70 /
+  67.84 deg (codes 20, 0.2801 / 0.2800 V), 105 s; ff_hot 67.14 / 53.24 / 72.15 deg (codes
+  12, 0.2798 / 0.2608 V, crossovers 16.2 / 16.7 MHz / 795 kHz), 254 s. The three stability
+  rows are no longer listed in signoff/pending.
 
 ## F26 — Function bench: the staircase crossed vth_hi one step early on the extracted core
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner tt` with the extracted
@@ -596,6 +623,8 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   `reset` or kept as the trials left it, and with the same filter-node nodesets on the
   copy; ff_hot converges (`signoff sim signoff/alfchargepreamp.toml stability --corner C`).
   The stability decks keep their circuit (tr_keep_circuit); the three rows are listed.
+  Resolved in F25 (its last item): the reset-open deck is seeded from the operating point
+  of the same copy held by 1 ohm.
 
 ## F30 — Function bench at ff_hot: power-up drift over 1 mV
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot` on the
