@@ -655,8 +655,20 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   22.7 mV. The morning's run with the first-cut comparator (merged): 31.5 mV. An earlier
   CI run (unmerged, first-cut comparator) met it at ff_hot; before the core was drawn the
   case gave 0.05-4.55 mV there.
-- Cause: not found. Both cases open from the same closed level, so the step comes from a
-  state that the large excursion leaves behind and the closed 500 ns does not clear
-  (candidates: a filtered bias inside csa_amp moved by the excursion; the `above`
-  comparator releasing near the opening); not yet probed.
-- Fix: none yet; listed in signoff/pending with its figure.
+- Cause, as far as found: numerical. Every node of the core (all 27 internal nodes of the
+  merged extraction, and vcm, vbt, vbtf, the comparators, the switch drive) reads the same
+  in both cases at the opening, within 0.03 mV, yet the step differs; the same deck read
+  the case past vth_hi at -37 mV (5 ns maximum step), +12.7 mV (0.5 ns), +9.2 and
+  +8.6 mV (gear), 0.67 mV (chgtol 1e-17 alone); with reltol 1e-4, chgtol 1e-17, abstol
+  1e-14, vntol 1e-7 (and with reltol 1e-5, chgtol 1e-18, abstol 1e-15, vntol 1e-8 at
+  0.5 ns, trapezoidal or gear) both cases read +13.6 mV. At the defaults (chgtol 1e-14 C,
+  10 fC) the time-step control does not resolve a charge of 0.6 fC. The schematic core at
+  the defaults reads 0.1 mV in both cases. (ngspice -b on copies of the run's deck with
+  signoff's .spiceinit, ff_hot, trim code 12.)
+- Tried: the bench with the tight tolerances above at tt: its second case then went 56.7 mV
+  past vth_hi (the window is 0 to 50 mV), so the charge that the bench computes from its
+  own probe runs moved with the tolerances too; not examined further. The bench stays at
+  the defaults.
+- Fix: none yet; listed in signoff/pending with its figure. Next: run the reset bench's
+  probe and both cases at the tight tolerances and widen nothing; then check the gain
+  bench's figures at the same tolerances.
