@@ -116,8 +116,11 @@ extract: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUT_GDS) layout/merge_fingers.py ip/csa_core.spice ip/csa_amp.spice \
               ip/csa_feedback.spice ip/reset_switch.spice signoff/csa_core.toml
 	@rm -f $@ build/extracted/csa_core.spice
-	signoff extract signoff/csa_core.toml csa_core
-	python3 layout/merge_fingers.py build/extracted/csa_core.spice $@
+	@t0=$$(date +%s.%N); \
+	 signoff extract signoff/csa_core.toml csa_core || exit 1; \
+	 python3 layout/merge_fingers.py build/extracted/csa_core.spice $@ || exit 1; \
+	 t1=$$(date +%s.%N); \
+	 printf 'extract: Magic extraction and finger merge in %.1f s\n' $$(awk "BEGIN{print $$t1 - $$t0}")
 
 layout-png: $(LAYOUT_GDS)
 	@t0=$$(date +%s.%N); \
