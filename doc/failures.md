@@ -547,6 +547,15 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   12, 0.2798 / 0.2608 V, crossovers 16.2 / 16.7 MHz / 795 kHz), 254 s. The three stability
   rows are no longer listed in signoff/pending.
 
+- The planted fault rs_wrong_time_constant (R_s at 50 kohm) on this bench, in the CI run
+  of commit b3e4910: csa_reset_pm_deg 1.79 deg at ss_cold, but at tt and ff_hot the
+  follower deck's .op on the patched copy fell back to the pseudo-transient (amp_out
+  railed at 0.023 V at tt), so the bench gave no figure there and signoff did not count
+  the catch. Tried: the follower's seed from a power-up transient of the copy (supply
+  ramped by `alter` over 10 us, 80 us with uic, `wrnodev`): 20 us of it took 2.5 minutes
+  (ngspice -b on the run's deck at tt), too slow for CI; not landed. Listed in
+  signoff/pending.
+
 ## F26 — Function bench: the staircase crossed vth_hi one step early on the extracted core
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner tt` with the extracted
   core: 3 errors (an extra reset at 48.6 us, the 48 us step read at -73.5 mV/fC, no reset
