@@ -47,67 +47,78 @@ until the bias is valid; `ib_*` are the trimmed branch currents.
 | `reset_switch` | `ip/reset_switch.spice` | nfet/pfet transmission gate, half-size dummies on both sides, 1 Mohm res_high_po |
 | `source_follower` | `ip/source_follower.spice` | pfet_01v8_lvt follower (n-well at its source), 1 mA source with a filtered gate (bypass on `byp`) |
 | `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm`; a bias-valid condition (supply above 1.5 V, regulation within about 5 %, no trim write) holds the one power-up timer clear, whose output `byp` closes every filter bypass of the IP |
-| `window_comparator` | `ip/window_comparator.spice` | continuous-time comparator, pfet_01v8_lvt pair, a few mV of hysteresis |
+| `window_comparator` | `ip/window_comparator.spice` | continuous-time comparator: pfet_01v8_lvt pair (80/2) folded into cascoded nfet sinks, L = 2 um loads with cross-coupled devices 1.04 times the diodes for 6-18 mV of hysteresis with mismatch |
 | `alfchargepreamp` | `ip/alfchargepreamp.spice` | the top; sky130_fd_sc_hd cells drive `rst`/`rst_b` |
 | `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv` | level-sensitive reset controller and its d_cosim wrapper |
 
 ## Results
 
-This landing draws csa_core and simulates its extracted layout in every bench, trims every
-bench on its own circuit and adds the power-up, comparator-mismatch and closed-loop-step
-rows. Figures of this tree from single bench runs (`signoff sim signoff/alfchargepreamp.toml
-BENCH --corner C`, 2026-12-23, csa_core extracted, the other blocks schematic; each ENC
-figure an estimate from .noise):
+This landing simulates the drawn core in every bench as Magic extracts it, each
+transistor's fingers merged into one device (`make extract`, layout/merge_fingers.py:
+527 fingers become 32 devices, the gain bench reads the same 17.2969 mV/fC on both
+netlists, and CI runs in 25 minutes rather than over two hours; doc/failures.md F28). Every
+bias-dependent bench is trimmed on its own circuit; the comparator is the mended cell of
+F24; the stability bench runs each loop in a deck of its own; every .op starts from the
+IP's settled power-up state (`make nodeset`, F29).
 
-| figure | tt | ss_cold | ff_hot |
+The table below is the CI run of commit 65604a6 (`.ci/run` on a fresh clone, 2026-12-23,
+8 cores: 25 min 27 s in all; the layout built by Magic in 5.1 s, extraction and finger
+merge 10.5 s; in `signoff run signoff/csa_core.toml` DRC 16 s, LVS 10 s, capacitance
+extraction 10 s), written by doc/results_table.py from the two configurations' reports.
+In the models configuration csa_core is the extracted layout in every bench (enc and
+rise_time included) and the other blocks are schematics; the three loop margins are read
+on schematic loop copies (benches/include/stability_loop.sp) and `csa_step_stability` on
+the extracted core. Each ENC figure is an estimate from .noise. Verdicts: alfchargepreamp
+SIGNOFF OPEN (each miss is in `signoff/pending` with its figure and reason), csa_core
+SIGNOFF PASS. Stretch rows, from the same run: enc_stretch 41.9985 e rms at tt (stretch
+40, missed); bias_untrimmed (the error before trim, code 16) 0.942 % at tt, -10.511 to
+15.511 % over the corners.
+
+| configuration | row | status | figure (signoff's line) |
 |---|---|---|---|
-| core_enc, csa_core alone (`signoff run signoff/csa_core.toml`), e rms | 40.00 | 35.24 | 49.74 |
-| enc, whole IP, e rms (limit 80; stretch 40 at tt, missed) | 40.26 | | |
-| charge gain, mV/fC (15 to 20), code 16 | 17.30 | 15.38 | 19.61 |
-| INL, % / swing, V | 0.11 / 0.559 | | |
-| rise, ns | 39.7 | | |
-| reset: settle, us / pedestal, mV | 0 / 0.52 | | |
-| closed-loop step of the real core, phase margin, deg (loopstep) | 73.1 | | |
-| charge loop, reset open: phase margin, deg (stability, schematic copies) | 67.84 | 68.68 | 67.14 |
-| charge loop, reset closed: phase margin, deg | 58.00 | 61.70 | 53.24 |
-| V-to-I loop of master_bias: phase margin, deg | 70.47 | 67.84 | 72.15 |
-| power-up CI case: tail / follower error, % | 0.17 / 0.06 | | 0.20 / 0.06 |
-| function, errors | 0 | | |
+| alfchargepreamp | enc | pass | 46.477 e rms (at most 80) at ff_hot; 3 values from 38.204 to 46.477 |
+| alfchargepreamp | charge_gain | pass | 15.354 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.354 to 19.61 |
+| alfchargepreamp | charge_gain_mismatch | pass | 17.2217 mV/fC (at least 15, at most 20) at tt sample 10; 10 values from 17.222 to 17.3 |
+| alfchargepreamp | inl | pass | 0.158784 % (at most 1) at ff_hot; 3 values from 0.069586 to 0.15878 |
+| alfchargepreamp | output_swing | pass | 0.493241 V (at least 0.4) at ss_cold; 3 values from 0.49324 to 0.59545 |
+| alfchargepreamp | rise_time | pass | 44.5458 ns (at most 100) at ss_cold; 3 values from 43.442 to 44.546 |
+| alfchargepreamp | reset_settle | pass | 0.00890231 us (at most 2) at ss_cold; 3 values from 0 to 0.0089023 |
+| alfchargepreamp | reset_pedestal | pass | 6.06395 mV (at most 20) at ss_cold; 3 values from 0.44297 to 6.064 |
+| alfchargepreamp | reset_pedestal_mismatch | error | 1 of 10 runs gave no value: at tt sample 10, the post of bench reset exited with 1: error: amp_out before the second reset is -49.48 mV from vth_hi: not just past it (0 to 50 mV); see build/signoff/alfchargepreamp/spec/reset/tt_sample_10/post.log |
+| alfchargepreamp | bias_trim | pass | 1.716 % (at most 5) at ff_hot; 3 values from 0.369 to 1.716 |
+| alfchargepreamp | bias_trim_mismatch | pass | 2.373 % (at most 5) at ss_cold sample 2; 30 values from 0.516 to 2.373 |
+| alfchargepreamp | power | pass | 5.19629 mW (at most 8) at tt |
+| alfchargepreamp | function_typical | pass | 0 errors (at most 0) at tt |
+| alfchargepreamp | function | fail | 1 errors (at most 0) at ff_hot; 3 values from 0 to 1, 1 outside |
+| alfchargepreamp | csa_stability | pass | 67.1399 deg (at least 45) at ff_hot; 3 values from 67.14 to 68.68 |
+| alfchargepreamp | csa_reset_stability | pass | 53.2395 deg (at least 45) at ff_hot; 3 values from 53.239 to 61.697 |
+| alfchargepreamp | bias_stability | pass | 67.8408 deg (at least 45) at ss_cold; 3 values from 67.841 to 72.151 |
+| alfchargepreamp | startup | pass | 0.083429 us (at most 20) at ss_cold; 3 values from 0 to 0.083429 |
+| alfchargepreamp | model_agreement | fail | there is no [[bench]] named model yet |
+| alfchargepreamp | logic_bench | fail | there is no [[bench]] named logic yet |
+| alfchargepreamp | logic_reset | fail | there is no [[bench]] named logic yet |
+| alfchargepreamp | flow_setup | fail | there is no [[bench]] named flow yet |
+| alfchargepreamp | flow_hold | fail | there is no [[bench]] named flow yet |
+| alfchargepreamp | flow_route | fail | there is no [[bench]] named flow yet |
+| alfchargepreamp | fullscale_kept | pass | 10.4483 mV (at least 0) at ff_hot; 3 values from 10.448 to 136.1 |
+| alfchargepreamp | cmp_above_kept | pass | 12.1596 mV (at least -14, at most 20) at ss_cold sample 6; 30 values from 1.0481 to 12.16 |
+| alfchargepreamp | cmp_below_release | pass | 9.31074 mV (at most 10) at ss_cold sample 10; 30 values from 0.10852 to 9.3107 |
+| alfchargepreamp | cmp_below_catch | pass | -10.9806 mV (at least -20) at ss_cold sample 5; 30 values from -10.981 to 1.3614 |
+| alfchargepreamp | cmp_hi_hysteresis | pass | 6.00514 mV (at least 1, at most 30) at ff_hot sample 7; 30 values from 6.0051 to 17.741 |
+| alfchargepreamp | cmp_lo_hysteresis | pass | 5.73456 mV (at least 1, at most 30) at ss_cold sample 9; 30 values from 5.7346 to 11.089 |
+| alfchargepreamp | csa_step_stability | pass | 68.4761 deg (at least 45) at ff_hot; 3 values from 68.476 to 72.619 |
+| alfchargepreamp | powerup_vcm | pass | 0.0779815 mV (at most 1) at tt; 3 values from 0.026007 to 0.077981 |
+| alfchargepreamp | powerup_tail | pass | 0.206224 % (at most 1) at ff_hot; 3 values from 0.17006 to 0.20622 |
+| alfchargepreamp | powerup_follower | pass | 0.0676775 % (at most 1) at ss_cold; 3 values from 0.060369 to 0.067678 |
+| alfchargepreamp | powerup_amp_out_low | pass | 0.279482 V (at least 0.22) at ff_hot; 3 values from 0.27948 to 0.27999 |
+| alfchargepreamp | powerup_amp_out_high | pass | 0.28003 V (at most 0.78) at ss_cold; 3 values from 0.27951 to 0.28003 |
+| alfchargepreamp | powerup_trim_close | pass | 0.0331 us (at most 1) at ss_cold; 3 values from 0.0165 to 0.0331 |
+| csa_core | core_enc | pass | 45.981 e rms (at most 80) at ff_hot; 3 values from 38.298 to 45.981 |
 
-csa_core: 352.7 x 244.4 um, DRC 0 in KLayout's and Magic's decks, LVS match. The whole
-`.ci/run` of this tree was started but not seen to its end while this page was written;
-what is not met is listed in `signoff/pending`. The table below is the previous landing's
-(CI run of commit 94c05e8, schematic, untrimmed code 16), kept for comparison:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| ENC, 1 pF and 10 pA detector, 1 us CR-RC, extracted core (estimate from .noise) | at most 80 | 47.533 | e rms | ff_hot | 33.767 | 47.533 | met on the schematic |
-| ENC stretch goal at typical (estimate from .noise) | at most 40 | 37.557 | e rms | tt | 37.557 | 37.557 | met on the schematic (stretch) |
-| charge gain at the cable output, per charge injected through Ccal | at least 15, at most 20 | 19.801 | mV/fC | ff_hot | 15.202 | 19.801 | met on the schematic |
-| charge gain with mismatch (Ccal to Cf matching, offsets), fixed seeds | at least 15, at most 20 | 17.242 | mV/fC | tt sample 3 | 17.242 | 17.302 | met on the schematic |
-| integral nonlinearity over 0 to 20 fC, of full scale | at most 1 | 0.14255 | % | ff_hot | 0.064143 | 0.14255 | met on the schematic |
-| output excursion at the cable output that stays within 1% of the 0 to 20 fC line | at least 0.4 | 0.48838 | V | ss_cold | 0.48838 | 0.64114 | met on the schematic |
-| 10-90% rise time at the cable output, extracted core | at most 100 | 46.24 | ns | ss_cold | 36.585 | 46.24 | met on the schematic |
-| time after the reset opens until the output stays within 5 mV of its baseline | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| pedestal: output step left by the opening reset switch, magnitude | at most 20 | 1.3146 | mV | tt | 0.061038 | 1.3146 | met on the schematic |
-| pedestal with mismatch between the switch and its dummies, fixed seeds | at most 20 | 0.97209 | mV | tt sample 5 | 0.00014223 | 0.97209 | met on the schematic |
-| master bias error after trim, magnitude, of target | at most 5 | 0.234 | % | ss_cold | 0.108 | 0.234 | met on the schematic |
-| master bias error after trim, with mismatch at every corner, fixed seeds | at most 5 | 2.569 | % | ff_hot sample 1 | 0.2682 | 2.569 | met on the schematic |
-| master bias error before trim, at the nominal code, signed (reported) | no limit | 0.036 | % | tt | -10.69 | 14.048 | measured on the schematic (stretch) |
-| power of the whole IP from vdd, from a settled transient | at most 8 | 5.0508 | mW | tt | 5.0508 | 5.0508 | met on the schematic |
-| whole-circuit transient at typical: wrong events counted | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| whole-circuit transient at every corner: wrong events counted | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| phase margin of the charge amplifier loop, reset open, 1 pF detector | at least 45 | 64.936 | deg | ff_hot | 64.936 | 67.322 | met on the schematic |
-| phase margin of the charge amplifier loop with the reset switch closed | at least 45 | 54.533 | deg | ff_hot | 54.533 | 61.42 | met on the schematic |
-| phase margin of the V-to-I regulation loop | at least 45 | 67.647 | deg | ss_cold | 67.647 | 72.273 | met on the schematic |
-| time from the supply reaching 90% until the master current is within 5% of its final value | at most 20 | 3.9952 | us | ss_cold | 0.82422 | 3.9952 | met on the schematic |
-| model ENC against the transistors' .noise ENC at 1 pF and 1 us, magnitude | at most 15 |  | % |  |  |  | not measured |
-| self-checking bench of the reset controller against its model | at most 0 |  | failures |  |  |  | not measured |
-| outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing, DRC and antenna violations of the routed controller | at most 0 |  | violations |  |  |  | not measured |
-| vth_hi less the highest amp_out while a single 20 fC event from the baseline is read | at least 0 | 31.058 | mV | ff_hot | 31.058 | 151.62 | met on the schematic |
+csa_core: 352.7 x 244.4 um (86 137 um2 in the report), DRC 0 in KLayout's and Magic's
+decks, LVS match; its layout fault (`pair_drain_on_other_side`) is caught. The model, the
+logic bench and the routed flow of reset_ctrl are not built yet (their rows fail as "no
+[[bench]]" and are listed).
 
 The whole-circuit transient at tt (`make run`), with the reset controller in the loop:
 
@@ -127,6 +138,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
                  # controller in the loop), its figures and doc/function_tt.png
     make test    # pytest, then `signoff run` on every configuration in signoff/, then
                  # prints signoff/pending
+    make layout  # the drawn core, build/layout/csa_core.gds (Magic, layout/csa_core.tcl)
+    make extract # Magic's extraction of it with each transistor's fingers merged
+                 # (layout/merge_fingers.py): the netlist that every bench simulates
+    make nodeset # the IP's settled power-up state at tt, written into
+                 # benches/include/nodeset_op.sp (generated): first guesses of each .op
+    make crossings, make powerup, make dcplan  # records outside CI (doc/)
 
 Both set up what they need on a fresh machine: the reset controller is compiled with
 Icarus (`make rtl`), and a Python environment with `requirements.txt` is made in
