@@ -164,8 +164,9 @@ included, in `doc/powerup.md` (about 25 minutes on two cores).
 
 `ip/` blocks · `layout/` Magic script of csa_core and its plot · `rtl/` controller and its
 d_cosim wrapper · `benches/` decks and `include/` (harness, thresholds, trim search, Ccal
-probe, cable, controller) · `measure/` measurement code · `signoff/` limits copies,
+probe, cable, controller, the generated first guesses nodeset_op.sp and its generator
+gen_nodeset.py) · `measure/` measurement code · `signoff/` limits copies,
 configurations (`alfchargepreamp.toml` of kind models, `csa_core.toml` of kind analog),
 pending list · `crossings/` the crossings configuration and its report · `tests/` pytest,
 `cases/`, `faults/` · `doc/` review table, failure notes, second-review cases, records
-(crossings, power-up, DC plan), plots.
+(crossings, power-up, DC plan), plots, and results_table.py (the results table).
