@@ -58,7 +58,8 @@ transistor's fingers merged into one device (`make extract`, layout/merge_finger
 527 fingers become 32 devices, the gain bench reads the same 17.2969 mV/fC on both
 netlists, and CI runs in 25 minutes rather than over two hours; doc/failures.md F28). Every
 bias-dependent bench is trimmed on its own circuit; the comparator is the mended cell of
-F24; the stability bench runs each loop in a deck of its own; every .op starts from the
+F24; the stability bench runs each loop in a deck of its own; the .op of every bench on
+the harness starts from the
 IP's settled power-up state (`make nodeset`, F29).
 
 The table below is the CI run of commit 65604a6 (`.ci/run` on a fresh clone, 2026-12-23,
