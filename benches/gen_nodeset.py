@@ -7,8 +7,8 @@ RUN_FOLDER is the run folder of benches/nodeset_dump.sp (make nodeset); it holds
 and nodeset_op.txt (ngspice `wrnodev`: one `.ic v(node) = value` line a node).  The
 output holds one `.nodeset` line a node of the IP (the nodes under xdut, and in, amp_out
 and out), rounded to 0.1 mV; nodes that a bench drives (the supply, the reset drive,
-its gates rst_i and rst_bi and the comparators' digital outputs) are left out, as each
-bench sets them its own way.  csa_amp's tail-bias nodes are also written with the
+its gates rst_i and rst_bi, the comparators' digital outputs, and master_bias's kick and
+byp, whose state each bench's own drive and timing decide) are left out.  csa_amp's tail-bias nodes are also written with the
 schematic's names (xamp.vbt for xamp_vbt), for runs on the schematic core; ngspice warns on
 a nodeset of a node that the netlist in use lacks and ignores it.
 

@@ -63,7 +63,8 @@ the harness starts from the
 IP's settled power-up state (`make nodeset`, F29).
 
 The table below is the CI run of commit 65604a6 (`.ci/run` on a fresh clone, 2026-12-23,
-8 cores: 25 min 27 s in all; the layout built by Magic in 5.1 s, extraction and finger
+8 cores: 25 min 27 s in all; the CI run of commit 058d626 printed the same table, line for
+line, in 23 min 22 s; the layout built by Magic in 5.1 s, extraction and finger
 merge 10.5 s; in `signoff run signoff/csa_core.toml` DRC 16 s, LVS 10 s, capacitance
 extraction 10 s), written by doc/results_table.py from the two configurations' reports.
 In the models configuration csa_core is the extracted layout in every bench (enc and
