@@ -10,7 +10,8 @@
 #   make extract Magic's extraction of that core with each transistor's fingers merged
 #                (layout/merge_fingers.py): the netlist that the benches simulate
 #   make layout-png  doc/csa_core_layout.png from that GDS (KLayout)
-#   make nodeset the whole IP's .op at tt (benches/nodeset_dump.sp), written by
+#   make nodeset the whole IP settled after a power-up transient at tt
+#                (benches/nodeset_dump.sp), written by
 #                benches/gen_nodeset.py into benches/include/nodeset_op.sp: the first
 #                guesses of every bench's .op (committed; rerun after a circuit change)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the

@@ -23,8 +23,8 @@ Erst rstsrc 0 vdd 0 1
 .save v(vdd) i(vimon) v(xdut.vcm) v(xdut.byp) v(xdut.xbias.xcore.vcmr)
 .control
 set num_threads=1
-* the supply ramp: 0 to {vdd} in 10 us (the .op runs above used its DC value)
-op
+* the supply ramp: 0 to {vdd} in 10 us (the .op runs above used its DC value, read from
+* the trim search's check .op, the current plot)
 let vsup = v(vdd)
 alter @vdd[pwl] = [ 0 0 10u $&vsup ]
 tran 10n 60u 0 50n uic

@@ -125,8 +125,8 @@ foreach tr_p $tr_params
   echo "trim_$tr_p = $tr_codes[$trk]"
 end
 * a fresh circuit at the chosen words: `reset` rebuilds the deck from its parameters (the
-* trial words' alters go; the mismatch sample stays, as its draws are made in the same
-* order from the same seed).  The trials' .op runs only read imon; on the whole IP an .op
+* trial words' alters go; the mismatch sample stays: a device's threshold read before and
+* after it agreed to 1e-9 V).  The trials' .op runs only read imon; on the whole IP an .op
 * after a run of them can fail and fall back to ngspice's pseudo-transient, which leaves
 * vcm and csa_amp's filtered tail bias unsettled (amp_out 0.53-0.61 V at ss_cold); from a
 * fresh start, with the harness's nodesets, the .op at the chosen word converges
