@@ -10,8 +10,8 @@
 #   make extract Magic's extraction of that core with each transistor's fingers merged
 #                (layout/merge_fingers.py): the netlist that the benches simulate
 #   make layout-png  doc/csa_core_layout.png from that GDS (KLayout)
-#   make nodeset the whole IP settled after a power-up transient at tt
-#                (benches/nodeset_dump.sp), written by
+#   make nodeset the whole IP settled after a 3 ms power-up transient at tt, ss_cold and
+#                ff_hot (benches/nodeset_dump.sp), written by
 #                benches/gen_nodeset.py into benches/include/nodeset_op.sp: the first
 #                guesses of every bench's .op (committed; rerun after a circuit change)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
@@ -61,8 +61,9 @@ pending:
 test: pytest signoff pending
 
 nodeset: rtl venv layout extract
-	signoff sim crossings/crossings.toml nodeset_dump --corner tt --out build/signoff/alfchargepreamp.sim.nodeset
-	$(PY) benches/gen_nodeset.py build/signoff/alfchargepreamp.sim.nodeset/spec/nodeset_dump/tt
+	signoff sim crossings/crossings.toml nodeset_dump --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/signoff/alfchargepreamp.sim.nodeset
+	$(PY) benches/gen_nodeset.py $(foreach c,tt ss_cold ff_hot,build/signoff/alfchargepreamp.sim.nodeset/spec/nodeset_dump/$(c))
 
 dcplan: rtl venv
 	signoff sim crossings/crossings.toml dcplan --corner ss_cold --schematic --out build/signoff/alfchargepreamp.sim.dcplan

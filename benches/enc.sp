@@ -28,6 +28,8 @@ enc: equivalent noise charge of the whole IP behind a 1 us CR-RC shaper (estimat
 * transfer.txt (complex V/A), checks.txt (operating point and diode current).
 .param code=16
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 * the calibration input held still; the reset drive is stepped by the .control block
 Vcal calsrc 0 0.9

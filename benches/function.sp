@@ -35,6 +35,8 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 * 10 pA leakage; clock 20 MHz from 50 ohm with 2 ns edges; rst_n and req from 1 kohm.
 .param code=16
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 .include $ROOT/benches/include/reset_ctrl_dig.spice
 
 * supply: 0 to {vdd} in 5 us; DC {vdd} serves the trim search's .op runs (in the copy)

@@ -20,6 +20,8 @@ gain: charge gain at the far end of the cable, per charge that flowed through Cc
 .param code=16
 .param tstep=6u vcal_hi=0.9 vcal_drop=0.2 cal_dir=1
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 * reset: closed (high) until 1 us, 2 ns edge
 Vrst rstsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)

@@ -15,6 +15,8 @@ linearity: far-end output against the charge through Ccal, 2 to 32 fC (INL and l
 .param code=16
 .param tstep=6u vcal_hi=0.9 vcal_drop=0.04
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 * reset: closed (high) until 1 us, 2 ns edge
 Vrst rstsrc 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)

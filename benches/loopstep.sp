@@ -17,6 +17,8 @@ loopstep: the closed-loop step of the real core, its overshoot turned into a pha
 * csa_step_overshoot_pct, csa_step_zeta, csa_step_pm_deg.
 .param code=16
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 Vrst rstsrc 0 pwl(0 {vdd} 50n {vdd} 52n 0)
 Vcal calsrc 0 pwl(0 0.9 300n 0.9 300.5n 0.88)

@@ -7,6 +7,8 @@ power bench: mean vdd power of the whole IP, idle, from a settled transient
 * transient that may leave the comparators' latches anywhere.
 .param code=16
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 * DC {vdd} serves the trim search's .op runs (reset closed); the transient follows the PWLs
 Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Ileak in 0 10p

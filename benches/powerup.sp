@@ -52,6 +52,8 @@ powerup -- the filter bypasses after a supply ramp, a power-off and a trim write
 .csparam tmax={tmax}
 .csparam twon={tw}
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 * DC {vdd} serves the trim search's .op runs; the transient follows the waveform above
 Vdd vdd 0 DC {vdd} PWL(0 0 {tr} {vdd} {ta} {vdd} {ta+1u} {voff} {ta+1u+toffx} {voff}
 + {ta+1u+toffx+tr} {vdd})

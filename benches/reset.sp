@@ -26,6 +26,8 @@ reset bench: settling and pedestal after a 500 ns reset of 10 fC and of a signal
 .param code=16
 .param vcal_hi_drop=0.5
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 Ileak in 0 10p
 Vcal calsrc 0 PWL(0 1.5 0.5u 1.5 0.505u 1.3 5u 1.3 5.005u 1.1 18u 1.1 18.005u {1.1-vcal_hi_drop})

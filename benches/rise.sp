@@ -8,6 +8,8 @@ rise bench: 10-90 % rise time at the far end for a 2 fC and a 20 fC step
 * closed_offset_mv (amp_out - vcm with the switch closed) shows a stuck amplifier at once.
 .param code=16
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 Ileak in 0 10p
 Vcal calsrc 0 PWL(0 0.9 1u 0.9 1.005u 0.86)

@@ -12,6 +12,8 @@ startup -- power-up of the whole IP: master current and vcm after a 10 us supply
 * which decays only with R_f*C_f, about 0.1 s), trim_code (from the search).
 .param code=16
 .include $ROOT/benches/include/harness.sp
+* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
+.include $ROOT/benches/include/nodeset_op.sp
 * A plain DC supply for the trim search's .op runs; the ramp is put on it by `alter` just
 * before the transient.  Written as `DC {vdd} PWL(...)` from the start, the search's .op
 * runs read imon some 5 % low at ff_hot and picked a word 5.1 % off (doc/failures.md F27).

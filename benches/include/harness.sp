@@ -13,7 +13,9 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/ip/alfchargepreamp.spice
 .include $ROOT/benches/include/cable.sp
-.include $ROOT/benches/include/nodeset_op.sp
+* The first guesses of the .op (benches/include/nodeset_op.sp, generated) are included by
+* each deck after this file, not here: they name the extracted core's nodes, and a deck on
+* the schematic core (benches/dcplan.sp) would stop on them (doc/failures.md F32).
 
 .include $ROOT/benches/include/thresholds.sp
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
