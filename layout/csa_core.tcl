@@ -298,8 +298,18 @@ proc stubs {} {
         set sep 0.3
         if {$net eq "in" && $row == 3} {set sep 2.0}
         if {$net in {n1 x}} {set sep 1.0}
+        # byp and bypb (the gates of the tail-filter bypass and of its dummy) take the free
+        # x furthest right along their bars, away from the stubs of vbtf: a stub of byp
+        # beside one of vbtf coupled 1.9 fF of the bypass's falling edge into vbtf, 0.2 fF
+        # with it moved (doc/failures.md F30)
+        if {$net in {byp bypb}} {
+            for {set xv [expr {$x2 - 0.25}]} {$xv >= $x1 + 0.25} {set xv [expr {$xv - 0.05}]} {
+                if {[m3free $xv $lo $hi $sep]} {set xs [g $xv]; break}
+            }
+        } else {
         for {set xv [expr {$x1 + 0.25}]} {$xv <= $x2 - 0.25} {set xv [expr {$xv + 0.05}]} {
             if {[m3free $xv $lo $hi $sep]} {set xs [g $xv]; break}
+        }
         }
         if {$xs eq ""} {error "no room for the stub of $net at $x1..$x2, y $y"}
         R m3 [expr {$xs-0.21}] $lo [expr {$xs+0.21}] $hi
@@ -325,7 +335,7 @@ set X0 18.0
 # channel heights: row 1 tops at 0; bus 1; row 2 (resistors); row 3 (pfets, tops aligned);
 # bus 2; row 4
 set bus1 {ib_csa vcn vcp vbt foldl foldr vdd n1 amp_out x vss ss1 ss2 sbn sbt sbc rcn vcq rcp}
-set bus2 {tail d1 d2 vcm vcq foldl foldr vbtf pl pr vcp vbt vcn rcp rf1 rf2 rf3 rf4 byp cal rst rst_b m vdd n1 amp_out x vss}
+set bus2 {tail d1 d2 vcm vcq foldl foldr vbtf pl pr vcp vbt vcn rcp rf1 rf2 rf3 rf4 byp bypb cal rst rst_b m vdd n1 amp_out x vss}
 set Yb1 2.5
 set Y2 [expr {$Yb1 + [llength $bus1]*0.9 + 3.0}]
 set Y3 [expr {$Y2 + 66.0}]
@@ -390,6 +400,11 @@ foreach k {1 2 3 4 5} {
     set prev $nx
 }
 adv [mos Mfb $nf1 2 0.15 1 left:$X bot:$Y4 {vbtf byp vbt vss} 4 1 5]
+# its dummy on vbtf (gate bypb; W 0.84, the width nearest half that this row's
+# small-device drawing takes) and the minimum inverter that makes bypb
+adv [mos Mfbd $nf1 0.84 0.15 1 left:$X bot:$Y4 {vbtf bypb vbtf vss} 4 1 5]
+adv [mos Mbin $nf1 0.42 0.15 1 left:$X bot:$Y4 {bypb byp vss vss} 4 1 5]
+adv [mos Mbip $pf1 0.84 0.15 1 left:$X bot:$Y4 {bypb byp vdd vdd} 4 1 5]
 # Miller capacitor, 31 x 31 um: top plate n1, bottom plate amp_out
 adv [mim Cc 31 left:[expr {$X+2.5}] bot:[expr {$Y4+6}] {n1 amp_out} 4]
 # reset switch: series resistor, transmission gate and its half-size dummies

@@ -122,6 +122,13 @@ decks, LVS match; its layout fault (`pair_drain_on_other_side`) is caught. The m
 logic bench and the routed flow of reset_ctrl are not built yet (their rows fail as "no
 [[bench]]" and are listed).
 
+Since that run the tail-filter bypass carries a dummy on vbtf and its gate wiring is drawn
+away from vbtf (doc/failures.md F30); csa_core is now 373.7 x 245.2 um (91 603 um2),
+DRC, LVS and core_enc passed (`signoff run signoff/csa_core.toml`). Runs on this tree,
+extracted core (`signoff sim signoff/alfchargepreamp.toml BENCH --corner C`), not a CI run:
+function 0 errors at tt, ss_cold and ff_hot, power-up drift 0.084 / -0.120 / 0.842 mV;
+gain 17.303 mV/fC at tt. The other rows were not rerun.
+
 The whole-circuit transient at tt (`make run`), with the reset controller in the loop:
 
 ![whole circuit at tt](doc/function_tt.png)

@@ -649,11 +649,65 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   extracted core (trim code 12): 1 error, amp_out drifts 1.13 mV beyond the leakage ramp
   in the 10 us after the power-up reset opens (limit 1 mV); the same with the first-cut
   comparator (1.1298 mV) and with the mended one (1.1292 mV). tt 0.28 mV, ss_cold 0.02 mV.
-- Cause (not settled): the drift is a straight line, 0.113 mV/us over the 10 us, as from
-  a further constant current of about 6 pA into `in` on top of the bench's 10 pA (0.191
-  mV/us); at 85 C junction leakage of the core's `in` node is the likely source. The
-  comparator is not the cause.
-- Fix: none yet; open.
+  A straight line, 0.304 mV/us from 0.5 to 10.5 us after the opening (0.191 expected).
+- Measured (ngspice -b on hand copies of that run's deck in build/, signoff's .spiceinit,
+  ff_hot, code 12, stopped at 27 us, more nodes saved; and `.op` copies of its circuit):
+  - the bench's own ramp: with the 10 pA source removed amp_out moves 0.089 mV/us, with it
+    0.304: 10 pA into 46.5 fF, Cf as the loop sees it at the cap-low corner, where the
+    bench's 0.191 mV/us takes 52.4 fF. 0.24 mV of the 1.13 mV is that difference.
+  - DC leakage of `in`: an `.op` with the reset open, `in` held at 0.27948 V and amp_out at
+    0.2795 V by sources, draws 2.85 pA out of `in`, all through the n+ junctions on it to
+    vss (0.28 V reverse): the input-side nfet dummy 2.10 pA, the switch nfet's drain
+    0.74 pA; the pfet junctions (n-well on amp_out, F10) femtoamperes, the pair's gate
+    none. 0.28 pA of each of the three junctions is ngspice's gmin (1e-12 S; the bench
+    keeps the default). Magic gives the dummy, whose source and drain are both `in`, the
+    whole n-diffusion of `in` as its source (AS 0.487 um2, PS 5.1 um, against 0.122 um2 and
+    1.42 um drawn): the extraction counts 0.85 um2 on `in` where 0.49 um2 is drawn, about
+    1 pA of the 2.85 pA. Over 10 us into 46.5 fF the 2.85 pA are 0.61 mV.
+  - tail bias: byp falls at 8.65 us and leaves vbtf 0.17 mV under vbt (charge from the
+    bypass's gate and from 1.86 fF of byp wiring beside vbtf), which relaxes through the
+    5 Mohm with tau about 0.16 ms: over the window vbtf rises 0.036 mV, the tail falls
+    0.013 mV and the pair's drains (vcq) 0.073 mV, and they reach `in` through the pair's
+    C_gs and C_gd. With the bypass replaced by an ideal switch and that wiring removed
+    (same copy) the drift was 0.80 mV: the bypass gave 0.33 mV.
+  - vcm rises 2.2 uV over the window (about 0.06 mV at amp_out), not the cause; vbt, vcmr,
+    ib_csa and imon are settled at the release.
+  - the schematic core in the same copy: 1.08 mV (Cf 42 fF, own slope 0.060 mV/us).
+- Tried:
+  1. The nfets' bulk moved from vss to amp_out in a copy of the extraction (as an isolated
+     p-well would): 0.19 mV. Confirms the junctions, but not usable: a p-well on amp_out
+     forward-biases the n+ on `in` by amp_out - in, up to 0.45 V at full scale. Not drawn.
+  2. Layout: the byp stub of the bypass Mfb at the right end of its gate bar, away from the
+     vbtf stubs (layout/csa_core.tcl, `stubs`): byp-to-vbtf wiring 1.86 fF -> 0.18 fF;
+     vbtf left 0.09 mV under vbt; 0.9595 mV at ff_hot (`signoff sim`, 0 errors);
+     csa_core DRC and LVS pass.
+  3. With 2, a half-size dummy on vbtf (W 1, gate bypb) and a minimum inverter for bypb in
+     csa_amp: bypb-to-vbtf wiring 2.15 fF, so the pair over-compensates, vbtf ends
+     0.044 mV over vbt and the settle runs the other way: 0.656 mV (hand copy). Not kept:
+     it trades the leakage ramp against a reverse settle.
+  4. With 3, the bypb stubs also at the right ends of their bars: byp and bypb each couple
+     0.63 / 0.70 fF to vbtf; vbtf 0.057 mV under vbt at the release; 0.8228 mV at ff_hot
+     (`signoff sim`, 0 errors), but Magic found 14 m1.2 spacings (KLayout 2) at the W 1
+     dummy: the row's small-device drawing does not take W 1.
+  5. Landed: 4 with the dummy at W 0.84 (0.42 of the bypass). csa_core DRC, LVS and
+     core_enc pass (`signoff run signoff/csa_core.toml`); function, extracted core:
+     0.842 mV at ff_hot, 0.084 mV at tt, -0.120 mV at ss_cold, 0 errors each; gain at tt
+     17.303 mV/fC (17.254-17.341 over 10 mismatch samples; 17.30 before).
+- Cause: the junction leakage of `in` (2.85 pA at 85 C, a third of it gmin, a third the
+  extraction's lumped area) and the bypass's charge on vbtf, on top of the bench's ramp
+  taken at 52.4 fF. The settle is mended (2-5); the leakage is a constant of the circuit
+  (DC `.op`), inherent to the nfet of the switch at 0.28 V over vss. What is left at
+  ff_hot: 0.24 mV of the bench's ramp at the low Cf, 0.61 mV of junction leakage, the
+  rest settling.
+- Crossings (`make crossings`, doc/crossings.md): ss, 1.62 V, -40 C, passives low read
+  2.96 mV where no junction leaks. Hand copy of `signoff sim crossings/crossings.toml
+  function --corner ss_cold_plow` (code 11): byp falls at 9.6 us while the master current
+  still settles (imon 10.137 uA at 9.5 us, 10.059 at 10.0, 10.058 at 10.5), so vbt rises
+  about 1.2 mV after the bypass has opened and vbtf is left 1.26-1.38 mV under it: the
+  tail-bias settle of DR6, not leakage. With 4 it reads 2.73 mV (hand copy). The cause is
+  master_bias's bypass timer (Ct 1.7 pF, about 4.6 us there) ending before the master
+  current has settled at that crossing; not mended here (next: a longer timer or a
+  tighter regulation window, checked with the startup and powerup benches).
 
 ## F31 — Reset pedestal at ff_hot from the level past vth_hi (open)
 - Seen: `signoff sim signoff/alfchargepreamp.toml reset --corner ff_hot` (extracted core,
