@@ -706,8 +706,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   about 1.2 mV after the bypass has opened and vbtf is left 1.26-1.38 mV under it: the
   tail-bias settle of DR6, not leakage. With 4 it reads 2.73 mV (hand copy). The cause is
   master_bias's bypass timer (Ct 1.7 pF; byp falls 4.6 us after the supply is up there)
-  ending before the master
-  current has settled at that crossing. Tried in hand copies only (the mended core, Ct
+  ending before the master current has settled at that crossing. Tried in hand copies only (the mended core, Ct
   29 x 29 um -> 41 x 41 um MIM, 3.4 pF, about twice the timer): byp falls near 12.5 us,
   vbt and vbtf then agree within 0.02 mV, and the drift reads 0.444 mV at ss_cold_plow and
   0.742 mV at ff_hot (0.842 with 1.7 pF). Not landed: the timer is master_bias's, and
