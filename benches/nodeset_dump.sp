@@ -10,8 +10,10 @@ nodeset_dump: the whole IP settled after power-up at the trimmed code, reset clo
 * where a failed .op would leave it.
 .param code=16
 .include $ROOT/benches/include/harness.sp
-* first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
-.include $ROOT/benches/include/nodeset_op.sp
+* no first guesses from benches/include/nodeset_op.sp: this deck writes them, and after a
+* change of the circuit the old file may name nodes that no longer exist, on which ngspice
+* stops (doc/failures.md F32); the search's .op runs read imon only, and the transient
+* starts from zero (uic)
 * a plain DC supply for the trim search's .op runs; the ramp is put on it by `alter` just
 * before the transient (as in benches/startup.sp, doc/failures.md F27)
 Vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
-"""Tests of benches/gen_nodeset.py: a known dump, the nodes it must leave out, and runs
-that must give no file (unsettled, out of range, garbled, missing)."""
+"""Tests of benches/gen_nodeset.py: a known dump, the nodes it must leave out, three corners
+picked by the supply in the right order, and runs that must give no file (unsettled, out
+of range, garbled, missing, two at one supply, different circuits)."""
 import os
 import subprocess
 import sys
@@ -24,16 +25,34 @@ OP = """* Intermediate Transient Solution
 """
 
 
-def run(tmp_path, log=LOG, op=OP):
-    folder = tmp_path / "run"
+DECK = """* run at tt, 1.8 V, 27 C
+.param vdd=1.8
+.include cells.spice
+.param vdd=1.8
+"""
+
+
+def folder_of(base, name, log=LOG, op=OP, deck=DECK):
+    folder = base / name
     folder.mkdir()
     if log is not None:
         (folder / "run.log").write_text(log)
     if op is not None:
         (folder / "nodeset_op.txt").write_text(op)
+    if deck is not None:
+        (folder / "run.sp").write_text(deck)
+    return folder
+
+
+def gen(tmp_path, folders):
     out = tmp_path / "ns.sp"
-    r = subprocess.run([sys.executable, GEN, str(folder), str(out)], capture_output=True, text=True)
+    r = subprocess.run([sys.executable, GEN, "-o", str(out)] + [str(f) for f in folders],
+                       capture_output=True, text=True)
     return r, out
+
+
+def run(tmp_path, log=LOG, op=OP, deck=DECK):
+    return gen(tmp_path, [folder_of(tmp_path, "run", log, op, deck)])
 
 
 def test_known_dump(tmp_path):
@@ -44,7 +63,7 @@ def test_known_dump(tmp_path):
     assert ".nodeset v(in)=0.2799" in text            # rounded to 0.1 mV, not 0.28 or 2.8
     assert ".nodeset v(xdut.xbias.fb)=0.5000" in text
     assert ".nodeset v(xdut.xcore.xamp_vbtf)=0.7154" in text
-    assert ".nodeset v(xdut.xcore.xamp.vbtf)=0.7154" in text   # the schematic's name too
+    assert "xamp.vbtf" not in text   # no schematic names: a missing node's expression stops ngspice
     # the supply, a bench source and the reset gate are left out
     assert "v(vdd)" not in text and "v(vths)" not in text and "rst_i" not in text
 
@@ -69,4 +88,44 @@ def test_garbled_and_missing_fail(tmp_path):
     sub2 = tmp_path / "e"
     sub2.mkdir()
     r, out = run(sub2, log=LOG + "Error: something\n")
+    assert r.returncode == 1 and not out.exists()
+
+
+def corner(tmp_path, name, vdd, fb):
+    return folder_of(tmp_path, name, op=OP.replace("0.499995", fb),
+                     deck=DECK.replace("1.8", vdd))
+
+
+def test_three_corners_by_supply(tmp_path):
+    # given out of order: ff (1.98 V), ss (1.62 V), tt (1.8 V); unequal values at each
+    folders = [corner(tmp_path, "ff", "1.98", "0.51"), corner(tmp_path, "ss", "1.62", "0.49"),
+               corner(tmp_path, "tt", "1.8", "0.50")]
+    r, out = gen(tmp_path, folders)
+    assert r.returncode == 0, r.stderr
+    text = out.read_text()
+    # lowest supply first; each edge midway between two supplies
+    assert ".nodeset v(xdut.xbias.fb)={vdd < 1.71 ? 0.4900 : vdd < 1.89 ? 0.5000 : 0.5100}" in text
+    assert "v(vdd)" not in text and "rst_i" not in text
+    assert ".if" not in text
+
+
+def test_two_at_one_supply_fail(tmp_path):
+    folders = [corner(tmp_path, "a", "1.8", "0.50"), corner(tmp_path, "b", "1.8", "0.51")]
+    r, out = gen(tmp_path, folders)
+    assert r.returncode == 1 and not out.exists()
+
+
+def test_different_circuits_fail(tmp_path):
+    a = corner(tmp_path, "a", "1.62", "0.49")
+    b = folder_of(tmp_path, "b", op=OP + ".ic v(xdut.extra) = 0.3\n", deck=DECK)
+    r, out = gen(tmp_path, [a, b])
+    assert r.returncode == 1 and not out.exists()
+
+
+def test_deck_without_supply_fails(tmp_path):
+    r, out = run(tmp_path, deck="* no supply here\n")
+    assert r.returncode == 1 and not out.exists()
+    sub = tmp_path / "d"
+    sub.mkdir()
+    r, out = run(sub, deck=None)
     assert r.returncode == 1 and not out.exists()

@@ -739,3 +739,36 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Fix: none yet; listed in signoff/pending with its figure. Next: run the reset bench's
   probe and both cases at the tight tolerances and widen nothing; then check the gain
   bench's figures at the same tolerances.
+
+## F32 — Plain Newton never converged at ss_cold and ff_hot: first guesses from tt
+- Seen: in every bench's log on the extracted core (CI run of 7b1b952 and crossings of
+  4ca6271) each .op started "dynamic gmin stepping", i.e. Newton from the harness's
+  nodesets failed, at tt as well; at ff_hot and the crossings gmin and source stepping
+  failed in turn and the pseudo-transient left the unsettled points of F29 (the enc bench's
+  reset-open .op at 0.878 V at ff, 1.98 V, 85 C, passives high).
+- Found (`ngspice -b` on .op-only copies of the runs' decks with signoff's .spiceinit):
+  with nodesets of every node taken from a converged .op at the same corner and code,
+  plain Newton converges in one .op (tt, ss_cold, ff_hot); with tt's nodesets at ss_cold it
+  does not, nor with the corner's own point from an 80 us power-up: there the
+  pseudo-resistor chain's inner nodes (rf1-rf11, 67 mV over vcmr at -40 C), its gate gpr
+  (10 mV low), the comparators' inner node n7 (65 mV) and the bias-valid timer's tm (at the
+  tt supply, 1.8 V) were still off their DC values.  With gpr alone put right, gmin
+  stepping converged where the pseudo-transient had railed vcm at 0.566 V.  The csa_amp
+  alone in a unity follower, and the core with ideal bias sources, also need gmin
+  stepping from a cold start, but converge by plain Newton from their own nodesets.
+- Fix: `make nodeset` runs benches/nodeset_dump.sp at tt, ss_cold and ff_hot, each after
+  its own trim search (codes 16, 20, 12) and for 3 ms, and benches/gen_nodeset.py writes
+  one value a node that picks the corner by the supply, `{vdd < 1.71 ? v_ss : vdd < 1.89 ?
+  v_tt : v_ff}` (an `.if (vdd < 1.71)` block in the included file left the kit's own
+  parameters undefined).  Crossings take the values of the corner with their supply.
+  Plain Newton then converged in the same .op-only copies at all three corners, and in
+  `signoff sim signoff/alfchargepreamp.toml enc --corner C` every .op after the trim
+  search converged by plain Newton at ss_cold and ff_hot (the trial .op runs of the search
+  itself still fall back sometimes: they read imon only).
+- Found on the way: ngspice ignores a plain `.nodeset` on a node the netlist lacks, but
+  stops with ".nodeset syntax error" on one whose value is an expression (it skips one
+  token of the substituted value and reads the number as a node).  So the file is
+  included by each deck on the extracted core after the harness, not by the harness
+  (benches/dcplan.sp runs on the schematic core), it no longer carries schematic aliases,
+  the dump deck itself takes no nodesets, and after any change of the circuit or layout
+  `make nodeset` must run again before the benches.
