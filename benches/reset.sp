@@ -38,12 +38,30 @@ Vrst rstsrc 0 PWL(0 {vdd} 4u {vdd} 4.002u 0 7u 0 7.002u {vdd} 7.5u {vdd} 7.502u 
 .include $ROOT/benches/include/ccal_probe.sp
 .control
 set num_threads=1
+* ---- transient tolerances: the pedestal is some 0.6 fC on `in` ----
+* reltol 1e-4, abstol 1e-14 A, vntol 1e-7 V, chgtol 1e-17 C (0.01 fC): set below after
+* each `reset`.
+* At ngspice's defaults (chgtol 1e-14 C = 10 fC, reltol 1e-3) the time-step control does
+* not resolve it on the extracted core: the case past vth_hi read -37 to +14 mV at ff_hot
+* with the maximum step and the tolerances alone (doc/failures.md F31).  The probe run and
+* the main run take the same settings, each set after its `reset` (which rebuilds the
+* circuit from the deck), so that both start from the same operating point, found by the
+* same .op from the same nodesets: the charge of the second case is computed from the
+* probe's own levels, which hold for the main run only if both start alike.
 * ---- the charge that takes amp_out 15 mV past vth_hi at this corner ----
 * Ccal from benches/include/ccal_probe.sp; Cf as the loop sees it (with whatever the
 * layout adds) from the first case itself: the run up to 6.9 us, where the 10 fC step of
 * 5 us has settled, gives Cf = Ccal x 0.2 V / (the step of amp_out less the leakage ramp).
 * The elements' own names are not used, so this holds for the extracted core too.
+* The baseline is the probe's own amp_out after the opening at 4 us (the same closed
+* level and the same opening as reset 1's at 7.5 us), not a separate .op: an .op after
+* the probe run and the main run's own .op put it 26 mV apart at a mismatch sample (F29).
+reset
+option reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
+echo "reset_probe_tran"
 tran 0.5n 6.9u 0 5n
+meas tran pre_closed find v(amp_out) at=3.9u
+meas tran pre_vth find v(vth_hi) at=3.9u
 meas tran pre_a0 find v(amp_out) at=4.95u
 meas tran pre_a1 find v(amp_out) at=6.9u
 meas tran pre_in0 find v(in) at=4.95u
@@ -56,21 +74,23 @@ let cf = pre_q / (pre_a1 - pre_a0)
 let cf = pre_q / (pre_a1 - pre_a0 - 10e-12*1.95e-6/cf)
 let cf_ff = cf*1e15
 echo "reset_cf_ff = $&cf_ff"
-set cfs = "$&cf"
-op
-let cf = $cfs
-let base = v(amp_out)
-let vth = v(vth_hi)
+* amp_out after the opening, less the leakage ramp over the 0.95 us to 4.95 us
+let base = pre_a0 - 10e-12*0.95e-6/cf
 * leakage ramp of amp_out from the opening of reset 1 (7.5 us) to the step (18 us)
 let ramp = 10e-12*10.5e-6/cf
-let qhi = cf*(vth + 15e-3 - base - ramp)
+let qhi = cf*(pre_vth + 15e-3 - base - ramp)
 let drop = qhi/ccal
 let qhi_fc = qhi*1e15
-set drops = "$&drop"
+let base_mv = 1e3*base
+echo "reset_base_mv = $&base_mv"
 echo "reset_hi_q_fc = $&qhi_fc"
+set drops = "$&drop"
+set pre_cl = "$&pre_closed"
 alterparam vcal_hi_drop = $drops
 reset
+option reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
 save v(far) v(amp_out) v(xdut.rst_i) v(vdd) v(xdut.vcm) v(vth_hi)
+echo "reset_main_tran"
 tran 0.5n 31u 0 5n
 let half = mean(v(vdd))/2
 meas tran closed_pp pp v(amp_out) from=2.5u to=4u
@@ -81,6 +101,15 @@ meas tran amp_closed find v(amp_out) at=3.9u
 meas tran vcm_closed find v(xdut.vcm) at=3.9u
 let closed_offset_mv = 1e3*(amp_closed - vcm_closed)
 echo "closed_offset_mv = $&closed_offset_mv"
+* the main run and the probe are the same circuit up to 18 us: the closed level must
+* agree, or they did not start from the same operating point and the charge of the
+* second case was computed for another baseline
+let start_diff_mv = 1e3*(amp_closed - $pre_cl)
+echo "reset_start_diff_mv = $&start_diff_mv"
+if abs(start_diff_mv) > 0.05
+  echo "error: reset: the main run's closed level is $&start_diff_mv mV from the probe's"
+  quit 1
+end
 meas tran t_close when v(xdut.rst_i)=half rise=1 from=6u
 meas tran t_open when v(xdut.rst_i)=half fall=1 from=7.2u
 meas tran t_close_hi when v(xdut.rst_i)=half rise=1 from=19u

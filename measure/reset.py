@@ -7,6 +7,17 @@ Inputs in $SIGNOFF_DIR (written by benches/reset.sp):
                   (reset of the case just past vth_hi), the switch drive crossing vdd/2,
                   in s; amp_hi_v (amp_out over the 200 ns before the second reset) and
                   vth_hi_v (the threshold), in V
+  run.log         ngspice's log of the deck (signoff's; its notes and the deck's echo
+                  lines in one file).  The operating points that the figures start from
+                  must be Newton's (gmin and source stepping included): the trim search's
+                  check .op (from the line trim_code to the mark ccal_probe_op), and the
+                  probe run's and the main run's (from the mark reset_probe_tran on).  One
+                  found only by ngspice's pseudo-transient fallback ("Transient op
+                  finished") leaves vcm and the filtered tail bias unsettled (doc/failures.md
+                  F29, F31): the run then gives no figure.  The trim search's trials and the
+                  Ccal probe's .op runs (`in` held through 1 ohm; they give a capacitance)
+                  are not judged.  The log must hold the code line and the three marks, in
+                  that order.
 
 The bench puts a read-charge signal on the output, closes the reset for a pulse and
 opens it again, with the detector leakage on; twice: 10 fC, then a signal that takes
@@ -45,6 +56,9 @@ SETTLE_BAND = 5e-3
 MIN_SIGNAL = 20e-3
 MIN_POINTS = 5
 HI_OVER_MAX = 50e-3               # the second case: amp_out at most this far past vth_hi
+LOG_FROM = "trim_code = "         # the log is judged from the trim search's code line on
+LOG_MARKS = ("ccal_probe_op", "reset_probe_tran", "reset_main_tran")
+FALLBACK = "Transient op finished"
 
 
 def _window(t, v, t0, t1, what):
@@ -120,9 +134,36 @@ def hi_over(amp_hi, vth_hi):
     return over
 
 
+def check_log(text):
+    """Raise unless the log holds the trim code and the three marks, in that order, and
+    neither judged span (the trim search's check .op; the probe and main transients)
+    holds an operating point found by the pseudo-transient."""
+    k = text.find(LOG_FROM)
+    if k < 0:
+        raise MeasureError("run.log: no trim_code line (the trim search did not finish)")
+    pos, at = k, []
+    for mark in LOG_MARKS:
+        j = text.find(mark, pos)
+        if j < 0:
+            raise MeasureError(f"run.log: no {mark!r} line after the trim code")
+        at.append(j)
+        pos = j
+    spans = (("the trim search's check .op", text[k:at[0]]),
+             ("the probe or main transient's .op", text[at[1]:]))
+    for what, span in spans:
+        if FALLBACK in span:
+            raise MeasureError(f"run.log: {what} was found only by ngspice's pseudo-transient "
+                               "fallback (unsettled vcm, doc/failures.md F29)")
+
+
 def compute(argv, folder=None):
     if argv:
         raise MeasureError(f"unexpected arguments: {argv}")
+    log = in_dir("run.log", folder)
+    if not os.path.isfile(log):
+        raise MeasureError(f"{log}: missing")
+    with open(log, "r", encoding="utf-8", errors="replace") as fh:
+        check_log(fh.read())
     info = read_keyvals(in_dir("reset_info.txt", folder),
                         ("t_close", "t_open", "t_close_hi", "t_open_hi", "amp_hi_v",
                          "vth_hi_v"))

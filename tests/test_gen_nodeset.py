@@ -21,6 +21,16 @@ OP = """* Intermediate Transient Solution
 .ic v(xdut.rst_i) = 1.8
 .ic v(xdut.xcore.xamp_vbtf) = 0.715354
 .ic v(vths) = 0.78
+.ic v(xdut.xbias.xvalid.td0) = 0.0
+.ic v(xdut.xbias.xvalid.td2) = 1e-05
+.ic v(xdut.xbias.xvalid.td4) = 1.8
+.ic v(xdut.xbias.xvalid.wf0) = 1.373
+.ic v(xdut.xbias.xvalid.wf4) = 0.0
+.ic v(xdut.xbias.xvalid.xrd1.rb) = 0.0
+.ic v(xdut.xbias.xvalid.xrd4.rb) = 1.7999
+.ic v(xdut.xbias.xcore.u0) = 1.8
+.ic v(xdut.xbias.xcore.u3) = 1.8
+.ic v(xdut.xbias.xcore.u4) = 0.6097
 """
 
 
@@ -45,8 +55,20 @@ def test_known_dump(tmp_path):
     assert ".nodeset v(xdut.xbias.fb)=0.5000" in text
     assert ".nodeset v(xdut.xcore.xamp_vbtf)=0.7154" in text
     assert ".nodeset v(xdut.xcore.xamp.vbtf)=0.7154" in text   # the schematic's name too
+    # the trim-write detector's nodes follow the bits (the dump is at code 16: bit 4 set)
+    assert ".nodeset v(xdut.xbias.xvalid.td2)={b2*1.8000+(1-b2)*0.0000}" in text
+    assert ".nodeset v(xdut.xbias.xvalid.wf0)={b0*0.0000+(1-b0)*1.3730}" in text
+    assert ".nodeset v(xdut.xbias.xvalid.xrd1.rb)={b1*1.7999+(1-b1)*0.0000}" in text
+    assert ".nodeset v(xdut.xbias.xcore.u3)={b3*0.6097+(1-b3)*1.8000}" in text
+    assert "xvalid.td4)=1.8" not in text and "xcore.u4)=0.6" not in text
     # the supply, a bench source and the reset gate are left out
     assert "v(vdd)" not in text and "v(vths)" not in text and "rst_i" not in text
+
+
+def test_trim_node_with_one_level_only_fails(tmp_path):
+    # td4 missing: every td<i> of the dump is at a bit 0, the level at a 1 is unknown
+    r, out = run(tmp_path, op=OP.replace(".ic v(xdut.xbias.xvalid.td4) = 1.8\n", ""))
+    assert r.returncode == 1 and not out.exists()
 
 
 def test_unsettled_or_off_fails(tmp_path):

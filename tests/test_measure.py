@@ -546,10 +546,33 @@ def hi_wave(pedestal=0.0, transient=lambda x: 0 * x, signal=0.48, t=TR_HI):  # n
                       t_close=T_CLOSE_HI, t_open=T_OPEN_HI)
 
 
-def reset_case(folder, t, v, t2=TR_HI, v2=None, **info):
+# ngspice's log of a clean run: the fallbacks of a trial .op (before the code line) and of
+# the Ccal probe's held .op are not judged; the check .op and both transients' converged
+RESET_LOG = """Note: Starting source stepping
+Note: Transient op started
+Note: Transient op finished successfully
+trim_code = 16
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+ccal_probe_op
+Note: Starting source stepping
+Note: Transient op started
+Note: Transient op finished successfully
+ccal_probe_ff = 52.52
+reset_probe_tran
+Initial Transient Solution
+reset_cf_ff = 53.16
+reset_main_tran
+Initial Transient Solution
+"""
+
+
+def reset_case(folder, t, v, t2=TR_HI, v2=None, log=RESET_LOG, **info):
     """The record of both cases: (t, v) for the 10 fC case, (t2, v2) for the one just
-    past vth_hi (a clean one unless given)."""
+    past vth_hi (a clean one unless given), and ngspice's log (none if log is None)."""
     v2 = hi_wave() if v2 is None else v2
+    if log is not None:
+        (folder / "run.log").write_text(log)
     write_wrdata(folder / "reset.txt", ["time", "v_out"],
                  [np.concatenate([t, t2]), np.concatenate([v, v2])])
     kv = dict(t_close=T_CLOSE, t_open=T_OPEN, t_close_hi=T_CLOSE_HI, t_open_hi=T_OPEN_HI,
@@ -604,6 +627,31 @@ def test_reset_second_case_not_just_past_vth_hi_fails(tmp_path, amp_hi):
     # under or at vth_hi the controller would not have reset; 51 mV over is not its level
     v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
     assert_fails(reset_case(tmp_path, TR, v, amp_hi_v=amp_hi))
+
+
+@pytest.mark.parametrize("log", [
+    None,                                                         # no log
+    RESET_LOG.replace("trim_code = 16\n", ""),                     # trim search unfinished
+    RESET_LOG.replace("reset_main_tran\n", ""),                    # main run missing
+    RESET_LOG.replace("reset_probe_tran\n", "") + "reset_probe_tran\n",  # out of order
+    RESET_LOG.replace("reset_main_tran\n", "reset_main_tran\nNote: Transient op started\n"
+                      "Note: Transient op finished successfully\n"),   # main .op fell back
+    RESET_LOG.replace("ccal_probe_op\n", "Note: Transient op finished successfully\n"
+                      "ccal_probe_op\n"),                          # check .op fell back
+    RESET_LOG.replace("ccal_probe_op\n", ""),                      # no Ccal probe mark
+    RESET_LOG.replace("reset_probe_tran\n", "reset_probe_tran\n"
+                      "Note: Transient op finished successfully\n"),  # probe's .op fell back
+])
+def test_reset_log_fallback_or_missing_marks_fail(tmp_path, log):
+    v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)
+    assert_fails(reset_case(tmp_path, TR, v, log=log))
+
+
+def test_reset_log_fallback_before_the_trim_code_is_allowed(tmp_path):
+    v = reset_wave(0.75, 0.003, 0.0, lambda x: 0 * x)
+    p = reset_case(tmp_path, TR, v)
+    assert p.returncode == 0, p.stderr
+    assert figures(p.stdout)["pedestal_10fc_mv"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_reset_second_case_overlapping_the_first_fails(tmp_path):

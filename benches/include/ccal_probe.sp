@@ -15,6 +15,8 @@ Rcp_hold in cp_h 1e15 noisy=0
 Vcp_hold cp_h 0 dc 0 ac 0
 .save i(vcp_hold)
 .control
+* a mark for a deck's log check: the ops from here hold `in` through 1 ohm
+echo "ccal_probe_op"
 op
 let cp_vin = v(in)
 alter vcp_hold dc = $&cp_vin
