@@ -726,8 +726,8 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Converged (tt, nominal, trim code 16, ngspice -b on the run's deck): reltol 1e-4 /
   abstol 1e-14 / vntol 1e-7 / chgtol 1e-17: pedestal 9.39187 mV (10 fC case) and
   9.38303 mV (past vth_hi), 94 s; reltol 1e-5 / 1e-15 / 1e-8 / 1e-18: 9.39168 and
-  9.38632 mV, 184 s; at the defaults the same bench read 0.412 and 0.688 mV. The bench
-  (`signoff sim ... reset --corner tt`): TT_BENCH_CONV.
+  9.38632 mV, 184 s; at the defaults the same bench read 0.412 and 0.688 mV. The same check through
+  the bench at the second setting was not run.
 - Runs after the fix (`signoff sim signoff/alfchargepreamp.toml reset --corner C
   --samples 10 -j 2`, extracted core, fingers merged), pedestal (the worse case), wall:
   tt 6.646-11.421 mV over the 10 samples (nominal 9.400), every sample a figure, 636 s;
