@@ -13,13 +13,22 @@ corners' supplies, so a deck at another corner of the same supply (a crossing) t
 corner's guesses.  Nodes that
 a bench drives (the supply, the reset drive, its gates rst_i and rst_bi, the comparators'
 digital outputs, and master_bias's kick and byp, whose state each bench's own drive and
-timing decide) are left out.  Every deck on the extracted core includes the file; a deck on
+timing decide) are left out.  The nodes that follow a trim bit i (the trim DAC's unit
+drains u<i> in master_bias_core, 0.61 V with the bit set, vdd without; the trim-write
+detector's xrd<i>.rb, td<i>, tdb<i>, tb<i>, wr<i>, wf<i> in master_bias_valid, a copy of
+the bit and its inverse) are written as expressions of the harness's bit parameters
+b0..b4, (b<i>*V1+(1-b<i>)*V0), V1 and V0 the node kind's level in that corner's dump at a
+bit that is 1 and at one that is 0 (the dump's trimmed code must have both): at another
+code fixed levels were the wrong logic state for every flipped bit, and the .op after the
+trim search fell back to the pseudo-transient (doc/failures.md F31).  Every deck on the
+extracted core includes the file; a deck on
 the schematic core must not: ngspice ignores a plain `.nodeset` on a node that the netlist
 lacks, but stops with a syntax error on one whose value is an expression (doc/failures.md
 F32).
 
 Fails (exit 1, no output) when a run log shows an error, when a line of nodeset_op.txt
-does not parse, when run.sp names no supply or two folders the same one, or when amp_out,
+does not parse, when run.sp names no supply or two folders the same one, when a run log has no trim_code
+or its code sets every bit alike, or when amp_out,
 vcm or vcmr (0.25-0.31 V) or imon (9-11 uA) is not at its operating value at the end of the
 transient, or vcm is more than 1 mV from vcmr (not settled).
 """
@@ -32,6 +41,9 @@ FIG = re.compile(r"^(dump_\w+|trim_code)\s*=\s*(\S+)\s*$")
 VDD = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.I)
 DRIVEN = re.compile(r"^xdut\.(rst_i|rst_bi|rn|chi|clo|byp|kick)$|^xdut\.xbias\.kick$")
 TOP = {"in", "amp_out", "out"}
+TRIM_NODE = re.compile(r"^xdut\.xbias\.(?:xvalid\.(?:(xrd)(\d)\.rb|(td|tdb|tb|wr|wf)(\d))"
+                       r"|xcore\.(u)(\d))$")
+NBITS = 5
 BOUNDS = {"dump_amp_out_v": (0.25, 0.31), "dump_vcm_v": (0.25, 0.31),
           "dump_vcmr_v": (0.25, 0.31), "dump_imon_ua": (9.0, 11.0)}
 
@@ -79,9 +91,53 @@ def read(folder):
     return nodes, figs
 
 
-def block(nodes):
-    lines = []
-    return [f".nodeset v({name})={value:.4f}" for name, value in nodes]
+def trim_node(name):
+    """(kind, bit) of a node that follows a trim bit, or None."""
+    m = TRIM_NODE.match(name)
+    if not m:
+        return None
+    return (m.group(1) or m.group(3) or m.group(5)), int(m.group(2) or m.group(4) or m.group(6))
+
+
+def trim_levels(nodes, code):
+    """{kind: (V0, V1)}: each trim node kind's level at a bit 0 and at a bit 1 of the
+    dump's code (the lowest such bit)."""
+    seen = {}
+    for name, value in nodes:
+        tk = trim_node(name)
+        if tk is None:
+            continue
+        kind, bit = tk
+        state = (code >> bit) & 1
+        if state not in seen.setdefault(kind, {}) or bit < seen[kind][state][0]:
+            seen[kind][state] = (bit, value)
+    levels = {}
+    for kind, states in seen.items():
+        if set(states) != {0, 1}:
+            raise GenError(f"code {code} sets every bit alike: the other level of the "
+                           f"trim nodes {kind}<i> is not in the dump")
+        levels[kind] = (states[0][1], states[1][1])
+    return levels
+
+
+def values(nodes, figs):
+    """{node: value text} of one corner: a number, or for a trim node an expression of
+    its bit."""
+    if "trim_code" not in figs:
+        raise GenError("trim_code missing from run.log")
+    code = int(figs["trim_code"])
+    if not 0 <= code < 2 ** NBITS:
+        raise GenError(f"trim_code {code} outside 0..{2 ** NBITS - 1}")
+    levels = trim_levels(nodes, code)
+    out = {}
+    for name, value in nodes:
+        tk = trim_node(name)
+        if tk is None:
+            out[name] = f"{value:.4f}"
+        else:
+            v0, v1 = (round(v, 4) + 0.0 for v in levels[tk[0]])   # no "-0.0000"
+            out[name] = f"(b{tk[1]}*{v1:.4f}+(1-b{tk[1]})*{v0:.4f})"
+    return out
 
 
 def write(runs, out):
@@ -102,22 +158,25 @@ def write(runs, out):
                      if code is not None else
                      f"*   vdd {f['vdd']:g} V: amp_out {f['dump_amp_out_v']:.5f} V, "
                      f"vcm {f['dump_vcm_v']:.5f} V, imon {f['dump_imon_ua']:.4f} uA")
+    vals = [values(nodes, f) for nodes, f in runs]
     if len(runs) == 1:
-        lines += block(runs[0][0])
+        for name, _ in runs[0][0]:
+            v = vals[0][name]
+            lines.append(f".nodeset v({name})={{{v}}}" if v.startswith("(") else
+                         f".nodeset v({name})={v}")
     else:
         # one line a node, its value picked by the supply: {vdd < X1 ? v1 : vdd < X2 ? v2 : v3}
         # (ngspice's .if ... .endif blocks here left the kit's own parameters undefined)
         names = [n for n, _ in runs[0][0]]
-        values = [dict(nodes) for nodes, _ in runs]
-        for v in values[1:]:
+        for v in vals[1:]:
             if set(v) != set(names):
                 raise GenError("the runs hold different sets of nodes: not the same circuit")
         edges = [(vdds[i] + vdds[i + 1]) / 2 for i in range(len(vdds) - 1)]
         merged = []
         for name in names:
-            expr = f"{values[-1][name]:.4f}"
+            expr = vals[-1][name]
             for i in range(len(edges) - 1, -1, -1):
-                expr = f"vdd < {edges[i]:.4g} ? {values[i][name]:.4f} : {expr}"
+                expr = f"vdd < {edges[i]:.4g} ? {vals[i][name]} : {expr}"
             merged.append((name, "{" + expr + "}"))
         lines.append("* each value: " + " / ".join(f"vdd under {e:.4g} V" for e in edges)
                      + " / above")

@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GEN = os.path.join(ROOT, "benches", "gen_nodeset.py")
 
 LOG = """trim stuff
+trim_code = 16
 dump_amp_out_v      =  2.806900e-01
 dump_vcm_v          =  2.808400e-01
 dump_vcmr_v         =  2.800300e-01
@@ -22,6 +23,16 @@ OP = """* Intermediate Transient Solution
 .ic v(xdut.rst_i) = 1.8
 .ic v(xdut.xcore.xamp_vbtf) = 0.715354
 .ic v(vths) = 0.78
+.ic v(xdut.xbias.xvalid.td0) = 0.0
+.ic v(xdut.xbias.xvalid.td2) = 1e-05
+.ic v(xdut.xbias.xvalid.td4) = 1.8
+.ic v(xdut.xbias.xvalid.wf0) = 1.373
+.ic v(xdut.xbias.xvalid.wf4) = 0.0
+.ic v(xdut.xbias.xvalid.xrd1.rb) = 0.0
+.ic v(xdut.xbias.xvalid.xrd4.rb) = 1.7999
+.ic v(xdut.xbias.xcore.u0) = 1.8
+.ic v(xdut.xbias.xcore.u3) = 1.8
+.ic v(xdut.xbias.xcore.u4) = 0.6097
 """
 
 
@@ -64,8 +75,25 @@ def test_known_dump(tmp_path):
     assert ".nodeset v(xdut.xbias.fb)=0.5000" in text
     assert ".nodeset v(xdut.xcore.xamp_vbtf)=0.7154" in text
     assert "xamp.vbtf" not in text   # no schematic names: a missing node's expression stops ngspice
+    # the trim-write detector's nodes follow the bits (the dump is at code 16: bit 4 set)
+    assert ".nodeset v(xdut.xbias.xvalid.td2)={(b2*1.8000+(1-b2)*0.0000)}" in text
+    assert ".nodeset v(xdut.xbias.xvalid.wf0)={(b0*0.0000+(1-b0)*1.3730)}" in text
+    assert ".nodeset v(xdut.xbias.xvalid.xrd1.rb)={(b1*1.7999+(1-b1)*0.0000)}" in text
+    assert ".nodeset v(xdut.xbias.xcore.u3)={(b3*0.6097+(1-b3)*1.8000)}" in text
+    assert "xvalid.td4)=1.8" not in text and "xcore.u4)=0.6" not in text
     # the supply, a bench source and the reset gate are left out
     assert "v(vdd)" not in text and "v(vths)" not in text and "rst_i" not in text
+
+
+def test_trim_node_with_one_level_only_fails(tmp_path):
+    # td4 missing: every td<i> of the dump is at a bit 0, the level at a 1 is unknown
+    r, out = run(tmp_path, op=OP.replace(".ic v(xdut.xbias.xvalid.td4) = 1.8\n", ""))
+    assert r.returncode == 1 and not out.exists()
+
+
+def test_no_trim_code_fails(tmp_path):
+    r, out = run(tmp_path, log=LOG.replace("trim_code = 16\n", ""))
+    assert r.returncode == 1 and not out.exists()
 
 
 def test_unsettled_or_off_fails(tmp_path):
@@ -91,14 +119,15 @@ def test_garbled_and_missing_fail(tmp_path):
     assert r.returncode == 1 and not out.exists()
 
 
-def corner(tmp_path, name, vdd, fb):
-    return folder_of(tmp_path, name, op=OP.replace("0.499995", fb),
-                     deck=DECK.replace("1.8", vdd))
+def corner(tmp_path, name, vdd, fb, code="16"):
+    return folder_of(tmp_path, name, log=LOG.replace("trim_code = 16", f"trim_code = {code}"),
+                     op=OP.replace("0.499995", fb), deck=DECK.replace("1.8", vdd))
 
 
 def test_three_corners_by_supply(tmp_path):
     # given out of order: ff (1.98 V), ss (1.62 V), tt (1.8 V); unequal values at each
-    folders = [corner(tmp_path, "ff", "1.98", "0.51"), corner(tmp_path, "ss", "1.62", "0.49"),
+    folders = [corner(tmp_path, "ff", "1.98", "0.51"),
+               corner(tmp_path, "ss", "1.62", "0.49", code="15"),
                corner(tmp_path, "tt", "1.8", "0.50")]
     r, out = gen(tmp_path, folders)
     assert r.returncode == 0, r.stderr
@@ -107,6 +136,10 @@ def test_three_corners_by_supply(tmp_path):
     assert ".nodeset v(xdut.xbias.fb)={vdd < 1.71 ? 0.4900 : vdd < 1.89 ? 0.5000 : 0.5100}" in text
     assert "v(vdd)" not in text and "rst_i" not in text
     assert ".if" not in text
+    # each corner's trim levels from its own code: at ss (code 15, bits 0-3 set) td0 is a 1
+    # (0.0 V) and td4 a 0 (1.8 V), so the levels swap against tt and ff (code 16)
+    assert (".nodeset v(xdut.xbias.xvalid.td2)={vdd < 1.71 ? (b2*0.0000+(1-b2)*1.8000) : "
+            "vdd < 1.89 ? (b2*1.8000+(1-b2)*0.0000) : (b2*1.8000+(1-b2)*0.0000)}") in text
 
 
 def test_two_at_one_supply_fail(tmp_path):
