@@ -6,7 +6,7 @@ stability_closed: loop gain of the charge loop, reset closed (feedback through R
 * closed (rsw at vdd); the probe and the phase margin as in benches/stability_open.sp
 * (Tian's double injection, checked by tests/cases/tian_check.sp).
 * Runs after benches/stability_open.sp, whose operating point is its first guess (below).
-* Prints: trim_code_closed, stab_amp_out_closed_v, csa_reset_pm_deg, csa_reset_fc_mhz,
+* Prints: trim_code_closed, stab_amp_out_closed_v, stab_vcm_off_closed_mv, csa_reset_pm_deg, csa_reset_fc_mhz,
 * csa_reset_loop_gain_10hz_db.
 .param code_closed=16
 .include $ROOT/benches/include/stability_loop.sp
@@ -26,19 +26,30 @@ Ii 0 x 0 ac 0
 * 41.5 deg margin read around it (doc/failures.md F25).
 .include stability_closed_seed.sp
 
-* the copy's master_bias trimmed on its own imon (prints trim_code_closed)
+* the copy's master_bias trimmed on its own imon (prints trim_code_closed); the search ends
+* with `reset`, so its check .op and the .op below start from a fresh copy at the chosen
+* code with the first guess above (as the reset-open deck, doc/failures.md F25)
 .control
-set tr_keep_circuit
 set tr_params = ( code_closed )
 set tr_imons = ( v.xl.vimon )
 set tr_bits = ( e.xl.et )
 .endc
+* the follower's trim word (tr_given, written by measure/stability.py): the copy is set to
+* it, rebuilt and checked, with no trials of its own, so that it starts from the
+* operating point of the same copy at the same word (doc/failures.md F25)
+.include stability_closed_rung.sp
 .include $ROOT/benches/include/trim_search.sp
 
 .control
 set num_threads=1
+* the operating point of the analyses below, judged from the mark on (as in
+* benches/stability_open.sp: the search's check .op, which only reads imon, may fall back)
+echo "closed_meas_op"
 op
 echo "stab_amp_out_closed_v = $&v(a)"
+* vcm on its reference tap (as in benches/stability_open.sp)
+let vcm_off_mv = 1000*(v(xl.vcm) - v(xl.xbias.xcore.vcmr))
+echo "stab_vcm_off_closed_mv = $&vcm_off_mv"
 ac dec 40 1 3e9
 * the first injection's plot (the trim's .op runs shift the plot numbers)
 set acp = $curplot

@@ -10,7 +10,7 @@ stability_open: loop gain of the charge loop, reset open, 1 pF detector
 * (tests/test_stability_probe.py).  The phase margin is 180 deg plus the phase of T where
 * |T| first falls through 1, taken into (-180, 180] deg.
 * Runs after benches/stability_follow.sp, whose operating point is its first guess (below).
-* Prints: trim_code_open, stab_amp_out_open_v, csa_pm_deg, csa_fc_mhz,
+* Prints: trim_code_open, stab_amp_out_open_v, stab_vcm_off_open_mv, csa_pm_deg, csa_fc_mhz,
 * csa_loop_gain_1khz_db; writes every node voltage of its operating point to
 * stability_open_op.txt, from which measure/stability.py writes the nodesets of
 * benches/stability_closed.sp (the same copy under the same node names).
@@ -41,19 +41,37 @@ Ro_dc x in 100Meg noisy=0
 Vi x a 0 ac 1
 Ii 0 x 0 ac 0
 
-* the copy's master_bias trimmed on its own imon (prints trim_code_open)
+* the copy's master_bias trimmed on its own imon (prints trim_code_open); the search ends
+* with `reset`, so its check .op and the .op below start from a fresh copy at the chosen
+* code with the first guess above.  Kept as the trials left it (tr_keep_circuit), the copy's
+* .op converged by plain Newton but left vcm's R_f chain unsettled: vcm 0.2499 V on vcmr
+* 0.2800 V, amp_out 0.2500 V (tt, seeded from the follower); rebuilt, 0.2800 / 0.2800 V
+* (doc/failures.md F25).
 .control
-set tr_keep_circuit
 set tr_params = ( code_open )
 set tr_imons = ( v.xl.vimon )
 set tr_bits = ( e.xl.et )
 .endc
+* the follower's trim word (tr_given, written by measure/stability.py): the copy is set to
+* it, rebuilt and checked, with no trials of its own, so that it starts from the
+* operating point of the same copy at the same word (doc/failures.md F25)
+.include stability_open_rung.sp
 .include $ROOT/benches/include/trim_search.sp
 
 .control
 set num_threads=1
+* the operating point of the analyses below: this .op must be Newton's (gmin stepping
+* included), judged by measure/stability.py from the mark on; the search's check .op before
+* it, which only reads imon, may fall back to the pseudo-transient (at ff_hot, code 12, the
+* fresh copy's check .op did, seeded from the follower's point at code 11; this .op then
+* converged by true gmin stepping: doc/failures.md F25)
+echo "open_meas_op"
 op
 echo "stab_amp_out_open_v = $&v(a)"
+* vcm on its reference tap: every junction on vcm sits in the p-well at vcmr, so at DC no
+* current flows in the R_f chain and vcm is vcmr (measure/stability.py: within 1 mV)
+let vcm_off_mv = 1000*(v(xl.vcm) - v(xl.xbias.xcore.vcmr))
+echo "stab_vcm_off_open_mv = $&vcm_off_mv"
 * every node voltage of this operating point: the reset-closed deck's first guess
 set width=1000
 print all > stability_open_op.txt

@@ -16,16 +16,19 @@ one by hand: ROOT=<root> ngspice -b stability_follow.sp in the run folder, with 
 .spiceinit (SPICE_USERINIT_DIR); stability_open.sp and stability_closed.sp need the
 stability_open_seed.sp and stability_closed_seed.sp that this script wrote there.
 
-The decks run in the order of LOOPS, each seeding the next charge-loop copy: the follower
+The decks run in the order of LOOPS, each seeding the next charge-loop copy.  The follower
 (the reset-open copy with its DC hold at 1 ohm in place of 100 Mohm, the same DC point)
-writes every node voltage of its operating point (stability_follow_op.txt), which the
-reset-open deck takes as nodesets (stability_open_seed.sp, written here): with the mended
-comparator the 100 Mohm copy's .op runs fell back to the pseudo-transient at tt and ss_cold
-without them.  The reset-open deck writes its own (stability_open_op.txt) for the
-reset-closed deck (stability_closed_seed.sp): at ss_cold its .op runs found only a second
-state (amp_out 0.61 V) without them (F25).  All three are the same copy under the same
-node names.  A nodeset steers Newton's first iterations only, so the point found is still
-each circuit's own, and this script checks it.
+takes as nodesets every node of the harness's settled IP (benches/include/nodeset_op.sp,
+make nodeset, F29) that the copy has, under the copy's names (stability_follow_seed.sp,
+written here; copy_names): with only the filter nodes guessed, its .op fell back to the
+pseudo-transient at tt and ff_hot on a copy with R_s at 50 kohm (F25).  It writes every
+node voltage of its operating point (stability_follow_op.txt), which the reset-open deck
+takes as nodesets (stability_open_seed.sp): with the mended comparator the 100 Mohm copy's
+.op runs fell back at tt and ss_cold without them.  The reset-open deck writes its own
+(stability_open_op.txt) for the reset-closed deck (stability_closed_seed.sp): at ss_cold
+its .op runs found only a second state (amp_out 0.61 V) without them (F25).  All three are
+the same copy under the same node names.  A nodeset steers Newton's first iterations only,
+so the point found is still each circuit's own, and this script checks it.
 
 ngspice runs under `stdbuf -o0 -e0` with its stderr into its stdout, so that its log keeps
 the order of its notes (stderr) and the deck's echo lines (stdout): a fallback note is
@@ -33,16 +36,19 @@ then placed against the analysis it belongs to.
 
 A run fails (exit 1, no figure) on: an ngspice exit code other than 0 (the trim search
 quits 1 when its check fails), an ngspice error line, an operating point after the trim
-search that only ngspice's pseudo-transient fallback found (F25: it rails the copy; for the
-follower, which measures nothing, its seed .op after the search's check .op), a
+search that only ngspice's pseudo-transient fallback found (F25: it rails the copy; for a
+charge-loop deck, its own .op after the search's check .op, which reads imon only), a
 charge-loop copy's amp_out outside 0.20-0.40 V (the unity follower's point is vcm, 0.25 to
 0.30 V by the DC plan; the second states of F25 were 12 mV, 0.47-0.61 V and 1.62 V), a
-missing or unreadable operating-point file, a figure missing, repeated or unreadable, or a
+charge-loop copy's vcm more than 1 mV off its tap vcmr (no DC current flows in the R_f
+chain, so such a point is one Newton left unsettled: F25, 30 mV), a missing or unreadable
+operating-point file or harness nodeset file, a figure missing, repeated or unreadable, or a
 trim code outside 0..31.
 
-Figures: trim_code_follow, stab_amp_out_follow_v (the follower's); then every one the
-single deck printed before: trim_code_open, stab_amp_out_open_v,
-csa_pm_deg, csa_fc_mhz, csa_loop_gain_1khz_db; trim_code_closed, stab_amp_out_closed_v,
+Figures: trim_code_follow, stab_amp_out_follow_v, stab_vcm_off_follow_mv (the follower's);
+then every one the single deck printed before, with each copy's vcm less vcmr:
+trim_code_open, stab_amp_out_open_v, stab_vcm_off_open_mv, csa_pm_deg, csa_fc_mhz,
+csa_loop_gain_1khz_db; trim_code_closed, stab_amp_out_closed_v, stab_vcm_off_closed_mv,
 csa_reset_pm_deg, csa_reset_fc_mhz, csa_reset_loop_gain_10hz_db; trim_code_bias,
 bias_pm_deg, bias_fc_khz, bias_loop_gain_10hz_db.
 """
@@ -61,13 +67,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # operating point is its first guess), in the order run
 LOOPS = [
     ("follow", "benches/stability_follow.sp",
-     ["trim_code_follow", "stab_amp_out_follow_v"], None),
+     ["trim_code_follow", "stab_amp_out_follow_v", "stab_vcm_off_follow_mv"], "harness"),
     ("open", "benches/stability_open.sp",
-     ["trim_code_open", "stab_amp_out_open_v", "csa_pm_deg", "csa_fc_mhz",
-      "csa_loop_gain_1khz_db"], "follow"),
+     ["trim_code_open", "stab_amp_out_open_v", "stab_vcm_off_open_mv", "csa_pm_deg",
+      "csa_fc_mhz", "csa_loop_gain_1khz_db"], "follow"),
     ("closed", "benches/stability_closed.sp",
-     ["trim_code_closed", "stab_amp_out_closed_v", "csa_reset_pm_deg", "csa_reset_fc_mhz",
-      "csa_reset_loop_gain_10hz_db"], "open"),
+     ["trim_code_closed", "stab_amp_out_closed_v", "stab_vcm_off_closed_mv",
+      "csa_reset_pm_deg", "csa_reset_fc_mhz", "csa_reset_loop_gain_10hz_db"], "open"),
     ("bias", "benches/stability_bias.sp",
      ["trim_code_bias", "bias_pm_deg", "bias_fc_khz", "bias_loop_gain_10hz_db"], None),
 ]
@@ -76,6 +82,11 @@ TIMEOUT_S = 1500
 # a charge-loop copy's amp_out at its operating point: around vcm (0.25-0.30 V)
 AMP_OUT_V = {"stab_amp_out_follow_v": (0.20, 0.40), "stab_amp_out_open_v": (0.20, 0.40),
              "stab_amp_out_closed_v": (0.20, 0.40)}
+# vcm less vcmr at a charge-loop copy's operating point, mV: every junction on vcm sits in
+# the p-well at vcmr, so at DC no current flows in the R_f chain; a point with vcm off its
+# tap is one that Newton left unsettled behind the chain's 1e13-1e20 ohm (F25: 30 mV)
+VCM_OFF_MV = {"stab_vcm_off_follow_mv": 1.0, "stab_vcm_off_open_mv": 1.0,
+              "stab_vcm_off_closed_mv": 1.0}
 
 
 def op_file(loop):
@@ -94,10 +105,12 @@ _ERROR = re.compile(r"(^\s*error\b|\berror:|simulation\(s\) aborted|no convergen
                     r"fatal|undefined parameter|no such vector|failed!)", re.IGNORECASE)
 _FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 _FALLBACK = "Transient op finished"
-# where the check for a fallback starts, for a loop other than the trim code's line: the
-# follower's seed .op, after the trim search's check .op (it measures nothing, and its
-# seed must be a converged operating point)
-FALLBACK_FROM = {"trim_code_follow": "follow_seed_op"}
+# where the check for a fallback starts: the mark each charge-loop deck echoes before its
+# own .op, after the trim search's check .op (which reads imon only and has its own check;
+# the copy is rebuilt by the search's `reset`, and at ff_hot the fresh copy's check .op fell
+# back where the deck's .op after it converged: F25); the bias deck from its trim code on
+FALLBACK_FROM = {"trim_code_follow": "follow_seed_op", "trim_code_open": "open_meas_op",
+                 "trim_code_closed": "closed_meas_op"}
 
 
 def write_deck(path, deck_text, header, netlist, loop):
@@ -151,7 +164,7 @@ def parse_log(text, names):
     if mark is not None:
         k = after.find(mark)
         if k < 0:
-            raise MeasureError(f"no line {mark!r} before the seed's .op")
+            raise MeasureError(f"no line {mark!r} before the deck's own .op")
         after = after[k:]
     if _FALLBACK in after:
         raise MeasureError(f"an operating point after the trim search ({names[0]}) was found "
@@ -160,6 +173,10 @@ def parse_log(text, names):
         if n in found and not lo <= found[n] <= hi:
             raise MeasureError(f"{n} = {found[n]} V is outside {lo}-{hi} V: the copy's "
                                "operating point is not the unity follower's")
+    for n, lim in VCM_OFF_MV.items():
+        if n in found and not abs(found[n]) <= lim:
+            raise MeasureError(f"{n} = {found[n]} mV is over {lim} mV: vcm is not settled on "
+                               "its tap (vcmr) at the copy's operating point")
     return [(n, int(found[n]) if n == names[0] else found[n]) for n in names]
 
 
@@ -193,9 +210,86 @@ def parse_op(text):
     return nodes
 
 
+# the harness's first guesses: the whole IP settled after a power-up transient (make nodeset,
+# benches/gen_nodeset.py, doc/failures.md F29), under the top's names (xdut.*)
+HARNESS_SEED = os.path.join(ROOT, "benches", "include", "nodeset_op.sp")
+_NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def copy_names(node):
+    """The loop copy's names (benches/include/stability_loop.sp, instance Xl, cut at amp_out
+    into a and x) of a node of the harness's IP, or [] for one the copy lacks: the
+    extracted core's unlabelled nodes (xdut.xcore.x124...).  The core's labelled nodes are
+    csa_amp's and the reset switch's: xdut.xcore.xamp_d1 is xl.xamp.d1 (and gen_nodeset's
+    schematic aliases xdut.xcore.xamp.vbt are xl.xamp.vbt)."""
+    node = node.lower()
+    if node == "in":
+        return ["in"]
+    if node == "amp_out":
+        return ["a", "x"]
+    if node == "out":
+        return ["xl.out"]
+    if not node.startswith("xdut."):
+        return []
+    rest = node[len("xdut."):]
+    if rest.startswith("xcore."):
+        core = rest[len("xcore."):]
+        if core.startswith("xamp_"):
+            return ["xl.xamp." + core[len("xamp_"):]]
+        if core.startswith("xamp."):
+            return ["xl." + core]
+        if core == "xfb_xrst_m":
+            return ["xl.xfb.xrst.m"]
+        return []
+    return ["xl." + rest]
+
+
+def harness_nodes(text):
+    """The harness's nodesets (text of benches/include/nodeset_op.sp) under the copy's names,
+    as [(node, volts)], each node once (the first value).  Raises on a .nodeset line that
+    does not parse, a value not finite, or no node of the copy."""
+    nodes, seen = [], set()
+    for k, ln in enumerate(text.splitlines(), start=1):
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        m = _NODESET.match(s)
+        if not m:
+            raise MeasureError(f"harness nodesets, line {k}: not '.nodeset v(node)=value': "
+                               f"{s!r}")
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise MeasureError(f"harness nodesets, line {k}: unreadable value "
+                               f"{m.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"harness nodesets, line {k}: value not finite")
+        for name in copy_names(m.group(1)):
+            if name not in seen:
+                seen.add(name)
+                nodes.append((name, value))
+    if not nodes:
+        raise MeasureError("harness nodesets: no node of the loop copy")
+    return nodes
+
+
 def write_seed(folder, loop, source):
     """stability_<loop>_seed.sp: a .nodeset of every node of the operating point that the
-    deck of loop `source` wrote, for the deck of `loop` (the same copy, the same names)."""
+    deck of loop `source` wrote, for the deck of `loop` (the same copy, the same names);
+    for source "harness", of every node of the harness's settled IP that the copy has."""
+    if source == "harness":
+        if not os.path.isfile(HARNESS_SEED):
+            raise MeasureError(f"{os.path.relpath(HARNESS_SEED, ROOT)} missing "
+                               "(make nodeset)")
+        with open(HARNESS_SEED, encoding="utf-8") as fh:
+            nodes = harness_nodes(fh.read())
+        lines = [f"* first guess of benches/stability_{loop}.sp: the harness's settled IP "
+                 "(benches/include/nodeset_op.sp) under the copy's names "
+                 "(measure/stability.py)"]
+        lines += [f".nodeset v({n})={v:.10g}" for n, v in nodes]
+        with open(os.path.join(folder, seed_file(loop)), "w", encoding="utf-8") as fh:
+            fh.write("\n".join(lines) + "\n")
+        return len(nodes)
     path = os.path.join(folder, op_file(source))
     if not os.path.isfile(path):
         raise MeasureError(f"{op_file(source)} missing: the {source} deck wrote no "
@@ -208,6 +302,63 @@ def write_seed(folder, loop, source):
     with open(os.path.join(folder, seed_file(loop)), "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines) + "\n")
     return len(nodes)
+
+
+# The ladder of ways a charge-loop deck finds its operating point, tried in this order; the
+# first rung whose run passes every check is taken (its figures, its operating-point file),
+# so the choice is fixed by the circuit and the corner.  The follower: rung 1, the copy
+# rebuilt by the trim search's `reset` (its .op from the first guesses alone); rung 2, kept
+# as the trials left it (tr_keep_circuit).  The reset-open and reset-closed decks take the
+# follower's trim word ({code}: tr_given, no trials of their own), so that each starts from
+# the operating point of the same copy at the same word: searched again, the reset-open
+# copy came to code 12 at ff_hot where the follower's search had come to 11, and from the
+# follower's point at 11 its .op runs fell back, rebuilt or kept; kept, its .op left vcm
+# 30 mV off its tap at tt (F25).  A rung that fell back, railed or left vcm unsettled is
+# never taken; a run where every rung failed fails.
+RUNGS = {"follow": ["", "set tr_keep_circuit"], "open": ["set tr_given = ( {code} )"],
+         "closed": ["set tr_given = ( {code} )"], "bias": [None]}
+
+
+def rung_file(loop):
+    """The control lines of one rung, included by benches/stability_<loop>.sp."""
+    return f"stability_{loop}_rung.sp"
+
+
+def write_rung(folder, loop, k, lines):
+    text = (f"* rung {k} of measure/stability.py's ladder for benches/stability_{loop}.sp\n"
+            + (f".control\n{lines}\n.endc\n" if lines else ""))
+    with open(os.path.join(folder, rung_file(loop)), "w", encoding="utf-8") as fh:
+        fh.write(text)
+
+
+def run_ladder(folder, loop, deck_rel, names, header, netlist, code=None):
+    """run_loop on each rung of RUNGS[loop] in order, up to the first that passes; its
+    log and operating point are left under the deck's own names, each rung's log as
+    stability_<loop>_rung<k>.log.  `code` is the follower's trim word, for the rungs that
+    take it.  Returns its figures and its rung (1, 2, ...)."""
+    errors = []
+    for k, lines in enumerate(RUNGS[loop], start=1):
+        if lines is not None:
+            if "{code}" in lines:
+                if code is None:
+                    raise MeasureError(f"loop {loop}: no trim word of the follower to take")
+                lines = lines.format(code=code)
+            write_rung(folder, loop, k, lines)
+        # a failed rung's operating point is never a first guess
+        stale = os.path.join(folder, op_file(loop))
+        if os.path.exists(stale):
+            os.remove(stale)
+        try:
+            figs = run_loop(folder, loop, deck_rel, names, header, netlist)
+        except MeasureError as exc:
+            errors.append(f"rung {k}: {exc}")
+            continue
+        finally:
+            log = os.path.join(folder, f"stability_{loop}.log")
+            if os.path.isfile(log):
+                shutil.copyfile(log, os.path.join(folder, f"stability_{loop}_rung{k}.log"))
+        return figs, k
+    raise MeasureError("; ".join(errors))
 
 
 def run_loop(folder, loop, deck_rel, names, header, netlist):
@@ -255,14 +406,20 @@ def compute(argv):
     if not os.path.isdir(folder):
         raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
     for loop, _, _, _ in LOOPS:
-        for stale in (op_file(loop), seed_file(loop)):
+        for stale in (op_file(loop), seed_file(loop), rung_file(loop)):
             if os.path.exists(os.path.join(folder, stale)):
                 os.remove(os.path.join(folder, stale))
     figures = []
+    code = None
     for loop, deck_rel, names, source in LOOPS:
         if source is not None:
             write_seed(folder, loop, source)
-        figures += run_loop(folder, loop, deck_rel, names, header, netlist)
+        figs, k = run_ladder(folder, loop, deck_rel, names, header, netlist, code)
+        if loop == "follow":
+            code = dict(figs)["trim_code_follow"]
+        figures += figs
+        if RUNGS[loop] != [None]:
+            figures.append((f"stab_rung_{loop}", k))
     return figures
 
 

@@ -54,8 +54,22 @@ end
 * the extracted core a cold .op can fail and fall back to ngspice's pseudo-transient, which
 * may leave the master bias off (imon near 0: every trial would then read "under
 * 10 uA"); the trials after it start from a converged circuit.
-op
-foreach tr_step 16 8 4 2 1 0 -1 -2
+* A deck whose copy was trimmed by another deck (the stability bench's reset-open and
+* reset-closed decks take the word of the follower deck, the same copy) sets
+*   set tr_given = ( 12 ... )                  the word of each copy
+* before this include: no trials, the word is set, the circuit rebuilt and checked as below.
+set tr_steps = ( 16 8 4 2 1 0 -1 -2 )
+if $?tr_given
+  if $#tr_given <> $#tr_params
+    echo "error: trim_search: tr_given and tr_params differ in length"
+    quit 1
+  end
+  set tr_codes = ( $tr_given )
+  set tr_steps = ( -2 )
+else
+  op
+end
+foreach tr_step $tr_steps
   * the trial word of each copy, set by its bit sources
   set trk = 0
   set tr_tries = ( )
@@ -132,8 +146,8 @@ end
 * fresh start, with the harness's nodesets, the .op at the chosen word converges
 * (doc/failures.md F29).  Every analysis after this include starts from it.  A deck
 * that sets tr_keep_circuit keeps its circuit as the trials left it: the stability bench's
-* loop copies, whose own .op runs after the search converge that way at every corner and
-* whose check .op on a rebuilt copy fell back (the copies carry no harness nodesets).
+* bias loop (benches/stability_bias.sp).  Its charge-loop copies are rebuilt: kept, the
+* reset-open copy's .op converged with vcm's R_f chain unsettled (F25).
 if $?tr_keep_circuit = 0
   reset
 end

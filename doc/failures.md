@@ -555,6 +555,69 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   ramped by `alter` over 10 us, 80 us with uic, `wrnodev`): 20 us of it took 2.5 minutes
   (ngspice -b on the run's deck at tt), too slow for CI; not landed. Listed in
   signoff/pending.
+- Reproduced (`signoff sim signoff/alfchargepreamp.toml stability --corner tt -j 1` in a
+  copy of the tree under build/ with the fault's patch applied, schematic copies): the
+  follower's trials, check .op and seed .op all fell back, amp_out 0.0228 V, no figure.
+- Attempt 1, harness nodesets on the copy (landed): the follower's first guess is every
+  node of the harness's settled IP (benches/include/nodeset_op.sp, F29) that the copy has,
+  written by measure/stability.py under the copy's names (xdut.xbias.* as xl.xbias.*, the
+  extracted core's labelled nodes xdut.xcore.xamp_d1 as xl.xamp.d1, amp_out on both sides
+  of the cut; the core's unlabelled nodes left out): 206 nodes in place of 20 hand-written
+  ones. By hand on the patched copy (`ngspice -b` on the run's deck, signoff's .spiceinit):
+  at tt the check .op and the seed .op converged by plain Newton, amp_out 0.27988 V (trials
+  at codes away from 16 still fell back); at ff_hot (code 12) both by true gmin stepping,
+  amp_out 0.2796 V. The same deck written by the script at ff_hot fell back in the check and
+  seed .op (amp_out 0.4296 V): which .op runs of the trials converge changes the search's
+  path, and at ff_hot the guesses (tt, code 16) are far from the corner's point (csa_amp's
+  vbt 0.715 V at tt, 1.011 V at ff_hot; the follower's out 0.749 / 0.574 V).
+- Found with attempt 1: the reset-open deck, seeded from the follower and keeping its copy
+  as the trials left it (tr_keep_circuit), converged by plain Newton to a point with vcm's
+  R_f chain unsettled: vcm 0.2499 V on vcmr 0.2800 V, a gradient along the chain, amp_out
+  0.2500 V (inside the 0.20-0.40 V check), 68.04 deg read around it; the reset-closed
+  deck, seeded from it, took it over (patched copy at tt: 0.2499 V, -10.31 deg). Cause: the
+  pseudo-resistors (1e13-1e20 ohm a device) leave vcm to wherever Newton's first steps put
+  it. The same .op with vntol 1e-9 and abstol 1e-15: the same point. The copy rebuilt
+  (`reset` before the .op, or the search's own reset): vcm 0.28003 V on 0.28003 V, amp_out
+  0.27997 V, plain Newton. Fix: each charge-loop deck prints its vcm less vcmr
+  (stab_vcm_off_follow_mv, _open_mv, _closed_mv) and measure/stability.py fails a run where
+  it is over 1 mV (every junction on vcm sits in the p-well at vcmr: at DC no current flows
+  in the chain); the reset-open and reset-closed decks no longer keep their circuit.
+- Found next, unpatched at ff_hot: rebuilt, the reset-open copy's check .op fell back and its
+  .op converged by true gmin stepping, but the .op of its first ac analysis fell back (an
+  ac analysis solves its own operating point); so each charge-loop deck now marks its own
+  .op (open_meas_op, closed_meas_op, as follow_seed_op) and the check .op before the mark,
+  which reads imon only, may fall back, while every .op after it, the ac analyses' too, may
+  not. The same run: the follower's search came to code 11, the reset-open deck's to 12.
+- Attempt 2, a ladder of ways to the operating point (landed in part): measure/stability.py
+  runs a deck again with the next rung when a rung's run fails any check, and takes the
+  first that passes (the rung printed as stab_rung_follow, _open, _closed): rung 1 the copy
+  rebuilt, rung 2 kept as the trials left it. At ff_hot the reset-open deck failed on both
+  (kept: check .op, .op and ac .op as rebuilt); the patched follower failed on both (amp_out
+  0.4296 V both times). Landed for the follower only.
+- Attempt 3, the follower's word for the copies after it (landed): the reset-open and
+  reset-closed decks take the follower's trim word (trim_search.sp's new tr_given: the word
+  set, the copy rebuilt and its imon checked, no trials), so that each starts from the
+  operating point of the same copy at the same word. Unpatched at ff_hot, by hand, seeded
+  from the follower at code 11: every .op of the reset-open deck by plain Newton, amp_out
+  0.27976 V, vcm 0.0000003 mV off vcmr, csa_pm_deg 67.22 deg, 45 s in place of 2.5 min.
+- Tried for the patched follower at ff_hot (code 12 given, by hand, each one run): the harness
+  guesses with every node over 0.9 V moved by vdd - 1.8 V; `.option gmin=1e-10` for the
+  follower alone (its point is only a first guess); its point by a dc sweep of the supply
+  from 1.8 to 1.98 V (continuation). The first two fell back in the check and the seed .op
+  (amp_out 0.4296 V and 0.2701 V, vcm 2.0 mV off vcmr), the third fell back at points of
+  the sweep and ended at amp_out 0.4296 V. Not landed.
+- Runs of the landed state (`signoff sim signoff/alfchargepreamp.toml stability --corner C
+  -j 1`, schematic copies; the patched copy in build/ with the fault's patch), reset-open /
+  reset-closed / bias-loop margin, codes, amp_out of the follower / reset-open /
+  reset-closed copy, every .op after the marks by plain Newton (follower at ss_cold by true
+  gmin stepping), rung 1 throughout: tt 67.84 / 58.00 / 70.47 deg (codes 16, 0.2799 /
+  0.2800 / 0.2799 V, vcm within 0.00002 mV of vcmr), 65 s; ss_cold 68.68 / 61.70 /
+  67.84 deg (codes 20, 0.2800 / 0.2801 / 0.2800 V), 25 s. Patched: tt csa_reset_pm_deg
+  -10.12 deg (csa_pm_deg 67.90), ss_cold 1.79 deg: the fault fails its row with a figure
+  at both. Not run in the landed state: ff_hot (unpatched and patched; by attempt 3 the
+  unpatched reset-open deck converges there, the patched follower's .op fell back in every
+  attempt above) and the crossing ss_hot_phigh. Open: the patched follower at ff_hot;
+  listed in signoff/pending.
 
 ## F26 — Function bench: the staircase crossed vth_hi one step early on the extracted core
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner tt` with the extracted
@@ -643,6 +706,8 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   The stability decks keep their circuit (tr_keep_circuit); the three rows are listed.
   Resolved in F25 (its last item): the reset-open deck is seeded from the operating point
   of the same copy held by 1 ohm.
+  Later (F25): the charge-loop decks no longer keep their circuit; they are rebuilt at the
+  follower's trim word, and a point with vcm off vcmr fails the run.
 
 ## F30 — Function bench at ff_hot: power-up drift over 1 mV
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot` on the
