@@ -213,7 +213,34 @@ def parse_op(text):
 # the harness's first guesses: the whole IP settled after a power-up transient (make nodeset,
 # benches/gen_nodeset.py, doc/failures.md F29), under the top's names (xdut.*)
 HARNESS_SEED = os.path.join(ROOT, "benches", "include", "nodeset_op.sp")
-_NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+_NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\{[^{}]*\}|\S+)\s*$",
+                      re.IGNORECASE)
+# benches/gen_nodeset.py's value picked by the supply: {vdd < X1 ? v1 : vdd < X2 ? v2 : v3},
+# each v a number or a trim bit's expression (b<i>*V1+(1-b<i>)*V0)
+_BY_SUPPLY = re.compile(r"^vdd\s*<\s*(\S+)\s*\?\s*(\S+)\s*:\s*(.+)$")
+_BIT_EXPR = re.compile(r"^\(b\d\*[-+0-9.eE]+\+\(1-b\d\)\*[-+0-9.eE]+\)$")
+
+
+def pick_value(text, vdd):
+    """A nodeset value of benches/include/nodeset_op.sp at supply vdd: a float, or None for
+    a trim bit's expression (the copy's own trim word is not known when its first guesses
+    are written).  Raises ValueError on a value that does not parse."""
+    text = text.strip()
+    if text.startswith("{"):
+        if not text.endswith("}"):
+            raise ValueError(text)
+        expr = text[1:-1].strip()
+        while True:
+            m = _BY_SUPPLY.match(expr)
+            if not m:
+                break
+            if vdd is None:
+                raise ValueError(f"{text}: picked by the supply, and no supply given")
+            expr = m.group(2) if vdd < float(m.group(1)) else m.group(3).strip()
+        text = expr
+    if _BIT_EXPR.match(text):
+        return None
+    return float(text)
 
 
 def copy_names(node):
@@ -244,10 +271,11 @@ def copy_names(node):
     return ["xl." + rest]
 
 
-def harness_nodes(text):
+def harness_nodes(text, vdd=None):
     """The harness's nodesets (text of benches/include/nodeset_op.sp) under the copy's names,
-    as [(node, volts)], each node once (the first value).  Raises on a .nodeset line that
-    does not parse, a value not finite, or no node of the copy."""
+    as [(node, volts)] at supply vdd, each node once (the first value); the trim bits' nodes
+    are left out.  Raises on a .nodeset line that does not parse, a value not finite, or no
+    node of the copy."""
     nodes, seen = [], set()
     for k, ln in enumerate(text.splitlines(), start=1):
         s = ln.strip()
@@ -258,10 +286,12 @@ def harness_nodes(text):
             raise MeasureError(f"harness nodesets, line {k}: not '.nodeset v(node)=value': "
                                f"{s!r}")
         try:
-            value = float(m.group(2))
+            value = pick_value(m.group(2), vdd)
         except ValueError:
             raise MeasureError(f"harness nodesets, line {k}: unreadable value "
                                f"{m.group(2)!r}") from None
+        if value is None:
+            continue
         if not math.isfinite(value):
             raise MeasureError(f"harness nodesets, line {k}: value not finite")
         for name in copy_names(m.group(1)):
@@ -281,8 +311,13 @@ def write_seed(folder, loop, source):
         if not os.path.isfile(HARNESS_SEED):
             raise MeasureError(f"{os.path.relpath(HARNESS_SEED, ROOT)} missing "
                                "(make nodeset)")
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise MeasureError("SIGNOFF_VDD not set or unreadable: the harness's first "
+                               "guesses are picked by the supply") from None
         with open(HARNESS_SEED, encoding="utf-8") as fh:
-            nodes = harness_nodes(fh.read())
+            nodes = harness_nodes(fh.read(), vdd)
         lines = [f"* first guess of benches/stability_{loop}.sp: the harness's settled IP "
                  "(benches/include/nodeset_op.sp) under the copy's names "
                  "(measure/stability.py)"]

@@ -135,7 +135,7 @@ def _run(tmp_path, ngspice_body):
     run_dir = tmp_path / "run"
     run_dir.mkdir()
     env = dict(os.environ, SIGNOFF_DIR=str(run_dir), SIGNOFF_HEADER=str(hdr),
-               SIGNOFF_NETLIST=str(net),
+               SIGNOFF_NETLIST=str(net), SIGNOFF_VDD="1.8",
                PATH=_fake_ngspice(tmp_path, ngspice_body) + os.pathsep + os.environ["PATH"])
     return subprocess.run([sys.executable, os.path.join(MEASURE, "stability.py")],
                           capture_output=True, text=True, env=env, timeout=60)
@@ -281,7 +281,31 @@ def test_bad_harness_nodes_fail(bad, why):
         stability.harness_nodes(bad)
 
 
+BY_SUPPLY = """\
+* each value: vdd under 1.71 V / vdd under 1.89 V / above
+.nodeset v(xdut.xcore.xamp_vbt)={vdd < 1.71 ? 0.4114 : vdd < 1.89 ? 0.7154 : 1.0082}
+.nodeset v(xdut.xbias.xvalid.td2)={vdd < 1.71 ? (b2*0.0000+(1-b2)*1.6200) : vdd < 1.89 ? (b2*0.0000+(1-b2)*1.8000) : (b2*0.0000+(1-b2)*1.9800)}
+.nodeset v(in)={vdd < 1.71 ? 0.2802 : vdd < 1.89 ? 0.2798 : 0.2793}
+"""
+
+
+@pytest.mark.parametrize("vdd, vbt, vin", [(1.62, 0.4114, 0.2802), (1.8, 0.7154, 0.2798),
+                                           (1.98, 1.0082, 0.2793)])
+def test_harness_nodes_picked_by_supply(vdd, vbt, vin):
+    got = dict(stability.harness_nodes(BY_SUPPLY, vdd))
+    # the corner's own values, not a neighbour's; the trim bit's node left out
+    assert got == {"xl.xamp.vbt": vbt, "in": vin}
+
+
+def test_harness_nodes_by_supply_need_the_supply():
+    with pytest.raises(mlib.MeasureError, match="unreadable"):
+        stability.harness_nodes(BY_SUPPLY)
+    with pytest.raises(mlib.MeasureError, match="unreadable"):
+        stability.harness_nodes(BY_SUPPLY.replace("? 0.7154 :", "? 0.7x54 :"), 1.8)
+
+
 def test_follower_seed_from_the_harness(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(stability, "HARNESS_SEED", str(tmp_path / "none.sp"))
     with pytest.raises(mlib.MeasureError, match="make nodeset"):
         stability.write_seed(str(tmp_path), "follow", "harness")
@@ -297,7 +321,7 @@ def test_follower_seed_from_the_harness(tmp_path, monkeypatch):
 def test_the_committed_harness_seed_reaches_the_copy():
     """The generated benches/include/nodeset_op.sp gives the copy its charge loop, vcm and
     csa_amp's filtered tail bias."""
-    got = dict(stability.harness_nodes(open(stability.HARNESS_SEED).read()))
+    got = dict(stability.harness_nodes(open(stability.HARNESS_SEED).read(), 1.8))
     for n in ("in", "a", "x", "xl.vcm", "xl.xbias.xcore.vcmr", "xl.xamp.vbtf",
               "xl.xamp.tail"):
         assert n in got, n
