@@ -8,7 +8,7 @@
 *          (I_ref = vref/R_ref = 10 uA nominal) into the load's nfet diode (0.4-0.8 V),
 *          imon into 0.9 V.
 *   byp    high while the bias is not yet valid (supply under 3*vref, fb more than
-*          ~5 % under vref, or a trim write) and ~5 us after: closes the vcm bypass
+*          ~5 % under vref, or a trim write) and 4-8 us after: closes the vcm bypass
 *          here and the tail and follower filter bypasses (csa_core, source_follower).
 *   vcm    0.28 V = vref*14/25, a tap on R_ref, RC filtered (R_f 5-15 GOhm, C_f 20 pF:
 *          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
@@ -287,11 +287,17 @@ XMwf4b wf4 td4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 XMwu tw_b vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; pseudo-nmos pull-up, ~2 uA: the series pairs (~100 uA) win
 XMntw tw tw_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; tw high during a trim write
 XMptw tw tw_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-* timer: a unit copy of the pass device (I_ref/32 = 0.31 uA) charges Ct (MIM 29 x 29 um,
-* 1.7 pF) to the first inverter's threshold (~vdd/2) in ~5 us; three clears, one per
-* condition; three inverters make a clean edge: byp high until tm crosses.
+* timer: a unit copy of the pass device (I_ref/32 = 0.31 uA) charges Ct (MIM 36 x 36 um,
+* 2.62 pF) to the first inverter's threshold (~vdd/2); three clears, one per condition;
+* three inverters make a clean edge: byp high until tm crosses. Its length is set by the
+* master current's settle after a 5 us ramp: imon within 0.1 % and csa_amp's vbt within
+* 0.2 mV come 3.0-5.0 us after the timer starts (tt, ss_cold, ff_hot, ss/-40C/passives
+* low, ss/85C/passives high); with 1.7 pF byp fell 0.1-0.4 us before that at each. The
+* timer follows R_ref and the MIM corner: 4.0 us at ss/-40C/passives low (I_ref high, MIM
+* low) to 7.5 us at ss/85C/passives high, where byp falls 0.5 us after a reset released
+* 10 us after the supply is up (open: doc/failures.md F30).
 XMtm tm vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; timer current, one unit
-XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 ; 1.7 pF
+XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 ; 2.62 pF: 1.54x the 1.7 pF, which opened the bypasses with imon 0.3 % and vbt 0.4 mV short of final (F30)
 XMcs tm xs vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: supply out of range
 XMcr tm xr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: master current not regulated
 XMcw tm tw vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: trim write (empties Ct in ~20 ns of the 0.15-0.3 us pulse)

@@ -712,6 +712,54 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   0.742 mV at ff_hot (0.842 with 1.7 pF). Not landed: the timer is master_bias's, and
   the startup, powerup and trim-write rows, the 1.62 V slow corners (MIM high) and the
   release 10 us after the supply are to be checked with it first.
+- Timer sized at its cause (ip/master_bias.spice, XCt 29 x 29 um -> 36 x 36 um MIM,
+  1.7 -> 2.62 pF, 1.54x). Runs: hand copies of the decks that `signoff sim ... --corner X
+  -j 1` writes (cells and bench inline; the ngspice and .spiceinit of signoff), with the 15
+  `.nodeset` lines of benches/include/nodeset_op.sp dropped that name extracted nets of the
+  core before the tail-filter bypass was drawn (x13.x0.rb, net_139_28_121_13, ...): on this
+  tree ngspice stops on the first of them (".nodeset syntax error") and `signoff sim` gives
+  no figure for any deck on the extracted core until `make nodeset` is run again.
+  1. Study (startup deck at 1.7 pF with a 5 us ramp, uic, imon, tm, vbt saved; tt,
+     ss_cold, ff_hot, ss_cold_plow, ss_hot_phigh): imon within 0.1 % and vbt within
+     0.2 mV of their final values 3.0 us (ss_cold_plow) to 5.0 us (ss_hot_phigh) after the
+     timer starts; the timer ran 2.58 / 3.89 / 3.34 / 4.31 / 4.85 us (ss_cold_plow, tt,
+     ff_hot, ss_cold, ss_hot_phigh): at every corner byp fell 0.1-0.4 us before the settle
+     (imon 0.32 % low, vbt 0.37 mV high at byp at ss_cold_plow). The timer's length follows
+     R_ref (its current is I_ref/32) and the MIM corner (Ct), 1.88x from ss_cold_plow to
+     ss_hot_phigh; the settle it waits for spreads 1.67x in the same order (wall 69-73 s
+     each).
+  2. Ct 2.62 pF, function bench (extracted core, trimmed; wall 90-104 s each): drift
+     0.128 mV at tt, -0.120 at ss_cold, 0.743 at ff_hot, 0.440 at ss_cold_plow, 0.782 at
+     ff_hot_lowv, 0.127 at ss_hot_phigh (limit 1 mV), 0 errors at each. byp falls at
+     12.24 us at tt and 10.52 us at ff_hot (2.76 and 4.48 us before the release at 15 us);
+     vbt moves under 0.005 mV after it, vbtf within 0.012 mV of vbt at 14.9 us. But at
+     ss_hot_phigh byp falls at 15.51 us, 0.51 us after rst_n is released (inside the
+     release's reset pulse, before the drift window: no error, yet no margin). startup
+     (10 us ramp, uic): startup_us 0 / 1.10 us at tt / ss_cold (limit 20), byp_open_us
+     6.01 / 7.62 us (3.94 at tt with 1.7 pF).
+  3. Same hand copies at 2.62 pF, the other rows: startup at ff_hot startup_us 0 (limit
+     20), byp_open_us 4.43, vcm_hold_mv -0.013 (wall 77 / 87 / 111 s at tt / ss_cold /
+     ff_hot). powerup, CI case (10 us ramp, 50 us off, 10 us ramp, one-LSB write), tt /
+     ss_cold: tail 0.0062 / 0.0076 % (limit 1), follower 0.058 / 0.063 % (1), vcm 0.033 /
+     0.025 mV (1), amp_out 0.2798-0.2799 / 0.2800 V (0.22-0.78), byp_close_us 0.028 /
+     0.045 (limit 1), bypass open 15.57 / 16.60 us after the last ramp starts and again
+     6.25 / 6.92 us after the write (wall 113 / 118 s). At ff_hot the trim search's .op
+     read imon 67.3 % off at the word it chose (31) and the run gave no figure; the same
+     copy with Ct back at 1.7 pF fails the same way (code 31, 67.3 %): an operating point
+     of the search (the deck's `DC {vdd} PWL(...)` supply of F27, with the stale first
+     guesses dropped), not the timer; not traced further.
+     trim at tt (`signoff sim signoff/alfchargepreamp.toml trim --corner tt`, schematic
+     of master_bias, 308 s): 1.013 % (limit 5), with mismatch 0.516-1.927 % (5),
+     untrimmed 0.942 %; a DC bench, Ct does not enter it. `make powerup` (the slow
+     ramps of F23) not run.
+  Open: in the function bench the timer starts near 7.0 us at ss_cold_plow (byp 9.6 us
+  with 1.7 pF, above) and near 8.0 us at ss_hot_phigh (15.51 us less 7.47 us), so byp
+  1 us before the release at ss_hot_phigh allows at most 1.23x, and byp 0.5 us past the
+  settle at ss_cold_plow (imon final near 10.0 us) needs at least 1.36x: no single Ct
+  meets both ends with margin (estimates from these runs; the function bench's byp at
+  ss_cold_plow with 2.62 pF was not saved). Next: a timer whose length does not follow
+  R_ref and the MIM corner (Ct as a MOS capacitor, or a current that tracks Ct), or a
+  tighter start condition, then rerun ss_hot_phigh and ss_cold_plow.
 
 ## F31 — Reset pedestal at ff_hot from the level past vth_hi (open)
 - Seen: `signoff sim signoff/alfchargepreamp.toml reset --corner ff_hot` (extracted core,
