@@ -756,8 +756,9 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   with 1.7 pF, above) and near 8.0 us at ss_hot_phigh (15.51 us less 7.47 us), so byp
   1 us before the release at ss_hot_phigh allows at most 1.23x, and byp 0.5 us past the
   settle at ss_cold_plow (imon final near 10.0 us) needs at least 1.36x: no single Ct
-  meets both ends with margin (estimates from these runs; the function bench's byp at
-  ss_cold_plow with 2.62 pF was not saved). Next: a timer whose length does not follow
+  meets both ends with margin. With 2.62 pF (the same hand copy, byp, vbt, vbtf and imon
+  also written out; drift again 0.440 mV) byp falls at 10.98 us at ss_cold_plow, 4.02 us
+  before the release, imon 0.014 % from final there and vbt moving 0.015 mV after it. Next: a timer whose length does not follow
   R_ref and the MIM corner (Ct as a MOS capacitor, or a current that tracks Ct), or a
   tighter start condition, then rerun ss_hot_phigh and ss_cold_plow.
 
