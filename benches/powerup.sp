@@ -54,9 +54,17 @@ powerup -- the filter bypasses after a supply ramp, a power-off and a trim write
 .include $ROOT/benches/include/harness.sp
 * first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
 .include $ROOT/benches/include/nodeset_op.sp
-* DC {vdd} serves the trim search's .op runs; the transient follows the waveform above
-Vdd vdd 0 DC {vdd} PWL(0 0 {tr} {vdd} {ta} {vdd} {ta+1u} {voff} {ta+1u+toffx} {voff}
-+ {ta+1u+toffx+tr} {vdd})
+* A plain DC supply for the trim search's .op runs; the waveform is put on it by `alter`
+* just before the transient (as in benches/startup.sp).  Written as `DC {vdd} PWL(...)`,
+* every trial .op at ff_hot fell back to ngspice's pseudo-transient, which follows the
+* waveform from 0 V, and the search's check read imon 15.5 % off (doc/failures.md F27, F32).
+Vdd vdd 0 {vdd}
+.csparam pw_t1={tr}
+.csparam pw_t2={ta}
+.csparam pw_t3={ta+1u}
+.csparam pw_v3={voff}
+.csparam pw_t4={ta+1u+toffx}
+.csparam pw_t5={ta+1u+toffx+tr}
 Ecal calsrc 0 vdd 0 {0.9/vdd}
 Erst rstsrc 0 vdd 0 1
 * trim write: a current into t0 through the harness's 1 kohm (Rt0, from t0s = b0*vdd)
@@ -91,6 +99,9 @@ XRsr ds gsr ssr vdd sky130_fd_pr__pfet_01v8 W=1000 L=0.5 nf=100 ad=145 as=145 pd
 + i(vtf) i(vtr) i(vsf) i(vsr) i(vimon)
 .control
 set num_threads=1
+* the supply's waveform: 0 to {vdd} in tr, a power-off from ta+1u (toff > 0), a ramp back
+let vsup = v(vdd)
+alter @vdd[pwl] = [ 0 0 $&pw_t1 $&vsup $&pw_t2 $&vsup $&pw_t3 $&pw_v3 $&pw_t4 $&pw_v3 $&pw_t5 $&vsup ]
 tran 10n $&tend 0 $&tmax uic
 let vhalf = 0.5*vecmax(v(vdd))
 let tail_err = abs(i(vtf)/i(vtr) - 1)
