@@ -947,3 +947,10 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   (benches/dcplan.sp runs on the schematic core), it no longer carries schematic aliases,
   the dump deck itself takes no nodesets, and after any change of the circuit or layout
   `make nodeset` must run again before the benches.
+- The powerup bench's supply was written `DC {vdd} PWL(...)`: with the per-corner guesses
+  every trial .op of its trim search at ff_hot fell back to the pseudo-transient, which
+  runs the waveform from 0 V, and the search's check stopped the run (imon 15.5 % off;
+  `signoff sim signoff/alfchargepreamp.toml powerup --corner ff_hot`).  As in the startup
+  bench (F27) the supply is now a plain DC source for the search and its waveform is put
+  on by `alter @vdd[pwl]` before the transient: trim code 12, tail 0.0091 %, follower
+  0.059 %, vcm 0.026 mV at ff_hot (the same command, 207 s).
