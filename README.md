@@ -63,60 +63,59 @@ the harness starts from the IP's settled power-up state at its own corner, picke
 supply (`make nodeset`, F29, F32), and after a change of the circuit or layout `make
 nodeset` must run again before the benches (the file names the extracted core's nodes).
 
-The table below is the CI run of commit 65604a6 (`.ci/run` on a fresh clone, 2026-12-23,
-8 cores: 25 min 27 s in all; the CI run of commit 058d626 printed the same table, line for
-line, in 23 min 22 s; the layout built by Magic in 5.1 s, extraction and finger
-merge 10.5 s; in `signoff run signoff/csa_core.toml` DRC 16 s, LVS 10 s, capacitance
-extraction 10 s), written by doc/results_table.py from the two configurations' reports.
+The table below is the CI run of commit 42f005b (`.ci/run` on a fresh clone, 2026-12-23,
+8 cores: 14 min 51 s in all; the layout built by Magic in 4.3 s, extraction and finger
+merge 7.9 s; in `signoff run signoff/csa_core.toml` DRC 13 s, LVS 8 s, capacitance
+extraction 8 s), written by doc/results_table.py from the two configurations' reports.
 In the models configuration csa_core is the extracted layout in every bench (enc and
 rise_time included) and the other blocks are schematics; the three loop margins are read
 on schematic loop copies (benches/include/stability_loop.sp) and `csa_step_stability` on
 the extracted core. Each ENC figure is an estimate from .noise. Verdicts: alfchargepreamp
 SIGNOFF OPEN (each miss is in `signoff/pending` with its figure and reason), csa_core
-SIGNOFF PASS. Stretch rows, from the same run: enc_stretch 41.9985 e rms at tt (stretch
-40, missed); bias_untrimmed (the error before trim, code 16) 0.942 % at tt, -10.511 to
-15.511 % over the corners.
+SIGNOFF PASS; the planted faults are caught in both. Stretch rows, from the same run:
+enc_stretch 42.0062 e rms at tt (stretch 40, missed); bias_untrimmed (the error before
+trim, code 16) 0.942 % at tt, -10.511 to 15.511 % over the corners.
 
 | configuration | row | status | figure (signoff's line) |
 |---|---|---|---|
-| alfchargepreamp | enc | pass | 46.477 e rms (at most 80) at ff_hot; 3 values from 38.204 to 46.477 |
-| alfchargepreamp | charge_gain | pass | 15.354 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.354 to 19.61 |
-| alfchargepreamp | charge_gain_mismatch | pass | 17.2217 mV/fC (at least 15, at most 20) at tt sample 10; 10 values from 17.222 to 17.3 |
-| alfchargepreamp | inl | pass | 0.158784 % (at most 1) at ff_hot; 3 values from 0.069586 to 0.15878 |
-| alfchargepreamp | output_swing | pass | 0.493241 V (at least 0.4) at ss_cold; 3 values from 0.49324 to 0.59545 |
-| alfchargepreamp | rise_time | pass | 44.5458 ns (at most 100) at ss_cold; 3 values from 43.442 to 44.546 |
-| alfchargepreamp | reset_settle | pass | 0.00890231 us (at most 2) at ss_cold; 3 values from 0 to 0.0089023 |
-| alfchargepreamp | reset_pedestal | pass | 6.06395 mV (at most 20) at ss_cold; 3 values from 0.44297 to 6.064 |
-| alfchargepreamp | reset_pedestal_mismatch | error | 1 of 10 runs gave no value: at tt sample 10, the post of bench reset exited with 1: error: amp_out before the second reset is -49.48 mV from vth_hi: not just past it (0 to 50 mV); see build/signoff/alfchargepreamp/spec/reset/tt_sample_10/post.log |
+| alfchargepreamp | enc | pass | 46.4324 e rms (at most 80) at ff_hot; 3 values from 38.206 to 46.432 |
+| alfchargepreamp | charge_gain | pass | 15.3794 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.379 to 19.616 |
+| alfchargepreamp | charge_gain_mismatch | pass | 17.269 mV/fC (at least 15, at most 20) at tt sample 1; 10 values from 17.269 to 17.341 |
+| alfchargepreamp | inl | pass | 0.158714 % (at most 1) at ff_hot; 3 values from 0.069747 to 0.15871 |
+| alfchargepreamp | output_swing | pass | 0.494048 V (at least 0.4) at ss_cold; 3 values from 0.49405 to 0.59563 |
+| alfchargepreamp | rise_time | pass | 44.5543 ns (at most 100) at ss_cold; 3 values from 43.461 to 44.554 |
+| alfchargepreamp | reset_settle | pass | 0.0241692 us (at most 2) at ff_hot; 3 values from 0.0083908 to 0.024169 |
+| alfchargepreamp | reset_pedestal | pass | 13.8978 mV (at most 20) at ff_hot; 3 values from 5.4851 to 13.898 |
+| alfchargepreamp | reset_pedestal_mismatch | pass | 11.1162 mV (at most 20) at tt sample 3; 10 values from 7.1688 to 11.116 |
 | alfchargepreamp | bias_trim | pass | 1.716 % (at most 5) at ff_hot; 3 values from 0.369 to 1.716 |
 | alfchargepreamp | bias_trim_mismatch | pass | 2.373 % (at most 5) at ss_cold sample 2; 30 values from 0.516 to 2.373 |
-| alfchargepreamp | power | pass | 5.19629 mW (at most 8) at tt |
+| alfchargepreamp | power | pass | 5.19616 mW (at most 8) at tt |
 | alfchargepreamp | function_typical | pass | 0 errors (at most 0) at tt |
-| alfchargepreamp | function | fail | 1 errors (at most 0) at ff_hot; 3 values from 0 to 1, 1 outside |
-| alfchargepreamp | csa_stability | pass | 67.1399 deg (at least 45) at ff_hot; 3 values from 67.14 to 68.68 |
-| alfchargepreamp | csa_reset_stability | pass | 53.2395 deg (at least 45) at ff_hot; 3 values from 53.239 to 61.697 |
+| alfchargepreamp | function | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
+| alfchargepreamp | csa_stability | pass | 67.1374 deg (at least 45) at ff_hot; 3 values from 67.137 to 68.68 |
+| alfchargepreamp | csa_reset_stability | pass | 53.1828 deg (at least 45) at ff_hot; 3 values from 53.183 to 61.697 |
 | alfchargepreamp | bias_stability | pass | 67.8408 deg (at least 45) at ss_cold; 3 values from 67.841 to 72.151 |
-| alfchargepreamp | startup | pass | 0.083429 us (at most 20) at ss_cold; 3 values from 0 to 0.083429 |
+| alfchargepreamp | startup | pass | 1.10149 us (at most 20) at ss_cold; 3 values from 0 to 1.1015 |
 | alfchargepreamp | model_agreement | fail | there is no [[bench]] named model yet |
 | alfchargepreamp | logic_bench | fail | there is no [[bench]] named logic yet |
 | alfchargepreamp | logic_reset | fail | there is no [[bench]] named logic yet |
 | alfchargepreamp | flow_setup | fail | there is no [[bench]] named flow yet |
 | alfchargepreamp | flow_hold | fail | there is no [[bench]] named flow yet |
 | alfchargepreamp | flow_route | fail | there is no [[bench]] named flow yet |
-| alfchargepreamp | fullscale_kept | pass | 10.4483 mV (at least 0) at ff_hot; 3 values from 10.448 to 136.1 |
+| alfchargepreamp | fullscale_kept | pass | 10.6993 mV (at least 0) at ff_hot; 3 values from 10.699 to 136.22 |
 | alfchargepreamp | cmp_above_kept | pass | 12.1596 mV (at least -14, at most 20) at ss_cold sample 6; 30 values from 1.0481 to 12.16 |
 | alfchargepreamp | cmp_below_release | pass | 9.31074 mV (at most 10) at ss_cold sample 10; 30 values from 0.10852 to 9.3107 |
 | alfchargepreamp | cmp_below_catch | pass | -10.9806 mV (at least -20) at ss_cold sample 5; 30 values from -10.981 to 1.3614 |
 | alfchargepreamp | cmp_hi_hysteresis | pass | 6.00514 mV (at least 1, at most 30) at ff_hot sample 7; 30 values from 6.0051 to 17.741 |
 | alfchargepreamp | cmp_lo_hysteresis | pass | 5.73456 mV (at least 1, at most 30) at ss_cold sample 9; 30 values from 5.7346 to 11.089 |
-| alfchargepreamp | csa_step_stability | pass | 68.4761 deg (at least 45) at ff_hot; 3 values from 68.476 to 72.619 |
-| alfchargepreamp | powerup_vcm | pass | 0.0779815 mV (at most 1) at tt; 3 values from 0.026007 to 0.077981 |
-| alfchargepreamp | powerup_tail | pass | 0.206224 % (at most 1) at ff_hot; 3 values from 0.17006 to 0.20622 |
-| alfchargepreamp | powerup_follower | pass | 0.0676775 % (at most 1) at ss_cold; 3 values from 0.060369 to 0.067678 |
-| alfchargepreamp | powerup_amp_out_low | pass | 0.279482 V (at least 0.22) at ff_hot; 3 values from 0.27948 to 0.27999 |
-| alfchargepreamp | powerup_amp_out_high | pass | 0.28003 V (at most 0.78) at ss_cold; 3 values from 0.27951 to 0.28003 |
-| alfchargepreamp | powerup_trim_close | pass | 0.0331 us (at most 1) at ss_cold; 3 values from 0.0165 to 0.0331 |
-| csa_core | core_enc | pass | 45.981 e rms (at most 80) at ff_hot; 3 values from 38.298 to 45.981 |
+| alfchargepreamp | csa_step_stability | pass | 68.4854 deg (at least 45) at ff_hot; 3 values from 68.485 to 72.642 |
+| alfchargepreamp | powerup_vcm | pass | 0.025704 mV (at most 1) at ff_hot; 3 values from 0.022687 to 0.025704 |
+| alfchargepreamp | powerup_tail | pass | 0.00930714 % (at most 1) at ss_cold; 3 values from 0.0061622 to 0.0093071 |
+| alfchargepreamp | powerup_follower | pass | 0.0641051 % (at most 1) at ss_cold; 3 values from 0.057624 to 0.064105 |
+| alfchargepreamp | powerup_amp_out_low | pass | 0.279466 V (at least 0.22) at ff_hot; 3 values from 0.27947 to 0.28001 |
+| alfchargepreamp | powerup_amp_out_high | pass | 0.280019 V (at most 0.78) at ss_cold; 3 values from 0.2795 to 0.28002 |
+| alfchargepreamp | powerup_trim_close | pass | 0.0421 us (at most 1) at ss_cold; 3 values from 0.0208 to 0.0421 |
+| csa_core | core_enc | pass | 45.9839 e rms (at most 80) at ff_hot; 3 values from 38.301 to 45.984 |
 
 csa_core: 352.7 x 244.4 um (86 137 um2 in the report), DRC 0 in KLayout's and Magic's
 decks, LVS match; its layout fault (`pair_drain_on_other_side`) is caught. The model, the
