@@ -151,14 +151,11 @@ def write(runs, out):
              "* reset closed, extracted core): first guesses for the whole IP's .op, included after the",
              "* harness by every deck on the extracted core (doc/failures.md F29, F32).  Do not edit; rerun",
              "* `make nodeset` after a change of the circuit.  The points:"]
+    vals = [values(nodes, f) for nodes, f in runs]   # each needs its run's trim_code
     for _, f in runs:
-        code = f.get("trim_code")
-        lines.append(f"*   vdd {f['vdd']:g} V, code {code:g}: amp_out {f['dump_amp_out_v']:.5f} V, "
-                     f"vcm {f['dump_vcm_v']:.5f} V, imon {f['dump_imon_ua']:.4f} uA"
-                     if code is not None else
-                     f"*   vdd {f['vdd']:g} V: amp_out {f['dump_amp_out_v']:.5f} V, "
-                     f"vcm {f['dump_vcm_v']:.5f} V, imon {f['dump_imon_ua']:.4f} uA")
-    vals = [values(nodes, f) for nodes, f in runs]
+        lines.append(f"*   vdd {f['vdd']:g} V, code {f['trim_code']:g}: amp_out "
+                     f"{f['dump_amp_out_v']:.5f} V, vcm {f['dump_vcm_v']:.5f} V, "
+                     f"imon {f['dump_imon_ua']:.4f} uA")
     if len(runs) == 1:
         for name, _ in runs[0][0]:
             v = vals[0][name]

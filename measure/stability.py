@@ -247,8 +247,8 @@ def copy_names(node):
     """The loop copy's names (benches/include/stability_loop.sp, instance Xl, cut at amp_out
     into a and x) of a node of the harness's IP, or [] for one the copy lacks: the
     extracted core's unlabelled nodes (xdut.xcore.x124...).  The core's labelled nodes are
-    csa_amp's and the reset switch's: xdut.xcore.xamp_d1 is xl.xamp.d1 (and gen_nodeset's
-    schematic aliases xdut.xcore.xamp.vbt are xl.xamp.vbt)."""
+    csa_amp's and the reset switch's: xdut.xcore.xamp_d1 is xl.xamp.d1 (a schematic core's
+    dotted name, xdut.xcore.xamp.vbt, is xl.xamp.vbt)."""
     node = node.lower()
     if node == "in":
         return ["in"]
