@@ -43,8 +43,11 @@ dcplan: operating points of the whole IP, DC plan check (design review DR4, DR5)
 * DC plan, and records its output in doc/dcplan_ss_cold.txt.  Two operating points:
 * Both at the code that the trim procedure picks (benches/include/trim_search.sp):
 *   base: reset closed, amp_out at vcm (the baseline);
-*   full: reset closed and 0.44 uA drawn out of `in`, so amp_out = vcm + 0.44 uA x R_s
-*         (1 Mohm), about 0.72 V, the full-scale output of the DC plan.
+*   full: reset closed and a current drawn out of `in` that puts amp_out 0.44 V over the
+*         baseline (about 0.72 V), the full-scale output of the DC plan.  amp_out moves by
+*         I x R_s (1 Mohm of res_high_po), which follows the resistor corner, so a trial
+*         .op at 0.44 uA measures R_s and the current is scaled to it (a fixed 0.44 uA
+*         put amp_out at 1.06 V where res_high_po is high, past the plan).
 * Printed: amp_out and out; V_SG of each input pair and of the follower (dc_*_vsg_*);
 * V_DS - V_DSAT of each device in the signal stack (dc_*_margin_*, > 0: saturated).
 .param code=16
@@ -57,6 +60,18 @@ Ifs in 0 0
 .include $ROOT/benches/include/trim_search.sp
 .control
 set num_threads=1
+op
+"""
+
+
+FULL = """\
+set vbase = "$&v(amp_out)"
+alter ifs dc=0.44u
+op
+let ifull = 0.44u * 0.44 / (v(amp_out) - $vbase)
+set ifull = "$&ifull"
+echo "dc_full_current_a = $ifull"
+alter ifs dc=$ifull
 op
 """
 
@@ -77,5 +92,5 @@ def block(tag):
 
 
 if __name__ == "__main__":
-    print(HEAD + block("base") + "alter ifs dc=0.44u\nop\n" + block("full") + ".endc\n.end",
+    print(HEAD + block("base") + FULL + block("full") + ".endc\n.end",
           end="\n")

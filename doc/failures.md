@@ -954,3 +954,16 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   bench (F27) the supply is now a plain DC source for the search and its waveform is put
   on by `alter @vdd[pwl]` before the transient: trim code 12, tail 0.0091 %, follower
   0.059 %, vcm 0.026 mV at ff_hot (the same command, 207 s).
+
+## F33 — DC plan's full-scale point past the plan where res_high_po is high
+- Seen: `make crossings` of 4ca6271 (dcplan, schematic): at ss, 1.62 V, 85 C, passives
+  high the sinks csa_sink_s1/s2 (-0.047/-0.049 V) and the follower's source (-0.075 V) in
+  triode at full scale, with amp_out at 1.060 V.
+- Cause: the bench, not the circuit: its full-scale point drew a fixed 0.44 uA out of `in`,
+  so amp_out = vcm + 0.44 uA x R_s, and R_s (1 Mohm of res_high_po) is high there; the
+  plan's full scale is vcm + 0.44 V, about 0.72 V.
+- Fix: benches/gen_dcplan.py takes a trial .op at 0.44 uA, scales the current to put
+  amp_out 0.44 V over the baseline, and prints it (dc_full_current_a). `signoff sim
+  crossings/crossings.toml dcplan --corner ss_hot_phigh --schematic`: 0.387 uA, amp_out
+  0.7199 V, every device saturated at full scale (sinks +0.075/+0.078 V, follower source
+  +0.32 V); at the baseline the pc1 cascode keeps +0.103 V there.
