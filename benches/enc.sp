@@ -57,6 +57,17 @@ set wr_vecnames
 * baseline: the reset closed
 op
 set base = "$&v(amp_out)"
+* every operating point from here on (the .op below and the ones that .noise and .ac
+* solve for themselves: those of the figure) must be Newton's, gmin or source stepping
+* included: measure/enc.py fails the run if the log shows ngspice's pseudo-transient
+* fallback after this mark.  That fallback runs 10 us, and the hold's time constant
+* (10 GOhm x Cf) is 0.45-0.6 ms, so its point is a moment of a transient, not the DC
+* state: at ff, 1.98 V, 85 C, passives high it left amp_out at 0.88 V with Cf discharging
+* through the hold (doc/failures.md F36).  Before the mark the trim search's .op runs read
+* imon only, and the baseline above is the reference of the 50 mV check: with the reset
+* closed the loop settles through R_s in 50 ns, and at ff, 1.98 V, -40 C, passives low its
+* fallback point (0.279755 V) was 0.07 mV from the reset-open point found by gmin stepping.
+echo "enc_meas_op"
 * the noise point: the reset open, held by Rhold
 alter vrst dc = 0
 op

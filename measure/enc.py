@@ -7,8 +7,14 @@ Inputs in $SIGNOFF_DIR (written by benches/enc.sp):
   transfer.txt  wrdata: frequency, complex transimpedance input current -> output [V/A]
   checks.txt    amp_out_baseline (reset closed), amp_out_op (reset open) [V],
                 diode_current [A, ngspice anode-to-cathode: -10 pA when reverse-biased]
+  run.log       the deck's ngspice log (signoff's), with the mark enc_meas_op after the
+                baseline .op and before the operating points of the figure
 No figure is printed (DR2) when the baseline is at a rail, the open-reset op is more
-than 50 mV from it, or the diode current is not -10 pA within 1 %.
+than 50 mV from it, or the diode current is not -10 pA within 1 %; nor when any operating
+point after the mark (the reset-open .op, and those that .noise and .ac solve for
+themselves) was found only by ngspice's pseudo-transient fallback: it runs 10 us against
+the hold's 0.45-0.6 ms, so its point is a moment of a transient, not the DC state
+(doc/failures.md F36).
 
 ENC = sqrt( int S_out(f)^2 |H(f)|^2 df ) / peak(q Z H)  [e rms]
 with H(s) = s tau / (1 + s tau)^2 and the peak taken from the inverse transform
@@ -161,6 +167,25 @@ def check_operating_point(checks):
             f"{-DIODE_CURRENT:.3g} A (reverse) within {DIODE_TOL:.0%}")
 
 
+OP_MARK = "enc_meas_op"            # echoed by benches/enc.sp before its reset-open .op
+FALLBACK = "Transient op"          # ngspice: "Note: Transient op started" / "... finished"
+
+
+def check_no_fallback(log):
+    """Every operating point after the deck's mark was Newton's: the text of run.log must
+    hold the mark once, on a line of its own, and no pseudo-transient note after it."""
+    lines = log.splitlines()
+    marks = [i for i, ln in enumerate(lines) if ln.strip() == OP_MARK]
+    if len(marks) != 1:
+        raise MeasureError(f"run.log: {len(marks)} lines {OP_MARK!r}, not one: cannot tell "
+                           "which operating points the figure uses")
+    after = [ln.strip() for ln in lines[marks[0] + 1:] if FALLBACK in ln]
+    if after:
+        raise MeasureError("an operating point of the figure (after the mark "
+                           f"{OP_MARK}) was found only by ngspice's pseudo-transient fallback "
+                           f"({after[0]!r}): not a DC state")
+
+
 NOISE_PREFIXES = ("onoise.", "onoise_")   # ngspice: "onoise.m.x1.m0" for a MOS, "onoise_r1"
 
 
@@ -284,6 +309,11 @@ def compute(argv, folder=None):
     checks = read_keyvals(in_dir("checks.txt", folder),
                           ("amp_out_op", "amp_out_baseline", "diode_current"))
     check_operating_point(checks)
+    lpath = in_dir("run.log", folder)
+    if not os.path.isfile(lpath):
+        raise MeasureError(f"{lpath}: missing")
+    with open(lpath, encoding="utf-8", errors="replace") as fh:
+        check_no_fallback(fh.read())
     npath, tpath = in_dir("noise.txt", folder), in_dir("transfer.txt", folder)
     noise = read_wrdata(npath)
     require(noise, ["frequency", "onoise_spectrum"], npath)

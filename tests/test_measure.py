@@ -147,6 +147,18 @@ def enc_case(folder, onoise, z, devices=None, **checks):
     kv = dict(amp_out_op=0.30, amp_out_baseline=0.28, diode_current=-10e-12)
     kv.update(checks)
     write_kv(folder / "checks.txt", **kv)
+    (folder / "run.log").write_text(ENC_LOG)
+
+
+# the shape of an enc run's log: the trim search's .op runs and the baseline .op may fall
+# back, the ones after the mark must not
+ENC_LOG = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Transient op started\nNote: Transient op finished successfully\n"
+           "trim_code = 21\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\nNo. of Data Rows : 1\n"
+           "enc_meas_op\nNo. of Data Rows : 1\n"
+           "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+           "enc_amp_out_baseline = 0.279569\nenc_amp_out_op = 0.293981\n")
 
 
 def shot_enc():
@@ -165,6 +177,29 @@ def test_enc_shot_noise_known_answer(tmp_path):
     for ln in p.stdout.splitlines():
         if ln.startswith("enc"):
             assert "e rms, estimate from .noise" in ln, ln
+
+
+@pytest.mark.parametrize("log", [
+    ENC_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n",
+    ENC_LOG.replace("enc_meas_op\n", ""),
+    ENC_LOG.replace("enc_meas_op\n", "enc_meas_op\nenc_meas_op\n"),
+    ENC_LOG.replace("enc_meas_op\n", "echo enc_meas_op done\n"),
+    None])
+def test_enc_fails_on_a_pseudo_transient_op_or_no_mark(tmp_path, log):
+    i_n, _ = shot_enc()
+    z = integrator(50e-15)
+    enc_case(tmp_path, i_n * np.abs(z), z)
+    if log is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(log)
+    assert_fails(run("enc.py", tmp_path))
+
+
+def test_enc_fallback_check_reads_only_after_the_mark():
+    enc.check_no_fallback(ENC_LOG)            # fallbacks before the mark: accepted
+    with pytest.raises(mlib.MeasureError, match="pseudo-transient"):
+        enc.check_no_fallback(ENC_LOG + "Note: Transient op started\n")
 
 
 def test_enc_series_noise_known_answer_and_cf_scaling():

@@ -967,3 +967,71 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   crossings/crossings.toml dcplan --corner ss_hot_phigh --schematic`: 0.387 uA, amp_out
   0.7199 V, every device saturated at full scale (sinks +0.075/+0.078 V, follower source
   +0.32 V); at the baseline the pc1 cascode keeps +0.103 V there.
+
+## F36 — No ENC and no phase margin at two crossings: pseudo-transient points, not DC states
+- Seen: `make crossings` of 4ca6271 (doc/crossings.md): enc at ff, 1.98 V, 85 C, passives
+  high refused its figure, the reset-open .op at amp_out 0.8784 V with `in` at 0.27956 V
+  against a baseline of 0.27955 V (0.0099 V, `in` 0.578 V, at ff, 1.98 V, -40 C, passives
+  low); with the per-corner first guesses of F32 (before their regeneration in be5d15f)
+  0.8827 V. The stability bench at ss, 1.62 V, 85 C, passives high gave no margin: its
+  follower deck's .op fell back to the pseudo-transient.
+- Found, enc (`ngspice -b` on copies of the deck of `signoff sim crossings/crossings.toml
+  enc --corner ff_hot_phigh -j 1` with signoff's .spiceinit, extracted core, code 21 set,
+  no trim search): 60 pA through the 10 GOhm hold into `in` is not a leakage.
+  - The reset-open .op converges to amp_out 0.29398 V, `in` 0.279564 V, by plain Newton
+    from the committed guesses and from those of d25e2ce, by true gmin stepping from none:
+    the hold carries 1.4417 pA.
+  - `in` and amp_out held by sources at that point: the source on `in` gives 1.4419 pA,
+    the same. Out of `in`: the input-side nfet dummy's junctions 1.547 pA (drain 0.285,
+    source 1.262), the switch nfet's drain junction 0.463 pA; into `in`: the pfet dummy's
+    junctions 0.445 pA and the switch pfet's drain 0.112 pA (their n-well is amp_out); the
+    pair's gate none (igs, igd, igb 0); Dleak -9.990 pA against Ican's 10 pA; gmin 1e-15 S,
+    0.3 fA a junction.
+  - Held at amp_out 0.8827 V (`in` 0.279564 V): `in` gives up 0.038 pA, not 60 pA; the
+    pfet junctions, now 0.6 V reverse, push 1.92 pA into it. Every current that grows
+    with amp_out flows into `in`, so the circuit has one DC point, near 0.294 V.
+  - Cause: ngspice's pseudo-transient fallback runs 10 us (optran 100n 10u), and the
+    hold's time constant is 10 GOhm x Cf, 0.6 ms with the MIM high: its point is a moment
+    of a transient, Cf discharging 60 fF x 1 V/ms = 60 pA through the hold. Forced
+    (`optran 0 0 0 100n 10u 0` before the reset-open .op): amp_out 0.0174 V, `in`
+    0.358 V, the kind of the -40 C crossing's point; run for 5 ms (`optran 0 0 0 1u 5m
+    0`): amp_out 0.2899 V, `in` 0.2752 V, vcm 0.2757 V on its chain, 4 mV from the DC
+    point and inside the bench's 50 mV check. So the failure was numerical, a fallback
+    of the .op (the circuit and guesses of that run), and the check could also pass one.
+- Found, stability: that crossing run predates 412a2d4 and 353441a (F25: the follower
+  seeded from the harness's settled IP, read at its supply). `signoff sim
+  crossings/crossings.toml stability --corner ss_hot_phigh -j 1` on 803682f: every .op
+  after the search by true gmin stepping, no fallback, rung 1 throughout, codes 21,
+  amp_out 0.28007 / 0.2801 / 0.27992 V (follower / reset-open / reset-closed), vcm within
+  0.000005 mV of vcmr; margins 66.78 / 58.23 / 73.99 deg (crossovers 15.81 / 16.08 MHz /
+  603 kHz), schematic copies of the loop, 25 s. Nothing changed for it.
+- Fix (enc): benches/enc.sp echoes a mark, enc_meas_op, after its baseline .op, and
+  measure/enc.py fails a run whose log (run.log) shows the pseudo-transient after it: the
+  reset-open .op and those that .noise and .ac solve for themselves must be Newton's, gmin
+  or source stepping included. Before the mark the trim search's .op runs read imon only,
+  and the baseline (reset closed) is the 50 mV check's reference; a first cut with the
+  mark before it failed ff, 1.98 V, -40 C, passives low, whose baseline .op fell back
+  (0.279755 V) while the reset-open .op, by true gmin stepping, read 0.279683 V. The
+  50 mV check stays. Tests in tests/test_measure.py.
+- Considered, not done: first guesses picked by temperature and passive corner as well
+  as by the supply. A .nodeset value cannot read the temperature (ngspice 45: "Undefined
+  parameter [temper]"); the res corner can be read from the kit's
+  sw_sky130_fd_pr__res_high_po_rs; a crossing's own `params` cannot be defaulted for the
+  locked corners, since a `.param` after signoff's header overrides it (the last one
+  wins); `$temp` is readable in a .control block, but picking there needs `alterparam`
+  and a `reset` in every deck on the extracted core. With the committed guesses every .op
+  that a figure uses converges without them at the crossings run below.
+- Runs with the fix (`signoff sim crossings/crossings.toml BENCH --corner C -j 1` on
+  803682f with this change, extracted core; every .op after the mark Newton's; ENC an
+  estimate from .noise): enc at ff_hot_phigh 47.97 e rms (code 21, amp_out 0.27957 V
+  closed, 0.29398 V open; 130 s), ss_hot_phigh 48.01 e rms (code 21, 0.27991 /
+  0.29433 V), ff_cold_plow 36.37 e rms (code 10, 0.27975 / 0.27968 V; its baseline .op
+  fell back), tt 42.01 e rms (code 16, 0.27985 / 0.2798 V), ff_hot 46.43 e rms (code 12,
+  0.27949 / 0.2939 V), ss_cold 38.21 e rms (code 20, 0.28002 / 0.27993 V, no fallback
+  at all). Stability, unchanged: tt 67.84 / 58.00 / 70.47 deg (codes 16),
+  ff_hot 67.14 / 53.18 / 72.15 deg (codes 12), rung 1 throughout. tt, ff_hot,
+  ff_hot_phigh and ss_hot_phigh ran with the first cut's mark (before the baseline: the
+  stricter check), ff_cold_plow and ss_cold with the landed one. The rows crossing-enc-op
+  and crossing-stability-op leave signoff/pending; doc/crossings.md keeps the run of
+  4ca6271 until `make crossings` runs again. Not run: the crossings ss_cold_plow and
+  ff_hot_lowv of enc, `make crossings`.
