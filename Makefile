@@ -10,10 +10,11 @@
 #   make extract Magic's extraction of that core with each transistor's fingers merged
 #                (layout/merge_fingers.py): the netlist that the benches simulate
 #   make layout-png  doc/csa_core_layout.png from that GDS (KLayout)
-#   make nodeset the whole IP settled after a 3 ms power-up transient at tt, ss_cold and
-#                ff_hot (benches/nodeset_dump.sp), written by
-#                benches/gen_nodeset.py into benches/include/nodeset_op.sp: the first
-#                guesses of every bench's .op (committed; rerun after a circuit change)
+#   make nodeset the whole IP settled after a 3 ms power-up transient (benches/nodeset_dump.sp)
+#                at each process, supply and resistor corner that a deck can meet,
+#                written by benches/gen_nodeset.py into benches/include/nodeset_op.sp: the
+#                first guesses of every bench's .op, picked by the kit's parameters and
+#                the supply (committed; rerun after a circuit change)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
 # Both set up what they need: the reset controller (Icarus) and a Python environment
@@ -60,10 +61,17 @@ pending:
 
 test: pytest signoff pending
 
+# The dumps: one at each (process, supply, resistor corner) of the eight corners.  The
+# expression that picks among them cannot read the temperature (doc/failures.md F37), so
+# ss_hot_phigh (ss, 1.62 V, res high) takes ss_cold's point and ff_cold_plow (ff, 1.98 V,
+# res low) ff_hot's: dumped too, they would fail the generator.  Three at a time, two rounds.
+comma   := ,
+space   := $(subst ,, )
+NODESET_CORNERS := tt ss_cold ff_hot ss_cold_plow ff_hot_lowv ff_hot_phigh
 nodeset: rtl venv layout extract
-	signoff sim crossings/crossings.toml nodeset_dump --corner tt,ss_cold,ff_hot -j 3 \
-	    --out build/signoff/alfchargepreamp.sim.nodeset
-	$(PY) benches/gen_nodeset.py $(foreach c,tt ss_cold ff_hot,build/signoff/alfchargepreamp.sim.nodeset/spec/nodeset_dump/$(c))
+	signoff sim crossings/crossings.toml nodeset_dump --corner $(subst $(space),$(comma),$(NODESET_CORNERS)) \
+	    -j 3 --out build/signoff/alfchargepreamp.sim.nodeset
+	$(PY) benches/gen_nodeset.py $(foreach c,$(NODESET_CORNERS),build/signoff/alfchargepreamp.sim.nodeset/spec/nodeset_dump/$(c))
 
 dcplan: rtl venv
 	signoff sim crossings/crossings.toml dcplan --corner ss_cold --schematic --out build/signoff/alfchargepreamp.sim.dcplan

@@ -4,14 +4,28 @@
     python3 benches/gen_nodeset.py [-o OUT] RUN_FOLDER [RUN_FOLDER ...]
 
 Each RUN_FOLDER is a run folder of benches/nodeset_dump.sp (make nodeset: one a corner); it
-holds run.sp (signoff's deck, whose `.param vdd=` names the supply), run.log and
-nodeset_op.txt (ngspice `wrnodev`: one `.ic v(node) = value` line a node).  The output holds
-one `.nodeset` line a node of the IP (the nodes under xdut, and in, amp_out and out),
-rounded to 0.1 mV; with more than one folder its value is an expression that picks the
-corner by the supply, {vdd < X1 ? v1 : vdd < X2 ? v2 : v3} with each X midway between two
-corners' supplies, so a deck at another corner of the same supply (a crossing) takes that
-corner's guesses.  Nodes that
-a bench drives (the supply, the reset drive, its gates rst_i and rst_bi, the comparators'
+holds run.sp (signoff's deck: its `.param vdd=` names the supply, its includes of the kit's
+parameters_fet_<process>.spice and parameters_res_<corner>.spice the process and the
+resistor corner), run.log and nodeset_op.txt (ngspice `wrnodev`: one `.ic v(node) = value`
+line a node).  The output holds one `.nodeset` line a node of the IP (the nodes under xdut,
+and in, amp_out and out), rounded to 0.1 mV.  With more than one folder its value is an
+expression that picks a corner by the kit's own parameters and the supply:
+
+    {sw_tox_lv_corner < T1 ? (vdd < V1 ? (sw_sky130_fd_pr__res_high_po_rs < R1 ? v : v)
+                                       : ...) : ...}
+
+process by sw_tox_lv_corner (ff 4.000 nm, tt 4.148 nm, ss 4.300 nm at corner_factor 1), then
+supply, then resistor corner by sw_sky130_fd_pr__res_high_po_rs (277 / 325 / 370 ohm/sq for
+res low / nom / high), each edge midway between two dumped values, read from the kit's files
+that each run.sp includes.  A deck takes the dump of its own process, supply and resistor
+corner; where there is none (a cell of that grid that no dump fills), the fallback chain:
+the same process (there always is one: the grid spans the dumped processes), then the
+nearest supply, then the nearest resistor sheet value, then the lower supply and the lower
+sheet value.  The temperature is not in the key: ngspice cannot read it in a .param or
+.nodeset expression ("Undefined parameter [temper]"), so two dumps with the same process,
+supply and resistor corner (ss_cold and ss_hot_phigh, ff_hot and ff_cold_plow) fail.
+
+Nodes that a bench drives (the supply, the reset drive, its gates rst_i and rst_bi, the comparators'
 digital outputs, and master_bias's kick and byp, whose state each bench's own drive and
 timing decide) are left out.  The nodes that follow a trim bit i (the trim DAC's unit
 drains u<i> in master_bias_core, 0.61 V with the bit set, vdd without; the trim-write
@@ -21,14 +35,14 @@ b0..b4, (b<i>*V1+(1-b<i>)*V0), V1 and V0 the node kind's level in that corner's 
 bit that is 1 and at one that is 0 (the dump's trimmed code must have both): at another
 code fixed levels were the wrong logic state for every flipped bit, and the .op after the
 trim search fell back to the pseudo-transient (doc/failures.md F31).  Every deck on the
-extracted core includes the file; a deck on
-the schematic core must not: ngspice ignores a plain `.nodeset` on a node that the netlist
+extracted core includes the file; a deck on the schematic core must not: ngspice ignores a plain `.nodeset` on a node that the netlist
 lacks, but stops with a syntax error on one whose value is an expression (doc/failures.md
 F32).
 
 Fails (exit 1, no output) when a run log shows an error, when a line of nodeset_op.txt
-does not parse, when run.sp names no supply or two folders the same one, when a run log has no trim_code
-or its code sets every bit alike, or when amp_out,
+does not parse, when run.sp names no supply, process or resistor corner (or the kit's line
+for it does not parse), when two folders have the same process, supply and resistor
+corner, when a run log has no trim_code or its code sets every bit alike, or when amp_out,
 vcm or vcmr (0.25-0.31 V) or imon (9-11 uA) is not at its operating value at the end of the
 transient, or vcm is more than 1 mV from vcmr (not settled).
 """
@@ -39,6 +53,13 @@ import sys
 LINE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
 FIG = re.compile(r"^(dump_\w+|trim_code)\s*=\s*(\S+)\s*$")
 VDD = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.I)
+CFACTOR = re.compile(r"^\.param\s+corner_factor\s*=\s*(\S+)\s*$", re.I)
+KIT_FILE = re.compile(r"^\.include\s+\"?(\S*/parameters_(fet|res)_(\w+)\.spice)\"?\s*$", re.I)
+# the kit's parameter that tells each axis apart, and its value: {base+corner_factor*step}
+# (the res line's "+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,...)" adds nothing: its nominal
+# is 0, and signoff's decks set MC_PR_SWITCH=0, with mismatch too)
+KIT_PARAM = {"fet": "sw_tox_lv_corner", "res": "sw_sky130_fd_pr__res_high_po_rs"}
+KIT_VALUE = r"^\.param\s+{}\s*=\s*\{{\s*([-+\d.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+\d.eE]+)\s*\}}"
 DRIVEN = re.compile(r"^xdut\.(rst_i|rst_bi|rn|chi|clo|byp|kick)$|^xdut\.xbias\.kick$")
 TOP = {"in", "amp_out", "out"}
 TRIM_NODE = re.compile(r"^xdut\.xbias\.(?:xvalid\.(?:(xrd)(\d)\.rb|(td|tdb|tb|wr|wf)(\d))"
@@ -83,12 +104,42 @@ def read(folder):
             nodes.append((name, value))
     if not nodes:
         raise GenError("no node of the IP in nodeset_op.txt")
-    vdds = {float(m.group(1)) for m in map(VDD.match, open(deck_path, encoding="utf-8"))
-            if m}
+    deck = open(deck_path, encoding="utf-8").read().splitlines()
+    vdds = {float(m.group(1)) for m in map(VDD.match, deck) if m}
     if len(vdds) != 1:
         raise GenError(f"{deck_path}: {len(vdds)} values of .param vdd, not one")
     figs["vdd"] = vdds.pop()
+    figs.update(kit_key(deck, deck_path))
     return nodes, figs
+
+
+def kit_key(deck, deck_path):
+    """{"process", "res": the corners' names; "tox", "rs": the kit's sw_tox_lv_corner and
+    sw_sky130_fd_pr__res_high_po_rs in that deck}, from the kit files run.sp includes."""
+    factors = {float(m.group(1)) for m in map(CFACTOR.match, deck) if m}
+    if len(factors) != 1:
+        raise GenError(f"{deck_path}: {len(factors)} values of .param corner_factor, not one")
+    factor = factors.pop()
+    found = {}
+    for m in map(KIT_FILE.match, deck):
+        if m:
+            found.setdefault(m.group(2).lower(), set()).add((m.group(1), m.group(3).lower()))
+    key = {}
+    for kind, (name_key, value_key) in {"fet": ("process", "tox"), "res": ("res", "rs")}.items():
+        files = found.get(kind, set())
+        if len(files) != 1:
+            raise GenError(f"{deck_path}: {len(files)} includes of the kit's "
+                           f"parameters_{kind}_*.spice, not one")
+        path, corner = files.pop()
+        if not os.path.isfile(path):
+            raise GenError(f"{path} missing")
+        pat = re.compile(KIT_VALUE.format(KIT_PARAM[kind]), re.I)
+        vals = [m for m in map(pat.match, open(path, encoding="utf-8")) if m]
+        if len(vals) != 1:
+            raise GenError(f"{path}: {KIT_PARAM[kind]} not found as {{base+corner_factor*step}}")
+        key[name_key] = corner
+        key[value_key] = float(vals[0].group(1)) + factor * float(vals[0].group(2))
+    return key
 
 
 def trim_node(name):
@@ -140,21 +191,57 @@ def values(nodes, figs):
     return out
 
 
+AXES = (("sw_tox_lv_corner", "tox", "{:.4g}"), ("vdd", "vdd", "{:.4g}"),
+        ("sw_sky130_fd_pr__res_high_po_rs", "rs", "{:.4g}"))
+
+
+def pick(figs_list, tox, vdd, rs):
+    """Index of the dump that a deck at (tox, vdd, rs) takes, each one a dumped level: its
+    own; else, of its process, the nearest supply, then the nearest resistor sheet value,
+    then the lower supply and the lower sheet value (the fallback chain)."""
+    same = [i for i, f in enumerate(figs_list) if f["tox"] == tox]
+    if not same:
+        raise GenError(f"no dump at sw_tox_lv_corner {tox:g}")
+    return min(same, key=lambda i: (round(abs(figs_list[i]["vdd"] - vdd), 9),
+                                    round(abs(figs_list[i]["rs"] - rs), 9),
+                                    figs_list[i]["vdd"], figs_list[i]["rs"]))
+
+
+def chain(param, fmt, levels, branches):
+    """{param < e1 ? b1 : param < e2 ? b2 : b3}, each edge midway between two levels whose
+    branches differ (neighbours alike share one branch); one branch where all are alike."""
+    kept = [(None, branches[0])]          # (the level where a branch starts, the branch)
+    for i in range(1, len(levels)):
+        if branches[i] != kept[-1][1]:
+            kept.append(((levels[i - 1] + levels[i]) / 2, branches[i]))
+    if len(kept) == 1:
+        return kept[0][1]
+    expr = kept[-1][1]
+    for i in range(len(kept) - 2, -1, -1):
+        expr = f"{param} < {fmt.format(kept[i + 1][0])} ? {kept[i][1]} : {expr}"
+    return "(" + expr + ")"
+
+
 def write(runs, out):
-    """runs: [(nodes, figs)], one a corner; written lowest supply first."""
-    runs = sorted(runs, key=lambda r: r[1]["vdd"])
-    vdds = [f["vdd"] for _, f in runs]
-    if len(set(vdds)) != len(vdds):
-        raise GenError(f"two runs at the same supply: {vdds}")
+    """runs: [(nodes, figs)], one a corner."""
+    runs = sorted(runs, key=lambda r: (r[1]["tox"], r[1]["vdd"], r[1]["rs"]))
+    figs_list = [f for _, f in runs]
+    keys = [(f["tox"], f["vdd"], f["rs"]) for f in figs_list]
+    for i, k in enumerate(keys):
+        if k in keys[:i]:
+            f = figs_list[i]
+            raise GenError(f"two runs at {f['process']}, {f['vdd']:g} V, res {f['res']}: the "
+                           f"expression cannot tell them apart (the temperature is not readable)")
     lines = ["* nodeset_op: generated by benches/gen_nodeset.py from `make nodeset` (the end of",
              "* benches/nodeset_dump.sp's power-up transient at each corner, at the trimmed code,",
              "* reset closed, extracted core): first guesses for the whole IP's .op, included after the",
-             "* harness by every deck on the extracted core (doc/failures.md F29, F32).  Do not edit; rerun",
-             "* `make nodeset` after a change of the circuit.  The points:"]
+             "* harness by every deck on the extracted core (doc/failures.md F29, F32, F37).  Do not",
+             "* edit; rerun `make nodeset` after a change of the circuit.  The points:"]
     vals = [values(nodes, f) for nodes, f in runs]   # each needs its run's trim_code
     for _, f in runs:
-        lines.append(f"*   vdd {f['vdd']:g} V, code {f['trim_code']:g}: amp_out "
-                     f"{f['dump_amp_out_v']:.5f} V, vcm {f['dump_vcm_v']:.5f} V, "
+        lines.append(f"*   {f['process']}, {f['vdd']:g} V, res {f['res']} (sw_tox_lv_corner "
+                     f"{f['tox']:.4g}, res_high_po_rs {f['rs']:g}), code {f['trim_code']:g}: "
+                     f"amp_out {f['dump_amp_out_v']:.5f} V, vcm {f['dump_vcm_v']:.5f} V, "
                      f"imon {f['dump_imon_ua']:.4f} uA")
     if len(runs) == 1:
         for name, _ in runs[0][0]:
@@ -162,23 +249,36 @@ def write(runs, out):
             lines.append(f".nodeset v({name})={{{v}}}" if v.startswith("(") else
                          f".nodeset v({name})={v}")
     else:
-        # one line a node, its value picked by the supply: {vdd < X1 ? v1 : vdd < X2 ? v2 : v3}
-        # (ngspice's .if ... .endif blocks here left the kit's own parameters undefined)
         names = [n for n, _ in runs[0][0]]
         for v in vals[1:]:
             if set(v) != set(names):
                 raise GenError("the runs hold different sets of nodes: not the same circuit")
-        edges = [(vdds[i] + vdds[i + 1]) / 2 for i in range(len(vdds) - 1)]
-        merged = []
+        levels = [sorted({k[a] for k in keys}) for a in range(3)]
+        # the dump each cell of the grid takes, process x supply x resistor corner
+        grid = {(t, v, r): pick(figs_list, t, v, r)
+                for t in levels[0] for v in levels[1] for r in levels[2]}
+        lines.append("* each value picks by process (sw_tox_lv_corner), then supply (vdd), then")
+        lines.append("* resistor corner (sw_sky130_fd_pr__res_high_po_rs); cells without a dump of")
+        lines.append("* their own take:")
+        for (t, v, r), i in grid.items():
+            if (t, v, r) not in keys:
+                f = figs_list[i]
+                lines.append(f"*   tox {t:.4g}, {v:g} V, rs {r:g}: {f['process']}, "
+                             f"{f['vdd']:g} V, res {f['res']}")
+        # one line a node: ngspice's .if ... .endif blocks here left the kit's own
+        # parameters undefined (F32)
         for name in names:
-            expr = vals[-1][name]
-            for i in range(len(edges) - 1, -1, -1):
-                expr = f"vdd < {edges[i]:.4g} ? {vals[i][name]} : {expr}"
-            merged.append((name, "{" + expr + "}"))
-        lines.append("* each value: " + " / ".join(f"vdd under {e:.4g} V" for e in edges)
-                     + " / above")
-        for name, expr in merged:
-            lines.append(f".nodeset v({name})={expr}")
+            def level(axis, fixed):
+                if axis == 3:
+                    return vals[grid[tuple(fixed)]][name]
+                param, _, fmt = AXES[axis]
+                return chain(param, fmt, levels[axis],
+                             [level(axis + 1, fixed + [x]) for x in levels[axis]])
+            expr = level(0, [])
+            if expr.startswith("(") and expr.endswith(")") and not expr.startswith("(b"):
+                expr = expr[1:-1]
+            lines.append(f".nodeset v({name})={{{expr}}}" if "?" in expr or expr.startswith("(")
+                         else f".nodeset v({name})={expr}")
     with open(out, "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines) + "\n")
 

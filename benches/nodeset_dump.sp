@@ -1,6 +1,7 @@
 nodeset_dump: the whole IP settled after power-up at the trimmed code, reset closed: every node
-* Run by `make nodeset` (crossings/crossings.toml) at tt, ss_cold and ff_hot on the extracted
-* core; its node voltages become benches/include/nodeset_op.sp (written by
+* Run by `make nodeset` (crossings/crossings.toml) on the extracted core at each process,
+* supply and resistor corner of the eight corners (tt, ss_cold, ff_hot, ss_cold_plow,
+* ff_hot_lowv, ff_hot_phigh; doc/failures.md F37); its node voltages become benches/include/nodeset_op.sp (written by
 * benches/gen_nodeset.py), the first guesses that the harness gives every bench's .op
 * (doc/failures.md F29, F32).  The trim search runs first (.op runs only), so the point is at
 * the code a bench at that corner picks.  The point is taken from a transient, not from an

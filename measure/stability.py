@@ -215,32 +215,98 @@ def parse_op(text):
 HARNESS_SEED = os.path.join(ROOT, "benches", "include", "nodeset_op.sp")
 _NODESET = re.compile(r"^\.nodeset\s+v\(([^()\s]+)\)\s*=\s*(\{[^{}]*\}|\S+)\s*$",
                       re.IGNORECASE)
-# benches/gen_nodeset.py's value picked by the supply: {vdd < X1 ? v1 : vdd < X2 ? v2 : v3},
-# each v a number or a trim bit's expression (b<i>*V1+(1-b<i>)*V0)
-_BY_SUPPLY = re.compile(r"^vdd\s*<\s*(\S+)\s*\?\s*(\S+)\s*:\s*(.+)$")
+# benches/gen_nodeset.py's value picked by process, supply and resistor corner, a chain
+# {P < X1 ? v1 : P < X2 ? v2 : v3} of the kit's parameters sw_tox_lv_corner and
+# sw_sky130_fd_pr__res_high_po_rs and of vdd, each v a number, a trim bit's expression
+# (b<i>*V1+(1-b<i>)*V0) or a chain in parentheses (doc/failures.md F32, F37)
+_COND = re.compile(r"^([A-Za-z_]\w*)\s*<\s*([-+0-9.eE]+)\s*\?\s*")
 _BIT_EXPR = re.compile(r"^\(b\d\*[-+0-9.eE]+\+\(1-b\d\)\*[-+0-9.eE]+\)$")
+# the kit's parameters that pick, and their lines in the kit's files: {base+corner_factor*step}
+KIT_PARAMS = {"fet": "sw_tox_lv_corner", "res": "sw_sky130_fd_pr__res_high_po_rs"}
+_KIT_FILE = re.compile(r"^\.include\s+\"?(\S*/parameters_(fet|res)_\w+\.spice)\"?\s*$", re.I)
+_CFACTOR = re.compile(r"^\.param\s+corner_factor\s*=\s*(\S+)\s*$", re.I)
 
 
-def pick_value(text, vdd):
-    """A nodeset value of benches/include/nodeset_op.sp at supply vdd: a float, or None for
-    a trim bit's expression (the copy's own trim word is not known when its first guesses
-    are written).  Raises ValueError on a value that does not parse."""
+def _outer(s):
+    """s without parentheses that enclose all of it."""
+    while s.startswith("(") and s.endswith(")"):
+        depth = 0
+        for i, ch in enumerate(s):
+            depth += {"(": 1, ")": -1}.get(ch, 0)
+            if depth == 0 and i < len(s) - 1:
+                return s
+        s = s[1:-1].strip()
+    return s
+
+
+def _choose(expr, env, text):
+    s = expr.strip()
+    inner = _outer(s)
+    m = _COND.match(inner)
+    if not m:
+        return s
+    name = m.group(1)
+    if env.get(name) is None:
+        raise ValueError(f"{text}: picked by {name}, which is not given")
+    rest = inner[m.end():]
+    depth = 0
+    for i, ch in enumerate(rest):     # the ':' of this '?', outside parentheses
+        depth += {"(": 1, ")": -1}.get(ch, 0)
+        if depth == 0 and rest.startswith(":", i):
+            yes, no = rest[:i], rest[i + 1:]
+            break
+    else:
+        raise ValueError(f"{text}: '?' without ':'")
+    return _choose(yes if env[name] < float(m.group(2)) else no, env, text)
+
+
+def pick_value(text, env):
+    """A nodeset value of benches/include/nodeset_op.sp at env ({"vdd": volts,
+    "sw_tox_lv_corner": m, "sw_sky130_fd_pr__res_high_po_rs": ohm/sq}; kit_env): a float,
+    or None for a trim bit's expression (the copy's own trim word is not known when its
+    first guesses are written).  Raises ValueError on a value that does not parse or that
+    picks by a parameter env lacks."""
     text = text.strip()
     if text.startswith("{"):
         if not text.endswith("}"):
             raise ValueError(text)
-        expr = text[1:-1].strip()
-        while True:
-            m = _BY_SUPPLY.match(expr)
-            if not m:
-                break
-            if vdd is None:
-                raise ValueError(f"{text}: picked by the supply, and no supply given")
-            expr = m.group(2) if vdd < float(m.group(1)) else m.group(3).strip()
-        text = expr
-    if _BIT_EXPR.match(text):
+        value = _choose(text[1:-1], env or {}, text)
+    else:
+        value = text
+    if _BIT_EXPR.match(value):
         return None
-    return float(text)
+    return float(value)
+
+
+def kit_env(header_text, vdd):
+    """The parameters that pick a nodeset value, from signoff's header (its corner_factor
+    and its includes of the kit's parameters_fet_*.spice and parameters_res_*.spice, whose
+    lines read {base+corner_factor*step}) and the supply.  Raises MeasureError where one is
+    missing or does not parse."""
+    lines = header_text.splitlines()
+    factors = [float(m.group(1)) for m in map(_CFACTOR.match, lines) if m]
+    if len(set(factors)) != 1:
+        raise MeasureError("header: not one value of .param corner_factor")
+    env = {"vdd": vdd}
+    files = {}
+    for m in map(_KIT_FILE.match, lines):
+        if m:
+            files.setdefault(m.group(2).lower(), set()).add(m.group(1))
+    for kind, param in KIT_PARAMS.items():
+        if len(files.get(kind, ())) != 1:
+            raise MeasureError(f"header: not one include of the kit's parameters_{kind}_*.spice")
+        path = files[kind].pop()
+        pat = re.compile(r"^\.param\s+" + param + r"\s*=\s*\{\s*([-+\d.eE]+)\s*\+\s*"
+                         r"corner_factor\s*\*\s*([-+\d.eE]+)\s*\}", re.I)
+        try:
+            with open(path, encoding="utf-8") as fh:
+                found = [m for m in map(pat.match, fh) if m]
+        except OSError:
+            raise MeasureError(f"header: {path} unreadable") from None
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {param} not found as {{base+corner_factor*step}}")
+        env[param] = float(found[0].group(1)) + factors[0] * float(found[0].group(2))
+    return env
 
 
 def copy_names(node):
@@ -271,9 +337,9 @@ def copy_names(node):
     return ["xl." + rest]
 
 
-def harness_nodes(text, vdd=None):
+def harness_nodes(text, env=None):
     """The harness's nodesets (text of benches/include/nodeset_op.sp) under the copy's names,
-    as [(node, volts)] at supply vdd, each node once (the first value); the trim bits' nodes
+    as [(node, volts)] at env (pick_value), each node once (the first value); the trim bits' nodes
     are left out.  Raises on a .nodeset line that does not parse, a value not finite, or no
     node of the copy."""
     nodes, seen = [], set()
@@ -286,7 +352,7 @@ def harness_nodes(text, vdd=None):
             raise MeasureError(f"harness nodesets, line {k}: not '.nodeset v(node)=value': "
                                f"{s!r}")
         try:
-            value = pick_value(m.group(2), vdd)
+            value = pick_value(m.group(2), env)
         except ValueError:
             raise MeasureError(f"harness nodesets, line {k}: unreadable value "
                                f"{m.group(2)!r}") from None
@@ -316,8 +382,14 @@ def write_seed(folder, loop, source):
         except (KeyError, ValueError):
             raise MeasureError("SIGNOFF_VDD not set or unreadable: the harness's first "
                                "guesses are picked by the supply") from None
+        header = os.environ.get("SIGNOFF_HEADER")
+        if not header or not os.path.isfile(header):
+            raise MeasureError("SIGNOFF_HEADER not set or missing: the harness's first "
+                               "guesses are picked by the kit's parameters")
+        with open(header, encoding="utf-8") as fh:
+            env = kit_env(fh.read(), vdd)
         with open(HARNESS_SEED, encoding="utf-8") as fh:
-            nodes = harness_nodes(fh.read(), vdd)
+            nodes = harness_nodes(fh.read(), env)
         lines = [f"* first guess of benches/stability_{loop}.sp: the harness's settled IP "
                  "(benches/include/nodeset_op.sp) under the copy's names "
                  "(measure/stability.py)"]

@@ -1,7 +1,9 @@
 """Tests of benches/gen_nodeset.py: a known dump, the nodes it must leave out, three corners
-picked by the supply in the right order, and runs that must give no file (unsettled, out
-of range, garbled, missing, two at one supply, different circuits)."""
+picked by the supply in the right order, six picked by process, supply and resistor corner
+with the fallback chain, and runs that must give no file (unsettled, out of range, garbled,
+missing, two at one key, different circuits, no or unreadable kit parameters)."""
 import os
+import re
 import subprocess
 import sys
 
@@ -37,15 +39,47 @@ OP = """* Intermediate Transient Solution
 
 
 DECK = """* run at tt, 1.8 V, 27 C
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.include KIT/parameters_fet_tt.spice
+.include KIT/parameters_res_nom.spice
+.include KIT/parameters_cap_nom.spice
 .param vdd=1.8
 .include cells.spice
 .param vdd=1.8
 """
 
+# the kit's lines (sky130A libs.tech/combined/continuous), as written there
+FET = {"ff": "-1.479999999999999e-10", "tt": "0.0", "ss": "1.5199999999999948e-10"}
+RES = {"low": "-48.0", "nom": "0.0", "high": "45.0"}
+
+
+def kit(base):
+    """The kit's parameter files under base/kit, with the lines the generator reads."""
+    d = base / "kit"
+    if not d.exists():
+        d.mkdir()
+        for p, step in FET.items():
+            (d / f"parameters_fet_{p}.spice").write_text(
+                f".param sw_vth0_x = {{0.0+corner_factor*1.0}}\n"
+                f".param sw_tox_lv_corner = {{4.148e-09+corner_factor*{step}}}\n")
+        for r, step in RES.items():
+            (d / f"parameters_res_{r}.spice").write_text(
+                f".param sw_sky130_fd_pr__res_high_po_rs = {{325.0+corner_factor*{step}}} "
+                f"+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)\n")
+    return str(d)
+
+
+def deck_at(process, vdd, res):
+    return (DECK.replace("fet_tt", f"fet_{process}").replace("res_nom", f"res_{res}")
+            .replace("1.8", vdd))
+
 
 def folder_of(base, name, log=LOG, op=OP, deck=DECK):
     folder = base / name
     folder.mkdir()
+    if deck is not None:
+        deck = deck.replace("KIT", kit(base))
     if log is not None:
         (folder / "run.log").write_text(log)
     if op is not None:
@@ -119,9 +153,116 @@ def test_garbled_and_missing_fail(tmp_path):
     assert r.returncode == 1 and not out.exists()
 
 
-def corner(tmp_path, name, vdd, fb, code="16"):
+def corner(tmp_path, name, vdd, fb, code="16", process="tt", res="nom"):
     return folder_of(tmp_path, name, log=LOG.replace("trim_code = 16", f"trim_code = {code}"),
-                     op=OP.replace("0.499995", fb), deck=DECK.replace("1.8", vdd))
+                     op=OP.replace("0.499995", fb), deck=deck_at(process, vdd, res))
+
+
+def evaluate(expr, env):
+    """The value of an ngspice ternary chain {a < x ? b : c} (parenthesised branches) at
+    env, the parameters' values."""
+    s = expr.strip()
+    while s.startswith("(") and s.endswith(")") and "?" in s and balanced(s[1:-1]):
+        s = s[1:-1].strip()
+    m = re.match(r"^(\w+) < ([-+\d.eE]+) \? ", s)
+    if not m:
+        return float(s)
+    rest = s[m.end():]
+    depth = 0
+    for i, ch in enumerate(rest):   # the ':' of this '?' at depth 0
+        depth += {"(": 1, ")": -1}.get(ch, 0)
+        if depth == 0 and rest.startswith(" : ", i):
+            yes, no = rest[:i], rest[i + 3:]
+            break
+    else:
+        raise ValueError(f"no ':' in {expr!r}")
+    return evaluate(yes if env[m.group(1)] < float(m.group(2)) else no, env)
+
+
+def balanced(s):
+    depth = 0
+    for ch in s:
+        depth += {"(": 1, ")": -1}.get(ch, 0)
+        if depth < 0:
+            return False
+    return depth == 0
+
+
+# the kit's values at corner_factor 1
+TOX = {"ff": 4.0e-9, "tt": 4.148e-9, "ss": 4.3e-9}
+RS = {"low": 277.0, "nom": 325.0, "high": 370.0}
+
+# the six dumps of `make nodeset`: (process, supply, res) -> fb, a distinct value each
+SIX = {("tt", "1.8", "nom"): "0.50", ("ss", "1.62", "high"): "0.41",
+       ("ff", "1.98", "low"): "0.62", ("ss", "1.62", "low"): "0.42",
+       ("ff", "1.62", "low"): "0.63", ("ff", "1.98", "high"): "0.64"}
+
+
+def test_six_corners_by_process_supply_res(tmp_path):
+    folders = [corner(tmp_path, f"{p}_{v}_{r}", v, fb, process=p, res=r)
+               for (p, v, r), fb in SIX.items()]
+    r, out = gen(tmp_path, folders)
+    assert r.returncode == 0, r.stderr
+    text = out.read_text()
+    m = re.search(r"^\.nodeset v\(xdut\.xbias\.fb\)=\{(.*)\}$", text, re.M)
+    assert m, text
+    expr = m.group(1)
+    assert expr.startswith("sw_tox_lv_corner < 4.074e-09 ? ")
+    assert "sw_sky130_fd_pr__res_high_po_rs < 301 ? " in expr
+    # neighbours alike share a branch: tt has one dump, so one value at tt
+    assert "sw_tox_lv_corner < 4.224e-09 ? 0.5000 : " in expr
+
+    def at(p, v, r):
+        return evaluate(expr, {"sw_tox_lv_corner": TOX[p], "vdd": float(v),
+                               "sw_sky130_fd_pr__res_high_po_rs": RS[r]})
+    # each dumped corner takes its own point: ff, 1.62 V, 85 C, res low is not ss_cold's
+    for (p, v, r), fb in SIX.items():
+        assert at(p, v, r) == float(fb), (p, v, r)
+    # the crossings without a dump of their own (temperature only differs)
+    assert at("ss", "1.62", "high") == 0.41      # ss_hot_phigh: ss_cold's
+    assert at("ff", "1.98", "low") == 0.62       # ff_cold_plow: ff_hot's
+    # the fallback chain: own process, nearest supply, nearest sheet value, lower ones
+    assert at("tt", "1.62", "low") == 0.50       # tt has one dump
+    assert at("ss", "1.98", "nom") == 0.41       # ss: 1.62 V only; 325 nearer 370 than 277
+    assert at("ff", "1.98", "nom") == 0.64       # 325 -> 370 (45) before 277 (48)
+    assert at("ff", "1.8", "low") == 0.63        # supplies tie at 0.18 V: the lower, 1.62
+    assert at("ff", "1.8", "high") == 0.64       # the tie broken by the sheet value
+    # a process between the dumped ones (fs, sf: tt's oxide) takes tt's
+    assert evaluate(expr, {"sw_tox_lv_corner": 4.148e-9, "vdd": 1.98,
+                           "sw_sky130_fd_pr__res_high_po_rs": 370.0}) == 0.50
+
+
+def test_same_process_supply_res_fail(tmp_path):
+    # ss_cold and ss_hot_phigh: ss, 1.62 V, res high, only the temperature differs
+    folders = [corner(tmp_path, "a", "1.62", "0.41", process="ss", res="high"),
+               corner(tmp_path, "b", "1.62", "0.43", process="ss", res="high"),
+               corner(tmp_path, "c", "1.8", "0.50")]
+    r, out = gen(tmp_path, folders)
+    assert r.returncode == 1 and not out.exists()
+    assert "temperature" in r.stderr
+
+
+def test_kit_parameters_missing_or_garbled_fail(tmp_path):
+    # no include of the kit's fet parameters
+    r, out = run(tmp_path, deck=DECK.replace(".include KIT/parameters_fet_tt.spice\n", ""))
+    assert r.returncode == 1 and not out.exists()
+    # the included file lacks its line
+    sub = tmp_path / "g"
+    sub.mkdir()
+    kit(sub)
+    (sub / "kit" / "parameters_res_nom.spice").write_text(".param other = 1\n")
+    r, out = run(sub)
+    assert r.returncode == 1 and not out.exists()
+    # the file itself missing
+    sub2 = tmp_path / "h"
+    sub2.mkdir()
+    r, out = run(sub2, deck=DECK.replace("parameters_fet_tt", "parameters_fet_xx"))
+    assert r.returncode == 1 and not out.exists()
+    # no corner_factor
+    sub3 = tmp_path / "k"
+    sub3.mkdir()
+    r, out = run(sub3, deck=DECK.replace(".param corner_factor=1\n", ""))
+    assert r.returncode == 1 and not out.exists()
 
 
 def test_three_corners_by_supply(tmp_path):
@@ -132,14 +273,16 @@ def test_three_corners_by_supply(tmp_path):
     r, out = gen(tmp_path, folders)
     assert r.returncode == 0, r.stderr
     text = out.read_text()
+    # one process and resistor corner: the supply alone picks
     # lowest supply first; each edge midway between two supplies
     assert ".nodeset v(xdut.xbias.fb)={vdd < 1.71 ? 0.4900 : vdd < 1.89 ? 0.5000 : 0.5100}" in text
     assert "v(vdd)" not in text and "rst_i" not in text
     assert ".if" not in text
     # each corner's trim levels from its own code: at ss (code 15, bits 0-3 set) td0 is a 1
     # (0.0 V) and td4 a 0 (1.8 V), so the levels swap against tt and ff (code 16)
+    # (tt and ff alike: one branch above 1.71 V)
     assert (".nodeset v(xdut.xbias.xvalid.td2)={vdd < 1.71 ? (b2*0.0000+(1-b2)*1.8000) : "
-            "vdd < 1.89 ? (b2*1.8000+(1-b2)*0.0000) : (b2*1.8000+(1-b2)*0.0000)}") in text
+            "(b2*1.8000+(1-b2)*0.0000)}") in text
 
 
 def test_two_at_one_supply_fail(tmp_path):

@@ -104,8 +104,7 @@ def test_every_loop_prints_its_figures():
 
 
 def test_written_deck(tmp_path):
-    hdr, net = tmp_path / "h.spice", tmp_path / "n.spice"
-    hdr.write_text("* h\n")
+    hdr, net = kit_files(tmp_path, "tt", "nom"), tmp_path / "n.spice"
     net.write_text("* n\n")
     out = tmp_path / "d.sp"
     stability.write_deck(str(out), "title\n.include $ROOT/x.sp\nR1 a 0 1\n.end\n",
@@ -129,8 +128,7 @@ def _fake_ngspice(tmp_path, body):
 
 
 def _run(tmp_path, ngspice_body):
-    hdr, net = tmp_path / "h.spice", tmp_path / "n.spice"
-    hdr.write_text("* h\n")
+    hdr, net = kit_files(tmp_path, "tt", "nom"), tmp_path / "n.spice"
     net.write_text("* n\n")
     run_dir = tmp_path / "run"
     run_dir.mkdir()
@@ -292,7 +290,7 @@ BY_SUPPLY = """\
 @pytest.mark.parametrize("vdd, vbt, vin", [(1.62, 0.4114, 0.2802), (1.8, 0.7154, 0.2798),
                                            (1.98, 1.0082, 0.2793)])
 def test_harness_nodes_picked_by_supply(vdd, vbt, vin):
-    got = dict(stability.harness_nodes(BY_SUPPLY, vdd))
+    got = dict(stability.harness_nodes(BY_SUPPLY, {"vdd": vdd}))
     # the corner's own values, not a neighbour's; the trim bit's node left out
     assert got == {"xl.xamp.vbt": vbt, "in": vin}
 
@@ -301,11 +299,62 @@ def test_harness_nodes_by_supply_need_the_supply():
     with pytest.raises(mlib.MeasureError, match="unreadable"):
         stability.harness_nodes(BY_SUPPLY)
     with pytest.raises(mlib.MeasureError, match="unreadable"):
-        stability.harness_nodes(BY_SUPPLY.replace("? 0.7154 :", "? 0.7x54 :"), 1.8)
+        stability.harness_nodes(BY_SUPPLY.replace("? 0.7154 :", "? 0.7x54 :"), {"vdd": 1.8})
+
+
+# benches/gen_nodeset.py's pick by process, supply and resistor corner (F37)
+BY_KIT = """\
+.nodeset v(in)={sw_tox_lv_corner < 4.074e-09 ? (vdd < 1.8 ? 0.2801 : (sw_sky130_fd_pr__res_high_po_rs < 323.5 ? 0.2802 : 0.2803)) : sw_tox_lv_corner < 4.224e-09 ? 0.2798 : (sw_sky130_fd_pr__res_high_po_rs < 301 ? (b2*0.0000+(1-b2)*1.6200) : 0.2805)}
+"""
+TOX = {"ff": 4.0e-9, "tt": 4.148e-9, "ss": 4.3e-9}
+RS = {"low": 277.0, "nom": 325.0, "high": 370.0}
+
+
+@pytest.mark.parametrize("proc, vdd, res, vin", [
+    ("ff", 1.62, "low", 0.2801), ("ff", 1.98, "low", 0.2802), ("ff", 1.98, "high", 0.2803),
+    ("tt", 1.8, "nom", 0.2798), ("ss", 1.62, "high", 0.2805), ("ss", 1.62, "low", None)])
+def test_pick_value_by_kit_parameters(proc, vdd, res, vin):
+    env = {"vdd": vdd, "sw_tox_lv_corner": TOX[proc], "sw_sky130_fd_pr__res_high_po_rs": RS[res]}
+    text = BY_KIT.split("=", 1)[1].strip()
+    assert stability.pick_value(text, env) == vin
+    with pytest.raises(ValueError):   # a parameter not given
+        stability.pick_value(text, {"vdd": vdd})
+
+
+def kit_files(tmp_path, proc="ff", res="low"):
+    """A header as signoff writes it, and the kit's two parameter files with their lines."""
+    step = {"ff": "-1.479999999999999e-10", "tt": "0.0", "ss": "1.5199999999999948e-10"}[proc]
+    rstep = {"low": "-48.0", "nom": "0.0", "high": "45.0"}[res]
+    fet = tmp_path / f"parameters_fet_{proc}.spice"
+    fet.write_text(f".param sw_tox_lv_corner = {{4.148e-09+corner_factor*{step}}}\n")
+    rp = tmp_path / f"parameters_res_{res}.spice"
+    rp.write_text(f".param sw_sky130_fd_pr__res_high_po_rs = {{325.0+corner_factor*{rstep}}} "
+                  "+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* run\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.include {fet}\n"
+                      f".include {rp}\n.temp 85\n.param vdd=1.62\n")
+    return header
+
+
+def test_kit_env_known_and_broken(tmp_path):
+    header = kit_files(tmp_path)
+    env = stability.kit_env(header.read_text(), 1.62)
+    assert env["vdd"] == 1.62
+    assert env["sw_tox_lv_corner"] == pytest.approx(4.0e-9, rel=1e-9)     # ff, not ss's 4.3e-9
+    assert env["sw_sky130_fd_pr__res_high_po_rs"] == pytest.approx(277.0)  # res low
+    with pytest.raises(mlib.MeasureError, match="corner_factor"):
+        stability.kit_env(header.read_text().replace(".param corner_factor=1\n", ""), 1.62)
+    with pytest.raises(mlib.MeasureError, match="parameters_res"):
+        stability.kit_env("\n".join(l for l in header.read_text().splitlines()
+                                    if "parameters_res" not in l), 1.62)
+    (tmp_path / "parameters_fet_ff.spice").write_text(".param other = 1\n")
+    with pytest.raises(mlib.MeasureError, match="sw_tox_lv_corner"):
+        stability.kit_env(header.read_text(), 1.62)
 
 
 def test_follower_seed_from_the_harness(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_files(tmp_path, "tt", "nom")))
     monkeypatch.setattr(stability, "HARNESS_SEED", str(tmp_path / "none.sp"))
     with pytest.raises(mlib.MeasureError, match="make nodeset"):
         stability.write_seed(str(tmp_path), "follow", "harness")
@@ -321,7 +370,8 @@ def test_follower_seed_from_the_harness(tmp_path, monkeypatch):
 def test_the_committed_harness_seed_reaches_the_copy():
     """The generated benches/include/nodeset_op.sp gives the copy its charge loop, vcm and
     csa_amp's filtered tail bias."""
-    got = dict(stability.harness_nodes(open(stability.HARNESS_SEED).read(), 1.8))
+    env = {"vdd": 1.8, "sw_tox_lv_corner": 4.148e-9, "sw_sky130_fd_pr__res_high_po_rs": 325.0}
+    got = dict(stability.harness_nodes(open(stability.HARNESS_SEED).read(), env))
     for n in ("in", "a", "x", "xl.vcm", "xl.xbias.xcore.vcmr", "xl.xamp.vbtf",
               "xl.xamp.tail"):
         assert n in got, n

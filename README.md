@@ -59,8 +59,10 @@ transistor's fingers merged into one device (`make extract`, layout/merge_finger
 netlists, and CI runs in 25 minutes rather than over two hours; doc/failures.md F28). Every
 bias-dependent bench is trimmed on its own circuit; the comparator is the mended cell of
 F24; the stability bench runs each loop in a deck of its own; the .op of every bench on
-the harness starts from the IP's settled power-up state at its own corner, picked by the
-supply (`make nodeset`, F29, F32), and after a change of the circuit or layout `make
+the harness starts from the IP's settled power-up state at its own process, supply and
+resistor corner, picked by the kit's parameters and the supply (`make nodeset`, F29, F32,
+F37; two crossings differ from a locked corner by the temperature alone and take its
+point), and after a change of the circuit or layout `make
 nodeset` must run again before the benches (the file names the extracted core's nodes).
 
 The table below is the CI run of commit 42f005b (`.ci/run` on a fresh clone, 2026-12-23,
@@ -150,8 +152,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
     make layout  # the drawn core, build/layout/csa_core.gds (Magic, layout/csa_core.tcl)
     make extract # Magic's extraction of it with each transistor's fingers merged
                  # (layout/merge_fingers.py): the netlist that every bench simulates
-    make nodeset # the IP's settled power-up state at tt, ss_cold and ff_hot, written into
-                 # benches/include/nodeset_op.sp (generated): first guesses of each .op
+    make nodeset # the IP's settled power-up state at tt, ss_cold, ff_hot, ss_cold_plow,
+                 # ff_hot_lowv and ff_hot_phigh (three at a time, about 10 minutes), written
+                 # into benches/include/nodeset_op.sp (generated): first guesses of each .op
     make crossings, make powerup, make dcplan  # records outside CI (doc/)
 
 Both set up what they need on a fresh machine: the reset controller is compiled with

@@ -1035,3 +1035,69 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   and crossing-stability-op leave signoff/pending; doc/crossings.md keeps the run of
   4ca6271 until `make crossings` runs again. Not run: the crossings ss_cold_plow and
   ff_hot_lowv of enc, `make crossings`.
+
+## F37 — Reset bench without a figure at ff, 1.62 V, 85 C, passives low: ss_cold's first guesses
+- Seen: `signoff sim crossings/crossings.toml reset --corner ff_hot_lowv -j 1` on 8843019
+  (extracted core): measure/reset.py refused the run, the trim search's check .op found
+  only by the pseudo-transient; 10 of the nominal run's 26 .op runs fell back (every trial
+  of the search, the check, the ac probe's). Its first mismatch sample (the file picked
+  the same guesses) had no fallback and read a pedestal of 8.69 mV; the run was stopped
+  in the second sample.
+- Cause: nodeset_op.sp picked its values by the supply alone, so this ff, 85 C crossing at
+  1.62 V took ss_cold's point (ss, -40 C). Found on .op-only copies of that run's deck
+  (header, harness, code 12 set, no trim search; `ngspice -b` with signoff's .spiceinit):
+  with the committed guesses gmin and source stepping failed and the pseudo-transient
+  took 22 s; with ff_hot's guesses (ff, 1.98 V, 85 C) the same; with the crossing's own
+  point (`signoff sim crossings/crossings.toml nodeset_dump --corner ff_hot_lowv -j 1`,
+  4 min 13 s, code 12) plain Newton converged at once (1.1 s), amp_out 0.27951 V, vcm
+  0.28003 V on vcmr. So process and supply both matter.
+- The kit tells the process and the resistor corner apart in parameters that a .nodeset
+  expression can read: sw_tox_lv_corner (4.000 / 4.148 / 4.300 nm at ff / tt / ss) and
+  sw_sky130_fd_pr__res_high_po_rs (277 / 325 / 370 ohm/sq at res low / nom / high; its
+  `+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)` adds nothing: the nominal of the
+  gauss is 0, and signoff's headers set MC_PR_SWITCH=0 in mismatch runs as well). Read
+  back through resistors of those values in the header of a mismatch sample at
+  ff_hot_lowv: 4000 (x1e12) and 277, and a nested pick in a .nodeset evaluated without
+  an error. The temperature it cannot read (ngspice 45: "Undefined parameter [temper]"),
+  and of the eight corners two pairs differ by the temperature alone: ss_cold and
+  ss_hot_phigh (ss, 1.62 V, res high), ff_hot and ff_cold_plow (ff, 1.98 V, res low).
+  On the same kind of .op-only copies, ss_cold's guesses at ss_hot_phigh (code 21) and
+  ff_hot's at ff_cold_plow (code 10) converged by true gmin stepping (2.9 s, 4.1 s),
+  not by plain Newton, and not by the pseudo-transient.
+- Fix: `make nodeset` dumps six corners, one at each process, supply and resistor corner
+  of the eight (tt, ss_cold, ff_hot, ss_cold_plow, ff_hot_lowv, ff_hot_phigh; the
+  Makefile's NODESET_CORNERS), three at a time; benches/gen_nodeset.py reads each run's
+  process and resistor corner from the kit files its run.sp includes, and writes one
+  value a node that picks by sw_tox_lv_corner, then vdd, then
+  sw_sky130_fd_pr__res_high_po_rs, edges midway between the dumped levels; a cell of
+  that grid without a dump of its own takes, of its process, the nearest supply, then the
+  nearest sheet value, then the lower of each (listed in the file's header; tested in
+  tests/test_gen_nodeset.py). Two dumps with the same key fail the generator, so
+  ss_hot_phigh and ff_cold_plow keep the point of ss_cold and ff_hot. measure/stability.py,
+  which seeds its loop copies from the file, evaluates the same chain with the kit's
+  values read from $SIGNOFF_HEADER.
+- Considered, not done: a pick by temperature through a `.param` that the trim search sets
+  from `$temp` (alterparam) before its `reset`; only the .op runs after that reset would
+  see it, and a deck without the file or without the search would have to define it.
+- Runs with the fix (this change; extracted core, other blocks schematic; `--samples 0`,
+  as `make crossings` runs them): `make nodeset` 8 min 12 s (six dumps, -j 3; codes 16,
+  20, 12, 11, 12, 21 at tt, ss_cold, ff_hot, ss_cold_plow, ff_hot_lowv, ff_hot_phigh;
+  three dumps took 4-5 min before). `signoff sim crossings/crossings.toml reset --corner C
+  -j 1 --samples 0`: ff_hot_lowv settle 0.0184 us, pedestal 8.449 mV, code 12 (4 min 20 s);
+  tt 0.0171 us, 9.551 mV, code 16 (2 min 34 s); ss_cold 0.0084 us, 5.485 mV, code 20
+  (2 min 13 s). In all three the check .op after the search, the probe's and the main
+  transient's .op converged by plain Newton; the trials of the search still fall back at
+  ff_hot_lowv (5 of 7: they run at other codes than the dump's). The ac probe's .op
+  (benches/include/ccal_probe.sp, not judged) fell back at tt and took true gmin stepping
+  at ff_hot_lowv. `signoff sim crossings/crossings.toml enc --corner ff_hot_phigh -j 1
+  --samples 0`: every .op after the trim code plain Newton, 48.02 e rms (an estimate from
+  .noise; code 21, amp_out 0.27957 V closed, 0.29398 V open; 1 min 51 s). .op-only copies
+  with the generated file: plain Newton at ff_hot_lowv, ss_cold_plow and ff_hot_phigh
+  (1.0-1.1 s), true gmin stepping at ss_hot_phigh and ff_cold_plow (5.0 s, 4.4 s).
+  `signoff sim crossings/crossings.toml stability --corner ff_hot_lowv -j 1 --samples 0`
+  (schematic loop copies, seeded through measure/stability.py's new pick: the follower's
+  xl.xamp.vbtf 0.6504 V, this crossing's dump, not ss_cold's 0.4114 V): 68.16 / 53.49 /
+  72.18 deg (follower / reset-closed / bias loop rows), 9 s. The
+  row crossing-reset-op leaves signoff/pending; doc/crossings.md keeps the run of
+  803682f until `make crossings` runs again. Not run: the reset bench's ten mismatch
+  samples at ff_hot_lowv, the other benches at the new guesses, `make crossings`.
