@@ -334,8 +334,8 @@ set X0 18.0
 # a long run beside n1 would inject into it; the spine keeps the same order
 # channel heights: row 1 tops at 0; bus 1; row 2 (resistors); row 3 (pfets, tops aligned);
 # bus 2; row 4
-set bus1 {ib_csa vcn vcp vbt foldl foldr vdd n1 amp_out x vss ss1 ss2 sbn sbt sbc rcn vcq rcp}
-set bus2 {tail d1 d2 vcm vcq foldl foldr vbtf pl pr vcp vbt vcn rcp rf1 rf2 rf3 rf4 byp bypb cal rst rst_b m vdd n1 amp_out x vss}
+set bus1 {ib_csa vcn vcp vbt foldl foldr vdd n1 amp_out x vss ss1 ss2 sbn sbt sbc rcn vcq}
+set bus2 {tail d1 d2 vcm vcq foldl foldr vbtf pl pr vcp vbt vcn pcp rf1 rf2 rf3 rf4 byp bypb cal rst rst_b m vdd n1 amp_out x vss}
 set Yb1 2.5
 set Y2 [expr {$Yb1 + [llength $bus1]*0.9 + 3.0}]
 set Y3 [expr {$Y2 + 66.0}]
@@ -372,7 +372,6 @@ set Xrow1 $X
 # amount for its bends (1p41: 1.59 um at nx = 4, 3.45 at 6; 2p85: 5.91 at 4; 0p35: 1.69 at 20),
 # so l is chosen for the schematic's total length
 set X $X0
-adv [res Rcp $r141 1.41 32.9   4 left:$X bot:$Y2 {vdd rcp} 2 5]
 adv [res Rcq $r285 2.85 20.2275 4 left:$X bot:$Y2 {vcq vss} 2 5]
 adv [res Rbn $r141 1.41 28.65  4 left:$X bot:$Y2 {sbn vss} 2 5]
 adv [res Rbt $r285 2.85 29.725 4 left:$X bot:$Y2 {sbt vss} 2 5]
@@ -434,17 +433,20 @@ foreach t $::NTAB {
 set X $X0
 # tail source 1000/0.5 as two 500 um units (20 um fingers)
 foreach n {Mta Mtb2} {adv [mos $n $pf1 20 0.5 25 left:$X top:$Y3 {tail vbtf vdd vdd} 3]}
-# lvt cascode mirror: 240/1 and 160/0.5 a side as two units each (20 um fingers), ABBA
+# lvt cascode mirror: 240/1 and 480/0.5 a side as two units each (20 um fingers), ABBA
 foreach {n d s} {Mp1a pl vdd Mp2a pr vdd Mp2b pr vdd Mp1b pl vdd} {
     adv [mos $n $pfl 20 1 6 left:$X top:$Y3 [list $d x $s vdd] 3]
 }
 foreach {n d g s} {Mpc1a x vcp pl Mpc2a n1 vcp pr Mpc2b n1 vcp pr Mpc1b x vcp pl} {
-    adv [mos $n $pfl 20 0.5 4 left:$X top:$Y3 [list $d $g $s vdd] 3 1 8]
+    adv [mos $n $pfl 20 0.5 12 left:$X top:$Y3 [list $d $g $s vdd] 3 1 8]
 }
 adv [mos Mtb  $pf1 8.35 0.5 2 left:$X top:$Y3 {vbt vbt vdd vdd} 3 1 4]
-adv [mos Mbcn $pf1 8.35 0.5 1 left:$X top:$Y3 {vcn vbtf vdd vdd} 3 1 4]
+# (6 um footprint: at its new x a 4 um one left no room for its vdd stub)
+adv [mos Mbcn $pf1 8.35 0.5 1 left:$X top:$Y3 {vcn vbtf vdd vdd} 3 1 6]
 adv [mos Mbcq $pf1 16.7 2 20 left:$X top:$Y3 {vcq vbtf vdd vdd} 3]
-adv [mos Mdcp $pfl 8 0.5 1 left:$X top:$Y3 {vcp vcp rcp vdd} 3 1 4]
+# vcp replica: the cascode copy (24/0.5 as two 12 um fingers) over the mirror-device copy
+adv [mos Mdcp $pfl 12 0.5 2 left:$X top:$Y3 {vcp vcp pcp vdd} 3 1 6]
+adv [mos Mtcp $pfl 5.5 1 1 left:$X top:$Y3 {pcp vcp vdd vdd} 3 1 6]
 adv [mos Ml2  $pf1 20.83 0.5 6 left:$X top:$Y3 {amp_out vbtf vdd vdd} 3 1 5]
 
 # ---- the input pair block (right end of row 3, past Cf): one n-well at tail with its

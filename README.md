@@ -129,6 +129,15 @@ extracted core (`signoff sim signoff/alfchargepreamp.toml BENCH --corner C`), no
 function 0 errors at tt, ss_cold and ff_hot, power-up drift 0.084 / -0.120 / 0.842 mV;
 gain 17.303 mV/fC at tt. The other rows were not rerun.
 
+Since then the lvt mirror's cascode bias comes from a replica of its diode side instead of a
+resistor, and its cascodes are 480/0.5 (doc/failures.md F34): every device of the DC plan
+is saturated at the three corners and the five crossings (schematic). csa_core is
+373.7 x 244.4 um (91 266 um2), `signoff run signoff/csa_core.toml`: SIGNOFF PASS (core_enc
+45.99 e rms at ff_hot, an estimate from .noise). Runs on the extracted core after `make
+nodeset`, not a CI run: enc 42.028 e rms at tt (an estimate from .noise), gain 17.3027
+mV/fC at tt, csa_stability 66.65 deg, csa_reset_stability 52.63 deg and csa_step_stability
+67.69 deg at ff_hot, rise 44.51 ns at ss_cold.
+
 The whole-circuit transient at tt (`make run`), with the reset controller in the loop:
 
 ![whole circuit at tt](doc/function_tt.png)

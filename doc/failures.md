@@ -967,3 +967,48 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   crossings/crossings.toml dcplan --corner ss_hot_phigh --schematic`: 0.387 uA, amp_out
   0.7199 V, every device saturated at full scale (sinks +0.075/+0.078 V, follower source
   +0.32 V); at the baseline the pc1 cascode keeps +0.103 V there.
+
+## F34 — lvt cascode mirror's diode-side cascode in triode at the fast, hot crossings
+- Seen: `signoff sim crossings/crossings.toml dcplan --corner X --schematic -j 1` (tree
+  of 803682f): XMpc1 (csa_mcasc_pc1) at V_DS - V_DSAT -0.107 V at ff, 1.98 V, 85 C,
+  passives high, -0.025 V at ff_hot and +0.000 V at ff, 1.62 V, 85 C, passives low (the
+  remainder of F11).
+- Cause: on the diode side V_SD(XMp1) + V_SD(XMpc1) = V_SG(XMp1), 0.43-0.45 V at ff,
+  85 C, and V_DSAT(XMp1) 0.18-0.19 V plus V_DSAT(XMpc1) 0.19-0.21 V (160/0.5, in moderate
+  inversion: BSIM's V_DSAT keeps about 2 kT/q over V_gsteff) left 0.05-0.07 V for both
+  margins.  V_SD(XMp1) was 10 uA x R_cp (30 kohm of res_high_po): it followed the resistor
+  corner (0.26 V passives low, 0.33 V high, at ff, 85 C), not the devices.
+- Fix: the cascodes 480/0.5 (V_DSAT 0.11-0.12 V at ff, 85 C), and vcp from a replica of
+  the diode side at 1/20 of its current in place of XRcp: XMdcp copies a cascode (24/0.5),
+  XMtcp a mirror device (L = 1) with its gate on vcp, so it works in triode and sets V_SD
+  of the mirror devices from their own characteristics.  Its width (5.5 um, 1/2.2 of the
+  W/L share) balances the mirror devices at ss, -40 C (branch 0.21 mA) against the
+  cascode at ff, 85 C (0.14 mA): 4.5 um left XMpc1 +0.026 V at ff_hot, 6 um the mirror
+  devices +0.037 V at ss_cold (scratch copies of the dcplan deck).  Drawn in
+  layout/csa_core.tcl (Rcp removed, Mdcp and Mtcp in row 3, pcp on bus 2, Mbcn's
+  footprint 6 um for its stubs); `signoff run signoff/csa_core.toml -j 2`: SIGNOFF PASS
+  (DRC 0, LVS match, core_enc 45.99 e rms at ff_hot, 37.96-45.99 over the three corners,
+  an estimate from .noise), 373.7 x 244.4 um.
+- DC plan, smaller of base and full, before / after (same command, schematic):
+
+  | device | tt | ss_cold | ff_hot | ss_cold_plow | ff_hot_lowv | ff_hot_phigh | ss_hot_phigh | ff_cold_plow |
+  |---|---|---|---|---|---|---|---|---|
+  | mirror_p1 | +0.142 / +0.072 | +0.176 / +0.046 | +0.096 / +0.087 | +0.099 / +0.049 | +0.069 / +0.066 | +0.153 / +0.084 | +0.170 / +0.068 | +0.107 / +0.069 |
+  | mirror_p2 | +0.158 / +0.086 | +0.175 / +0.045 | +0.139 / +0.123 | +0.098 / +0.048 | +0.094 / +0.086 | +0.221 / +0.120 | +0.181 / +0.077 | +0.127 / +0.088 |
+  | mcasc_pc1 | +0.173 / +0.297 | +0.396 / +0.571 | -0.025 / +0.051 | +0.476 / +0.568 | +0.000 / +0.073 | -0.107 / +0.054 | +0.103 / +0.266 | +0.274 / +0.358 |
+  | mcasc_pc2 | +0.560 / +0.677 | +0.367 / +0.535 | +0.753 / +0.820 | +0.445 / +0.534 | +0.411 / +0.479 | +0.672 / +0.824 | +0.320 / +0.476 | +0.812 / +0.888 |
+  | casc_c1 | +0.676 / +0.672 | +0.305 / +0.298 | +1.049 / +1.048 | +0.408 / +0.404 | +0.705 / +0.704 | +0.927 / +0.924 | +0.442 / +0.437 | +0.917 / +0.915 |
+
+  After, every listed device is saturated at the eight corners; the smallest margin is
+  +0.04 V or more except the pair cascodes XMq1/XMq2 at ff, 1.98 V, 85 C, passives high:
+  +0.001/+0.009 V, as before (vcq is 50 uA into res_high_po, F11; not changed here).
+- On the extracted core after `make nodeset` (`signoff sim signoff/alfchargepreamp.toml
+  BENCH --corner C -j 1`): enc at tt 42.028 e rms (42.006 before; an estimate from .noise),
+  gain at tt 17.3027 mV/fC, csa_stability 66.65 deg, csa_reset_stability 52.63 deg,
+  bias_stability 72.15 deg at ff_hot (67.14, 53.18, 72.15 in the CI run of 42f005b),
+  csa_step_stability (loopstep) 67.69 deg at ff_hot (68.49), rise
+  at ss_cold 44.51 ns (44.55); charge_gain_mismatch at tt 17.259-17.317 mV/fC.
+- Found on the way: a scratch copy of the dcplan deck at ss_hot_phigh (the same netlist)
+  fell back to the pseudo-transient at its baseline .op and read the sinks at -0.077 V,
+  with vbtf 28 mV off vbt (unsettled, F29); the signoff run of the same circuit converged
+  (sinks +0.078 V).  The DC plan on the schematic takes no first guesses.
