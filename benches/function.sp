@@ -75,7 +75,7 @@ Rreq reqs req 1k
 Xrc clk rst_n above below req rstsrc inhibit vdd 0 reset_ctrl_dig
 
 .save v(amp_out) v(far) v(rst) v(inhibit) v(above) v(below) v(xdut.vcm) v(vdd)
-+ v(vth_hi) v(vth_lo) i(vimon)
++ v(vth_hi) v(vth_lo) i(vimon) v(xdut.byp)
 .options method=gear
 .control
 set num_threads=1
@@ -95,5 +95,12 @@ set wr_vecnames
 set wr_singlescale
 tran 2n 65u 0 5n
 wrdata function.txt v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below) v(vth_hi) v(vth_lo) i(vimon)
+* the filter bypasses open (byp, master_bias's bias-valid timer, falls): byp_fall_us from
+* the start of the supply ramp; it must come well before the release at 15 us. A byp that
+* never falls leaves the measure failed and the run without the figure.
+let vhalf = 0.5*vecmax(v(vdd))
+meas tran t_byp when v(xdut.byp)=$&vhalf fall=last
+let byp_fall_us = 1e6*t_byp
+echo "byp_fall_us = $&byp_fall_us"
 .endc
 .end

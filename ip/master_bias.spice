@@ -1,21 +1,23 @@
 * master_bias -- regulated V-to-I reference, 5-bit trimmed current outputs, quiet vcm.
 * alfchargepreamp, SKY130A. Ports:
-*   vref   0.50 V reference input (bench drives it from 1 kOhm); gates only (OTA and the
-*          two bias-valid comparators).
+*   vref   0.50 V reference input (bench drives it from 1 kOhm); gates only (OTA, the
+*          two bias-valid comparators and the timer's comparator).
 *   t0..t4 trim logic pins (0 / vdd), code = sum t_i 2^i; gates, and each a 0.4 pF delay
 *          capacitor through 560 kOhm (trim-write detector); no DC load.
 *   imon ib_csa ib_sf ib_hi ib_lo : each SOURCES I_ref*(16+code)/32 out of the pin
 *          (I_ref = vref/R_ref = 10 uA nominal) into the load's nfet diode (0.4-0.8 V),
 *          imon into 0.9 V.
 *   byp    high while the bias is not yet valid (supply under 3*vref, fb more than
-*          ~5 % under vref, or a trim write) and 4-8 us after: closes the vcm bypass
+*          ~5 % under vref, or a trim write) and ~4.7 us after (Ct*vref/I_trim, which
+*          neither R_ref nor the MIM corner moves): closes the vcm bypass
 *          here and the tail and follower filter bypasses (csa_core, source_follower).
 *   vcm    0.28 V = vref*14/25, a tap on R_ref, RC filtered (R_f 5-15 GOhm, C_f 20 pF:
 *          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
-* Structure: master_bias = master_bias_ota + master_bias_core + master_bias_valid; the
+* Structure: master_bias = master_bias_ota + master_bias_core_it + master_bias_valid; the
 * split lets the stability bench (benches/stability_bias.sp) rebuild the exact V-to-I loop
-* with an injection point between core pin fb and the OTA's fb input. master_bias_valid
-* (bias-valid condition and the one bypass timer) loads that loop with gates only.
+* with an injection point between core pin fb and the OTA's fb input (master_bias_core:
+* master_bias_core_it with the timer's current kept inside). master_bias_valid (bias-valid
+* condition and the one bypass timer) loads that loop with gates only.
 * Mismatch: every group of unit copies carries mult = m, so its Vth draw is that of
 * its whole area; devices that must match one another are separate instances.
 
@@ -52,7 +54,7 @@ XMpre vdd kick o1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 * 2.9 mV: DNL under 0.3 LSB in 30 mismatch samples). Pass = 32 units. Trim: 16 fixed units
 * + 1,2,4,8,16 switched units. DAC and pass mismatch are common to every output: the
 * trim takes them out; only the output mirror's matching is left after trim.
-.subckt master_bias_core fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
+.subckt master_bias_core_it fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp itm vdd vss
 XMpass fb vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 ; pass device, 32 units = 10 uA
 * R_ref = 25 x 2.0 kOhm units (res_high_po W=1.41 L=7.48: 50.0 kOhm at tt). The node with
 * 14 units below it is vcmr = vfb*14/25 = 0.28 V: vcm depends only on vref, the OTA offset
@@ -123,6 +125,10 @@ XMo_ib_hi x_ib_hi vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 a
 XMoc_ib_hi ib_hi vpc x_ib_hi vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; cascode
 XMo_ib_lo x_ib_lo vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1 m=1 ; ib_lo main, 1:1
 XMoc_ib_lo ib_lo vpc x_ib_lo vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=1 m=1 ; cascode
+* the bypass timer's current (master_bias_valid): a 1/32 copy of one output, I_trim/32 =
+* 0.31 uA, trimmed with the rest, so R_ref's spread does not reach the timer's length.
+XMo_itm x_itm vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.25 L=8 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 mult=1 m=1 ; W 40/32 at the mains' L: same density
+XMoc_itm itm vpc x_itm vdd sky130_fd_pr__pfet_01v8_lvt W=0.63 L=1 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 mult=1 m=1 ; cascode, W 20/32: holds the ratio while the timer node climbs from 0 to vref
 * vcm filter: R_f into C_f = 20 pF. The noise rule (vcm below a third of the pair's
 * ~1.2 nV/rtHz from 50 kHz) asks sqrt(4kT/R_f)/(2 pi 50 kHz C_f) < 0.4 nV/rtHz, so
 * R_f > 2.5 GOhm (corner < 3 Hz): a replica-biased MOS pseudo-resistor. Twelve nfet_01v8
@@ -177,14 +183,21 @@ Cw_ibs  ib_sf  vss 20f  $ wire-load estimate (route to the follower)
 Cw_ibh  ib_hi  vss 10f  $ wire-load estimate
 Cw_ibl  ib_lo  vss 10f  $ wire-load estimate
 Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
+.ends master_bias_core_it
+
+* The core with its ports before the timer's current left it (that current sunk to vss at
+* its own cascode): the copy of the V-to-I loop in benches/stability_bias.sp; master_bias
+* uses master_bias_core_it, whose loop is the same.
+.subckt master_bias_core fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
+Xc fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vss vdd vss master_bias_core_it
 .ends master_bias_core
 
 * ---------------------------------------------------------------------------
 * Bias-valid condition and the one bypass timer (drives byp for the whole IP).
 * valid = supply in range AND master current regulated AND no trim write; while it is
 * false the timer capacitor Ct is held at 0 and byp is high (every filter bypass closed);
-* once it is true, Ct charges from a unit copy of the pass device and byp falls when tm
-* crosses the first inverter's threshold, a few us later. Each condition clears Ct through
+* once it is true, Ct charges from the core's trimmed timer current (tm) and byp falls when
+* tm crosses vref in the timer's comparator, ~4.7 us later. Each condition clears Ct through
 * its own nfet, so any one of them closes the bypasses again and restarts the timer.
 * - supply: vdd/3 (res_high_po divider, ratio set by unit count) against vref; true above
 *   vdd = 3*vref = 1.5 V (the supply range is 1.62-1.98 V).
@@ -200,11 +213,13 @@ Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 * nfet common-source stage whose load is a weak pull-up (three L=8 pfets in series, < 1 uA):
 * with no master current (vg at vdd) every tail is off, the first stages sit low and the
 * pull-ups hold both x nodes high, so the condition reads false until the bias runs.
-* The timer's current is a unit copy of the pass device, so it runs only with the bias.
+* The timer's current is a copy of an output (zero with no bias) and its comparator is built
+* the same way, its x node high (timer running) by default, so the timer too runs only with
+* the bias.
 * Loads the reference loop with gate capacitance only: one W=2 L=8 lvt gate on fb (tens of
 * fF, next to R_ref's 50 kOhm: a pole above 30 MHz against the loop's 1 MHz crossover), one
-* unit gate per tail and the timer on vg (next to 112 unit gates), two gates on vref.
-.subckt master_bias_valid vref fb vg t0 t1 t2 t3 t4 byp vdd vss
+* unit gate per tail on vg (next to 112 unit gates), three gates on vref.
+.subckt master_bias_valid vref fb vg t0 t1 t2 t3 t4 tm byp vdd vss
 * supply divider: 3 x 200 kOhm (res_high_po W=0.35 L=215), 3 uA at 1.8 V; vdv = vdd/3
 XRdv0 vdd dv1 vss sky130_fd_pr__res_high_po W=0.35 L=215
 XRdv1 dv1 vdv vss sky130_fd_pr__res_high_po W=0.35 L=215
@@ -287,33 +302,48 @@ XMwf4b wf4 td4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 XMwu tw_b vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; pseudo-nmos pull-up, ~2 uA: the series pairs (~100 uA) win
 XMntw tw tw_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; tw high during a trim write
 XMptw tw tw_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-* timer: a unit copy of the pass device (I_ref/32 = 0.31 uA) charges Ct (MIM 36 x 36 um,
-* 2.62 pF) to the first inverter's threshold (~vdd/2); three clears, one per condition;
-* three inverters make a clean edge: byp high until tm crosses. Its length is set by the
-* master current's settle after a 5 us ramp: imon within 0.1 % and csa_amp's vbt within
-* 0.2 mV come 3.0-5.0 us after the timer starts (tt, ss_cold, ff_hot, ss/-40C/passives
-* low, ss/85C/passives high); with 1.7 pF byp fell 0.1-0.4 us before that at each. The
-* timer follows R_ref and the MIM corner: 4.0 us at ss/-40C/passives low (I_ref high, MIM
-* low) to 7.5 us at ss/85C/passives high, where byp falls 0.5 us after a reset released
-* 10 us after the supply is up (open: doc/failures.md F30).
-XMtm tm vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; timer current, one unit
-XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 ; 2.62 pF: 1.54x the 1.7 pF, which opened the bypasses with imon 0.3 % and vbt 0.4 mV short of final (F30)
+* timer: Ct charges from the core's trimmed 1/32 copy of an output (port tm, 0.31 uA) until
+* tm crosses vref in a comparator; three clears, one per condition, hold tm at 0. Its length
+* is Ct*vref/I_trim + the comparator's delay: the trim removes R_ref's spread from I_trim, Ct
+* is pfet gate oxide (inverted: V_SG >= vdd - vref = 1.12 V over the whole charge), not MIM,
+* and the threshold is vref, not an inverter's vdd/2. (Before: a unit copy of vg, I_ref/32,
+* into a 2.62 pF MIM up to an inverter's threshold: the length followed R_ref and the MIM
+* corner, 3.9 us at ss/-40C/passives low to 7.2 us at ss/85C/passives high, and at the
+* latter byp fell after a reset released 10 us after the supply: doc/failures.md F35.)
+* Its length is set between two bounds of the function bench's power-up (5 us ramp, reset
+* released 10 us after the supply is up), measured on the old timer at tt, ss_cold, ff_hot
+* and ss/-40C/passives low, ss/85C/passives high, ff/85C/1.62V/passives low: byp must
+* fall at least 0.5 us after imon is within 0.1 % and csa_amp's vbt within 0.2 mV of their
+* final values (2.4-3.5 us after the timer starts) and at least 1 us before the release
+* (5.5-8.6 us after it starts): 4.0-5.5 us at every one of them, so ~4.7 us.
+XMct vdd tm vdd vdd sky130_fd_pr__pfet_01v8 W=22 L=20 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 mult=1 m=1 ; Ct: 440 um2 of gate; W=18 gave 3.65-3.96 us at those six corners, so ~4.5-4.85 us
 XMcs tm xs vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: supply out of range
 XMcr tm xr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: master current not regulated
 XMcw tm tw vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: trim write (empties Ct in ~20 ns of the 0.15-0.3 us pulse)
-XMin0 i1 tm vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMip0 i1 tm vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMn1 i2 i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMp1 i2 i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-XMn2 byp i2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
-XMp2 byp i2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
-Cw_tm tm vss 5f  $ wire-load estimate
+* timer comparator, as the supply comparator with tm on the mirror's diode side: ko high
+* once tm > vref, so xt falls (timer done); with no bias (tail off) or tm under vref, ko
+* is low and the pull-up holds xt high: byp high.
+XMkt kt vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; tail: one unit, 0.31 uA
+XMka kd tm kt kt sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; tm side: sigma 3.8 mV of offset, 0.8 % of vref
+XMkb ko vref kt kt sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMkm kd kd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; mirror load
+XMko ko kd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMkx xt ko vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; gain stage: beats the pull-up once ko is up
+XMku1 ku1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; weak pull-up: xt high (timer running) by default
+XMku2 ku2 vss ku1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMku3 xt vss ku2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+* two inverters square xt up into byp (high while the timer runs)
+XMin0 i1 xt vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMip0 i1 xt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMn2 byp i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+XMp2 byp i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+Cw_tm tm vss 5f  $ wire-load estimate (from the core's timer output)
 Cw_byp byp vss 50f  $ wire-load estimate (route to csa_core and the follower)
 .ends master_bias_valid
 
 * ---------------------------------------------------------------------------
 .subckt master_bias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
 Xota vref fb vg kick vdd vss master_bias_ota
-Xcore fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss master_bias_core
-Xvalid vref fb vg t0 t1 t2 t3 t4 byp vdd vss master_bias_valid
+Xcore fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp tm vdd vss master_bias_core_it
+Xvalid vref fb vg t0 t1 t2 t3 t4 tm byp vdd vss master_bias_valid
 .ends master_bias

@@ -967,3 +967,49 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   crossings/crossings.toml dcplan --corner ss_hot_phigh --schematic`: 0.387 uA, amp_out
   0.7199 V, every device saturated at full scale (sinks +0.075/+0.078 V, follower source
   +0.32 V); at the baseline the pc1 cascode keeps +0.103 V there.
+
+## F35 — Bias-valid timer whose length followed R_ref and the MIM corner
+- Seen: function bench (extracted core, trimmed) with the timer of F30 (a unit copy of vg,
+  I_ref/32, into XCt, a 2.62 pF MIM, up to the first inverter's threshold): at ss, 1.62 V,
+  85 C, passives high byp fell at 15.51 us, 0.51 us after rst_n is released at 15 us.
+  Hand copies of the startup deck with the function bench's supply (0 to vdd in 5 us, no
+  uic, trimmed, more nodes written out; build/ only), same timer: byp fell 3.87 us after
+  the timer started at ss/-40C/passives low and 7.19 us at ss/85C/passives high (tt 5.89,
+  ss_cold 6.44, ff_hot 5.10, ff/85C/1.62V/passives low 4.21), at ss_cold at 14.84 us and
+  at ss/85C/passives high at 15.72 us, both under 1 us before the release.
+- Cause: the timer's length is Ct*V_trip/I with I = vref/(32*R_ref) (untrimmed) and Ct a
+  MIM: both passives move it the same way at the crossings (1.86x from passives low to
+  high), and V_trip is an inverter's, ~vdd/2. What it waits for does not spread so: in the
+  same copies imon is within 0.1 % and csa_amp's vbt within 0.2 mV of their final values
+  2.4-3.5 us after the timer starts, at 9.5 (tt), 11.9 (ss_cold), 8.4 (ff_hot), 10.6
+  (ss/-40C/low), 10.9 (ss/85C/high) and 9.7 us (ff/85C/1.62V/low). So byp must fall 4.0 to
+  5.5 us after the timer starts at every one of the six (0.5 us past those settles, 1 us
+  before the release); the old timer spanned 3.9-7.2 us.
+- Fix (ip/master_bias.spice): the timer's current is a 1/32 copy of one trimmed output
+  (pfet_01v8_lvt W 1.25 L 8 with a W 0.63 L 1 cascode on vp/vpc, in the core, which gains
+  the port itm as master_bias_core_it; master_bias_core keeps its old ports for the
+  stability bench's loop copy, the copy's drain on vss); Ct is 440 um2 of pfet gate to
+  vdd, inverted over the whole charge; the threshold is vref in a 5-transistor comparator
+  built as the supply comparator (pull-up default: timer running, byp high, with no
+  bias), and two inverters drive byp. The length is Ct*vref/I_trim plus the comparator's
+  delay: the trim takes out R_ref, the gate oxide does not follow the MIM corner and vref
+  not the supply. Same hand copies: with 360 um2 the timer ran 3.65-3.96 us at the six
+  corners; with 440 um2 4.57 (ss_cold), 4.80 (ss/85C/high), 4.58 (ss/-40C/low), 4.73
+  (tt), 4.65 (ff_hot), 4.40 us (ff/85C/1.62V/low): 1.09x, byp 1.07-2.40 us after vbt is
+  within 0.2 mV and 1.9-4.8 us before the release. `make nodeset` rerun (by hand with -j 2,
+  the same two commands).
+- Runs on this tree (extracted core, trimmed, `signoff sim ... --corner X -j 1`; byp_fall_us
+  is a figure the function deck now prints, byp's fall from the start of the ramp):
+  - function (signoff/alfchargepreamp.toml at tt, ss_cold, ff_hot; crossings/crossings.toml
+    at the crossings): drift_mv 0.138 (tt), -0.115 (ss_cold), 0.748 (ff_hot), 0.440
+    (ss_cold_plow), 0.134 (ss_hot_phigh), 0.791 (ff_hot_lowv), limit 1 mV; errors 0 at
+    each; byp_fall_us 11.12, 12.89, 10.12, 11.75, 13.10, 10.78 (release at 15 us).
+  - startup at tt / ss_cold: startup_us 0 / 1.20 (limit 20), byp_open_us 3.19 / 5.52 (6.03 /
+    7.61 before), vcm_settle_us 2.30 / 3.43, vcm_hold_mv 0.090 / -0.036.
+  - powerup, CI case (10 us ramp, 50 us off, 10 us ramp, one-LSB write), tt / ss_cold: tail
+    0.056 / 0.026 % (limit 1), follower 0.082 / 0.086 % (1), vcm 0.106 / 0.044 mV (1),
+    amp_out 0.2798-0.2799 / 0.2800 V (0.22-0.78), byp_close_us 0.098 / 0.163 (limit 1; 0.028
+    / 0.045 before: the clear now reaches byp through the comparator), bypass open 13.79 /
+    14.47 us after the last ramp starts and again 5.03 / 4.93 us after the write.
+  Not run: the stability bench (master_bias_core's loop is the one it had; the copy of an
+  output adds 10 um2 of gate to the 1900 um2 on vp), trim, and ff_hot_phigh, ff_cold_plow.
