@@ -1011,5 +1011,16 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
     amp_out 0.2798-0.2799 / 0.2800 V (0.22-0.78), byp_close_us 0.098 / 0.163 (limit 1; 0.028
     / 0.045 before: the clear now reaches byp through the comparator), bypass open 13.79 /
     14.47 us after the last ramp starts and again 5.03 / 4.93 us after the write.
+  - powerup, slow ramps at ss_cold (`signoff sim signoff/alfchargepreamp.toml powerup
+    --corner ss_cold --at tr=200u,1m --at toff=0 --at tw=0 -j 2`): tail 1.67 % and 4.16 %
+    (limit 1; 2.06 and 4.60 % with the old timer), follower 0.43 / 0.64 %, vcm 0.25 / 0.41
+    mV, amp_out 0.2793-0.2803 V; byp falls 191.0 / 932.6 us after the ramp starts, at vdd
+    = 1.55 / 1.51 V. The timer still starts once the supply passes 1.5 V, and csa_amp's
+    tail bias still moves up to 1.62 V (F23): the row powerup-slow-ramp-ss_cold stays
+    open; its fix is csa_amp's. (The sweep has no trim write, so no byp_close_us, and
+    signoff marks those rows as failed for these two cases.) doc/powerup.md not
+    regenerated (the whole `make powerup` not run).
   Not run: the stability bench (master_bias_core's loop is the one it had; the copy of an
-  output adds 10 um2 of gate to the 1900 um2 on vp), trim, and ff_hot_phigh, ff_cold_plow.
+  output adds 10 um2 of gate to the 1900 um2 on vp; a hand `.op` of master_bias_ota +
+  master_bias_core at tt, code 16, reads imon 10.094 uA, as before), trim, and ff_hot_phigh,
+  ff_cold_plow. pytest: 247 passed.
