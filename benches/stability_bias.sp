@@ -2,7 +2,7 @@ stability_bias: loop gain of master_bias's V-to-I loop (OTA, pass device, R_ref,
 * One of the stability bench's four decks (measure/stability.py runs each in an ngspice
 * of its own, with signoff's header and cells included before it): each loop is a circuit
 * of its own, with its own trim search and its own .op (doc/failures.md F25).
-* master_bias_ota and master_bias_core from ip/master_bias.spice, wired as master_bias
+* master_bias_ota and master_bias_core_it from ip/master_bias.spice, wired as master_bias
 * wires them, cut between the core's fb (R_ref, driven by the pass device) and the OTA's
 * fb input; at its operating point the start-up kick is low and the vcm bypass is open, as
 * in use.  The probe and the phase margin as in benches/stability_open.sp (Tian's double
@@ -36,7 +36,7 @@ Vb_hi b_ib_hi 0 0.6
 Vb_lo b_ib_lo 0 0.6
 Xb_ota b_vref b_x b_vg b_kick vdd 0 master_bias_ota
 Xb_core b_a b_vg b_kick b_t0 b_t1 b_t2 b_t3 b_t4 b_imon b_ib_csa b_ib_sf b_ib_hi b_ib_lo
-+ b_vcm b_byp vdd 0 master_bias_core
++ b_vcm b_byp 0 vdd 0 master_bias_core_it
 Vib b_x b_a 0 ac 1
 Iib 0 b_x 0 ac 0
 

@@ -15,7 +15,7 @@
 *          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
 * Structure: master_bias = master_bias_ota + master_bias_core_it + master_bias_valid; the
 * split lets the stability bench (benches/stability_bias.sp) rebuild the exact V-to-I loop
-* with an injection point between core pin fb and the OTA's fb input (master_bias_core:
+* with an injection point between core pin fb and the OTA's fb input (master_bias_core_it:
 * master_bias_core_it with the timer's current kept inside). master_bias_valid (bias-valid
 * condition and the one bypass timer) loads that loop with gates only.
 * Mismatch: every group of unit copies carries mult = m, so its Vth draw is that of
@@ -27,7 +27,7 @@
 * Second an nfet common-source stage into a pfet diode at vg: vg is the diode node that the
 * pass device mirrors, so vg sits where the pass device needs it at every corner.
 * Tail is a pfet_01v8 copy of vg (4 units = 1.25 uA), so the OTA is dead until the
-* start-up acts: while kick is high (see master_bias_core), Msu there pulls vg down and
+* start-up acts: while kick is high (see master_bias_core_it), Msu there pulls vg down and
 * Mpre here lifts o1, so Mcs already holds the current on when kick falls; otherwise the
 * tail, still starved, would slew Cc up to o1's ~0.65 V at tens of mV/us.
 * Cc on o1 (to vss, not vdd: a Cc to vdd drags o1 with the supply and made the output
@@ -184,13 +184,6 @@ Cw_ibh  ib_hi  vss 10f  $ wire-load estimate
 Cw_ibl  ib_lo  vss 10f  $ wire-load estimate
 Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 .ends master_bias_core_it
-
-* The core with its ports before the timer's current left it (that current sunk to vss at
-* its own cascode): the copy of the V-to-I loop in benches/stability_bias.sp; master_bias
-* uses master_bias_core_it, whose loop is the same.
-.subckt master_bias_core fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss
-Xc fb vg kick t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vss vdd vss master_bias_core_it
-.ends master_bias_core
 
 * ---------------------------------------------------------------------------
 * Bias-valid condition and the one bypass timer (drives byp for the whole IP).
