@@ -1203,3 +1203,22 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   output adds 10 um2 of gate to the 1900 um2 on vp; a hand `.op` of master_bias_ota +
   master_bias_core at tt, code 16, reads imon 10.094 uA, as before), trim, and ff_hot_phigh,
   ff_cold_plow. pytest: 247 passed.
+
+## F38 — Stability bench without its bias loop after the timer's change; ff, -40 C crossing unsettled
+- Seen: `make crossings` of 6fa5444: the stability bench gave no figure at any crossing,
+  "unknown subckt ... master_bias_core" in stability_bias.log. The timer of F35 moved the
+  core to master_bias_core_it and kept master_bias_core as a wrapper for the bench's copy,
+  but signoff's netlist (cells.spice) holds only the cells that the listed blocks use, and
+  nothing used the wrapper. Fix (d61f11b): benches/stability_bias.sp instantiates
+  master_bias_core_it with the timer's current pin on ground, the wrapper is gone;
+  `signoff sim signoff/alfchargepreamp.toml stability --corner tt`: 57.09 deg (reset
+  closed), 70.47 deg (bias loop), 10 s; rerun at the five crossings, doc/crossings.md.
+- Seen in the same run: at ff, 1.98 V, -40 C, passives low the .op runs after the trim
+  search fall back to the pseudo-transient (enc, reset, stability's follower; the loop
+  step reads from an unsettled point, 54.1 deg; the schematic DC plan's baseline with
+  amp_out at 0.2447 V). The crossing takes ff_hot's first guesses (F37: the two differ
+  by the temperature only); at the run of 803682f, with the earlier circuit and the same
+  guesses, it converged. Not mended: listed (`crossing-ff_cold_plow-op`). Next: a
+  temperature level in the pick of benches/gen_nodeset.py, set by `alterparam` from
+  `$temp` before the trim search's final `reset` (a small ngspice 45 deck took
+  `alterparam tc=$temp` and `reset`, and the .nodeset expression on tc followed).

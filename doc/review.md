@@ -28,7 +28,7 @@ Results at this landing; each row names its runs.
 | finding | shown by | result at this landing |
 |---|---|---|
 | R1 — corners run untrimmed | one trim procedure, benches/include/trim_search.sp (successive approximation on imon, 7 `.op` runs, the word set through the gains of the bit sources), run on its own circuit by enc, gain, linearity, rise, reset, power, stability (each of its three decks, one loop each, its own copy of master_bias), startup and dcplan, and by the function bench on a copy of its own deck (measure/function_trim.py: the Icarus controller runs once per ngspice process; function.py checks the transient's imon against the copy's within 0.3 %); the trim bench's deck includes the same file and judges its code (`tests/test_measure_trim.py::test_trim_judges_the_code_the_search_picks`); every bench prints `trim_code` | codes 16 / 20 / 12 at tt / ss_cold / ff_hot in every bench run; trim bench: error after trim 0.108 / 0.234 / 0.218 %, before trim (code 16) +0.036 / -10.69 / +14.05 %, with 3 mismatch samples at most 2.12 / 1.31 / 2.57 %, steps 3.03-3.10 % at tt. Function, landed cell: 0 errors, full-scale margin 99.1 / 151.4 / 31.9 mV. Trimmed, mended cell: gain 17.26 / 15.19 / 19.81 mV/fC (3 samples at tt: 17.24 lowest), ENC 37.6 / 33.1 / 45.5 e, INL 0.10 / 0.06 / 0.15 %, swing 0.557 / 0.488 / 0.601 V, rise 43.0 / 43.4 / 43.3 ns, function 0 errors with full-scale margin 93.4 / 147.6 / 24.1 mV, power 5.13 mW at tt CI run of commit 65604a6 (extracted core, fingers merged): bias_trim at most 1.716 % (ff_hot), with mismatch at most 2.373 % (30 samples), every bench trimmed; the trim search now ends with `reset` (a fresh circuit at the chosen code) and the harness gives every .op the IP's settled power-up state as first guesses (doc/failures.md F29). |
-| R2 — the charge gain leaves its window at the passives-against-transistors crossings | `make crossings` (crossings/crossings.toml outside signoff/, five crossings, doc/crossings.md); signoff/pending `crossing-charge-gain` | the MIM spread alone (1.35) exceeds the window (1.33): on the earlier tree (schematic, code 16) 20.38, 20.20, 14.74 and 14.93 mV/fC at four of the five crossings; listed with the analysis; the fix is a gain trim after the specification is built: open, listed `make crossings` on commit 4ca6271 (doc/crossings.md, extracted core, every bench trimmed): charge gain 20.219 / 20.001 / 14.904 mV/fC at three crossings, 19.579 and 15.068 inside; listed (`crossing-charge-gain`); the other misses there (the enc .op at two crossings, the function drift at two, the stability follower's .op at one, the DC plan's triode devices) are listed under `crossing-*` keys in signoff/pending. `make crossings` on 6fa5444 (the mirror of F34, the timer of F35, first guesses by process, supply and resistor corner of F37; stability rerun after the bias loop's deck was mended, d61f11b): charge gain 20.224 and 14.904 mV/fC outside at two crossings, 19.829, 19.585 and 15.083 inside (listed, `crossing-charge-gain`); enc, reset and function met at four crossings, function 0 errors at all five (drift at most 0.795 mV), rise, INL, swing, startup and trim met at all five; at ff, 1.98 V, -40 C, passives low the .op runs after the trim search fall back (enc and reset give no figure, the loop step reads from an unsettled point): listed, `crossing-ff_cold_plow-op` (F37). |
+| R2 — the charge gain leaves its window at the passives-against-transistors crossings | `make crossings` (crossings/crossings.toml outside signoff/, five crossings, doc/crossings.md); signoff/pending `crossing-charge-gain` | the MIM spread alone (1.35) exceeds the window (1.33): on the earlier tree (schematic, code 16) 20.38, 20.20, 14.74 and 14.93 mV/fC at four of the five crossings; listed with the analysis; the fix is a gain trim after the specification is built: open, listed `make crossings` on commit 4ca6271 (doc/crossings.md, extracted core, every bench trimmed): charge gain 20.219 / 20.001 / 14.904 mV/fC at three crossings, 19.579 and 15.068 inside; listed (`crossing-charge-gain`); the other misses there (the enc .op at two crossings, the function drift at two, the stability follower's .op at one, the DC plan's triode devices) are listed under `crossing-*` keys in signoff/pending. `make crossings` on 6fa5444 (the mirror of F34, the timer of F35, first guesses by process, supply and resistor corner of F37; stability rerun after the bias loop's deck was mended, d61f11b): charge gain 20.224 and 14.904 mV/fC outside at two crossings, 19.829, 19.585 and 15.083 inside (listed, `crossing-charge-gain`); enc, reset and function met at four crossings, function 0 errors at all five (drift at most 0.795 mV), rise, INL, swing, startup and trim met at all five, the three loop margins 63.98-69.98 / 52.96-57.29 / 65.17-74.91 deg at four (stability rerun on d61f11b); at ff, 1.98 V, -40 C, passives low the .op runs after the trim search fall back (enc and reset give no figure, the loop step reads from an unsettled point): listed, `crossing-ff_cold_plow-op` (F37). |
 | R3 — the reset is tested from 10 fC only | reset bench: a second case, a charge set from the corner's own Cf and baseline that takes amp_out just past vth_hi (the post fails unless amp_out is 0-50 mV over it), the time printed from the reset's start (`settle_start_*_us`) and from its opening; `settle_us` and `pedestal_mv` are the worse case; tests in `tests/test_measure.py` (the worse case in both orders, a second case under or at vth_hi or 51 mV over, overlapping or short records) | landed cell: amp_out 8.0 / 9.3 / 12.5 mV past vth_hi (26.9 / 31.1 / 23.1 fC) at tt / ss_cold / ff_hot; both cases within 5 mV at the opening (settle 0 us; 0.50 us from the reset's start) at every corner; pedestal 10 fC case 0.03 / 0.44 / 4.36 mV, vth_hi case 1.71 / 0.47 / 0.05 mV. Mended cell: 8.0 / 8.5 / 7.6 mV past vth_hi at tt / ss_cold / ff_hot, settle 0 us at every corner, pedestal at most 0.12 / 3.51 / 4.55 mV; 3 mismatch samples at tt at most 0.54 mV CI run of commit 65604a6: reset_settle at most 0.0089 us, reset_pedestal at most 6.06 mV at the three corners; with mismatch (10 samples at tt) three samples read 21.7-41.8 mV and one gives no figure: the pedestal of the extracted core is not resolved at ngspice's default tolerances (F31): open, listed. CI run of commit 42f005b, with the transients at resolving tolerances (reltol 1e-4, chgtol 1e-17; F31) and the per-corner first guesses (F32): reset_pedestal 5.49-13.90 mV at the three corners, reset_pedestal_mismatch 7.17-11.12 mV over 10 samples at tt, reset_settle at most 0.024 us: met, off the pending list. |
 | R4 — the comparators' mismatch is unbounded | the project's rows `cmp_above_kept`, `cmp_below_release`, `cmp_below_catch`, `cmp_hi_hysteresis`, `cmp_lo_hysteresis` (signoff/alfchargepreamp.toml, derivation beside them), 10 fixed-seed samples at each corner; the comparator bench wires both uses as the top does and prints the trip points as amp_out less the threshold | landed (first-cut) cell, 10 samples: hysteresis of `above` down to 0.33 / 0.46 mV at tt / ff_hot (bound 1), `below` released up to 17.3 / 16.0 mV over vth_lo (bound 10); at ss_cold one sample trips beyond the bench's 20 mV delay steps and gives no figure: open, listed in signoff/pending. Mended cell (F24), landed: 10 samples at tt / ss_cold / ff_hot (`signoff sim ... comparator --corner C --samples 10`, schematic), every row met: `above` asserting at most 10.0 / 12.2 / 9.1 mV over vth_hi, `below` releasing at most 8.93 / 9.31 / 8.39 mV over vth_lo and asserting down to -10.5 / -11.0 / -9.9 mV, hysteresis at least 6.06 / 6.25 / 6.01 mV (`above`) and 6.19 / 5.73 / 6.20 mV (`below`); the five rows are off signoff/pending; the old stability bench had no operating point at ss_cold with it (F25) CI run of commit 65604a6, 30 samples: `above` asserting 1.05 to 12.16 mV over vth_hi, `below` releasing at most 9.31 mV, catching down to -10.98 mV, hysteresis at least 6.01 / 5.73 mV: met. |
 | R5 — duplicated design data | the thresholds in one file, benches/include/thresholds.sp (harness, stability copies, comparator bench); measure/function.py and measure/plot_function.py read them from the record, v(vth_hi) and v(vth_lo) (a '*@ window' line now fails: `tests/test_measure_function.py::test_window_lines_and_bad_thresholds_fail`); the trim procedure in one file (R1); the power-up timer already one signal from master_bias | one source each: closed |
