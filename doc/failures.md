@@ -1220,5 +1220,6 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   by the temperature only); at the run of 803682f, with the earlier circuit and the same
   guesses, it converged. Not mended: listed (`crossing-ff_cold_plow-op`). Next: a
   temperature level in the pick of benches/gen_nodeset.py, set by `alterparam` from
-  `$temp` before the trim search's final `reset` (a small ngspice 45 deck took
-  `alterparam tc=$temp` and `reset`, and the .nodeset expression on tc followed).
+  `$temp` before the trim search's final `reset` (a small ngspice 45 deck with
+  `.temp 85` echoed $temp as 85 and took `alterparam tc=$temp` and `reset` without error;
+  that a .nodeset value on tc follows it was not checked).
