@@ -1,6 +1,8 @@
 startup -- power-up of the whole IP: master current and vcm after a 10 us supply ramp
 * The whole IP through the harness. vdd ramps from 0 to {vdd} in 10 us, every node starts
-* at 0 (uic); rst is held high (reset closed) through the run, following the supply; the
+* at 0: the transient's own initial solution, with the ramp at 0 V (with `uic` the run
+* started from the first guesses of nodeset_op.sp instead, and failed at tt once the
+* circuit changed: doc/failures.md F38); rst is held high (reset closed) through the run, following the supply; the
 * calibration input follows the supply to 0.9 V.
 * Prints, in us from the moment vdd reaches 90 % of {vdd}:
 *   startup_us     until imon stays within 5 % of its final value (0 if it already is),
@@ -29,7 +31,7 @@ set num_threads=1
 * the trim search's check .op, the current plot)
 let vsup = v(vdd)
 alter @vdd[pwl] = [ 0 0 10u $&vsup ]
-tran 10n 60u 0 50n uic
+tran 10n 60u 0 50n
 let imon = i(vimon)
 let vcm = v(xdut.vcm)
 let v90 = 0.9*vecmax(v(vdd))

@@ -1223,3 +1223,11 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   `$temp` before the trim search's final `reset` (a small ngspice 45 deck with
   `.temp 85` echoed $temp as 85 and took `alterparam tc=$temp` and `reset` without error;
   that a .nodeset value on tc follows it was not checked).
+- Seen in the CI run of a39f7ca (fresh clone): the startup bench at tt stopped at 0.1 ns,
+  "Timestep too small", at the source of the new 480 um mirror cascode. Its transient ran
+  with `uic` and, as F35's runs had noticed (the timer node at 1.75 V at t = 0), started
+  from the first guesses of nodeset_op.sp on a supply at 0 V, not from 0 as its header
+  said. Fix: no `uic`; the transient's own initial solution has the ramp at 0 V and every
+  node near 0 (its log). `signoff sim signoff/alfchargepreamp.toml startup --corner C -j 1`:
+  startup_us 2.45 / 5.12 / 0.99 us at tt / ss_cold / ff_hot (limit 20; the earlier 0 / 1.2 us came from the
+  settled start), byp_open_us 6.73 / 9.12 / 4.03 us.
