@@ -1231,3 +1231,6 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   node near 0 (its log). `signoff sim signoff/alfchargepreamp.toml startup --corner C -j 1`:
   startup_us 2.45 / 5.12 / 0.99 us at tt / ss_cold / ff_hot (limit 20; the earlier 0 / 1.2 us came from the
   settled start), byp_open_us 6.73 / 9.12 / 4.03 us.
+- Left: benches/power.sp and benches/powerup.sp also run `tran ... uic` with the first
+  guesses included, so they too start from those values on a supply at 0 V (their headers
+  say from 0); listed (`bench-uic-start`); not changed or rerun at this stop.
