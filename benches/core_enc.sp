@@ -56,6 +56,9 @@ set wr_singlescale
 set wr_vecnames
 op
 set base = "$&v(amp_out)"
+* mark for measure/enc.py: the operating points after it (reset open, and those of .noise
+* and .ac) must not come from the pseudo-transient fallback (doc/failures.md F36)
+echo "enc_meas_op"
 alter vrst dc = 0
 alter vrstb dc = $&vdd
 op
