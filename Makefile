@@ -17,6 +17,9 @@
 #                the supply (committed; rerun after a circuit change)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
+#   make logic   the logic bench of the reset controller (rtl/tb/logic.sh: Icarus, the
+#                RTL against its model, and the reset test); prints failures and
+#                unknown_outputs, as the sign-off's command bench `logic` does
 # Both set up what they need: the reset controller (Icarus) and a Python environment
 # in build/venv with requirements.txt.  The sign-off tool `signoff` must be on PATH.
 
@@ -28,7 +31,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup logic clean
 
 all: rtl venv
 
@@ -44,6 +47,10 @@ run: rtl venv layout extract
 	signoff sim signoff/alfchargepreamp.toml function --corner tt
 	$(PY) measure/plot_function.py build/signoff/alfchargepreamp.sim.function/spec/function/tt \
 	    doc/function_tt.png
+
+# the logic bench: compiled from source into build/logic and run (about 6 s)
+logic:
+	@rtl/tb/logic.sh
 
 pytest: rtl venv
 	$(PY) -m pytest -q tests
