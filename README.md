@@ -177,6 +177,10 @@ it reads devices inside csa_core, so it runs on the schematic (`--schematic`), f
 `crossings/crossings.toml`.
 `make crossings` runs each block's bench at the five crossings of the specification's
 ranges (outside CI, on the schematic) and records them in `doc/crossings.md`.
+`make logic` runs the logic bench of the reset controller (`rtl/tb/logic.sh`, Icarus, about
+6 s): the RTL against a cycle-level model at PULSE_CYCLES/HOLDOFF_CYCLES 10/20, 1/0 and 3/5,
+the DR7 cases and fixed-seed random runs, then the reset test from the all-X state; it prints
+`failures` and `unknown_outputs`, as the command bench `logic` of the sign-off does.
 `make powerup` runs the power-up bench (supply ramps of 1 us to 1 ms, and the CI case: a
 50 us power-off and a trim write) at the three corners and records its output, misses
 included, in `doc/powerup.md` (about 25 minutes on two cores).
@@ -184,7 +188,7 @@ included, in `doc/powerup.md` (about 25 minutes on two cores).
 ## Layout of the repository
 
 `ip/` blocks · `layout/` Magic script of csa_core and its plot · `rtl/` controller and its
-d_cosim wrapper · `benches/` decks and `include/` (harness, thresholds, trim search, Ccal
+d_cosim wrapper, `rtl/tb/` its logic bench (cycle-level model, checks, reset test, logic.sh) · `benches/` decks and `include/` (harness, thresholds, trim search, Ccal
 probe, cable, controller, the generated first guesses nodeset_op.sp and its generator
 gen_nodeset.py) · `measure/` measurement code · `signoff/` limits copies,
 configurations (`alfchargepreamp.toml` of kind models, `csa_core.toml` of kind analog),
