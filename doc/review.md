@@ -18,7 +18,7 @@ another run. The README's table gives this landing's figures.
 | DR4 — the chain does not fit 1.62 V at ss_cold | `make dcplan` (benches/dcplan.sp at ss_cold, recorded in doc/dcplan_ss_cold.txt); row `output_swing` at every corner | pair V_SG 1.124 V at ss_cold; every device of the signal stack saturated at the baseline and at full scale (amp_out 0.75 V), smallest margin V_DS - V_DSAT 0.067 V (degenerated sinks); output swing 0.488 V (ss_cold) to 0.641 V, limit 0.4 V: closed |
 | DR5 — one comparator cell must work at both thresholds | `comparator` bench (both thresholds, trip error, delay, hysteresis, input range from `.op`), run by `signoff sim ... comparator --corner ss_cold`; `function` at every corner | the pfet_01v8_lvt pair is folded into cascoded nfet sinks, so it works at 0.22 V too: at ss_cold trip error 0.015 / 0.010 mV, hysteresis 9.4 / 8.0 mV, delay 161 / 142 ns (0.78 / 0.22 V), input range held across 0.20-0.80 V (`cmr_hi_v` 0.95 V; `signoff sim ... comparator --corner ss_cold`, this tree); function 0 errors at every corner: closed. Open point: with mismatch (10 samples at tt) the hysteresis ranged 0.3-17 mV, which no row bounds yet. Mended cell (F24): input range up to 1.165 / 0.81 / 1.50 V at the lowest of 10 samples (tt / ss_cold / ff_hot), 10 mV over the 0.80 V ceiling at ss_cold; delay 201-517 / 203-776 / 191-436 ns |
 | DR6 — vcm takes milliseconds to settle after power-up | `startup` bench: `vcm_settle_us`; `function`: amp_out drift in the 10 us after the first opening, beyond the leakage ramp | vcm within 1 mV 4.3 us (tt), 5.8 us (ss_cold), 1.7 us (ff_hot) after vdd reaches 90 %; drift 0.15 / -0.13 / 0.76 mV (tt / ss_cold / ff_hot), limit 1 mV, with rst_n released 10 us after the supply is up. The same check found the tail-bias filter's drift (doc/failures.md F6): closed. On the extracted core (`signoff sim ... function --corner ff_hot`, first-cut and mended comparator alike) the ff_hot drift was 1.13 mV (doc/failures.md F30): 0.33 mV of it the tail-filter bypass's charge on vbtf, mended (byp stubs drawn away from vbtf, a dummy on vbtf driven by a local inverter): 0.842 / 0.084 / -0.120 mV at ff_hot / tt / ss_cold, extracted core, 0 errors; the rest is 2.85 pA of junction leakage on `in` at 85 C and the bench's ramp taken at 52.4 fF. At the ss, 1.62 V, -40 C crossing the bypass timer ends before the master current settles (2.73 mV, hand copy): open there; the timer's length followed R_ref and the MIM corner (doc/failures.md F35): now Ct*vref/I_trim (trimmed current, gate-oxide Ct), 4.4-4.8 us after the bias is valid at tt, ss_cold, ff_hot and three crossings; function on the extracted core: drift 0.138 / -0.115 / 0.748 mV (tt / ss_cold / ff_hot), 0.440 / 0.134 / 0.791 mV (ss_cold_plow / ss_hot_phigh / ff_hot_lowv), 0 errors, byp falling 1.9-4.9 us before rst_n is released; `make crossings` of 6fa5444: function 0 errors at all five crossings, drift at most 0.795 mV (the crossings row is off the pending list); startup from 0 V (no `uic`, F38): startup_us 2.45 / 5.12 / 0.99 us, byp_open_us 6.73 / 9.12 / 4.03 us at tt / ss_cold / ff_hot |
-| DR7 — an edge-triggered controller can lock the channel out | `function` cases "step during a hold-off" and "power-up"; the logic bench (`make logic`, rtl/tb/: rows `logic_bench` and `logic_reset`), its cases "power-up held", "power-up, above high", "level held over hold-offs", "event during a pulse", "event during a hold-off", and its bound on the wait of a request held high; planted fault `request_edge_triggered` (requests taken on their rising edges) | function: the hold-off case fires again at the hold-off's end, and the power-up case holds the switch closed until one pulse after release, at every corner (0 errors). Logic bench (`signoff sim signoff/alfchargepreamp.toml logic --corner tt`, at PULSE_CYCLES/HOLDOFF_CYCLES 10/20, 1/0 and 3/5): 0 failures, 0 unknown outputs; a level high at a release, or rising inside a pulse or a hold-off, fires one clock after inhibit falls, and a level held high fires every P+H+1 clocks. With the requests taken on their edges (the fault, on a patched copy) it reads 7883 failures: closed |
+| DR7 — an edge-triggered controller can lock the channel out | `function` cases "step during a hold-off" and "power-up"; the logic bench (`make logic`, rtl/tb/: rows `logic_bench` and `logic_reset`), its cases "power-up held", "power-up, above high", "level held over hold-offs", "event during a pulse", "event during a hold-off", and its bound on the wait of a request held high; planted fault `request_edge_triggered` (requests taken on their rising edges) | function: the hold-off case fires again at the hold-off's end, and the power-up case holds the switch closed until one pulse after release, at every corner (0 errors). Logic bench (`signoff sim signoff/alfchargepreamp.toml logic --corner tt`, at PULSE_CYCLES/HOLDOFF_CYCLES 10/20, 1/0 and 3/5): 0 failures, 0 unknown outputs; at 10/20 a level high at a release, or rising inside a pulse or a hold-off, fires one clock after inhibit falls, and at every pair a level held high fires every P+H+1 clocks. With the requests taken on their edges (the fault, on a patched copy) it reads 7883 failures: closed |
 | DR8 — the bench models gave the wrong charge sign | tests of the measurement code with a swapped sign (`tests/test_measure.py`: `test_linearity_negative_sign_fails`, `test_rise_falling_step_fails`, `test_reset_without_read_charge_signal_fails`; `tests/test_measure_function.py::test_gain_factor_two_and_sign`); the gain bench's own check | a swapped sign fails in every test named; the gain bench prints no figure for a rising calibration step (`--at cal_dir=-1`, run while it was written); detector leakage drawn out of `in`, read charge from a falling step: closed |
 
 ## Review of the first landing (R1-R8)
