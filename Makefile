@@ -15,6 +15,10 @@
 #                written by benches/gen_nodeset.py into benches/include/nodeset_op.sp: the
 #                first guesses of every bench's .op, picked by the kit's parameters and
 #                the supply (committed; rerun after a circuit change)
+#   make flow    the reset controller (rtl/reset_ctrl.sv) through the stock OpenROAD flow on
+#                sky130hd (flow/run.sh, all under build/flow): slow and fast corners, then
+#                its worst setup and hold slack and its routing DRC and antenna counts
+#   make flow-png  doc/reset_ctrl_layout.png, the routed controller, from the flow's picture
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
 # Both set up what they need: the reset controller (Icarus) and a Python environment
@@ -28,7 +32,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup flow flow-png clean
 
 all: rtl venv
 
@@ -164,5 +168,17 @@ powerup: venv layout extract
 	 } > doc/powerup.md; \
 	 cat doc/powerup.md; exit $$rc
 
+# The reset controller through the stock OpenROAD flow (NUM_CORES from the environment,
+# default 2); the script prints the figures of the flow bench.
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build spec
+
+# A small picture of the routed controller, from the one the flow leaves (OpenROAD's GUI
+# renders it at the final step), shrunk to a few tens of kB (ImageMagick).
+FLOW_PNG := build/flow/reports/sky130hd/reset_ctrl/base/final_routing.webp.png
+flow-png:
+	@test -s $(FLOW_PNG) || { echo "flow-png: no $(FLOW_PNG); run make flow first" >&2; exit 1; }
+	convert $(FLOW_PNG) -resize 480x480 -colors 64 -strip PNG8:doc/reset_ctrl_layout.png
