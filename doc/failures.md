@@ -1234,3 +1234,29 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Left: benches/power.sp and benches/powerup.sp also run `tran ... uic` with the first
   guesses included, so they too start from those values on a supply at 0 V (their headers
   say from 0); listed (`bench-uic-start`); not changed or rerun at this stop.
+
+## F47 — 108 routing violations on the final database of a clean route
+- Seen: the first run of flow/run.sh (stock flow of 0 drc_route_violations, NUM_CORES=2):
+  `drt::check_drc` on 6_final.odb in the report's session gave 108 violations (60 shorts,
+  26 min-area, 20 metal spacing, 2 NS metal), on met1 and met2, between signal nets,
+  the clock leaves and VDD/VSS. The same call in a session that only read the database
+  gave 0 on 5_2_route.odb, 5_3_fillcell.odb and 6_final.odb alike.
+- Cause: the report ran `extract_parasitics` (OpenRCX) before `drt::check_drc`; a
+  session of read_db, extract_parasitics, drt::check_drc gives the 108 again. The
+  extraction changes what the router's checker reads of the wires; the layout is clean.
+- Fix: flow/report.tcl checks routing DRC and antennas right after reading the database,
+  before the extraction. `signoff sim signoff/alfchargepreamp.toml flow --corner tt`:
+  drc_final_violations = 0, drc_route_violations = 0, antenna_violations = 0.
+
+## F48 — A clock on a port that does not exist passes the whole stock flow
+- Seen: a copy of flow/ and rtl/ under /tmp with `create_clock ... [get_ports clkx]` in
+  the SDC (a deliberate test of the script, not committed): the stock flow ran to
+  6_final.odb without an error, with `[WARNING STA-0366] port 'clkx' not found` only;
+  the report's setup slack was still finite (the set_max_delay bounds of the asynchronous
+  inputs are timed without a clock) and only the hold slack came out as 1e39.
+- Cause: ORFS reads the SDC with warnings for names that match nothing, and OpenSTA
+  times path-delay bounds from unclocked ports.
+- Fix: flow/run.sh refuses a corner whose report log has an error or any `[WARNING STA-`
+  line, or whose `check_setup -verbose` report is not empty (that run listed clk without
+  an input delay and 15 unclocked register pins), as well as a slack whose magnitude is
+  over 1e6. The clean run's logs have neither.
