@@ -7,7 +7,8 @@
 #   REPORT_SDC     flow/reset_ctrl.sdc
 #   REPORT_OUT     a folder for this corner's reports and parasitics
 #   REPORT_LAYOUT  1: also check routing DRC and antennas on the final database
-# Prints "report: NAME = VALUE" lines; any error stops openroad with a non-zero exit.
+# Prints "report: NAME: VALUE" lines (no "=": no line of this log reads as a figure);
+# any error stops openroad with a non-zero exit.
 
 proc need_env { name } {
   if { ![info exists ::env($name)] || $::env($name) eq "" } {
@@ -43,13 +44,13 @@ if { [info exists ::env(REPORT_LAYOUT)] && $::env(REPORT_LAYOUT) eq "1" } {
     if { [string match "*violation type*" $line] } { incr n }
   }
   close $f
-  puts "report: drc_final_violations = $n"
+  puts "report: drc_final_violations: $n"
   # Antennas: nets that break the kit's ratio rules.
   set ant [check_antennas -report_file $out/antenna.rpt]
   if { ![string is integer -strict $ant] } {
     error "report.tcl: check_antennas returned '$ant'"
   }
-  puts "report: antenna_violations = $ant"
+  puts "report: antenna_violations: $ant"
 }
 
 # Parasitics of the routed wires at this corner.
@@ -72,6 +73,6 @@ foreach {name v} [list setup $setup hold $hold] {
     error "report.tcl: no $name path is timed at $corner (worst slack '$v')"
   }
 }
-puts [format "report: setup_slack_ns %s = %.4f" $corner $setup]
-puts [format "report: hold_slack_ns %s = %.4f" $corner $hold]
+puts [format "report: setup_slack_ns %s: %.4f" $corner $setup]
+puts [format "report: hold_slack_ns %s: %.4f" $corner $hold]
 

@@ -18,6 +18,8 @@ set -uo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 export ALF_ROOT=$ROOT
 fail() { echo "flow: $*" >&2; exit 1; }
+# the end of a log, with '=' shown as ':', so that none of its lines reads as a figure
+show() { tail -n "$1" "$2" | sed 's/=/:/g' >&2; }
 
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME holds no OpenROAD-flow-scripts"
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib" ] || fail "PDK_ROOT holds no sky130A sky130_fd_sc_hd"
@@ -47,7 +49,7 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$CONFIG" WORK_HOME="$WORK" > "$WORK
 rc=$?
 t1=$(date +%s)
 if [ $rc -ne 0 ]; then
-    tail -n 30 "$WORK/make.log" >&2
+    show 30 "$WORK/make.log"
     fail "the stock flow failed (exit $rc; build/flow/make.log)"
 fi
 # a note, not a figure: the time moves from run to run
@@ -71,10 +73,10 @@ declare -A LIB=([slow]=$LIB_DIR/sky130_fd_sc_hd__ss_100C_1v60.lib [fast]=$LIB_DI
 declare -A RCX=([slow]=$RCX_DIR/rules.openrcx.sky130A.max.calibre [fast]=$RCX_DIR/rules.openrcx.sky130A.min.calibre)
 # a number as openroad prints it: the figure is refused otherwise
 num='^-?[0-9]+(\.[0-9]+)?$'
-# value NAME LOG: the one value printed as "report: NAME = V"
+# value NAME LOG: the one value printed as "report: NAME: V"
 value() {
     local v
-    v=$(sed -n "s/^report: $1 = \(.*\)$/\1/p" "$2")
+    v=$(sed -n "s/^report: $1: \(.*\)$/\1/p" "$2")
     [ "$(printf '%s\n' "$v" | grep -c .)" -eq 1 ] && [[ "$v" =~ $num ]] || fail "'$1' unread in $2"
     printf '%s' "$v"
 }
@@ -88,15 +90,15 @@ for corner in slow fast; do
     REPORT_LAYOUT=$([ $corner = slow ] && echo 1 || echo 0) \
         openroad -no_init -no_splash -exit -threads "$NUM_CORES" "$ROOT/flow/report.tcl" \
         < /dev/null > "$log" 2>&1 \
-        || { tail -n 20 "$log" >&2; fail "the report at the $corner corner failed ($log)"; }
+        || { show 20 "$log"; fail "the report at the $corner corner failed ($log)"; }
     # The SDC must read cleanly and the timer must not warn (a name that matches nothing,
     # a clock that can't be propagated), and check_setup must find nothing unclocked,
     # unconstrained or looped: otherwise the slacks are not the whole block's.
-    if grep -E '^\[(ERROR|WARNING STA-)' "$log" >&2; then
+    if grep -E '^\[(ERROR|WARNING STA-)' "$log" | sed 's/=/:/g' >&2; then
         fail "openroad reported an error or a timing warning ($log)"
     fi
     if [ ! -f "$WORK/report/$corner/check_setup.rpt" ] || [ -s "$WORK/report/$corner/check_setup.rpt" ]; then
-        cat "$WORK/report/$corner/check_setup.rpt" >&2 2>/dev/null
+        [ -f "$WORK/report/$corner/check_setup.rpt" ] && show 20 "$WORK/report/$corner/check_setup.rpt"
         fail "check_setup at the $corner corner is missing or not clean"
     fi
     SETUP[$corner]=$(value "setup_slack_ns $corner" "$log") || exit 1

@@ -1256,7 +1256,8 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   inputs are timed without a clock) and only the hold slack came out as 1e39.
 - Cause: ORFS reads the SDC with warnings for names that match nothing, and OpenSTA
   times path-delay bounds from unclocked ports.
-- Fix: flow/run.sh refuses a corner whose report log has an error or any `[WARNING STA-`
-  line, or whose `check_setup -verbose` report is not empty (that run listed clk without
-  an input delay and 15 unclocked register pins), as well as a slack whose magnitude is
-  over 1e6. The clean run's logs have neither.
+- Fix: flow/report.tcl stops on a slack whose magnitude is over 1e6 (no path timed), and
+  flow/run.sh refuses a corner whose report log has an error or any `[WARNING STA-` line,
+  or whose `check_setup -verbose` report is not empty (that run's listed clk without an
+  input delay and 15 unclocked register pins). The same copy rerun: exit 1 at the slow
+  corner's report, no figure printed. The clean run's logs have no such line.
