@@ -49,7 +49,7 @@ until the bias is valid; `ib_*` are the trimmed branch currents.
 | `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm`; a bias-valid condition (supply above 1.5 V, regulation within about 5 %, no trim write) holds the one power-up timer clear, whose output `byp` closes every filter bypass of the IP |
 | `window_comparator` | `ip/window_comparator.spice` | continuous-time comparator: pfet_01v8_lvt pair (80/2) folded into cascoded nfet sinks, L = 2 um loads with cross-coupled devices 1.04 times the diodes for 6-18 mV of hysteresis with mismatch |
 | `alfchargepreamp` | `ip/alfchargepreamp.spice` | the top; sky130_fd_sc_hd cells drive `rst`/`rst_b` |
-| `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv` | level-sensitive reset controller and its d_cosim wrapper |
+| `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv`; routed by `flow/run.sh` | level-sensitive reset controller and its d_cosim wrapper; through the stock OpenROAD flow on sky130hd (`make flow`) |
 
 ## Results
 
@@ -181,10 +181,19 @@ ranges (outside CI, on the schematic) and records them in `doc/crossings.md`.
 50 us power-off and a trim write) at the three corners and records its output, misses
 included, in `doc/powerup.md` (about 25 minutes on two cores).
 
+The flow bench (`make flow`, or `signoff sim signoff/alfchargepreamp.toml flow --corner tt`)
+takes rtl/reset_ctrl.sv through the stock OpenROAD flow on sky130hd at its slow (ss,
+1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners and reads the final database one
+corner at a time with a 5 % derate: worst setup slack 4.3865 ns (the 5 ns bound from the
+asynchronous pins to their synchronisers, slow corner; 46.6 ns on the clocked paths), worst
+hold slack 0.1859 ns (fast corner), 0 routing DRC and 0 antenna violations, in about
+2 minutes on two cores (a run on this tree, not a CI run). The routed block is
+doc/reset_ctrl_layout.png (`make flow-png`).
+
 ## Layout of the repository
 
 `ip/` blocks · `layout/` Magic script of csa_core and its plot · `rtl/` controller and its
-d_cosim wrapper · `benches/` decks and `include/` (harness, thresholds, trim search, Ccal
+d_cosim wrapper · `flow/` the controller's OpenROAD flow (config.mk, SDC, run.sh, report.tcl) · `benches/` decks and `include/` (harness, thresholds, trim search, Ccal
 probe, cable, controller, the generated first guesses nodeset_op.sp and its generator
 gen_nodeset.py) · `measure/` measurement code · `signoff/` limits copies,
 configurations (`alfchargepreamp.toml` of kind models, `csa_core.toml` of kind analog),
