@@ -19,6 +19,10 @@
 #                sky130hd (flow/run.sh, all under build/flow): slow and fast corners, then
 #                its worst setup and hold slack and its routing DRC and antenna counts
 #   make flow-png  doc/reset_ctrl_layout.png, the routed controller, from the flow's picture
+#   make power-blocks  supply current and power of each block, idle, at tt, ss_cold and
+#                ff_hot (benches/power_blocks.sp), recorded in doc/power_blocks.md
+#   make datasheet-plots OUT=DIR RUN="..."  the datasheet's curves (imon against code, gain
+#                and INL, the output pulse) from the run folders of a signoff run in DIR
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
 #   make logic   the logic bench of the reset controller (rtl/tb/logic.sh: Icarus, the
@@ -35,7 +39,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup logic flow flow-png power-blocks clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup logic flow flow-png power-blocks datasheet-plots clean
 
 all: rtl venv
 
@@ -179,6 +183,26 @@ powerup: venv layout extract
 # default 2); the script prints the figures of the flow bench.
 flow:
 	flow/run.sh
+
+# Power by block for the datasheet: the top with an ammeter in each block's supply is
+# written into build/ at run time (never committed), then one .op a corner
+PB_CORNERS := tt,ss_cold,ff_hot
+power-blocks: venv layout extract
+	@mkdir -p build/power_blocks
+	python3 benches/gen_top_ammeters.py ip/alfchargepreamp.spice build/power_blocks/top_ammeters.spice
+	signoff sim crossings/crossings.toml power_blocks --corner $(PB_CORNERS) -j 3 \
+	    --out build/power-blocks
+	$(PY) doc/power_blocks_record.py build/power-blocks \
+	    "the run of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches || echo ' with uncommitted changes to ip/ or benches/') on $$(date -u +%F) ($$(signoff --version 2>&1 | head -1))" \
+	    $(subst $(comma),$(space),$(PB_CORNERS)) > build/power_blocks.md
+	cp build/power_blocks.md doc/power_blocks.md
+	cat doc/power_blocks.md
+
+# The datasheet's curves from a signoff run's folders (e.g. a CI clone's
+# build/signoff/alfchargepreamp), named by RUN in each plot
+datasheet-plots: venv
+	@test -n "$(OUT)" && test -n "$(RUN)" || { echo 'usage: make datasheet-plots OUT=DIR RUN="..."' >&2; exit 2; }
+	$(PY) doc/datasheet_plots.py $(OUT) "$(RUN)"
 
 clean:
 	rm -rf build spec
