@@ -143,3 +143,52 @@ def test_columns_refuse_garbled_or_short_files(tmp_path):
         plots.read_columns(str(p), 2, header=True)
     with pytest.raises(plots.PlotError):
         plots.read_columns(str(tmp_path / "none.txt"), 2)
+
+
+tab = load("doc/datasheet_table.py", "datasheet_table")
+ROWS = {"enc": {"name": "enc", "max": 80, "unit": "e rms"},
+        "gain": {"name": "gain", "min": 15, "max": 20, "unit": "mV/fC"},
+        "margin": {"name": "margin", "min": 45, "unit": "deg"}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sample_is_the_one_nearest_its_limit_in_either_order(order):
+    s = [("tt sample 1", 40.0), ("tt sample 2", 60.0), ("tt sample 3", 50.0)][::order]
+    assert tab.worst(ROWS["enc"], s) == ("tt sample 2", 60.0)
+    assert tab.worst(ROWS["margin"], s) == ("tt sample 1", 40.0)
+    g = [("tt sample 1", 15.5), ("tt sample 2", 19.0), ("tt sample 3", 17.0)][::order]
+    assert tab.worst(ROWS["gain"], g) == ("tt sample 1", 15.5)     # 0.5 from 15, 1.0 from 20
+
+
+def test_table_puts_corners_and_samples_in_their_columns():
+    values = [("enc", "tt", 42.0, "e rms", "extracted"), ("enc", "ff_hot", 46.4, "e rms", "extracted"),
+              ("gain", "tt sample 1", 17.2, "mV/fC", "extracted"),
+              ("gain", "tt sample 2", 17.4, "mV/fC", "extracted")]
+    lines = tab.table(values, ROWS, "a run")
+    assert "| enc | at most 80 | e rms | 42 |  | 46.4 |  | extracted |" in lines
+    assert any(l.startswith("| gain | 15 to 20 | mV/fC |  |  |  | 17.2 to 17.4 (2; worst 17.2 at tt sample 1)")
+               for l in lines)
+
+
+def test_table_refuses_unknown_rows_places_and_garbled_values(tmp_path):
+    with pytest.raises(tab.TableError):
+        tab.table([("nope", "tt", 1.0, "x", "schematic")], ROWS, "r")
+    with pytest.raises(tab.TableError):
+        tab.table([("enc", "somewhere", 1.0, "x", "schematic")], ROWS, "r")
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value,unit,netlist\nenc,tt,fast,e rms,extracted\n")
+    with pytest.raises(tab.TableError):
+        tab.read_values(str(p))
+    p.write_text("row,where,value\nenc,tt,1\n")
+    with pytest.raises(tab.TableError):
+        tab.read_values(str(p))
+
+
+def test_splice_needs_its_two_markers():
+    doc = "a\n<!-- table begin -->\nold\n<!-- table end -->\nb\n"
+    out = tab.splice(doc, ["new"])
+    assert "old" not in out and "new" in out and out.endswith("<!-- table end -->\nb\n")
+    with pytest.raises(tab.TableError):
+        tab.splice("a\nb\n", ["new"])
+    with pytest.raises(tab.TableError):
+        tab.splice("<!-- table end -->\n<!-- table begin -->\n", ["new"])
