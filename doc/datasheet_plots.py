@@ -65,6 +65,23 @@ def trim_curve(folder):
     return imon, int(figs["trim_code"])
 
 
+def computed_code(i16, target=10.0):
+    """the datasheet's trim step 3: code = 16 + round((target - I_16) / (I_16 / 32)), 0..31"""
+    if not i16 > 0:
+        raise PlotError(f"imon at code 16 is {i16}: no current to trim")
+    return max(0, min(NCODES - 1, 16 + int(round((target - i16) / (i16 / 32.0)))))
+
+
+def hand_code(imon, target=10.0):
+    """steps 3 and 4: the computed code, then its neighbour toward the target if nearer"""
+    code = computed_code(imon[16], target)
+    side = 1 if imon[code] < target else -1
+    other = code + side
+    if 0 <= other < NCODES and abs(imon[other] - target) < abs(imon[code] - target):
+        code = other
+    return code
+
+
 def read_columns(path, ncols, header=False):
     if not os.path.isfile(path):
         raise PlotError(f"{path}: missing")
@@ -186,6 +203,11 @@ def main(argv):
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(os.path.join(doc, "output_pulse.png"))
     plt.close(fig)
+    for c, (imon, code) in trims.items():
+        hc = hand_code(imon)
+        print(f"trim check {c}: I_16 {imon[16]:.4g} uA, step 3 gives code "
+              f"{computed_code(imon[16])}, step 4 keeps {hc} ({imon[hc]:.4g} uA); "
+              f"the benches' search picked {code} ({imon[code]:.4g} uA)")
     print("datasheet_plots: wrote doc/imon_code.png, doc/gain_inl.png, doc/output_pulse.png")
     return 0
 

@@ -54,7 +54,7 @@ def load_rows(configs):
     return rows
 
 
-def read_values(path):
+def read_values(path, allow_empty=False):
     try:
         with open(path, newline="", encoding="utf-8") as fh:
             reader = csv.DictReader(fh)
@@ -71,7 +71,7 @@ def read_values(path):
                             rec["netlist"]))
     except OSError as err:
         raise TableError(f"{path}: {err}") from None
-    if not out:
+    if not out and not allow_empty:
         raise TableError(f"{path}: no values")
     return out
 
@@ -106,34 +106,45 @@ def worst(spec, values):
     return min(values, key=lambda wv: margin(wv[1]))
 
 
-def table(values, rows, run_name):
+def table(values, rows, run_name, corners=CORNERS, note=None, empty="", benches=None):
+    """Markdown lines: a row a line, a column a corner of `corners`, the mismatch samples'
+    range, the netlist.  A corner that gave a row no figure shows `empty`, beside the
+    others.  With `benches`, every row whose figure comes from one of them has a line, a
+    row with no figure at any corner too."""
     by_row = {}
     for row, where, value, unit, netlist in values:
         by_row.setdefault(row, []).append((where, value, unit, netlist))
+    if benches is not None:
+        for r, spec in rows.items():
+            if spec.get("figure", "").split(".")[0] in benches:
+                by_row.setdefault(r, [])
     order = [r for r in rows if r in by_row] + sorted(r for r in by_row if r not in rows)
+    if note is None:
+        note = ["a row of a command bench with no corner (logic, flow) stands in the tt column."]
     lines = [f"Figures of {run_name}, as signoff printed them (spec/values.csv). ENC figures",
              "are estimates from .noise. \"extracted\": csa_core is its extracted layout;",
-             "\"schematic\": every simulated block is its schematic; a row of a command bench",
-             "with no corner (logic, flow) stands in the tt column.", "",
-             "| row | limit | unit | tt | ss_cold | ff_hot | mismatch samples: range (worst) | netlist |",
-             "|---|---|---|---|---|---|---|---|"]
+             "\"schematic\": every simulated block is its schematic; an empty cell: no figure",
+             "at that corner; " + " ".join(note), "",
+             "| row | limit | unit | " + " | ".join(corners)
+             + " | mismatch samples: range (worst) | netlist |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in order:
         if row not in rows:
             raise TableError(f"row {row} has no [[spec]] in the configurations")
         spec = rows[row]
         recs = by_row[row]
-        unit = spec.get("unit", recs[0][2])
+        unit = spec.get("unit", recs[0][2] if recs else "")
         corner = {}
         samples = []
         for where, value, _u, _n in recs:
             m = _SAMPLE.match(where)
             if m:
                 samples.append((where, value))
-            elif where in CORNERS:
+            elif where in corners:
                 corner[where] = value
             else:
                 raise TableError(f"row {row}: where {where!r} is neither a corner nor a sample")
-        cells = [fmt(corner[c]) if c in corner else "" for c in CORNERS]
+        cells = [fmt(corner[c]) if c in corner else empty for c in corners]
         if samples:
             w = worst(spec, samples)
             vals = [v for _w, v in samples]
@@ -143,7 +154,7 @@ def table(values, rows, run_name):
         nets = sorted({n for _w, _v, _u, n in recs})
         name = row + (" (stretch)" if spec.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(spec)} | {unit} | " + " | ".join(cells)
-                     + f" | {mism} | {', '.join(nets)} |")
+                     + f" | {mism} | {', '.join(nets) if nets else empty} |")
     return lines
 
 

@@ -10,9 +10,13 @@ report = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(report)
 
 
-def make_run(tmp_path, logs):
+def make_run(tmp_path, logs, values=None):
+    values = values or {}
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| gain | 15-20 |\n")
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        + "".join(f"charge_gain,{c},{v},mV/fC,extracted\n" for (b, c), v in values.items()))
     for (bench, corner), text in logs.items():
         d = tmp_path / "spec" / bench / corner
         d.mkdir(parents=True)
@@ -45,7 +49,7 @@ def test_report_lists_failed_and_triode(tmp_path, capsys):
         ("dcplan", "ff_hot_lowv"): "dc_base_margin_q1_v = -0.07\ndc_base_margin_s1_v = 0.2\n",
         ("gain", "ss_cold_plow"): "gain_mv_fc = 20.38\n",
         ("gain", "ff_hot_phigh"): None,               # log missing: a failed run
-    })
+    }, values={("gain", "ss_cold_plow"): 20.38})
     rc = report.main(["report.py", "test run", str(run)])
     out = capsys.readouterr().out
     assert rc == 1
@@ -53,6 +57,22 @@ def test_report_lists_failed_and_triode(tmp_path, capsys):
     assert "smallest V_DS - V_DSAT -0.070 V (q1, base)" in out
     assert "in triode: q1 (base) -0.070 V" in out
     assert "gain_mv_fc 20.38" in out
+    # the row at every crossing: the figure where there is one, "no figure" beside it
+    line = [l for l in out.splitlines() if l.startswith("| charge_gain |")][0]
+    cells = [c.strip() for c in line.split("|")[1:-1]]
+    assert cells[3:8] == ["20.38", "no figure", "no figure", "no figure", "no figure"]
+    assert cells[-1] == "extracted"
+    # a row of a bench that ran and gave nothing anywhere still has its line
+    assert any(l.startswith("| charge_gain_mismatch |") and l.count("no figure") >= 5
+               for l in out.splitlines())
+
+
+def test_report_without_values_fails(tmp_path):
+    run = make_run(tmp_path, {("gain", "ss_cold_plow"): "gain_mv_fc = 20.38\n"})
+    (run / "spec" / "values.csv").unlink()
+    with pytest.raises(SystemExit) as e:
+        report.main(["report.py", "test run", str(run)])
+    assert "values.csv" in str(e.value)
 
 
 def test_report_without_table_fails(tmp_path):

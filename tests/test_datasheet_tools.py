@@ -192,3 +192,20 @@ def test_splice_needs_its_two_markers():
         tab.splice("a\nb\n", ["new"])
     with pytest.raises(tab.TableError):
         tab.splice("<!-- table end -->\n<!-- table begin -->\n", ["new"])
+
+
+def test_hand_trim_code_on_a_known_law():
+    # I = I_ref (16 + code) / 32 with I_ref = 8.9 uA: I_16 = 8.9 uA, 10 uA at code 19.96
+    imon = np.array([8.9 * (16 + c) / 32 for c in range(32)])
+    assert plots.computed_code(imon[16]) == 20
+    assert plots.hand_code(imon) == 20
+    hi = np.array([11.55 * (16 + c) / 32 for c in range(32)])      # 15.5 % high
+    assert plots.computed_code(hi[16]) == 12 and plots.hand_code(hi) == 12
+    # a curve the formula misjudges by one: step 4 moves to the nearer neighbour
+    bent = imon.copy()
+    bent[20] = 10.40
+    bent[19] = 9.9
+    assert plots.hand_code(bent) == 19
+    with pytest.raises(plots.PlotError):
+        plots.computed_code(0.0)
+    assert plots.computed_code(2.0) == 31 and plots.computed_code(40.0) == 0
