@@ -15,6 +15,9 @@
 #                written by benches/gen_nodeset.py into benches/include/nodeset_op.sp: the
 #                first guesses of every bench's .op, picked by the kit's parameters and
 #                the supply (committed; rerun after a circuit change)
+#   make model-records  the model bench at tt, ss_cold, ff_hot, then the model's ENC against
+#                C_det and peaking time and its INL, with transistor points beside them:
+#                doc/model_records.md and doc/enc_model.png (model/records.py)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
 # Both set up what they need: the reset controller (Icarus) and a Python environment
@@ -28,7 +31,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup model-records clean
 
 all: rtl venv
 
@@ -163,6 +166,19 @@ powerup: venv layout extract
 	   cat build/powerup-cycle.log; echo '```'; \
 	 } > doc/powerup.md; \
 	 cat doc/powerup.md; exit $$rc
+
+# The model's records: the model bench at the three corners (three at a time), then
+# model/records.py: curves from the fitted parameters, transistor points from the same
+# core deck with C_det stepped (one ngspice at a time).  The record names its run, and is
+# written with its misses even when a run fails; make then fails too.
+MODEL_REC := build/model-records
+model-records: venv layout extract
+	@rm -rf $(MODEL_REC); mkdir -p $(MODEL_REC)
+	-signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(MODEL_REC)/sim 2>&1 | tee $(MODEL_REC)/sim.log
+	$(PY) model/records.py --sim $(MODEL_REC)/sim --work $(MODEL_REC)/cdet \
+	    --md doc/model_records.md --png doc/enc_model.png \
+	    --run "\`make model-records\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip model benches measure || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'), $$(signoff --version 2>&1 | head -1): \`signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 3\`, then model/records.py"
 
 clean:
 	rm -rf build spec

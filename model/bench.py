@@ -21,27 +21,28 @@ model_core.sp: csa_core alone, with the bench sources of benches/core_enc.sp thr
       the noise gain that a source at the non-inverting input sees (printed only, see below);
     .ac with 1 V at the calibration source: model_cal.txt, C_cal;
     .dc of the current into `in` with the holder at 10 Mohm (each 10 nA moves amp_out
-      0.1 V; 10 Gohm made every point 4 s of gmin stepping): model_dc.txt, the core's DC
-      transfer v(in) against v(amp_out) from 0.1 V under the baseline to 0.5 V over it.
+      0.1 V, whatever picoamperes of junction leakage sit on `in`): model_dc.txt, the
+      core's DC transfer v(in) against v(amp_out) from 0.18 to 0.78 V.
 model_follower.sp: source_follower from 100 ohm (amp_out's closed-loop output), ib 10 uA
   with 10 Mohm across it, byp low through 10 kohm, into the 1 m cable
   (benches/include/cable.sp) and the receiver (1 Mohm || 15 pF): .ac at the 0.28 V
   baseline (A_sf at the lowest frequency, far end over input) and .dc of the input from
   0 to 1.2 V (its DC transfer at the far end).
 
-What holds for the series-noise referral (extracted core at tt, run once with C_det at
-0.5, 1, 2, 5 and 10 pF): the nodal fit recovers C_det to 0.1 fF at each (C_t less C_det
-0.690-0.695 pF in every band from 10 kHz to 10 MHz) with G_f at 1/(9.6 Gohm), the
-holder; and the amplifier's input-referred noise current at each frequency, written as
-e_n 2 pi f (C_det + C_rest) plus an uncorrelated rest, gives C_rest 0.71-0.73 pF from
-100 kHz to 3 MHz: the series noise goes through C_t as the nodal fit finds it.  A source
-in series with vcm sees a noise gain of 23.3 instead of C_t/C_f = 31.7: the tail follows
-the non-inverting input and the pair's C_gs carries it into `in`, so that gain is printed
-(noise_gain_vcm beside ct_over_cf) and not used.  e_n is therefore i_n / (2 pi f C_t).
-The rest that does not scale with C_det (some 3 fA/rtHz at 100 kHz; the tail filter's
-resistors, whose noise is shaped 1/f^2 by their 40 pF, coupled through the tail) is
-lumped into e_n at 1 pF: the model reads high at large C_det and low at long peaking
-times (doc/model_records.md).
+What holds for the series-noise referral (extracted core at tt, this deck run with C_det
+at 0.5, 1, 2, 5 and 10 pF by `make model-records` on commit cbcb8c7): the nodal fit over
+10 kHz-1 MHz gives C_t less C_det of 0.687-0.690 pF at every C_det, with G_f at 1/(9.6
+Gohm), the holder (from 1 to 10 MHz 0.733-0.738 pF, the holder no longer resolved); and
+the amplifier's input-referred noise current at each frequency, written as e_n 2 pi f
+(C_det + C_rest) plus an uncorrelated rest, gives C_rest 0.71-0.73 pF from 100 kHz to
+3 MHz: the series noise goes through C_t as the nodal fit finds it.  A source in series
+with vcm sees a noise gain of 23.3 instead of C_t/C_f = 31.7: the tail follows the
+non-inverting input and the pair's C_gs carries it into `in`, so that gain is printed
+(noise_gain_vcm beside ct_over_cf) and not used (doc/failures.md F39).  e_n is therefore
+i_n / (2 pi f C_t).  The rest that does not scale with C_det (2.5-3.2 fA/rtHz from 10 to
+100 kHz, against the diode's 1.8; the tail filter's resistors, whose noise is shaped
+1/f^2 by their 40 pF, coupled through the tail) is lumped into e_n at 1 pF: the model
+reads high at large C_det and low at long peaking times (doc/model_records.md, F40).
 
 No figure (exit 1) when: ngspice exits non-zero or logs an error; an operating point after
 a deck's mark came from ngspice's pseudo-transient fallback (measure/enc.py,

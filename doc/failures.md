@@ -1234,3 +1234,60 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
 - Left: benches/power.sp and benches/powerup.sp also run `tran ... uic` with the first
   guesses included, so they too start from those values on a supply at 0 V (their headers
   say from 0); listed (`bench-uic-start`); not changed or rerun at this stop.
+
+## F39 — Model: the series noise referred through a source at vcm reads C_t 27 % low
+- Seen: first cut of the model bench (`signoff sim signoff/alfchargepreamp.toml model
+  --corner tt`, extracted core, commit 7672606): 1 V AC in series with vcm at the core's
+  pin gives a noise gain of 23.3 at 100 kHz, so C_t = 23.3 x C_f = 1.24 pF; the nodal
+  equation at `in` of the current-driven .ac gives C_t = 1.689 pF (C_t/C_f = 31.7), and the
+  same deck with C_det at 0.5, 1, 2, 5 and 10 pF (`make model-records` on cbcb8c7) shows
+  the nodal fit's C_t less C_det at 0.687-0.690 pF at every C_det and the amplifier's
+  input noise current growing as C_det + 0.71-0.73 pF (100 kHz to 3 MHz).
+- Cause: with vcm driven, the tail follows the non-inverting input and the pair's C_gs
+  puts charge into `in`: a source at vcm does not see the noise gain C_t/C_f of this pair.
+- Fix: e_n = i_n / (2 pi f C_t), with C_t from the nodal fit (model/csa_model.py,
+  fit_capacitances); the vcm-side gain is printed beside ct_over_cf (noise_gain_vcm) and
+  not used.
+
+## F40 — Model ENC away from 1 pF and 1 us: up to 35 % from the transistors
+- Seen: `make model-records` on commit cbcb8c7 (doc/model_records.md, estimates from
+  .noise, extracted core): at 1 us the model reads +15.5 to +35.5 % over the transistors
+  at 2-10 pF and -8.4 to -9.6 % at 0.5 pF; at 1 pF it reads -21.0 to -23.2 % under them at
+  10 us and -9.0 to -9.4 % at 4 us; at the row's point (1 pF, 1 us) +4.0 to +4.1 %.
+- Cause: the model puts all of the amplifier's noise into a series voltage referred
+  through C_t (F39). Part of it enters `in` as a current that does not grow with C_det:
+  the tail filter's five 1 Mohm resistors, filtered by its 40 pF, move the tail, and the
+  pair's C_gs carries that in (the five resistors were 42 % of the core's output noise at
+  1 kHz and 53 % at 10 kHz, `signoff sim signoff/csa_core.toml core_enc --corner tt`,
+  unmerged extraction); at the core's input it is 2.5-3.2 fA/rtHz from 10 to 100 kHz,
+  beside the detector's 1.8. Lumped into e_n, it is an e_n^2 falling as 1/f^2, which the
+  1/f term of the fit cannot follow at long peaking times.
+- Fix: none in the model's form (series e_w^2 + A_f/f, parallel 2 q I_L). Recorded with its
+  misses in doc/model_records.md. Way out: a parallel term for the amplifier's own input
+  current, fitted from a second C_det in the same core run (the decomposition above).
+
+## F41 — Model bench without a figure at ss_cold and ff_hot
+- Seen: first runs of commit 7672606 (`signoff sim signoff/alfchargepreamp.toml model
+  --corner C`): at ss_cold "follower DC transfer: fit residual 0.189 mV over 0.1 mV" (a
+  polynomial of degree 7 over 0.10-0.95 V); at ff_hot "amp_out 0.180-0.779 V does not span
+  0.194-0.794 V" (the core's DC sweep).
+- Cause: at ss_cold the follower's 1 mA source leaves saturation above an input of 0.8 V
+  (far-end slope 0.93 at 0.8 V, 0.80 at 0.9 V, 0.61 at 0.95 V); at ff_hot the reset-open
+  amp_out sits 14 mV over the reset-closed baseline (junction leakage at 85 C through the
+  10 Gohm holder), and the span asked of the sweep followed it, while the sweep's points,
+  set by a current through 10 Mohm, do not.
+- Fix: the follower fitted over 0.15-0.80 V (full scale at the low-Cf corner is 0.72 V;
+  residual 5.5 uV at ss_cold); the core's sweep must cover 0.05 V under to 0.45 V over the
+  reset-open amp_out and is fitted over all its points. enc_error_pct 4.05 / 3.98 / 4.04 %
+  at tt / ss_cold / ff_hot.
+
+## F42 — Model tests: a capacitance 3 % off passed its comparison
+- Seen: while tests/test_model.py was written, a synthetic core built with C_t 1.7 pF read
+  back 1.753 pF (its capacitance to ground written as C_t, C_f counted twice), and
+  `ct == pytest.approx(CT, rel=1e-4)` passed; the e_w comparison after it failed.
+- Cause: pytest.approx adds an absolute tolerance of 1e-12 by default, more than any
+  capacitance or noise density of the model.
+- Fix: tests/test_model.py compares by relative error alone (abs=0) everywhere, and the
+  synthetic core puts C_t less C_f to ground. The other test files' approximate comparisons
+  were read: their values are 1e-8 or larger (seconds, volts), where the default adds under
+  1e-4 of the value.
