@@ -23,6 +23,9 @@
 #                ff_hot (benches/power_blocks.sp), recorded in doc/power_blocks.md
 #   make datasheet-plots OUT=DIR RUN="..."  the datasheet's curves (imon against code, gain
 #                and INL, the output pulse) from the run folders of a signoff run in DIR
+#   make model-records  the model bench at tt, ss_cold, ff_hot, then the model's ENC against
+#                C_det and peaking time and its INL, with transistor points beside them:
+#                doc/model_records.md and doc/enc_model.png (model/records.py)
 #   make powerup the powerup bench at every corner: supply ramps of 1 us to 1 ms, and the
 #                CI case (50 us power-off, trim write); recorded in doc/powerup.md
 #   make logic   the logic bench of the reset controller (rtl/tb/logic.sh: Icarus, the
@@ -39,7 +42,7 @@ export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc 2>/dev/null || echo 2)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup logic flow flow-png power-blocks datasheet-plots clean
+.PHONY: all rtl venv run test pytest signoff pending dcplan crossings layout extract layout-png nodeset powerup logic flow flow-png power-blocks datasheet-plots model-records clean
 
 all: rtl venv
 
@@ -203,6 +206,18 @@ power-blocks: venv layout extract
 datasheet-plots: venv
 	@test -n "$(OUT)" && test -n "$(RUN)" || { echo 'usage: make datasheet-plots OUT=DIR RUN="..."' >&2; exit 2; }
 	$(PY) doc/datasheet_plots.py $(OUT) "$(RUN)"
+# The model's records: the model bench at the three corners (three at a time), then
+# model/records.py: curves from the fitted parameters, transistor points from the same
+# core deck with C_det stepped (one ngspice at a time).  The record names its run, and is
+# written with its misses even when a run fails; make then fails too.
+MODEL_REC := build/model-records
+model-records: venv layout extract
+	@rm -rf $(MODEL_REC); mkdir -p $(MODEL_REC)
+	-signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(MODEL_REC)/sim 2>&1 | tee $(MODEL_REC)/sim.log
+	$(PY) model/records.py --sim $(MODEL_REC)/sim --work $(MODEL_REC)/cdet \
+	    --md doc/model_records.md --png doc/enc_model.png \
+	    --run "\`make model-records\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip model benches measure || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'), $$(signoff --version 2>&1 | head -1): \`signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 3\`, then model/records.py"
 
 clean:
 	rm -rf build spec
