@@ -176,8 +176,8 @@ def main(argv):
     a1.legend(fontsize=7)
     a2.axhline(0, color="k", lw=0.5)
     a2.set_xlabel("charge through Ccal (fC)")
-    a2.set_ylabel("residual from 2-20 fC line (% of 20 fC output)")
-    a2.set_title("Integral nonlinearity", fontsize=9)
+    a2.set_ylabel("residual, % of the 20 fC output")
+    a2.set_title("Integral nonlinearity (2-20 fC line)", fontsize=9)
     a2.legend(fontsize=7)
     fig.text(0.01, 0.01, f"linearity bench, {run_name}; csa_core extracted, other blocks "
              "schematic", fontsize=6)

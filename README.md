@@ -15,7 +15,8 @@ device generators and signed off on its extracted layout. Supply 1.62-1.98 V, -4
 temperatures; the trim range is the margin for them.
 
 The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked copy);
-`doc/` holds the review table, the failure notes and the plots.
+`doc/` holds the datasheet (doc/datasheet.md), the review table, the failure notes, the
+records and the plots.
 
 ## Block diagram
 
@@ -53,92 +54,73 @@ until the bias is valid; `ib_*` are the trimmed branch currents.
 
 ## Results
 
-This landing simulates the drawn core in every bench as Magic extracts it, each
-transistor's fingers merged into one device (`make extract`, layout/merge_fingers.py:
-527 fingers become 32 devices, the gain bench reads the same 17.2969 mV/fC on both
-netlists, and CI runs in 25 minutes rather than over two hours; doc/failures.md F28). Every
-bias-dependent bench is trimmed on its own circuit; the comparator is the mended cell of
-F24; the stability bench runs each loop in a deck of its own; the .op of every bench on
-the harness starts from the IP's settled power-up state at its own process, supply and
-resistor corner, picked by the kit's parameters and the supply (`make nodeset`, F29, F32,
-F37; two crossings differ from a locked corner by the temperature alone and take its
-point), and after a change of the circuit or layout `make
-nodeset` must run again before the benches (the file names the extracted core's nodes).
+The table is the CI run of commit 55d45b0 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-23, 8 cores: 2034 s in all, of which signoff's spec check of alfchargepreamp
+1737 s and its faults 150 s; the layout built by Magic in about 5 s, its extraction and
+finger merge about 12 s; in `signoff run signoff/csa_core.toml` capacitance extraction
+12 s, LVS 13 s, DRC 19 s), written by doc/results_table.py from the two configurations'
+reports. Verdicts: alfchargepreamp SIGNOFF PASS (37 of 37 rows; its three planted faults
+caught), csa_core SIGNOFF PASS (its layout fault caught).
 
-The table below is the CI run of commit 42f005b (`.ci/run` on a fresh clone, 2026-12-23,
-8 cores: 14 min 51 s in all; the layout built by Magic in 4.3 s, extraction and finger
-merge 7.9 s; in `signoff run signoff/csa_core.toml` DRC 13 s, LVS 8 s, capacitance
-extraction 8 s), written by doc/results_table.py from the two configurations' reports.
-In the models configuration csa_core is the extracted layout in every bench (enc and
-rise_time included) and the other blocks are schematics; the three loop margins are read
-on schematic loop copies (benches/include/stability_loop.sp) and `csa_step_stability` on
-the extracted core. Each ENC figure is an estimate from .noise. Verdicts: alfchargepreamp
-SIGNOFF OPEN (each miss is in `signoff/pending` with its figure and reason), csa_core
-SIGNOFF PASS; the planted faults are caught in both. Stretch rows, from the same run:
-enc_stretch 42.0062 e rms at tt (stretch 40, missed); bias_untrimmed (the error before
-trim, code 16) 0.942 % at tt, -10.511 to 15.511 % over the corners.
+What was simulated: csa_core is its extracted layout (Magic, capacitance; each
+transistor's fingers merged back into one device by layout/merge_fingers.py, 564 fingers
+into 36 devices) in every bench that holds it, `enc`, `rise_time` and
+`csa_step_stability` included; master_bias, source_follower, the comparators and the kit
+cells are schematics, so signoff's lines say "schematic". The three loop margins
+`csa_stability`, `csa_reset_stability` and `bias_stability` are read on schematic loop
+copies (benches/include/stability_loop.sp). `model_agreement` is the model
+(model/csa_model.py) against the transistors' .noise ENC at 1 pF and 1 µs; `logic_*` the
+RTL in Icarus; `flow_*` the routed controller. Every ENC figure is an estimate from
+.noise. Stretch rows, from the same run: enc_stretch 42.0211 e rms at tt (stretch 40,
+missed; listed), bias_untrimmed (the error before trim, code 16) 0.942 % at tt, -10.511
+to 15.511 % over the corners. signoff notes in that run that an operating point
+converged only by ngspice's transient fallback in the enc, gain, linearity, rise, reset,
+power, startup, loopstep and powerup benches; enc and reset refuse such a point for
+their figure, the others do not yet (doc/review.md, R10).
 
 | configuration | row | status | figure (signoff's line) |
 |---|---|---|---|
-| alfchargepreamp | enc | pass | 46.4324 e rms (at most 80) at ff_hot; 3 values from 38.206 to 46.432 |
-| alfchargepreamp | charge_gain | pass | 15.3794 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.379 to 19.616 |
-| alfchargepreamp | charge_gain_mismatch | pass | 17.269 mV/fC (at least 15, at most 20) at tt sample 1; 10 values from 17.269 to 17.341 |
-| alfchargepreamp | inl | pass | 0.158714 % (at most 1) at ff_hot; 3 values from 0.069747 to 0.15871 |
-| alfchargepreamp | output_swing | pass | 0.494048 V (at least 0.4) at ss_cold; 3 values from 0.49405 to 0.59563 |
-| alfchargepreamp | rise_time | pass | 44.5543 ns (at most 100) at ss_cold; 3 values from 43.461 to 44.554 |
-| alfchargepreamp | reset_settle | pass | 0.0241692 us (at most 2) at ff_hot; 3 values from 0.0083908 to 0.024169 |
-| alfchargepreamp | reset_pedestal | pass | 13.8978 mV (at most 20) at ff_hot; 3 values from 5.4851 to 13.898 |
-| alfchargepreamp | reset_pedestal_mismatch | pass | 11.1162 mV (at most 20) at tt sample 3; 10 values from 7.1688 to 11.116 |
+| alfchargepreamp | enc | pass | 46.697 e rms (at most 80) at ff_hot; 3 values from 38.152 to 46.697 |
+| alfchargepreamp | charge_gain | pass | 15.3784 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.378 to 19.615 |
+| alfchargepreamp | charge_gain_mismatch | pass | 17.2419 mV/fC (at least 15, at most 20) at tt sample 8; 10 values from 17.242 to 17.325 |
+| alfchargepreamp | inl | pass | 0.159537 % (at most 1) at ff_hot; 3 values from 0.071829 to 0.15954 |
+| alfchargepreamp | output_swing | pass | 0.494082 V (at least 0.4) at ss_cold; 3 values from 0.49408 to 0.59563 |
+| alfchargepreamp | rise_time | pass | 44.5139 ns (at most 100) at ss_cold; 3 values from 43.369 to 44.514 |
+| alfchargepreamp | reset_settle | pass | 0.0233281 us (at most 2) at ff_hot; 3 values from 0.0081519 to 0.023328 |
+| alfchargepreamp | reset_pedestal | pass | 12.8115 mV (at most 20) at ff_hot; 3 values from 5.2577 to 12.812 |
+| alfchargepreamp | reset_pedestal_mismatch | pass | 12.0757 mV (at most 20) at tt sample 9; 10 values from 5.5774 to 12.076 |
 | alfchargepreamp | bias_trim | pass | 1.716 % (at most 5) at ff_hot; 3 values from 0.369 to 1.716 |
-| alfchargepreamp | bias_trim_mismatch | pass | 2.373 % (at most 5) at ss_cold sample 2; 30 values from 0.516 to 2.373 |
-| alfchargepreamp | power | pass | 5.19616 mW (at most 8) at tt |
+| alfchargepreamp | bias_trim_mismatch | pass | 2.372 % (at most 5) at ss_cold sample 2; 30 values from 0.517 to 2.372 |
+| alfchargepreamp | power | pass | 5.19883 mW (at most 8) at tt |
 | alfchargepreamp | function_typical | pass | 0 errors (at most 0) at tt |
 | alfchargepreamp | function | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
-| alfchargepreamp | csa_stability | pass | 67.1374 deg (at least 45) at ff_hot; 3 values from 67.137 to 68.68 |
-| alfchargepreamp | csa_reset_stability | pass | 53.1828 deg (at least 45) at ff_hot; 3 values from 53.183 to 61.697 |
+| alfchargepreamp | csa_stability | pass | 66.6457 deg (at least 45) at ff_hot; 3 values from 66.646 to 67.893 |
+| alfchargepreamp | csa_reset_stability | pass | 52.632 deg (at least 45) at ff_hot; 3 values from 52.632 to 60.825 |
 | alfchargepreamp | bias_stability | pass | 67.8408 deg (at least 45) at ss_cold; 3 values from 67.841 to 72.151 |
-| alfchargepreamp | startup | pass | 1.10149 us (at most 20) at ss_cold; 3 values from 0 to 1.1015 |
-| alfchargepreamp | model_agreement | fail | there is no [[bench]] named model yet |
-| alfchargepreamp | logic_bench | fail | there is no [[bench]] named logic yet |
-| alfchargepreamp | logic_reset | fail | there is no [[bench]] named logic yet |
-| alfchargepreamp | flow_setup | fail | there is no [[bench]] named flow yet |
-| alfchargepreamp | flow_hold | fail | there is no [[bench]] named flow yet |
-| alfchargepreamp | flow_route | fail | there is no [[bench]] named flow yet |
-| alfchargepreamp | fullscale_kept | pass | 10.6993 mV (at least 0) at ff_hot; 3 values from 10.699 to 136.22 |
+| alfchargepreamp | startup | pass | 5.12458 us (at most 20) at ss_cold; 3 values from 0.9868 to 5.1246 |
+| alfchargepreamp | model_agreement | pass | 4.05493 % (at most 15) at tt; 3 values from 3.9832 to 4.0549 |
+| alfchargepreamp | logic_bench | pass | 0 failures (at most 0) at tt |
+| alfchargepreamp | logic_reset | pass | 0 outputs (at most 0) at tt |
+| alfchargepreamp | flow_setup | pass | 4.3865 ns (at least 0) at tt |
+| alfchargepreamp | flow_hold | pass | 0.1859 ns (at least 0) at tt |
+| alfchargepreamp | flow_route | pass | 0 violations (at most 0) at tt |
+| alfchargepreamp | fullscale_kept | pass | 8.80729 mV (at least 0) at ff_hot; 3 values from 8.8073 to 133.05 |
 | alfchargepreamp | cmp_above_kept | pass | 12.1596 mV (at least -14, at most 20) at ss_cold sample 6; 30 values from 1.0481 to 12.16 |
 | alfchargepreamp | cmp_below_release | pass | 9.31074 mV (at most 10) at ss_cold sample 10; 30 values from 0.10852 to 9.3107 |
 | alfchargepreamp | cmp_below_catch | pass | -10.9806 mV (at least -20) at ss_cold sample 5; 30 values from -10.981 to 1.3614 |
 | alfchargepreamp | cmp_hi_hysteresis | pass | 6.00514 mV (at least 1, at most 30) at ff_hot sample 7; 30 values from 6.0051 to 17.741 |
 | alfchargepreamp | cmp_lo_hysteresis | pass | 5.73456 mV (at least 1, at most 30) at ss_cold sample 9; 30 values from 5.7346 to 11.089 |
-| alfchargepreamp | csa_step_stability | pass | 68.4854 deg (at least 45) at ff_hot; 3 values from 68.485 to 72.642 |
-| alfchargepreamp | powerup_vcm | pass | 0.025704 mV (at most 1) at ff_hot; 3 values from 0.022687 to 0.025704 |
-| alfchargepreamp | powerup_tail | pass | 0.00930714 % (at most 1) at ss_cold; 3 values from 0.0061622 to 0.0093071 |
-| alfchargepreamp | powerup_follower | pass | 0.0641051 % (at most 1) at ss_cold; 3 values from 0.057624 to 0.064105 |
-| alfchargepreamp | powerup_amp_out_low | pass | 0.279466 V (at least 0.22) at ff_hot; 3 values from 0.27947 to 0.28001 |
-| alfchargepreamp | powerup_amp_out_high | pass | 0.280019 V (at most 0.78) at ss_cold; 3 values from 0.2795 to 0.28002 |
-| alfchargepreamp | powerup_trim_close | pass | 0.0421 us (at most 1) at ss_cold; 3 values from 0.0208 to 0.0421 |
-| csa_core | core_enc | pass | 45.9839 e rms (at most 80) at ff_hot; 3 values from 38.301 to 45.984 |
+| alfchargepreamp | csa_step_stability | pass | 67.6913 deg (at least 45) at ff_hot; 3 values from 67.691 to 70.569 |
+| alfchargepreamp | powerup_vcm | pass | 0.125042 mV (at most 1) at ff_hot; 3 values from 0.044699 to 0.12504 |
+| alfchargepreamp | powerup_tail | pass | 0.233598 % (at most 1) at ff_hot; 3 values from 0.023698 to 0.2336 |
+| alfchargepreamp | powerup_follower | pass | 0.1701 % (at most 1) at ff_hot; 3 values from 0.082265 to 0.1701 |
+| alfchargepreamp | powerup_amp_out_low | pass | 0.279503 V (at least 0.22) at ff_hot; 3 values from 0.2795 to 0.28003 |
+| alfchargepreamp | powerup_amp_out_high | pass | 0.280066 V (at most 0.78) at ss_cold; 3 values from 0.27963 to 0.28007 |
+| alfchargepreamp | powerup_trim_close | pass | 0.1573 us (at most 1) at ss_cold; 3 values from 0.0861 to 0.1573 |
+| csa_core | core_enc | pass | 45.9936 e rms (at most 80) at ff_hot; 3 values from 37.958 to 45.994 |
 
-csa_core: 352.7 x 244.4 um (86 137 um2 in the report), DRC 0 in KLayout's and Magic's
-decks, LVS match; its layout fault (`pair_drain_on_other_side`) is caught. The model, the
-logic bench and the routed flow of reset_ctrl are not built yet (their rows fail as "no
-[[bench]]" and are listed).
-
-Since that run the tail-filter bypass carries a dummy on vbtf and its gate wiring is drawn
-away from vbtf (doc/failures.md F30); csa_core is now 373.7 x 245.2 um (91 603 um2),
-DRC, LVS and core_enc passed (`signoff run signoff/csa_core.toml`). Runs on this tree,
-extracted core (`signoff sim signoff/alfchargepreamp.toml BENCH --corner C`), not a CI run:
-function 0 errors at tt, ss_cold and ff_hot, power-up drift 0.084 / -0.120 / 0.842 mV;
-gain 17.303 mV/fC at tt. The other rows were not rerun.
-
-Since then the lvt mirror's cascode bias comes from a replica of its diode side instead of a
-resistor, and its cascodes are 480/0.5 (doc/failures.md F34): every device of the DC plan
-is saturated at the three corners and the five crossings (schematic). csa_core is
-373.7 x 244.4 um (91 266 um2), `signoff run signoff/csa_core.toml`: SIGNOFF PASS (core_enc
-45.99 e rms at ff_hot, an estimate from .noise). Runs on the extracted core after `make
-nodeset`, not a CI run: enc 42.028 e rms at tt (an estimate from .noise), gain 17.3027
-mV/fC at tt, csa_stability 66.65 deg, csa_reset_stability 52.63 deg and csa_step_stability
-67.69 deg at ff_hot, rise 44.51 ns at ss_cold.
+Each row at each corner and its mismatch range is in the datasheet (doc/datasheet.md),
+with the trim procedure, power by block, the crossings and the curves.
 
 The whole-circuit transient at tt (`make run`), with the reset controller in the loop:
 
@@ -165,6 +147,10 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
                  # ff_hot_lowv and ff_hot_phigh (three at a time, about 10 minutes), written
                  # into benches/include/nodeset_op.sp (generated): first guesses of each .op
     make crossings, make powerup, make dcplan  # records outside CI (doc/)
+    make model-records  # the model's ENC against C_det and peaking time and its INL,
+                 # with transistor points: doc/model_records.md, doc/enc_model.png
+    make power-blocks   # idle supply current and power by block: doc/power_blocks.md
+    make datasheet-plots OUT=DIR RUN="..."  # the datasheet's curves from a signoff run
 
 Both set up what they need on a fresh machine: the reset controller is compiled with
 Icarus (`make rtl`), and a Python environment with `requirements.txt` is made in
@@ -196,11 +182,13 @@ doc/reset_ctrl_layout.png (`make flow-png`).
 
 ## Layout of the repository
 
-`ip/` blocks · `layout/` Magic script of csa_core and its plot · `rtl/` controller and its
+`ip/` blocks · `model/` the Python model of gain, INL, noise and ENC, its bench and records · `layout/` Magic script of csa_core and its plot · `rtl/` controller and its
 d_cosim wrapper, `rtl/tb/` its logic bench (cycle-level model, checks, reset test, logic.sh) · `flow/` the controller's OpenROAD flow (config.mk, SDC, run.sh, report.tcl) · `benches/` decks and `include/` (harness, thresholds, trim search, Ccal
 probe, cable, controller, the generated first guesses nodeset_op.sp and its generator
 gen_nodeset.py) · `measure/` measurement code · `signoff/` limits copies,
 configurations (`alfchargepreamp.toml` of kind models, `csa_core.toml` of kind analog),
 pending list · `crossings/` the crossings configuration and its report · `tests/` pytest,
-`cases/`, `faults/` · `doc/` review table, failure notes, second-review cases, records
-(crossings, power-up, DC plan), plots, and results_table.py (the results table).
+`cases/`, `faults/` · `doc/` the datasheet and its generators (datasheet_table.py, datasheet_plots.py,
+power_blocks_record.py), review table, failure notes, second-review cases, records
+(crossings, power-up, DC plan, model, power by block), plots, and results_table.py (the
+results table).

@@ -1,0 +1,286 @@
+# alfchargepreamp — datasheet
+
+One channel of a charge-sensitive preamplifier for point-contact germanium detectors, in
+SKY130 (sky130A, 1.8 V devices). It integrates the charge of a 1 pF detector with 10 pA of
+leakage on a MIM feedback capacitor, drives 1 m of 50 Ω cable through a source follower,
+and reaches an equivalent noise charge of at most 80 electrons rms behind a 1 µs CR-RC
+shaper (each ENC figure here is an estimate from ngspice's `.noise`). Every bias current
+of the channel scales from one trimmable master bias: a regulated V-to-I converter forces
+the 0.50 V reference across a res_high_po resistor, and a 5-bit binary-weighted trim word
+at pins brings the current back to 10 µA across process, supply and temperature. Two
+window comparators and a reset controller (SystemVerilog) reset the feedback capacitor
+through a transmission gate with dummies and a 1 MΩ series resistor.
+
+The IP reads **negative charge** (electrons, as from an n+ point contact): a charge Q at
+`in` moves `amp_out` and `out` **up** by about |Q|/C_f, from a low baseline.
+
+Sources of the figures. Each figure below names its run and says whether it comes from
+the **model** (model/csa_model.py, parameters fitted from block simulations), the
+**schematic** (ngspice on the blocks' SPICE files) or the **extracted** layout (csa_core,
+the drawn core, as Magic extracts it with its capacitance; the other blocks schematic).
+
+## Blocks
+
+| block | what it is |
+|---|---|
+| csa_core (drawn) | PMOS-input folded cascode (pfet_01v8 pair, n-well at its source, common-centroid) and an nfet common-source second stage with Miller compensation; C_f 48.1 fF drawn (about 53 fF with what the layout adds) and C_cal 50 fF, cap_mim_m3_1, side by side; the reset switch: nfet/pfet transmission gate, half-size dummies, 1 MΩ res_high_po toward amp_out |
+| source_follower | pfet_01v8_lvt follower, n-well at its source, 1 mA from a filtered PMOS source; output resistance near the cable's 50 Ω |
+| master_bias | regulated V-to-I (pfet_01v8_lvt OTA, res_high_po R_ref), start-up, 5-bit trimmed cascoded mirror, filtered vcm (0.28 V), bias-valid condition and the power-up timer `byp` that holds every filter bypass of the IP closed until the bias is valid |
+| window_comparator (x2) | continuous-time, pfet_01v8_lvt pair folded into cascoded nfet sinks, 6-18 mV of hysteresis with mismatch |
+| reset_ctrl (RTL) | level-sensitive controller: 2-flop synchronisers, one pulse of 10 clocks (500 ns at 20 MHz), a hold-off of 20 clocks; the switch held closed while rst_n is low and one pulse after its release |
+
+## Pins
+
+| pin | direction | level | note |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | one supply for the whole IP |
+| vss | supply | 0 V | one ground (the substrate) |
+| in | input | DC 0.28 V (vcm) | detector: 1 pF, leakage drawn out of the pin; keep short |
+| cal | input | any DC level from 0.5 to 1.7 V | calibration through C_cal: a falling step ΔV injects read charge Q = C_cal·|ΔV| (50 fF: 20 mV a fC); drive from 50 Ω |
+| out | output | baseline about 0.6 to 0.95 V (it follows the corner), up to +0.4 V more at full scale | into 1 m of 50 Ω cable (100 pF) and a 1 MΩ ∥ 15 pF receiver |
+| amp_out | output | baseline 0.28 V, full scale about 0.72 V | test point; leave open in use |
+| vref | input | 0.50 V | reference of the master bias, gates only; the benches drive it from 1 kΩ |
+| imon | output | sources I_ref·(16 + code)/32, 10 µA when trimmed | master-current monitor; hold at 0.9 V through an ammeter for the trim, or tie to a 0.9 V node |
+| t4..t0 | input | CMOS, 0 or vdd | trim word, code = Σ t_i·2^i, 0 to 31, nominal 16; gates only; a write closes the filter bypasses for about 5 µs |
+| vth_hi | input | 0.78 V | `above` threshold: over a full-scale 20 fC event at the low-C_f corner; from 10 kΩ or less |
+| vth_lo | input | 0.22 V | `below` threshold: under the lowest post-reset baseline less pedestal and hysteresis |
+| above, below | output | CMOS (sky130_fd_sc_hd buffers) | amp_out past vth_hi; amp_out under vth_lo |
+| rst | input | CMOS, high = switch closed | from reset_ctrl's rst_pulse; drives the switch through kit inverters and a buffer |
+
+reset_ctrl (rtl/reset_ctrl.sv), the digital side: `clk` 20 MHz (the pulse and hold-off
+are counted in its clocks), `rst_n` active low, asynchronous (switch closed while low),
+`req` host reset request (a level, active high), `above` and `below` from the IP; outputs
+`rst_pulse` (to `rst`) and `inhibit` (high during the pulse and the hold-off).
+
+## Operating range
+
+- Supply 1.62 to 1.98 V; temperature -40 to 85 °C, the range of the kit's models. The kit's
+  models do not cover cryostat temperatures; the trim range is the margin for them (the
+  trim reaches 10 µA from an untrimmed current between about -31 % and +95 % of target,
+  against -10.5 % to +15.5 % at the three corners).
+- Detector 1 pF with 10 pA of leakage (the benches' model); charge 0 to 20 fC a event for
+  the linear range (INL at most 1 %), more up to the swing.
+- Corners signed off: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, passives high),
+  ff_hot (ff, 1.98 V, 85 °C, passives low); mismatch with fixed seeds where matching
+  matters. Five crossings of the ranges are run outside CI (below).
+
+## Power-up and reset
+
+1. Ramp the supply with `rst_n` low: the reset switch is closed and `byp` holds the filter
+   bypasses closed while the bias is not valid (supply under 1.5 V, regulation short of
+   vref, or a trim write) and about 4.7 µs after.
+2. Set the trim word (procedure below) while `rst_n` is still low.
+3. Release `rst_n` at least 10 µs after the supply is up: the controller closes the switch
+   for one more pulse (500 ns) and then opens it. In the function bench (rst_n released
+   10 µs after a 5 µs ramp, that is at 15 µs) `byp` falls at 11.1, 12.9 and 10.1 µs at
+   tt, ss_cold and ff_hot (schematic blocks, extracted core; the CI run of commit 55d45b0).
+4. The channel is ready after the first pulse and its hold-off (1.5 µs after the release).
+   A trim write or a supply drop under 1.5 V while the reset is open reopens the bypasses
+   with the amplifier integrating: hold `rst_n` low for them (see doc/review.md, R9).
+
+## Trim procedure
+
+The master current is I = I_ref·(16 + code)/32 with I_ref = vref/R_ref (10 µA nominal),
+so one code step is 1/32 of the current at code 16 (about 3.1 % of target at tt, 2.6-3.5 %
+over the corners as I_ref moves), and codes 0 to 31 span 0.51 to 1.45 times the current at
+code 16.
+
+1. Power up as above with `rst_n` low, vref at 0.50 V, imon held at 0.9 V through an
+   ammeter.
+2. Set code 16 (t4 = 1, t3..t0 = 0) and measure I_16 on imon.
+3. Compute code = 16 + round((10 µA - I_16) / (I_16/32)), limited to 0..31.
+4. Set that code and measure imon again. If it is more than half a step from 10 µA, try the
+   neighbouring code on that side and keep the nearer.
+5. Release `rst_n`.
+
+The procedure, computed from the trim bench's sweep of all 32 codes in the CI run of commit 55d45b0
+(doc/datasheet_plots.py prints it), against the code that the benches' own search picked:
+
+| corner | I_16 | step 3 gives | step 4 keeps | the benches' search | current at that code |
+|---|---|---|---|---|---|
+| tt | 10.09 µA | 16 | 16 | 16 | 10.09 µA |
+| ss_cold | 8.949 µA | 20 | 20 | 20 | 10.03 µA |
+| ff_hot | 11.55 µA | 12 | 12 | 12 | 10.16 µA |
+
+The step is 3.0-3.1 % of target at tt, 2.6-2.8 % at ss_cold and 3.4-3.5 % at ff_hot;
+codes 0 to 31 span 0.51 to 1.45 times I_16 at each of the three (same run). The row
+`bias_trim` reads 1.013, 0.369 and 1.716 % after trim and `bias_trim_mismatch` at most
+2.372 % over 30 samples (limit 5 %); before trim (code 16) the error is 0.942, -10.51
+and +15.51 %.
+
+The benches trim each circuit on its own by a successive approximation on imon by `.op`
+runs (benches/include/trim_search.sp), which finds the same codes; the row `bias_trim`
+judges the code it picks against every branch output, at both ends of their compliance.
+
+![imon against trim code](imon_code.png)
+
+## Performance
+
+<!-- table begin: generated by doc/datasheet_table.py; do not edit by hand -->
+Figures of CI run of commit 55d45b0 (.ci/run on a clean clone, 2026-12-23, 8 cores, 2034 s), as signoff printed them (spec/values.csv). ENC figures
+are estimates from .noise. The last column is signoff's word for the netlist:
+"extracted" where every simulated block is its extracted layout, "schematic"
+where any one is its schematic (csa_core is simulated as its extracted layout
+wherever a bench holds it and the configuration names its layout; the other
+blocks are schematics), "configured" for a command bench's figure taken as
+printed. An empty cell: no figure at that corner; a row of a command bench with no corner (logic, flow) stands in the tt column.
+
+| row | limit | unit | tt | ss_cold | ff_hot | mismatch samples: range (worst) | netlist (signoff) |
+|---|---|---|---|---|---|---|---|
+| enc | at most 80 | e rms | 42.02 | 38.15 | 46.7 |  | schematic |
+| enc_stretch (stretch) | at most 40 | e rms | 42.02 |  |  |  | schematic |
+| charge_gain | 15 to 20 | mV/fC | 17.3 | 15.38 | 19.62 |  | schematic |
+| charge_gain_mismatch | 15 to 20 | mV/fC |  |  |  | 17.24 to 17.33 (10; worst 17.24 at tt sample 8) | schematic |
+| inl | at most 1 | % | 0.1118 | 0.07183 | 0.1595 |  | schematic |
+| output_swing | at least 0.4 | V | 0.5588 | 0.4941 | 0.5956 |  | schematic |
+| rise_time | at most 100 | ns | 43.62 | 44.51 | 43.37 |  | schematic |
+| reset_settle | at most 2 | us | 0.01604 | 0.008152 | 0.02333 |  | schematic |
+| reset_pedestal | at most 20 | mV | 8.93 | 5.258 | 12.81 |  | schematic |
+| reset_pedestal_mismatch | at most 20 | mV |  |  |  | 5.577 to 12.08 (10; worst 12.08 at tt sample 9) | schematic |
+| bias_trim | at most 5 | % | 1.013 | 0.369 | 1.716 |  | schematic |
+| bias_trim_mismatch | at most 5 | % |  |  |  | 0.517 to 2.372 (30; worst 2.372 at ss_cold sample 2) | schematic |
+| bias_untrimmed (stretch) | reported | % | 0.942 | -10.51 | 15.51 |  | schematic |
+| power | at most 8 | mW | 5.199 |  |  |  | schematic |
+| function_typical | at most 0 | errors | 0 |  |  |  | schematic |
+| function | at most 0 | errors | 0 | 0 | 0 |  | schematic |
+| csa_stability | at least 45 | deg | 66.94 | 67.89 | 66.65 |  | schematic |
+| csa_reset_stability | at least 45 | deg | 57.09 | 60.82 | 52.63 |  | schematic |
+| bias_stability | at least 45 | deg | 70.47 | 67.84 | 72.15 |  | schematic |
+| startup | at most 20 | us | 2.448 | 5.125 | 0.9868 |  | schematic |
+| model_agreement | at most 15 | % | 4.055 | 3.983 | 4.037 |  | schematic |
+| logic_bench | at most 0 | failures | 0 |  |  |  | configured |
+| logic_reset | at most 0 | outputs | 0 |  |  |  | configured |
+| flow_setup | at least 0 | ns | 4.386 |  |  |  | configured |
+| flow_hold | at least 0 | ns | 0.1859 |  |  |  | configured |
+| flow_route | at most 0 | violations | 0 |  |  |  | configured |
+| fullscale_kept | at least 0 | mV | 76.06 | 133 | 8.807 |  | schematic |
+| cmp_above_kept | -14 to 20 | mV |  |  |  | 1.048 to 12.16 (30; worst 12.16 at ss_cold sample 6) | schematic |
+| cmp_below_release | at most 10 | mV |  |  |  | 0.1085 to 9.311 (30; worst 9.311 at ss_cold sample 10) | schematic |
+| cmp_below_catch | at least -20 | mV |  |  |  | -10.98 to 1.361 (30; worst -10.98 at ss_cold sample 5) | schematic |
+| cmp_hi_hysteresis | 1 to 30 | mV |  |  |  | 6.005 to 17.74 (30; worst 6.005 at ff_hot sample 7) | schematic |
+| cmp_lo_hysteresis | 1 to 30 | mV |  |  |  | 5.735 to 11.09 (30; worst 5.735 at ss_cold sample 9) | schematic |
+| csa_step_stability | at least 45 | deg | 68.64 | 70.57 | 67.69 |  | schematic |
+| powerup_vcm | at most 1 | mV | 0.1055 | 0.0447 | 0.125 |  | schematic |
+| powerup_tail | at most 1 | % | 0.05532 | 0.0237 | 0.2336 |  | schematic |
+| powerup_follower | at most 1 | % | 0.08227 | 0.08525 | 0.1701 |  | schematic |
+| powerup_amp_out_low | at least 0.22 | V | 0.2797 | 0.28 | 0.2795 |  | schematic |
+| powerup_amp_out_high | at most 0.78 | V | 0.2797 | 0.2801 | 0.2796 |  | schematic |
+| powerup_trim_close | at most 1 | us | 0.1024 | 0.1573 | 0.0861 |  | schematic |
+<!-- table end -->
+
+What each figure was simulated on, in the CI run of commit 55d45b0: csa_core is its extracted layout
+(Magic, capacitance, each transistor's fingers merged back into one device) in every
+bench that holds it, the enc and rise_time rows included; master_bias, source_follower,
+the comparators and the kit cells are schematics, which is why signoff writes
+"schematic" beside them. The three loop margins `csa_stability`, `csa_reset_stability`
+and `bias_stability` are read on loop copies of the schematics
+(benches/include/stability_loop.sp); `csa_step_stability` is read on the extracted core
+from the overshoot of a small step at ngspice's default tolerances, a figure that those
+tolerances do not resolve well (doc/review.md, R10). In that run signoff notes that an
+operating point converged only by ngspice's transient fallback in the enc, gain,
+linearity, rise, reset, power, startup, loopstep and powerup benches (the enc and reset
+benches refuse such a point for their own figure; the others do not yet). `logic_*` are
+the RTL in Icarus, `flow_*` the routed controller (sky130_fd_sc_hd, stock OpenROAD flow,
+its own slow and fast corners with a 5 % derate). The stretch goal `enc_stretch` (40 e
+rms at tt) is missed: 42.02 e rms (an estimate from .noise). Both configurations ended
+SIGNOFF PASS in that run (alfchargepreamp: 37 of 37 rows, 3 planted faults caught;
+csa_core: core_enc 37.96-45.99 e rms, DRC, LVS, its layout fault caught).
+
+The curves below are from the same run (doc/datasheet_plots.py, `make datasheet-plots`):
+the linearity bench's far-end step against the charge through Ccal, with its residual
+from the 2-20 fC line, and the rise bench's far-end pulse for 2 and 20 fC.
+
+![output against charge and INL](gain_inl.png)
+
+![output pulse into the cable](output_pulse.png)
+
+## Noise against detector capacitance and peaking time
+
+The model (model/csa_model.py) takes its parameters from block simulations at each
+corner (the model bench: the extracted csa_core alone, and the schematic follower into
+the cable): series noise e_w² + A_f/f referred through C_t, the detector's 2qI_L, and a
+CR-RC shaper. At the specification's point (1 pF, 1 µs) it agrees with the transistors'
+.noise ENC within 3.98-4.05 % (row `model_agreement`, limit 15 %, the CI run of commit 55d45b0). Its
+record (doc/model_records.md, `make model-records` on commit 55d45b0) sets it beside the
+extracted core's .noise at other points: away from 1 pF and 1 µs the series-only form
+misses by up to +35.5 % at 10 pF and -23.2 % at 10 µs, because part of the amplifier's
+noise enters `in` as a current that does not grow with C_det (doc/failures.md F40). Read
+the curves as the model's and the points as the transistors'; every ENC here is an
+estimate from .noise.
+
+| corner | 0.5 pF | 1 pF | 2 pF | 5 pF | 10 pF |
+|---|---|---|---|---|---|
+| tt, transistors (1 µs) | 34.7 | 41.9 | 58.6 | 113.1 | 205.1 |
+| ss_cold, transistors | 32.2 | 38.1 | 51.6 | 96.9 | 174.4 |
+| ff_hot, transistors | 37.7 | 46.2 | 65.5 | 128.1 | 233.2 |
+
+(e rms, the extracted csa_core alone in the model bench's core deck, estimates from
+.noise, `make model-records` on commit 55d45b0; the whole IP in the enc bench reads
+0.1-0.5 e more.) The shortest ENC at 1 pF lies between 1 and 4 µs of peaking time (41.9
+and 44.9 e at tt); at 0.25 µs it is 63.9 e.
+
+![ENC against C_det and peaking time](enc_model.png)
+
+INL over 0-20 fC from the model's fitted DC transfers: at most 0.083 % (tt), 0.052 %
+(ss_cold), 0.115 % (ff_hot) of the 20 fC output over 2-20 fC; the linearity bench on the
+transistors reads 0.112, 0.072 and 0.160 % (the CI run of commit 55d45b0).
+
+## Power by block
+
+Idle supply current and power of each block at the trimmed code, one `.op` of the whole
+IP with a 0 V ammeter in each block's supply (doc/power_blocks.md, `make power-blocks`
+on commit 55d45b0; csa_core extracted, the other blocks schematic):
+
+| block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| csa_core | 1703.8 µA, 3.067 mW | 1679.5 µA, 2.721 mW | 1725.2 µA, 3.416 mW |
+| source_follower | 1027.7 µA, 1.850 mW | 960.8 µA, 1.557 mW | 1082.9 µA, 2.144 mW |
+| master_bias | 92.2 µA, 0.166 mW | 89.2 µA, 0.144 mW | 96.4 µA, 0.191 mW |
+| window_comparator x2 | 63.5 µA, 0.114 mW | 61.2 µA, 0.099 mW | 65.4 µA, 0.129 mW |
+| kit cells (5) | under 0.1 µA | under 0.1 µA | under 0.1 µA |
+| whole IP | 5.197 mW | 4.521 mW | 5.880 mW |
+
+The row `power` (limit 8 mW, at tt) reads 5.199 mW on the settled transient of
+benches/power.sp (the CI run of commit 55d45b0).
+
+## Crossings
+
+The five crossings of the specification's ranges, each block's shortest bench once,
+outside CI (`make crossings`, crossings/crossings.toml): ss/-40 °C/1.62 V passives low,
+ff/85 °C/1.62 V low, ff/85 °C/1.98 V high, ss/85 °C/1.62 V high and ff/-40 °C/1.98 V
+low. The record is doc/crossings.md (the run of commit 6fa5444, extracted core, with the
+stability bench rerun on d61f11b); the IP's circuit has not changed since (only a
+wrapper that the stability bench's loop copy used went). There the charge
+gain reads 20.224 mV/fC at ss/-40 °C/1.62 V low and 14.904 at ff/85 °C/1.98 V high,
+outside the 15-20 mV/fC window, and 19.829 at ff/-40 °C/1.98 V low from an operating
+point that fell back to ngspice's pseudo-transient (`in` at 0.2455 V, not 0.28 V; the
+run of 803682f read 20.078 there). The MIM's own spread (+15.8 %/-14.3 %, a ratio of
+1.35) is wider than the window (1.33), so no fixed C_f holds at every crossing (listed in
+signoff/pending; a gain trim is the later work below). At ff/-40 °C/1.98 V low the
+operating points after the trim search fall back to ngspice's pseudo-transient, and enc,
+reset and the loop margins give no figure there (listed).
+Elsewhere at the crossings: INL at most 0.193 %, swing at least 0.482 V, rise time at most
+45.5 ns, trim error at most 0.84 %, function 0 errors, start-up at most 1.59 µs.
+
+## Layout
+
+csa_core, the drawn core (layout/csa_core.tcl, built by Magic from the kit's device
+generators; `make layout`, `make layout-png`): 91 266 µm² in signoff's report
+(the CI run of commit 55d45b0), common-centroid input pair with end dummies and its guard ring,
+matched sinks and mirror, C_f and C_cal side by side with their top plates on `in`, the
+reset switch and its dummies beside them, folded filter resistors, the MOS capacitor and
+the Miller MIM. DRC 0 in KLayout's and Magic's decks, LVS match, capacitance extraction
+(signoff run signoff/csa_core.toml in that run).
+
+![csa_core layout](csa_core_layout.png)
+
+The reset controller through the kit's stock OpenROAD flow (sky130hd), flow/run.sh:
+
+![reset_ctrl routed](reset_ctrl_layout.png)
+
+## Later work
+
+- A gain trim (a switched MIM on the amp_out side of C_f, where no junction touches `in`):
+  the MIM's own spread (+15.8 %/-14.3 %, a ratio of 1.35) is wider than the charge-gain
+  window (1.33), so a fixed C_f misses it at some crossings (below).
+- A switched-capacitor waveform sampler behind the preamplifier.
