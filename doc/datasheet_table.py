@@ -9,8 +9,8 @@ The limits and words of each row come from the configurations (their included lo
 limits first): min, max, unit, about, stretch.  The table replaces the text between the
 lines `<!-- table begin ... -->` and `<!-- table end -->` of DATASHEET.md, and names the
 run.  Columns: the row, its limit, the figure at tt, ss_cold and ff_hot, the range over
-the mismatch samples (with the worst sample's place), and the netlist (signoff's word:
-extracted, schematic where any block is its schematic, or configured).  Fails (exit 1), writing nothing, on a missing or garbled file,
+the mismatch samples (with the worst sample's place), and the netlist word that signoff
+wrote beside the figure.  Fails (exit 1), writing nothing, on a missing or garbled file,
 a row without a limit in the configurations, or a value that does not parse.
 """
 import csv
@@ -122,12 +122,10 @@ def table(values, rows, run_name, corners=CORNERS, note=None, empty="", benches=
     if note is None:
         note = ["a row of a command bench with no corner (logic, flow) stands in the tt column."]
     lines = [f"Figures of {run_name}, as signoff printed them (spec/values.csv). ENC figures",
-             "are estimates from .noise. The last column is signoff's word for the netlist:",
-             "\"extracted\" where every simulated block is its extracted layout, \"schematic\"",
-             "where any one is its schematic (csa_core is simulated as its extracted layout",
-             "wherever a bench holds it and the configuration names its layout; the other",
-             "blocks are schematics), \"configured\" for a command bench's figure taken as",
-             "printed. An empty cell: no figure at that corner; " + " ".join(note), "",
+             "are estimates from .noise. The last column is the netlist word that signoff",
+             "wrote beside each figure (\"configured\": a command bench's figure taken as",
+             "printed); which netlist each block was is said beside the table. An empty",
+             "cell: no figure at that corner; " + " ".join(note), "",
              "| row | limit | unit | " + " | ".join(corners)
              + " | mismatch samples: range (worst) | netlist (signoff) |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|"]

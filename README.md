@@ -66,7 +66,7 @@ What was simulated: csa_core is its extracted layout (Magic, capacitance; each
 transistor's fingers merged back into one device by layout/merge_fingers.py, 564 fingers
 into 36 devices) in every bench that holds it, `enc`, `rise_time` and
 `csa_step_stability` included; master_bias, source_follower, the comparators and the kit
-cells are schematics, so signoff's lines say "schematic". The three loop margins
+cells are schematics; signoff wrote "schematic" beside every simulated figure. The three loop margins
 `csa_stability`, `csa_reset_stability` and `bias_stability` are read on schematic loop
 copies (benches/include/stability_loop.sp). `model_agreement` is the model
 (model/csa_model.py) against the transistors' .noise ENC at 1 pF and 1 µs; `logic_*` the
