@@ -37,6 +37,9 @@ Vb_lo b_ib_lo 0 0.6
 Xb_ota b_vref b_x b_vg b_kick vdd 0 master_bias_ota
 Xb_core b_a b_vg b_kick b_t0 b_t1 b_t2 b_t3 b_t4 b_imon b_ib_csa b_ib_sf b_ib_hi b_ib_lo
 + b_vcm b_byp 0 vdd 0 master_bias_core_it
+* byp comes from master_bias_valid, which this copy leaves out: held low (vcm bypass open),
+* as in use once the bias is valid
+Vb_byp b_byp 0 0
 Vib b_x b_a 0 ac 1
 Iib 0 b_x 0 ac 0
 

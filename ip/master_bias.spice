@@ -35,7 +35,7 @@
 * moderate inversion) so that its low gm/I lets Cc be 5 pF for a ~1 MHz crossover while
 * the tail slews it at 0.25 V/us.
 .subckt master_bias_ota vref fb vg kick vdd vss
-XMt tail vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 ; tail: 4 units = 1.25 uA; V_SD >= 0.19 V at ss/-40C/1.62 V
+XMt tail vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 ; tail: 4 units = 1.25 uA; V_SD 0.159 V at ss, -40 C, 1.62 V, passives low (design review, third landing, R13), its least
 XM1 d1 vref tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; pair, n-well at the common source; W*L = 16 um2: sigma(Vth) 2.7 mV
 XM2 o1 fb tail tail sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; (offset moves vcm by 0.56x and I_ref, which trim removes)
 XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; mirror load, 0.63 uA, L=4 for gain and offset
@@ -160,7 +160,6 @@ XMr11 rf10 gpr rf11 vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.
 XMr12 rf11 gpr vcm vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XCf vcm vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 ; 20 pF filter cap, bottom plate on vss
 XMbyp vcm byp vcmr vcmr sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; bypass, isolated p-well (deep n-well) at vcmr; min size for small charge injection
-XMbk byp vss vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; off device (gate at vss): its drain junction is byp's DC path where this subcircuit runs without master_bias_valid (the V-to-I loop copy of the stability bench), so byp rests low there (bypass open); in use it leaks pA against the inverter that drives byp
 * start-up: while less than ~2 uA flows in the summing diode, a weak pull-up (< 1 uA)
 * holds su high; two inverters make it the full-swing kick, which pulls vg down (Msu)
 * and lifts o1 in the OTA (Mpre). Once s carries current, Msen
@@ -195,9 +194,10 @@ Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 * - supply: vdd/3 (res_high_po divider, ratio set by unit count) against vref; true above
 *   vdd = 3*vref = 1.5 V (the supply range is 1.62-1.98 V).
 * - regulation: fb (= I_ref*R_ref) against vref with a built-in offset (the vref side of
-*   the pair is twice as wide): true while fb > vref - n*V_T*ln2, estimated 18-28 mV
-*   (3.6-5.5 %, weak inversion) from -40 to 85 C: the master current within a few % of
-*   its final value; the pair's offset (sigma 3.8 mV) and the OTA's (2.7 mV) stay inside it.
+*   the pair is twice as wide): true while fb > vref - offset. n*V_T*ln2 alone would give
+*   18-28 mV (3.6-5.5 %); the trip measured 43-52 mV under vref in four mismatch samples
+*   at ss_cold (design review, third landing, R13), about 10 % of the master current: the
+*   pair's own offset (sigma 3.8 mV) and its load add to the 2:1 offset.
 * - trim write: each pin t_i against a copy delayed by R_d*C_d (~0.2 us); while they
 *   differ, a series nfet pair pulls tw_b low (pseudo-nmos wired NOR): any change of the
 *   code closes the bypasses and restarts the timer, so the filters follow the new current.

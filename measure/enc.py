@@ -9,6 +9,8 @@ Inputs in $SIGNOFF_DIR (written by benches/enc.sp):
                 diode_current [A, ngspice anode-to-cathode: -10 pA when reverse-biased]
   run.log       the deck's ngspice log (signoff's), with the mark enc_meas_op after the
                 baseline .op and before the operating points of the figure
+  cells.spice   (signoff's, optional) the cells of the run: where csa_core is its
+                extraction, its devices are named from the schematic for the breakdown
 No figure is printed (DR2) when the baseline is at a rail, the open-reset op is more
 than 50 mV from it, or the diode current is not -10 pA within 1 %; nor when any operating
 point after the mark (the reset-open .op, and those that .noise and .ac solve for
@@ -29,6 +31,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
+import core_names  # noqa: E402  (schematic names of the extracted core's devices)
 
 Q_E = 1.602e-19          # C, one electron
 TAU = 1e-6               # s, CR-RC time constant (peaking time)
@@ -186,6 +189,21 @@ def check_no_fallback(log):
                            f"({after[0]!r}): not a DC state")
 
 
+_CORE_DEV = re.compile(r"\.xcore\.(x\d+)(?=[._])")
+
+
+def rename_core_devices(noise, names):
+    """The extracted core's devices under their schematic paths (.xcore.x0. becomes
+    .xcore.xamp.xmt.), so that the groups read the drawn core as the schematic."""
+    out = {}
+    for k, v in noise.items():
+        nk = _CORE_DEV.sub(lambda m: ".xcore." + names.get(m.group(1), m.group(1)), k)
+        if nk in out:
+            raise MeasureError(f"two devices named {nk!r} after renaming")
+        out[nk] = v
+    return out
+
+
 NOISE_PREFIXES = ("onoise.", "onoise_")   # ngspice: "onoise.m.x1.m0" for a MOS, "onoise_r1"
 
 
@@ -321,6 +339,16 @@ def compute(argv, folder=None):
     require(transfer, ["frequency"], tpath)
     if len(transfer) != 2 or not np.iscomplexobj(list(transfer.values())[1]):
         raise MeasureError(f"{tpath}: expected frequency and one complex vector")
+    named_note = None
+    cpath = in_dir("cells.spice", folder)
+    if os.path.isfile(cpath):
+        with open(cpath, encoding="utf-8", errors="replace") as fh:
+            names, n_ext = core_names.core_names(fh.read(), core_names.schematic_text())
+        if n_ext:
+            noise = rename_core_devices(noise, names)
+            named_note = (f"note: extracted csa_core: {len(names)} of {n_ext} devices named "
+                          "from the schematic (measure/core_names.py); the rest, layout "
+                          "dummies, under 'other'")
     total, by_group, dev_total, _, flicker = enc(noise, transfer, groups)
     figs = [("enc_e", total, WORDS)]
     for gname in sorted(by_group, key=lambda g: -by_group[g]):
@@ -332,6 +360,8 @@ def compute(argv, folder=None):
     if dev_total is not None:
         figs.append(("enc_devices_e", dev_total, WORDS + " (sum of the groups)"))
     figs.append("note: ENC estimate from .noise; groups add in quadrature")
+    if named_note:
+        figs.append(named_note)
     return figs
 
 

@@ -281,102 +281,28 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   follower 0.08 % in `make powerup` (doc/powerup.md).
 
 ## F23 — Slow ramps at ss_cold: the tail bias still moves after the bypass opens
-- Seen: `make powerup` at ss_cold (doc/powerup.md): tail error 2.06 % with a 200 us ramp
-  and 4.60 % with a 1 ms ramp (limit 1 %); follower 0.43 and 0.64 %. Every other ramp
-  (1 us to 1 ms at tt and ff_hot, 1 to 100 us at ss_cold) stays under 0.31 % (tail) and
-  0.83 % (follower). The bypass opens at vdd = 1.51 V, while
-  the supply still rises to 1.62 V.
-- Cause: csa_amp's tail-bias generator is not final below the corner's own supply: at
-  ss_cold XMbt (the nfet that pulls 20 uA from the tail-bias diode, over 13 kOhm) has
-  V_DS = 0.05 V at vdd = 1.51 V and 0.15 V at 1.62 V, so V_SG of the diode moves 2-3 mV
-  after the opening; the filter holds the old value (the tail, near triode there, turns
-  3 mV into 4.6 %) and lets it go with its ~200 us time constant. Putting the filter
-  resistors' body at vdd instead of vss (a scratch run) changed nothing (4.9 %): the lag
-  is the bias moving, not the resistor's capacitance.
-- Not fixed in master_bias: it cannot know csa_amp's headroom. A supply threshold near 1.6 V
-  leaves 20 mV at ss_cold against a comparator offset of ~11 mV (sigma) of supply; a
-  supply-still-rising detector that sees 1.6 mV/us delays the opening after a fast ramp
-  by ~20 us (the function bench releases the reset 10 us after the supply is up). The fix
-  belongs in csa_amp: XMbt with more V_DS at 1.5 V (less degeneration drop, or vbt
-  higher), so that its bias is final from the 1.5 V at which the bypass may open.
-- Tried, in csa_amp's tail-bias generator alone (scratch decks, not kept: XMbn/XRbn,
-  XMbt/XRbt, XMtb and one 1000/0.5 tail copy with its drain at vdd/2, an ideal 10 uA into
-  ib; schematic; DC sweeps of vdd). Present circuit: tail 1.153 / 1.131 / 1.169 mA at tt /
-  ss_cold / ff_hot; at ss_cold XMbt's V_DS 0.042 V at 1.51 V and V_SG of XMtb 4.7 mV
-  lower there than at 1.62 V.
-  1. Less degeneration on XMbt, width re-ratioed for 20 uA at tt: 6.5 kOhm (0.13 V) and
-     W = 2.5: V_DS 0.165 V at 1.51 V, but V_SG still moves 3.3 mV (the small,
-     undegenerated device has a far lower output resistance) and the tail spreads to
-     1.033 / 1.151 / 0.921 mA (the ratio no longer holds: V_GS at two densities);
-     3.25 kOhm and W = 1.5: V_DS 0.23 V, 3.7 mV, 0.985 / 1.177 / 0.832 mA. Rejected. A
-     wider XMbt at the same 13 kOhm is worse (W = 80: 9.3 mV), since its I R rises.
-  2. vbt higher by a lower diode density (XMtb W = 33.4 at 20 uA): V_SG 40 mV lower,
-     still 1.4 mV of movement, and the tail would have to double in width with it.
+- Seen: `make powerup` (doc/powerup.md): at ss_cold the tail ends 2.06 % off with a
+  200 us ramp and 4.60 % with 1 ms (limit 1 %); every other ramp and corner under
+  0.31 %. The bypass opens at vdd = 1.51 V while the supply still rises to 1.62 V.
+- Cause: csa_amp's tail-bias generator is not final under the corner's own supply: XMbt
+  (20 uA over 13 kOhm) has V_DS 0.05 V at 1.51 V and 0.15 V at 1.62 V, so the diode's
+  V_SG moves 2-3 mV after the opening; the filter holds the old value and lets it go with
+  its ~200 us time constant (the tail, near triode there, turns 3 mV into 4.6 %).
+- Attempts (scratch decks or a branch; none landed):
+  1. Less degeneration on XMbt (6.5 and 3.25 kOhm): V_SG still moves 3.3-3.7 mV and the
+     tail spreads 0.83-1.18 mA over the corners. Rejected.
+  2. A lower diode density (XMtb W 33.4): 1.4 mV of movement left, tail twice as wide.
      Rejected.
-  3. Level-shifted diode: XMtb's drain on a new node d (vbd) that XMbt pulls
-     from, 430 kOhm of res_high_po (0.35 x 430 um) from d down to vbt (XMtb's gate), and an
-     undegenerated nfet W/L = 0.5/16 on ib taking about 0.6 uA from vbt, so d sits
-     0.18-0.34 V over
-     vbt: XMbt has 0.32 V at 1.50 V, V_SG moves 0.5 mV from 1.51 to 1.62 V, tail 1.219 /
-     1.222 / 1.221 mA (XMtb at a V_SD nearer the tail's). A 0.5 uA step into d settles
-     with about 10 % overshoot at each corner (0.3 pF on vbt). In a transient scratch
-     deck (vdd ramped from 0, ib ideal, byp ideal and high until 1.5 V plus 2 us, filter,
-     XMfb, XMcft, XMbcq as in csa_amp, the powerup bench's replicas, error judged from 2
-     us after the opening): 1 ms ramp at ss_cold 0.11 % against 5.69 % for the present
-     circuit in the same deck. But after a 1 us ramp vbt does not come down in time
-     (error 100 % at tt, ss_cold and ff_hot; present circuit 0.03 %): while the 40 pF
-     are bypassed, only the 0.6 uA and the current through 430 kOhm pull vbt down. An
-     lvt nfet clamp from vbt to d (on while vbt is over d) leaves V_SG still 30 mV short
-     10 us after a 1 us ramp at ss_cold.
-  4. As 3, with an nfet that shorts d to vbt while byp is high (a plain diode, with all
-     20 uA to slew, during the bypass) and the filter bypass's gate delayed by 450 kOhm
-     and a 14 pF MOS capacitor, so that vbt settles to the level-shifted value before
-     vbtf is let go: 1 ms ramp at ss_cold 0.73 %. The RC delays the bypass's closing too,
-     so after a 1 us ramp the bypass never closes (100 %). With an ideal release instead
-     (the short opened at 1.5 V plus 2 us, the filter 5 us later; same deck): 0.05 %
-     after a 1 us ramp at each corner, 0.11 % after 1 ms at ss_cold (tt and ff_hot 0.71 %,
-     where the deck gives the present circuit 0.56 and 0.76 %: the deck, not the fix).
-  5. (drawn and run, not landed) 3 and 4 with a fast-close, slow-open gate for the filter
-     bypass in csa_amp: byp drives an inverter whose output turns a pfet pull-up on bypd
-     (XMfb's gate) at
-     once; when byp falls, bypd falls through 1 Mohm (res_high_po 0.35 x 1000 um) into a
-     40/20 nfet gate (~7 pF), and XMfb lets the filter go 1-3 us after XMsw has let vbt
-     take the level-shifted value. XMbt re-ratioed to 18.9 uA (W 18.9, XRbt 13.8 kOhm, same
-     I R) for the 0.6 uA of the shift and the diode's lower V_SD: tail 1.154 / 1.158 /
-     1.156 mA in the scratch DC deck (present 1.153 / 1.131 / 1.169). Eight devices and
-     three nets (vbd, bypd, bypb) more in csa_core, drawn in row 4's band past the pair
-     block (layout/csa_core.tcl; first drawn inside row 4, which lengthened every signal
-     track of bus 2 by 127 um): 481.3 x 248.9 um against 352.7 x 244.4 um; `signoff run
-     signoff/csa_core.toml --only drawn`: DRC and LVS pass.
-     powerup bench, ss_cold, no power-off, no trim write (with XMsw W = 1 and XMbt at 20
-     uA, schematic, probes renamed for --schematic): 1 ms ramp tail 0.21 % (was 4.60 %),
-     follower 0.64 %, vcm 0.75 mV; 1 us ramp tail 0.043 %.
-     Extracted core, drawn inside row 4 (the rest of the IP schematic), `signoff sim
-     signoff/alfchargepreamp.toml powerup --corner ss_cold --at tr=200u,1m --at toff=0
-     --at tw=0`: tail 0.55 % and 0.75 % (was 2.06 and 4.60 %), follower 0.43 and 0.64 %,
-     vcm 0.55 and 0.84 mV (limit 1 mV; 0.18 and 0.33 mV before), amp_out 0.2795-0.2809 V.
-     Rows met, with 0.25 % of margin on the tail at 1 ms: more than the schematic's 0.21 %,
-     not yet traced (vbd's and bypd's wiring in the longer row 4 is the first suspect).
-     Default case (10 us ramp, 50 us off, 10 us ramp, one-LSB trim write), extracted
-     core, `signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold`: tail
-     0.17 / 0.16 %, follower 0.06 / 0.07 %, vcm 0.17 / 0.24 mV, bypass closed 0.022 /
-     0.036 us after the write and open again 4.1 / 4.6 us later.
-     Final placement (past the pair block), same command at tr=1m only: tail 0.75 %,
-     follower 0.64 %, vcm 0.84 mV. enc at tt (`signoff sim signoff/alfchargepreamp.toml
-     enc --corner tt`, extracted core, estimate from .noise): 41.87 e, against 41.85 e for
-     the present circuit in the same run setup (README: 37.6 e, from an older run).
-     function at ss_cold (`signoff sim signoff/alfchargepreamp.toml function --corner
-     ss_cold`, extracted core): 4 errors against 3 for the present circuit in the same
-     run setup. The three are the present circuit's own (an extra reset at 49 us, the
-     step at 48 us read at -75 mV/fC, the reset of the 50 us step missing); the fourth is
-     new: amp_out drifts -1.68 mV beyond the leakage ramp after power-up (present
-     circuit +0.03 mV), most likely the tail still settling after the later filter
-     release when the reset opens 10 us after the supply is up.
-  Open: 5 meets the powerup rows at ss_cold (200 us and 1 ms) but adds the power-up
-  drift error to the function bench at ss_cold, so ip/ and layout/ are left as they
-  were. Next: shorten bypd's delay (the level shift settles in well under 1 us with the
-  40 pF bypassed) or release the short earlier, then rerun function at ss_cold; and
-  trace the 0.21 % (schematic) against 0.75 % (extracted) at 1 ms.
+  3. A level-shifted diode (430 kOhm, 0.6 uA): 0.5 mV of movement, 1 ms ramp 0.11 %; but
+     after a 1 us ramp vbt does not come down in time (100 %). Rejected.
+  4. As 3, with a short across the shift while byp is high and an RC-delayed filter
+     release: 1 ms ramp 0.73 %, but after a 1 us ramp the bypass never closes. Rejected.
+  5. As 3 and 4 with a fast-close, slow-open bypass gate, drawn in csa_core (481 x 249
+     um): extracted core, `signoff sim signoff/alfchargepreamp.toml powerup --corner
+     ss_cold --at tr=200u,1m --at toff=0 --at tw=0`: tail 0.55 / 0.75 %, rows met; but the
+     function bench at ss_cold gains a power-up drift error (-1.68 mV). Not landed.
+- Open: listed (`powerup-slow-ramp`); later runs on the landed circuit (F35's timer) read
+  1.67 / 4.16 % at ss_cold and 1.25 % at ff_hot with 1 ms.
 
 ## F24 — Comparator trip points and hysteresis spread with mismatch
 - Seen: comparator bench, 10 fixed-seed samples at tt (`signoff sim ... comparator
@@ -442,182 +368,31 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   run again (F25).
 
 ## F25 — Stability bench without an operating point at ss_cold
-- Seen: `signoff sim ... stability --corner ss_cold` once the loop copies were trimmed
-  (code 20): the `.op` runs failed gmin and source stepping, and ngspice's
-  pseudo-transient fallback left the reset-open circuits (the open loop copy and the
-  closed-loop check, each held by 1 Gohm from amp_out to in) at amp_out 12-13 mV; no
-  crossover was found, so the run gave no csa_pm_deg. Code 16 (the untrimmed bench)
-  converged with the first-cut comparator, not with the mended one of F24
-  (`ngspice -b` on the run's deck with signoff's .spiceinit).
-- Cause: a folded amplifier whose input starts at 0 V has a second, railed state, where
-  the pseudo-transient lands; a 1 Gohm hold gives Newton almost nothing to pull `in`
-  to amp_out with.
-- Tried without success (ss_cold, signoff's HSPICE-compatible mode): a nodeset of in,
-  amp_out and the open copy's nodes at 0.28 V; gminsteps = srcsteps = 100; itl1 = 1000;
-  optran to 5 ms; rshunt = 1e12.
-- Fix: the DC hold is a 1 MH inductor from amp_out to in (a short at DC, an open above
-  its 700 Hz resonance with Cf): the operating point is the unity follower's, found by
-  gmin stepping at code 20 (amp_out 0.28002 V) with the first-cut comparator. With the
-  mended comparator of F24 the search's `.op` runs at ss_cold still fell to the
-  pseudo-transient: open, and the reason that cell is not landed.
-- Found (ss_cold, mended comparator, the bench's circuit at trim code 24, its second .op,
-  run by hand with `ngspice -b` and signoff's .spiceinit): each of its four circuits alone
-  (the whole IP on the extracted core, the open copy, the closed copy, the bias loop)
-  reaches its operating point, amp_out 0.28 V, and each only by true gmin stepping, never
-  by plain Newton; the four together fail gmin and source stepping, and the
-  pseudo-transient railed amp_out (1.62 V). The first-cut comparator's open copy alone at
-  code 24 fails the same way (railed, 1.62 V). So the cell's bias is not the cause: the
-  Newton steps of separate circuits are independent, but the stepping schedule is one for
-  all, started from what the failed dynamic gmin stepping left, so whether the joint .op
-  converges is chance and changes with any cell; and the pseudo-transient fallback cannot
-  hold a copy through 1 MH (an open over its time scale), so it always rails.
-- Tried without success: a nodeset of each comparator's latch (a 1.57 V, b 0.30 V, the
-  state its inputs decide) made even the code-16 .op fail at ss_cold (at tt, on the
-  extracted core, the mended cell's code-16 .op fell to the pseudo-transient with or
-  without it);
-  itl1 = 1000; gminsteps = 10 (fixed spice3 steps in place of the adaptive ones: the
-  code-16 .op failed); loads 32/2 (F24: the code-16 .op failed). The op after the trim is
-  not only spoilt by what the failed .op runs left: in one run code 20 converged at the
-  trim's third step and not at its sixth, but a fresh circuit at code 20 (no .op before
-  it) failed too, railing amp_out at 1.62 V and the reset-closed copy at 0.47 V, so a
-  `reset` before the bench's `op` is no fix.
-- A nodeset of every node of the bias loop, from its own converged .op, lets plain Newton
-  converge for that circuit. Left to do: an .op that does not hang on the joint schedule,
-  either every circuit of the bench converging by plain Newton from fair first guesses,
-  or each loop in its own circuit (`source` and `setcirc` in one control block), or a DC
-  hold that also holds during the pseudo-transient. Until then the comparator stays at the
-  first cut and its five R4 rows stay in signoff/pending.
-- Later, before this fix: the reset-open hold became 100 Mohm from amp_out to in (the 1 MH
-  inductor railed the copy whenever the pseudo-transient ran); the joint .op still failed
-  at ss_cold.
-- Fix: each loop in a circuit of its own, one ngspice run each, run by
-  measure/stability.py: benches/stability_open.sp, stability_closed.sp and
-  stability_bias.sp (the copy in benches/include/stability_loop.sp), each with its own trim
-  search and .op; the method is the old deck's (Tian's double injection at the cut, the
-  100 Mohm hold of the reset-open copy). Split alone, the reset-closed copy at ss_cold
-  (code 20) still failed gmin and source stepping and the pseudo-transient landed on the
-  second state, amp_out 0.609 V, with 41.5 deg read around it (`ngspice -b` on the run's
-  stability_closed.sp with signoff's .spiceinit, log kept in order). The reset-open copy
-  found 0.280 V there by true gmin stepping, so the reset-open deck writes every node
-  voltage of its operating point (`print all`) and the script gives them to the
-  reset-closed deck, the same copy under the same node names, as nodesets: its .op runs
-  after the trim then converge by plain Newton, amp_out 0.280 V. The script fails a run
-  whose .op after the trim only the pseudo-transient found, or whose charge-loop amp_out
-  is outside 0.20-0.40 V.
-- Found on the way: the script first joined ngspice's stdout and stderr one after the
-  other, so a fallback note of the trim search (stderr) read as if after the trim code
-  (stdout), and the tt run stopped on it; ngspice now runs under `stdbuf -o0 -e0` with
-  stderr into stdout. At tt the reset-closed deck's own .op had fallen to the
-  pseudo-transient, at amp_out 0.272 V against 0.280 V by Newton from the nodesets.
-- Figures (`signoff sim signoff/alfchargepreamp.toml stability --corner C`, schematic
-  copies, first-cut comparator), reset-open / reset-closed / bias-loop margin: tt 69.38 /
-  59.60 / 70.47 deg (codes 16), ss_cold 70.05 / 63.13 / 67.84 deg (codes 20), ff_hot
-  68.78 / 54.90 / 72.15 deg (codes 12); crossovers 18.2 / 18.7 MHz / 869 kHz at tt. With
-  the planted fault (R_s 50 kohm) on a patched copy at tt: reset-closed margin -7.43 deg.
-- With the mended comparator of F24 (its sizes as F24 gives them: pair 80/2, loads and
-  their copies 16/2, cross devices 16.64/2, every other current and width doubled; in a
-  scratch copy, not landed) the same command at ss_cold finds all three operating points
-  (after the trim: reset-open and bias loop by true gmin stepping, reset-closed by plain
-  Newton): margins 68.70 / 61.71 / 67.84 deg, amp_out 0.2801 / 0.2800 V, codes 20.
-- Fix (mended comparator, landed): a fourth deck runs first, benches/stability_follow.sp,
-  the reset-open copy with its DC hold at 1 ohm in place of 100 Mohm (a unity follower: the
-  same DC point, the hold carrying only the leakage into `in`, 0.1 mV across 100 Mohm),
-  with the harness's filter-node guesses (F29) under the copy's names. It measures nothing:
-  it writes every node voltage of its operating point, and measure/stability.py gives them
-  to the reset-open deck as nodesets (stability_open_seed.sp), as the reset-closed deck is
-  seeded from the reset-open one. The loop, the 100 Mohm hold in the ac analyses, Tian's
-  probe and the fallback check of the three measuring decks are unchanged. Found on the way
-  (`ngspice -b` by hand, signoff's .spiceinit, code 16 at tt): the 100 Mohm copy's .op
-  failed gmin and source stepping with the filter-node guesses too, and the
-  pseudo-transient left `in` 40 mV under amp_out (0.258 / 0.298 V: the 100 Mohm x 1 pF node
-  unsettled); the 1 ohm copy with them converged by true gmin stepping (amp_out
-  0.28000 V), and from its point the 100 Mohm copy by plain Newton (in 84 uV under amp_out).
-  At ff_hot (code 12) the follower's first .op at the chosen code fell back whether the copy
-  was rebuilt by `reset` or kept, and with the master bias's nodes from the bias deck's own
-  operating point as well, or a 10 us `tran uic` before it; the .op after it, started from
-  what it left, converges by true gmin stepping (amp_out 0.2796 V). So the follower's seed
-  .op is judged from a marked line after the search's check .op (which reads imon only),
-  and must not fall back; every .op after the trim in the three measuring decks still must
-  not. After the trim the reset-open deck's .op runs converge by plain Newton at all three
-  corners. Runs (`signoff sim signoff/alfchargepreamp.toml stability --corner C -j 1`,
-  schematic copies), reset-open / reset-closed / bias-loop margin, codes, amp_out of the
-  reset-open / reset-closed copy, wall time: tt 67.84 / 58.00 / 70.47 deg (codes 16,
-  0.2800 / 0.2799 V, crossovers 18.2 / 18.6 MHz / 869 kHz), 132 s; ss_cold 68.68 / 61.70 /
-  67.84 deg (codes 20, 0.2801 / 0.2800 V), 105 s; ff_hot 67.14 / 53.24 / 72.15 deg (codes
-  12, 0.2798 / 0.2608 V, crossovers 16.2 / 16.7 MHz / 795 kHz), 254 s. The three stability
-  rows are no longer listed in signoff/pending.
-
-- The planted fault rs_wrong_time_constant (R_s at 50 kohm) on this bench, in the CI run
-  of commit b3e4910: csa_reset_pm_deg 1.79 deg at ss_cold, but at tt and ff_hot the
-  follower deck's .op on the patched copy fell back to the pseudo-transient (amp_out
-  railed at 0.023 V at tt), so the bench gave no figure there and signoff did not count
-  the catch. Tried: the follower's seed from a power-up transient of the copy (supply
-  ramped by `alter` over 10 us, 80 us with uic, `wrnodev`): 20 us of it took 2.5 minutes
-  (ngspice -b on the run's deck at tt), too slow for CI; not landed. Listed in
-  signoff/pending.
-- Reproduced (`signoff sim signoff/alfchargepreamp.toml stability --corner tt -j 1` in a
-  copy of the tree under build/ with the fault's patch applied, schematic copies): the
-  follower's trials, check .op and seed .op all fell back, amp_out 0.0228 V, no figure.
-- Attempt 1, harness nodesets on the copy (landed): the follower's first guess is every
-  node of the harness's settled IP (benches/include/nodeset_op.sp, F29) that the copy has,
-  written by measure/stability.py under the copy's names (xdut.xbias.* as xl.xbias.*, the
-  extracted core's labelled nodes xdut.xcore.xamp_d1 as xl.xamp.d1, amp_out on both sides
-  of the cut; the core's unlabelled nodes left out): 206 nodes in place of 20 hand-written
-  ones. By hand on the patched copy (`ngspice -b` on the run's deck, signoff's .spiceinit):
-  at tt the check .op and the seed .op converged by plain Newton, amp_out 0.27988 V (trials
-  at codes away from 16 still fell back); at ff_hot (code 12) both by true gmin stepping,
-  amp_out 0.2796 V. The same deck written by the script at ff_hot fell back in the check and
-  seed .op (amp_out 0.4296 V): which .op runs of the trials converge changes the search's
-  path, and at ff_hot the guesses (tt, code 16) are far from the corner's point (csa_amp's
-  vbt 0.715 V at tt, 1.011 V at ff_hot; the follower's out 0.749 / 0.574 V).
-- Found with attempt 1: the reset-open deck, seeded from the follower and keeping its copy
-  as the trials left it (tr_keep_circuit), converged by plain Newton to a point with vcm's
-  R_f chain unsettled: vcm 0.2499 V on vcmr 0.2800 V, a gradient along the chain, amp_out
-  0.2500 V (inside the 0.20-0.40 V check), 68.04 deg read around it; the reset-closed
-  deck, seeded from it, took it over (patched copy at tt: 0.2499 V, -10.31 deg). Cause: the
-  pseudo-resistors (1e13-1e20 ohm a device) leave vcm to wherever Newton's first steps put
-  it. The same .op with vntol 1e-9 and abstol 1e-15: the same point. The copy rebuilt
-  (`reset` before the .op, or the search's own reset): vcm 0.28003 V on 0.28003 V, amp_out
-  0.27997 V, plain Newton. Fix: each charge-loop deck prints its vcm less vcmr
-  (stab_vcm_off_follow_mv, _open_mv, _closed_mv) and measure/stability.py fails a run where
-  it is over 1 mV (every junction on vcm sits in the p-well at vcmr: at DC no current flows
-  in the chain); the reset-open and reset-closed decks no longer keep their circuit.
-- Found next, unpatched at ff_hot: rebuilt, the reset-open copy's check .op fell back and its
-  .op converged by true gmin stepping, but the .op of its first ac analysis fell back (an
-  ac analysis solves its own operating point); so each charge-loop deck now marks its own
-  .op (open_meas_op, closed_meas_op, as follow_seed_op) and the check .op before the mark,
-  which reads imon only, may fall back, while every .op after it, the ac analyses' too, may
-  not. The same run: the follower's search came to code 11, the reset-open deck's to 12.
-- Attempt 2, a ladder of ways to the operating point (landed in part): measure/stability.py
-  runs a deck again with the next rung when a rung's run fails any check, and takes the
-  first that passes (the rung printed as stab_rung_follow, _open, _closed): rung 1 the copy
-  rebuilt, rung 2 kept as the trials left it. At ff_hot the reset-open deck failed on both
-  (kept: check .op, .op and ac .op as rebuilt); the patched follower failed on both (amp_out
-  0.4296 V both times). Landed for the follower only.
-- Attempt 3, the follower's word for the copies after it (landed): the reset-open and
-  reset-closed decks take the follower's trim word (trim_search.sp's new tr_given: the word
-  set, the copy rebuilt and its imon checked, no trials), so that each starts from the
-  operating point of the same copy at the same word. Unpatched at ff_hot, by hand, seeded
-  from the follower at code 11: every .op of the reset-open deck by plain Newton, amp_out
-  0.27976 V, vcm 0.0000003 mV off vcmr, csa_pm_deg 67.22 deg, 45 s in place of 2.5 min.
-- Tried for the patched follower at ff_hot (code 12 given, by hand, each one run): the harness
-  guesses with every node over 0.9 V moved by vdd - 1.8 V; `.option gmin=1e-10` for the
-  follower alone (its point is only a first guess); its point by a dc sweep of the supply
-  from 1.8 to 1.98 V (continuation). The first two fell back in the check and the seed .op
-  (amp_out 0.4296 V and 0.2701 V, vcm 2.0 mV off vcmr), the third fell back at points of
-  the sweep and ended at amp_out 0.4296 V. Not landed.
-- Runs of the landed state (`signoff sim signoff/alfchargepreamp.toml stability --corner C
-  -j 1`, schematic copies; the patched copy in build/ with the fault's patch), reset-open /
-  reset-closed / bias-loop margin, codes, amp_out of the follower / reset-open /
-  reset-closed copy, every .op after the marks by plain Newton (follower at ss_cold by true
-  gmin stepping), rung 1 throughout: tt 67.84 / 58.00 / 70.47 deg (codes 16, 0.2799 /
-  0.2800 / 0.2799 V, vcm within 0.00002 mV of vcmr), 65 s; ss_cold 68.68 / 61.70 /
-  67.84 deg (codes 20, 0.2800 / 0.2801 / 0.2800 V), 25 s. Patched: tt csa_reset_pm_deg
-  -10.12 deg (csa_pm_deg 67.90), ss_cold 1.79 deg: the fault fails its row with a figure
-  at both. Not run in the landed state: ff_hot (unpatched and patched; by attempt 3 the
-  unpatched reset-open deck converges there, the patched follower's .op fell back in every
-  attempt above) and the crossing ss_hot_phigh. Open: the patched follower at ff_hot;
-  listed in signoff/pending.
+- Seen: `signoff sim signoff/alfchargepreamp.toml stability --corner ss_cold` once the loop
+  copies were trimmed (code 20): the `.op` runs failed gmin and source stepping, the
+  pseudo-transient left the reset-open copies railed (amp_out 12-13 mV), and the run gave
+  no margin. Later, with the planted R_s fault, the follower's .op fell back at tt and
+  ff_hot, so signoff did not count the catch.
+- Cause: a folded amplifier whose input starts at 0 V has a second, railed state where the
+  pseudo-transient lands; the 1 Gohm (later 100 Mohm) DC hold gives Newton almost nothing
+  to pull `in` to amp_out; with four circuits in one deck, one stepping schedule serves
+  all, so whether the joint .op converges changes with any cell (each circuit alone
+  converged by true gmin stepping). A seeded copy kept from the trim's trials could also
+  converge with vcm's pseudo-resistor chain unsettled (vcm 0.2499 V on vcmr 0.2800 V).
+- Tried without success: nodesets of in and amp_out, of the comparators' latches; more
+  gmin and source steps; itl1 1000; a 1 MH hold; rshunt; gmin 1e-10 for the follower; a
+  supply sweep as continuation; a power-up transient as seed (2.5 min for 20 us).
+- Fix: each loop in a deck of its own (benches/stability_open.sp, stability_closed.sp,
+  stability_bias.sp, run by measure/stability.py), with a fourth deck
+  (benches/stability_follow.sp: the reset-open copy held by 1 ohm, a unity follower with
+  the same DC point) that writes its operating point as the nodesets of the reset-open
+  deck, which seeds the reset-closed one; the follower starts from the harness's settled
+  IP at its own corner (F29, F32); the copies after it take its trim word; each deck's
+  marked .op and its ac analyses' .op must not fall back, and vcm must sit within 1 mV of
+  vcmr; a failed rung runs again rebuilt or kept.
+- Run: CI run of commit 55d45b0: margins 66.65-67.89 / 52.63-60.82 / 67.84-72.15 deg
+  (reset open / reset closed / bias loop) at the three corners; the planted R_s fault is
+  caught (earlier CI run of 42f005b: -10.12 / 1.79 / -22.65 deg at tt / ss_cold / ff_hot).
 
 ## F26 — Function bench: the staircase crossed vth_hi one step early on the extracted core
 - Seen: `signoff sim signoff/alfchargepreamp.toml function --corner tt` with the extracted
@@ -710,210 +485,48 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   follower's trim word, and a point with vcm off vcmr fails the run.
 
 ## F30 — Function bench at ff_hot: power-up drift over 1 mV
-- Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot` on the
-  extracted core (trim code 12): 1 error, amp_out drifts 1.13 mV beyond the leakage ramp
-  in the 10 us after the power-up reset opens (limit 1 mV); the same with the first-cut
-  comparator (1.1298 mV) and with the mended one (1.1292 mV). tt 0.28 mV, ss_cold 0.02 mV.
-  A straight line, 0.304 mV/us from 0.5 to 10.5 us after the opening (0.191 expected).
-- Measured (ngspice -b on hand copies of that run's deck in build/, signoff's .spiceinit,
-  ff_hot, code 12, stopped at 27 us, more nodes saved; and `.op` copies of its circuit):
-  - the bench's own ramp: with the 10 pA source removed amp_out moves 0.089 mV/us, with it
-    0.304: 10 pA into 46.5 fF, Cf as the loop sees it at the cap-low corner, where the
-    bench's 0.191 mV/us takes 52.4 fF. 0.24 mV of the 1.13 mV is that difference.
-  - DC leakage of `in`: an `.op` with the reset open, `in` held at 0.27948 V and amp_out at
-    0.2795 V by sources, draws 2.85 pA out of `in`, all through the n+ junctions on it to
-    vss (0.28 V reverse): the input-side nfet dummy 2.10 pA, the switch nfet's drain
-    0.74 pA; the pfet junctions (n-well on amp_out, F10) femtoamperes, the pair's gate
-    none. 0.28 pA of each of the three junctions is ngspice's gmin (1e-12 S; the bench
-    keeps the default). Magic gives the dummy, whose source and drain are both `in`, the
-    whole n-diffusion of `in` as its source (AS 0.487 um2, PS 5.1 um, against 0.122 um2 and
-    1.42 um drawn): the extraction counts 0.85 um2 on `in` where 0.49 um2 is drawn, about
-    1 pA of the 2.85 pA. Over 10 us into 46.5 fF the 2.85 pA are 0.61 mV.
-  - tail bias: byp falls at 8.65 us and leaves vbtf 0.17 mV under vbt (charge from the
-    bypass's gate and from 1.86 fF of byp wiring beside vbtf), which relaxes through the
-    5 Mohm with tau about 0.16 ms: over the window vbtf rises 0.036 mV, the tail falls
-    0.013 mV and the pair's drains (vcq) 0.073 mV, and they reach `in` through the pair's
-    C_gs and C_gd. With the bypass replaced by an ideal switch and that wiring removed
-    (same copy) the drift was 0.80 mV: the bypass gave 0.33 mV.
-  - vcm rises 2.2 uV over the window (about 0.06 mV at amp_out), not the cause; vbt, vcmr,
-    ib_csa and imon are settled at the release.
-  - the schematic core in the same copy: 1.08 mV (Cf 42 fF, own slope 0.060 mV/us).
-- Tried:
-  1. The nfets' bulk moved from vss to amp_out in a copy of the extraction (as an isolated
-     p-well would): 0.19 mV. Confirms the junctions, but not usable: a p-well on amp_out
-     forward-biases the n+ on `in` by amp_out - in, up to 0.45 V at full scale. Not drawn.
-  2. Layout: the byp stub of the bypass Mfb at the right end of its gate bar, away from the
-     vbtf stubs (layout/csa_core.tcl, `stubs`): byp-to-vbtf wiring 1.86 fF -> 0.18 fF;
-     vbtf left 0.09 mV under vbt; 0.9595 mV at ff_hot (`signoff sim`, 0 errors);
-     csa_core DRC and LVS pass.
-  3. With 2, a half-size dummy on vbtf (W 1, gate bypb) and a minimum inverter for bypb in
-     csa_amp: bypb-to-vbtf wiring 2.15 fF, so the pair over-compensates, vbtf ends
-     0.044 mV over vbt and the settle runs the other way: 0.656 mV (hand copy). Not kept:
-     it trades the leakage ramp against a reverse settle.
-  4. With 3, the bypb stubs also at the right ends of their bars: byp and bypb each couple
-     0.63 / 0.70 fF to vbtf; vbtf 0.057 mV under vbt at the release; 0.8228 mV at ff_hot
-     (`signoff sim`, 0 errors), but Magic found 14 m1.2 spacings (KLayout 2) at the W 1
-     dummy: the row's small-device drawing does not take W 1.
-  5. Landed: 4 with the dummy at W 0.84 (0.42 of the bypass). csa_core DRC, LVS and
-     core_enc pass (`signoff run signoff/csa_core.toml`); function, extracted core:
-     0.842 mV at ff_hot, 0.084 mV at tt, -0.120 mV at ss_cold, 0 errors each; gain at tt
-     17.303 mV/fC (17.254-17.341 over 10 mismatch samples; 17.30 before).
-- Cause: the junction leakage of `in` (2.85 pA at 85 C, a third of it gmin, a third the
-  extraction's lumped area) and the bypass's charge on vbtf, on top of the bench's ramp
-  taken at 52.4 fF. The settle is mended (2-5); the leakage is a constant of the circuit
-  (DC `.op`), inherent to the nfet of the switch at 0.28 V over vss. What is left at
-  ff_hot: 0.24 mV of the bench's ramp at the low Cf, 0.61 mV of junction leakage, the
-  rest settling.
-- Crossings (`make crossings`, doc/crossings.md): ss, 1.62 V, -40 C, passives low read
-  2.96 mV where no junction leaks. Hand copy of `signoff sim crossings/crossings.toml
-  function --corner ss_cold_plow` (code 11): byp falls at 9.6 us while the master current
-  still settles (imon 10.137 uA at 9.5 us, 10.059 at 10.0, 10.058 at 10.5), so vbt rises
-  about 1.2 mV after the bypass has opened and vbtf is left 1.26-1.38 mV under it: the
-  tail-bias settle of DR6, not leakage. With 4 it reads 2.73 mV (hand copy). The cause is
-  master_bias's bypass timer (Ct 1.7 pF; byp falls 4.6 us after the supply is up there)
-  ending before the master current has settled at that crossing. Tried in hand copies only (the mended core, Ct
-  29 x 29 um -> 41 x 41 um MIM, 3.4 pF, about twice the timer): byp falls near 12.5 us,
-  vbt and vbtf then agree within 0.02 mV, and the drift reads 0.444 mV at ss_cold_plow and
-  0.742 mV at ff_hot (0.842 with 1.7 pF). Not landed: the timer is master_bias's, and
-  the startup, powerup and trim-write rows, the 1.62 V slow corners (MIM high) and the
-  release 10 us after the supply are to be checked with it first.
-- Timer sized at its cause (ip/master_bias.spice, XCt 29 x 29 um -> 36 x 36 um MIM,
-  1.7 -> 2.62 pF, 1.54x). Runs: hand copies of the decks that `signoff sim ... --corner X
-  -j 1` writes (cells and bench inline; the ngspice and .spiceinit of signoff), with the 15
-  `.nodeset` lines of benches/include/nodeset_op.sp dropped that name extracted nets of the
-  core before the tail-filter bypass was drawn (x13.x0.rb, net_139_28_121_13, ...): on this
-  tree ngspice stops on the first of them (".nodeset syntax error") and `signoff sim` gives
-  no figure for any deck on the extracted core until `make nodeset` is run again.
-  1. Study (startup deck at 1.7 pF with a 5 us ramp, uic, imon, tm, vbt saved; tt,
-     ss_cold, ff_hot, ss_cold_plow, ss_hot_phigh): imon within 0.1 % and vbt within
-     0.2 mV of their final values 3.0 us (ss_cold_plow) to 5.0 us (ss_hot_phigh) after the
-     timer starts; the timer ran 2.58 / 3.89 / 3.34 / 4.31 / 4.85 us (ss_cold_plow, tt,
-     ff_hot, ss_cold, ss_hot_phigh): at every corner byp fell 0.1-0.4 us before the settle
-     (imon 0.32 % low, vbt 0.37 mV high at byp at ss_cold_plow). The timer's length follows
-     R_ref (its current is I_ref/32) and the MIM corner (Ct), 1.88x from ss_cold_plow to
-     ss_hot_phigh; the settle it waits for spreads 1.67x in the same order (wall 69-73 s
-     each).
-  2. Ct 2.62 pF, function bench (extracted core, trimmed; wall 90-104 s each): drift
-     0.128 mV at tt, -0.120 at ss_cold, 0.743 at ff_hot, 0.440 at ss_cold_plow, 0.782 at
-     ff_hot_lowv, 0.127 at ss_hot_phigh (limit 1 mV), 0 errors at each. byp falls at
-     12.24 us at tt and 10.52 us at ff_hot (2.76 and 4.48 us before the release at 15 us);
-     vbt moves under 0.005 mV after it, vbtf within 0.012 mV of vbt at 14.9 us. But at
-     ss_hot_phigh byp falls at 15.51 us, 0.51 us after rst_n is released (inside the
-     release's reset pulse, before the drift window: no error, yet no margin). startup
-     (10 us ramp, uic): startup_us 0 / 1.10 us at tt / ss_cold (limit 20), byp_open_us
-     6.01 / 7.62 us (3.94 at tt with 1.7 pF).
-  3. Same hand copies at 2.62 pF, the other rows: startup at ff_hot startup_us 0 (limit
-     20), byp_open_us 4.43, vcm_hold_mv -0.013 (wall 77 / 87 / 111 s at tt / ss_cold /
-     ff_hot). powerup, CI case (10 us ramp, 50 us off, 10 us ramp, one-LSB write), tt /
-     ss_cold: tail 0.0062 / 0.0076 % (limit 1), follower 0.058 / 0.063 % (1), vcm 0.033 /
-     0.025 mV (1), amp_out 0.2798-0.2799 / 0.2800 V (0.22-0.78), byp_close_us 0.028 /
-     0.045 (limit 1), bypass open 15.57 / 16.60 us after the last ramp starts and again
-     6.25 / 6.92 us after the write (wall 113 / 118 s). At ff_hot the trim search's .op
-     read imon 67.3 % off at the word it chose (31) and the run gave no figure; the same
-     copy with Ct back at 1.7 pF fails the same way (code 31, 67.3 %): an operating point
-     of the search (the deck's `DC {vdd} PWL(...)` supply of F27, with the stale first
-     guesses dropped), not the timer; not traced further.
-     trim at tt (`signoff sim signoff/alfchargepreamp.toml trim --corner tt`, schematic
-     of master_bias, 308 s): 1.013 % (limit 5), with mismatch 0.516-1.927 % (5),
-     untrimmed 0.942 %; a DC bench, Ct does not enter it. `make powerup` (the slow
-     ramps of F23) not run.
-  Open: in the function bench the timer starts near 7.0 us at ss_cold_plow (byp 9.6 us
-  with 1.7 pF, above) and near 8.0 us at ss_hot_phigh (15.51 us less 7.47 us), so byp
-  1 us before the release at ss_hot_phigh allows at most 1.23x, and byp 0.5 us past the
-  settle at ss_cold_plow (imon final near 10.0 us) needs at least 1.36x: no single Ct
-  meets both ends with margin. With 2.62 pF (the same hand copy, byp, vbt, vbtf and imon
-  also written out; drift again 0.440 mV) byp falls at 10.98 us at ss_cold_plow, 4.02 us
-  before the release, imon 0.014 % from final there and vbt moving 0.015 mV after it. Next: a timer whose length does not follow
-  R_ref and the MIM corner (Ct as a MOS capacitor, or a current that tracks Ct), or a
-  tighter start condition, then rerun ss_hot_phigh and ss_cold_plow.
+- Seen: `signoff sim signoff/alfchargepreamp.toml function --corner ff_hot` (extracted
+  core, code 12): 1 error, amp_out drifting 1.13 mV beyond the leakage ramp in the 10 us
+  after the power-up reset opens (limit 1 mV); tt 0.28 mV, ss_cold 0.02 mV. At ss, 1.62 V,
+  -40 C, passives low (`make crossings`): 2.96 mV.
+- Cause (hand copies of the run's deck, `.op` copies of its circuit): 0.24 mV is the
+  bench's ramp taken at 52.4 fF where the loop sees 46.5 fF; 0.61 mV is 2.85 pA of
+  junction leakage out of `in` at 85 C (the switch nfet's and its dummy's n+ to vss, a
+  third of it gmin, a third the extraction's lumped diffusion area), a constant of the
+  circuit; 0.33 mV is the tail-filter bypass's charge on vbtf (1.86 fF of byp wiring beside
+  it), settling with 0.16 ms. At the crossing, master_bias's bypass timer ended before the
+  master current had settled (F35).
+- Tried: the nfets' bulk on amp_out (0.19 mV; not usable, it forward-biases `in` at full
+  scale); a W 1 dummy on vbtf (DRC spacing errors in Magic's deck); the dummy over-sized
+  (the settle ran the other way, 0.656 mV).
+- Fix: the byp stubs drawn away from vbtf and a W 0.84 dummy on vbtf driven by a minimum
+  inverter (layout/csa_core.tcl, ip/csa_amp.spice); the timer of F35.
+- Run: CI run of commit 55d45b0, function: drift 0.128 / -0.114 / 0.756 mV at tt /
+  ss_cold / ff_hot, 0 errors; `make crossings` of 6fa5444: at most 0.795 mV at the five
+  crossings, 0 errors.
 
 ## F31 — Reset pedestal not resolved at the default tolerances; unsettled .op at mismatch samples
-- Seen: `signoff sim signoff/alfchargepreamp.toml reset --corner ff_hot` (extracted core,
-  fingers merged, trim code 12): the second case (amp_out 16.9 mV past vth_hi) leaves the
-  far end 33.2 mV under its closed level when the switch opens (578.3 to 545.3 mV within
-  50 ns of the opening, then the leakage ramp); the 10 fC case from the same closed level
-  leaves 0.37 mV. Limit 20 mV. On Magic's unmerged extraction, same bench and corner:
-  22.7 mV. The morning's run with the first-cut comparator (merged): 31.5 mV. An earlier
-  CI run (unmerged, first-cut comparator) met it at ff_hot; before the core was drawn the
-  case gave 0.05-4.55 mV there.
-- Cause, as far as found: numerical. Every node of the core (all 27 internal nodes of the
-  merged extraction, and vcm, vbt, vbtf, the comparators, the switch drive) reads the same
-  in both cases at the opening, within 0.03 mV, yet the step differs; the same deck read
-  the case past vth_hi at -37 mV (5 ns maximum step), +12.7 mV (0.5 ns), +9.2 and
-  +8.6 mV (gear), 0.67 mV (chgtol 1e-17 alone); with reltol 1e-4, chgtol 1e-17, abstol
-  1e-14, vntol 1e-7 (and with reltol 1e-5, chgtol 1e-18, abstol 1e-15, vntol 1e-8 at
-  0.5 ns, trapezoidal or gear) both cases read +13.6 mV. At the defaults (chgtol 1e-14 C,
-  10 fC) the time-step control does not resolve a charge of 0.6 fC. The schematic core at
-  the defaults reads 0.1 mV in both cases. (ngspice -b on copies of the run's deck with
-  signoff's .spiceinit, ff_hot, trim code 12.)
-- Tried: the bench with the tight tolerances above at tt: its second case then went 56.7 mV
-  past vth_hi (the window is 0 to 50 mV), so the charge that the bench computes from its
-  own probe runs moved with the tolerances too; not examined further. The bench stays at
-  the defaults.
-- Seen also: `signoff sim signoff/alfchargepreamp.toml reset --corner tt --samples 10`
-  (extracted core, default tolerances): samples 4, 5, 6 read 21.7, 34.2, 41.8 mV (limit
-  20), the others 0.09-6.2 mV; sample 10 gave no figure: the .op after its probe run put
-  the baseline at 0.2878 V, the main run's .op at 0.2621 V (vcm 0.2625 V), and the second
-  case missed its window.
-- Cause of the moved calibration (found): the bench took the baseline of its second case
-  from a separate .op after the probe run, the closed level, and so left out the pedestal
-  of reset 1 (some 10 mV at amp_out once resolved, at defaults 0.3 mV), and that .op was
-  not the point that the main run's transient started from: where an .op falls back to
-  ngspice's pseudo-transient, vcm and the nodes that follow it are left wherever it
-  stopped (26 mV apart at sample 10; with the tight tolerances on every .op as well, more
-  .op runs fell back).
-- Cause of the unsettled .op at the samples at code 15 (found): benches/include/
-  nodeset_op.sp held the nodes that follow each trim bit at their levels of code 16 (the
-  dump's): the trim DAC's unit drains u0-u4 of master_bias_core and the trim-write
-  detector's xrd<i>.rb, td<i>, tdb<i>, tb<i>, wr<i>, wf<i> of master_bias_valid. At code 15
-  every bit is flipped, the nodesets steered Newton to the wrong logic state of all of
-  them, and the .op after the trim search failed Newton, gmin and source stepping and fell
-  back (samples 1 and 10 at tt, both code 15; in a deck with code 15 set directly as well).
-  `print all` of the fallback against the nodesets showed the xvalid nodes 1.8 V off; with
-  those nodesets following the bits the .op at sample 1 converged by true gmin stepping,
-  with the u<i> nodes too by plain Newton (sample 1 and sample 10 at code 15). ngspice on
-  op-only copies of the run's deck with signoff's .spiceinit.
-- Attempts for the .op, in order: (1) `op` repeated after a fallback (sample 1, code 15):
-  every one fell back again; (2) `in` held through 1 ohm at the fallback's own v(in), then
-  released: the held .op fell back too (amp_out railed at 0.012 V) and so did the released
-  one; (3) itl1=500; gminsteps=100, srcsteps=100, itl1=500 (spice3 gmin stepping); the
-  tight tolerances; gmin=1e-15: every one fell back, vcm 0.251-0.284 V; (4) the xvalid
-  nodesets following the bits, on the old dump: converged (true gmin stepping); (5) the
-  same on a fresh dump (`make nodeset`, 86 s): fell back again, the u<i> nodes being 1.2 V
-  off; (6) u<i> following the bits as well: converged by Newton, samples 1 and 10.
-- Fix (bench): benches/reset.sp runs its two transients at reltol 1e-4, abstol 1e-14 A,
-  vntol 1e-7 V, chgtol 1e-17 C (0.01 fC), set by `option` after a `reset` before each run,
-  so that the probe run and the main run are the same rebuilt circuit and start from the
-  same .op; the baseline of the second case is the probe's own amp_out after its opening
-  at 4 us (less the leakage ramp), not a separate .op; the main run's closed level at
-  3.9 us must equal the probe's within 0.05 mV or the run quits (read 0.0002-0.0005 mV);
-  measure/reset.py fails a run whose trim-search check .op, probe .op or main .op was
-  found only by the pseudo-transient (run.log, marks echoed by the deck and by
-  ccal_probe.sp; the trials and the Ccal probe's held .op runs are not judged), with tests.
-  benches/gen_nodeset.py writes the bit-following nodes as {b<i>*V1+(1-b<i>)*V0} of the
-  harness's bit parameters; benches/include/nodeset_op.sp regenerated by `make nodeset`
-  (the fresh dump: amp_out 0.27981 V, vcm 0.27999 V; up to 11 mV from the old one at
-  other nodes). Every bench on the harness takes these nodesets; the other benches were
-  not rerun with them here.
-- Converged (tt, nominal, trim code 16, ngspice -b on the run's deck): reltol 1e-4 /
-  abstol 1e-14 / vntol 1e-7 / chgtol 1e-17: pedestal 9.39187 mV (10 fC case) and
-  9.38303 mV (past vth_hi), 94 s; reltol 1e-5 / 1e-15 / 1e-8 / 1e-18: 9.39168 and
-  9.38632 mV, 184 s; at the defaults the same bench read 0.412 and 0.688 mV. The same check through
-  the bench at the second setting was not run.
-- Runs after the fix (`signoff sim signoff/alfchargepreamp.toml reset --corner C
-  --samples 10 -j 2`, extracted core, fingers merged), pedestal (the worse case), wall:
-  tt 6.646-11.421 mV over the 10 samples (nominal 9.400), every sample a figure, 636 s;
-  ss_cold 4.443-6.341 mV over 9 samples (nominal 5.381), 654 s; sample 8 (code 20) gives
-  no figure: its trim-search check .op fell back to the pseudo-transient (open). ff_hot
-  was not run after the fix.
-- Result: the pedestal of the extracted core, resolved, is 6.6-11.4 mV at tt over ten
-  samples, under the 20 mV limit; the readings over 20 mV at the defaults were the time
-  step's, not the circuit's. It is nonetheless some 9 mV at tt where the schematic read
-  0.1 mV at the defaults (the schematic was not run at the tight tolerances): a net charge of about 0.5 fC (amp_out rises, so
-  electrons are left on `in`: the nfet's channel charge beyond what its half-size dummy
-  takes up). What would reduce it: the `in`-side nfet dummy a little over half size, or
-  the switch's gate edges (rst_i, rst_bi) timed so that the dummy turns on as the switch
-  turns off (ip/reset_switch.spice and layout/csa_core.tcl); not tried.
+- Seen: `signoff sim signoff/alfchargepreamp.toml reset --corner ff_hot` (extracted core):
+  the case past vth_hi read a 33.2 mV pedestal (limit 20) where the 10 fC case read
+  0.37 mV from the same closed level; with `--samples 10` at tt three samples read
+  21.7-41.8 mV and one gave no figure (its baseline .op 26 mV from the main run's).
+- Cause: numerical. At the default chgtol (1e-14 C, 10 fC) the time-step control does not
+  resolve the 0.6 fC that the opening switch leaves: the same deck read -37 to +12.7 mV
+  with the step and integration method, and +13.6 mV in both cases at reltol 1e-4, abstol
+  1e-14, vntol 1e-7, chgtol 1e-17 and at ten times tighter. The bench's second baseline
+  came from a separate .op that could fall back to the pseudo-transient; and the first
+  guesses (benches/include/nodeset_op.sp) held the trim bits' nodes at code 16, so at
+  code 15 they steered Newton to the wrong logic state and the .op fell back.
+- Fix: benches/reset.sp runs both transients at the tight tolerances on a rebuilt circuit
+  from the same .op, takes the second baseline from the probe run itself, and quits when
+  the two closed levels differ by 0.05 mV; measure/reset.py fails a run whose marked .op
+  fell back; benches/gen_nodeset.py writes the bit-following nodes from the harness's bit
+  parameters (tests in tests/test_measure.py, tests/test_gen_nodeset.py).
+- Run: CI run of commit 55d45b0: reset_pedestal 5.26 / 8.93 / 12.81 mV at ss_cold / tt /
+  ff_hot, 10 samples at tt 5.58-12.08 mV, every sample a figure. The resolved pedestal,
+  about 9 mV at tt, is a net 0.5 fC left on `in` by the switch nfet beyond what its
+  half-size dummy takes up; a slightly larger dummy or timed gate edges would reduce it
+  (not tried).
 
 ## F32 — Plain Newton never converged at ss_cold and ff_hot: first guesses from tt
 - Seen: in every bench's log on the extracted core (CI run of 7b1b952 and crossings of
