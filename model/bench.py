@@ -17,6 +17,10 @@ model_core.sp: csa_core alone, with the bench sources of benches/core_enc.sp thr
     .ac with that current: model_cur.txt, v(amp_out) and v(in): the transfer Z = v(amp_out)
       per ampere, the open-loop gain A(f) = -v(amp_out)/v(in), and the capacitances
       from the nodal equation at `in` (model/csa_model.py, fit_capacitances);
+    the same .noise and .ac with the detector at 10 pF (model_noise_c2.txt,
+      model_cur_c2.txt), then back to 1 pF: the second C_det that separates the
+      amplifier's noise current into its part that grows with C_t and its part that
+      does not (e_n and i_a, csa_model.separate_noise);
     .ac with 1 V in series with vcm at the core's pin (the current off): model_vcm.txt,
       the noise gain that a source at the non-inverting input sees (printed only, see below);
     .ac with 1 V at the calibration source: model_cal.txt, C_cal;
@@ -29,32 +33,36 @@ model_follower.sp: source_follower from 100 ohm (amp_out's closed-loop output), 
   baseline (A_sf at the lowest frequency, far end over input) and .dc of the input from
   0 to 1.2 V (its DC transfer at the far end).
 
-What holds for the series-noise referral (extracted core at tt, this deck run with C_det
-at 0.5, 1, 2, 5 and 10 pF by `make model-records` on commit cbcb8c7): the nodal fit over
-10 kHz-1 MHz gives C_t less C_det of 0.687-0.690 pF at every C_det, with G_f at 1/(9.6
-Gohm), the holder (from 1 to 10 MHz 0.733-0.738 pF, the holder no longer resolved); and
-the amplifier's input-referred noise current at each frequency, written as e_n 2 pi f
-(C_det + C_rest) plus an uncorrelated rest, gives C_rest 0.71-0.73 pF from 100 kHz to
-3 MHz: the series noise goes through C_t as the nodal fit finds it.  A source in series
-with vcm sees a noise gain of 23.3 instead of C_t/C_f = 31.7: the tail follows the
+What holds for the noise referral (extracted core at tt, this deck run with C_det at 0.5,
+1, 2, 5 and 10 pF by `make model-records` on commit cbcb8c7): the nodal fit over 10 kHz-
+1 MHz gives C_t less C_det of 0.687-0.690 pF at every C_det, with G_f at 1/(9.6 Gohm), the
+holder (from 1 to 10 MHz 0.733-0.738 pF, the holder no longer resolved).  A source in
+series with vcm sees a noise gain of 23.3 instead of C_t/C_f = 31.7: the tail follows the
 non-inverting input and the pair's C_gs carries it into `in`, so that gain is printed
-(noise_gain_vcm beside ct_over_cf) and not used (doc/failures.md F39).  e_n is therefore
-i_n / (2 pi f C_t).  The rest that does not scale with C_det (2.5-3.2 fA/rtHz from 10 to
-100 kHz, against the diode's 1.8; the tail filter's resistors, whose noise is shaped
-1/f^2 by their 40 pF, coupled through the tail) is lumped into e_n at 1 pF: the model
-reads high at large C_det and low at long peaking times (doc/model_records.md, F40).
+(noise_gain_vcm beside ct_over_cf) and not used (doc/failures.md F39).  The amplifier's
+input noise current i^2 = (total less diode) / |Z|^2 at the five C_det is C_t^2 e_n^2
+(2 pi f)^2 plus a rest i_a^2 that does not move with C_det (the deck with C_det stepped at
+tt, ss_cold and ff_hot on 55d45b0: from 3 kHz to 10 MHz a term linear in C_t, a
+correlation, is -10 to +4 % of i^2 at 1 pF, -6 to +4 % at tt): the two runs at 1 and 10 pF
+give e_n^2 and i_a^2 at each frequency (csa_model.separate_noise), fitted over 10 kHz-
+10 MHz as e_w^2 + A_f/f and i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a/f).  Lumped into e_n at one
+C_det, as the first model did, i_a made it read up to 35 % high at 10 pF and 23 % low at
+10 us (doc/failures.md F40).
 
 No figure (exit 1) when: ngspice exits non-zero or logs an error; an operating point after
 a deck's mark came from ngspice's pseudo-transient fallback (measure/enc.py,
 check_no_fallback); the reset-open amp_out is off its baseline or the diode's current is
 not 10 pA (measure/enc.py, check_operating_point); a data file is missing or garbled; a
 fit leaves a residual over its bound; a parameter falls outside its plausible window
-(model/csa_model.py, PARAMS); or the weighting integrals and the closed forms disagree.
+(model/csa_model.py, PARAMS); the weighting integrals and the closed forms disagree (any
+term by 1 %); the two C_det runs are not 9 pF apart in their fitted C_t (within 1 %); or
+either noise fit leaves a negative coefficient.
 
 Figures: enc_error_pct (|model - transistors| / transistors x 100), enc_model_e and its
-terms, enc_closed_form_e, enc_transistor_e; ew_nv_rthz, af_v2, ct_pf, cin_pf, cf_ff,
-ccal_ff, gf_ns, a0_db, asf, gain_model_mv_fc, inl_model_pct, lin_gain_model_mv_fc,
-noise_gain_vcm, ct_over_cf, and the fits' residuals.
+terms, enc_closed_form_e, enc_transistor_e; ew_nv_rthz, af_v2, iaw_fa_rthz, qaw_e_rthz,
+ba_c2, ct_pf, ct2_less_cdet2_pf, cin_pf, cf_ff, ccal_ff, gf_ns, a0_db, asf,
+gain_model_mv_fc, inl_model_pct, lin_gain_model_mv_fc, noise_gain_vcm, ct_over_cf, and the
+fits' residuals.
 """
 import math
 import os
@@ -83,7 +91,9 @@ R_HOLD = 10e9            # ohm, the operating-point holder
 R_HOLD_DC = 10e6         # ohm, the holder during the DC sweep
 CAP_BAND = (1e4, 1e6)    # Hz, the nodal fit: the loop gain still large, the holder's pole far under
 CAP_RESID_MAX = 1e-2     # of the 1 A drive
-NOISE_BAND = (1e4, 1e7)  # Hz, the white + 1/f fit: the shaper's band for 0.25-10 us, and the white floor
+NOISE_BAND = (1e4, 1e7)  # Hz, both noise fits: the shaper's band for 0.25-10 us, and the white floor
+CDET_2 = 10e-12          # F, the second detector: the records' largest, the widest lever on e_n
+CDET_2_TOL = 0.01        # relative: C_t2 - C_t1 against CDET_2 - C_DET
 GF_WINDOW = (0.3, 3.0)   # G_f against 1/R_HOLD: the holder is the only conductance expected
 CORE_SPAN = (-0.05, 0.45)       # V about the reset-open baseline that the core's DC sweep must
                                 # span: 20 fC at the low-Cf corner is 0.44 V
@@ -174,6 +184,14 @@ def core_deck(header, netlist, cdets=()):
         "wrdata model_noise.txt onoise_spectrum onoise_dleak",
         "ac dec 20 10 1G",
         "wrdata model_cur.txt v(amp_out) v(in)",
+        "* the second detector capacitance (e_n and i_a apart), then back to 1 pF",
+        f"alter cdet = {CDET_2:.6g}",
+        "noise v(amp_out) iac dec 20 10 1G 1",
+        "setplot previous",
+        "wrdata model_noise_c2.txt onoise_spectrum onoise_dleak",
+        "ac dec 20 10 1G",
+        "wrdata model_cur_c2.txt v(amp_out) v(in)",
+        f"alter cdet = {cm.C_DET:.6g}",
         "alter iac ac = 0",
         "alter vser ac = 1",
         "ac dec 20 10 1G",
@@ -275,14 +293,18 @@ def core_parameters(folder, cdet=cm.C_DET):
     enc_bench.check_operating_point(checks)
     noise = read(folder, "model_noise.txt", ["frequency", "onoise_spectrum", "onoise_dleak"])
     cur = read(folder, "model_cur.txt", ["frequency", "v(amp_out)", "v(in)"])
+    noise2 = read(folder, "model_noise_c2.txt", ["frequency", "onoise_spectrum", "onoise_dleak"])
+    cur2 = read(folder, "model_cur_c2.txt", ["frequency", "v(amp_out)", "v(in)"])
     vcm = read(folder, "model_vcm.txt", ["frequency", "v(amp_out)", "v(in)"])
     cal = read(folder, "model_cal.txt", ["frequency", "v(amp_out)", "v(in)", "v(cal)"])
     dc = read(folder, "model_dc.txt", ["v(amp_out)", "v(in)"], increasing_scale=False)
     f = cur["frequency"]
-    for name, d in (("model_noise.txt", noise), ("model_vcm.txt", vcm), ("model_cal.txt", cal)):
+    for name, d in (("model_noise.txt", noise), ("model_vcm.txt", vcm), ("model_cal.txt", cal),
+                    ("model_noise_c2.txt", noise2), ("model_cur_c2.txt", cur2)):
         if len(d["frequency"]) != len(f) or np.any(np.abs(d["frequency"] / f - 1) > 1e-9):
             raise MeasureError(f"{name}: not the frequencies of model_cur.txt")
     for name, d, keys in (("model_cur.txt", cur, ["v(amp_out)", "v(in)"]),
+                          ("model_cur_c2.txt", cur2, ["v(amp_out)", "v(in)"]),
                           ("model_vcm.txt", vcm, ["v(amp_out)"]),
                           ("model_cal.txt", cal, ["v(amp_out)", "v(cal)"])):
         for k in keys:
@@ -303,8 +325,21 @@ def core_parameters(folder, cdet=cm.C_DET):
     ccal = cm.cal_capacitance(f, cal["v(amp_out)"], cal["v(in)"], cal["v(cal)"], ct, cf, gf,
                               CAP_BAND)
     cin = ct - cdet - cf - ccal
-    en2 = cm.series_noise_density(f, noise["onoise_spectrum"], noise["onoise_dleak"], vo, ct)
+    # the second detector: its C_t from its own nodal fit, 9 pF over the first
+    ct2, _, _, cresid2 = cm.fit_capacitances(f, cur2["v(amp_out)"], cur2["v(in)"], CAP_BAND)
+    if cresid2 > CAP_RESID_MAX:
+        raise MeasureError(f"nodal fit at `in`, C_det {CDET_2 * 1e12:g} pF: residual "
+                           f"{cresid2:.2g} of the drive, over {CAP_RESID_MAX:g}")
+    if abs((ct2 - ct) / (CDET_2 - cdet) - 1) > CDET_2_TOL:
+        raise MeasureError(f"the two C_det runs: C_t {ct * 1e12:.4f} and {ct2 * 1e12:.4f} pF, "
+                           f"not {(CDET_2 - cdet) * 1e12:g} pF apart")
+    # the amplifier's noise current at both, separated into e_n (grows with C_t) and i_a
+    i2_1 = cm.amp_noise_current(noise["onoise_spectrum"], noise["onoise_dleak"], vo)
+    i2_2 = cm.amp_noise_current(noise2["onoise_spectrum"], noise2["onoise_dleak"],
+                                cur2["v(amp_out)"])
+    en2, ia2 = cm.separate_noise(f, i2_1, ct, i2_2, ct2)
     ew, af, nresid = cm.fit_series_noise(f, en2, NOISE_BAND)
+    iaw, qaw, ba, aresid = cm.fit_amp_current(f, ia2, NOISE_BAND)
     # the core's DC transfer: v(in) against v(amp_out) about the reset-open operating point
     base = checks["amp_out_op"]
     order = np.argsort(dc["v(amp_out)"])
@@ -321,11 +356,14 @@ def core_parameters(folder, cdet=cm.C_DET):
                            f"{CORE_FIT_RESID_MAX * 1e6:.0f} uV")
     k = int(np.argmin(np.abs(f - 1e5)))
     ng_vcm = float(np.abs(vcm["v(amp_out)"][k]))
-    p = {"ew_v_rthz": ew, "af_v2": af, "ct_f": ct, "cin_f": cin, "cf_f": cf, "ccal_f": ccal,
+    p = {"ew_v_rthz": ew, "af_v2": af, "iaw_a_rthz": iaw, "qaw_c_rthz": qaw, "ba_c2": ba,
+         "ct_f": ct, "cin_f": cin, "cf_f": cf, "ccal_f": ccal,
          "gf_s": gf, "cdet_f": cdet, "a0": a0, "il_a": cm.I_LEAK, "amp_out_base_v": base,
          "core_vin_poly": [float(x) for x in core_poly.coef],
          "core_poly_domain": [float(x) for x in core_poly.domain]}
-    diag = {"cap_fit_resid": cresid, "noise_fit_resid": nresid, "core_dc_resid_v": core_res,
+    diag = {"cap_fit_resid": cresid, "cap_fit_resid_c2": cresid2, "noise_fit_resid": nresid,
+            "current_fit_resid": aresid, "ct2_less_cdet2_f": ct2 - CDET_2,
+            "core_dc_resid_v": core_res,
             "noise_gain_vcm": ng_vcm, "noise": noise, "cur": cur}
     return p, diag
 
@@ -363,8 +401,8 @@ def transistor_enc(noise, cur, tau=cm.TAU):
 def model_figures(p, diag, enc_tr):
     terms = cm.enc_model(p)
     ct = cm.c_total(p)
-    closed = cm.enc_closed_form(ct, p["ew_v_rthz"], p["af_v2"], cm.TAU, p["il_a"])
-    for k in ("white", "flicker", "parallel", "total"):
+    closed = cm.enc_model_closed_form(p)
+    for k in cm.TERMS + ("total",):
         if abs(terms[k] - closed[k]) > CLOSED_FORM_TOL * closed[k]:
             raise MeasureError(f"ENC {k}: weighting integral {terms[k]:.4g} e against the "
                                f"closed form {closed[k]:.4g} e")
@@ -377,11 +415,18 @@ def model_figures(p, diag, enc_tr):
         ("enc_transistor_e", enc_tr, WORDS_TR),
         ("enc_model_white_e", terms["white"], WORDS_MODEL),
         ("enc_model_flicker_e", terms["flicker"], WORDS_MODEL),
+        ("enc_model_amp_white_e", terms["amp_white"], WORDS_MODEL),
+        ("enc_model_amp_charge_e", terms["amp_charge"], WORDS_MODEL),
+        ("enc_model_amp_flicker_e", terms["amp_flicker"], WORDS_MODEL),
         ("enc_model_parallel_e", terms["parallel"], WORDS_MODEL),
         ("enc_closed_form_e", closed["total"], WORDS_MODEL + " (closed forms)"),
         ("ew_nv_rthz", p["ew_v_rthz"] * 1e9, "nV/rtHz"),
         ("af_v2", p["af_v2"], "V^2"),
+        ("iaw_fa_rthz", p["iaw_a_rthz"] * 1e15, "fA/rtHz, the amplifier's white current"),
+        ("qaw_e_rthz", p["qaw_c_rthz"] / cm.Q_E, "e/rtHz, its white noise charge"),
+        ("ba_c2", p["ba_c2"], "C^2, its 1/f noise charge"),
         ("ct_pf", ct * 1e12, "pF"),
+        ("ct2_less_cdet2_pf", diag["ct2_less_cdet2_f"] * 1e12, "pF, the 10 pF run"),
         ("cin_pf", p["cin_f"] * 1e12, "pF"),
         ("cf_ff", p["cf_f"] * 1e15, "fF"),
         ("ccal_ff", p["ccal_f"] * 1e15, "fF"),
@@ -394,7 +439,9 @@ def model_figures(p, diag, enc_tr):
         ("noise_gain_vcm", diag["noise_gain_vcm"], "V/V at 100 kHz, not used"),
         ("ct_over_cf", ct / p["cf_f"], "V/V"),
         ("cap_fit_resid", diag["cap_fit_resid"]),
+        ("cap_fit_resid_c2", diag["cap_fit_resid_c2"]),
         ("noise_fit_resid", diag["noise_fit_resid"]),
+        ("current_fit_resid", diag["current_fit_resid"]),
         ("core_dc_resid_uv", diag["core_dc_resid_v"] * 1e6, "uV"),
         ("sf_dc_resid_uv", diag["sf_dc_resid_v"] * 1e6, "uV"),
         "note: each ENC figure is an estimate from .noise; the model's parameters come from "
@@ -416,7 +463,8 @@ def compute(argv):
     if not os.path.isdir(folder):
         raise MeasureError(f"SIGNOFF_DIR {folder} is not a folder")
     stale = ["checks.txt", PARAMS_FILE] + [f"model_{n}.txt" for n in
-                                           ("noise", "cur", "vcm", "cal", "dc", "sf_ac", "sf_dc")]
+                                           ("noise", "cur", "noise_c2", "cur_c2", "vcm",
+                                            "cal", "dc", "sf_ac", "sf_dc")]
     for name in stale:
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))

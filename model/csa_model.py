@@ -15,18 +15,47 @@ Nonlinearity
     defines it (least-squares line over 2..20 fC, max residual in % of the line's
     20 fC output).
 
-Noise (input-referred, the amplifier as a series voltage and the detector as a current)
-    e_n^2(f) = e_w^2 + A_f / f                 [V^2/Hz]
-    i_n^2    = 2 q I_L                         [A^2/Hz],  I_L = 10 pA
-    i_eq^2(f) = e_n^2(f) (2 pi f C_t)^2 + i_n^2
+Noise (input-referred: the amplifier as a series voltage and a parallel current of its
+own, the detector as a current; the three uncorrelated)
+    e_n^2(f) = e_w^2 + A_f / f                         [V^2/Hz]
+    i_a^2(f) = i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a / f)  [A^2/Hz]
+    i_n^2    = 2 q I_L                                 [A^2/Hz],  I_L = 10 pA
+    i_eq^2(f) = e_n^2(f) (2 pi f C_t)^2 + i_a^2(f) + i_n^2
     ENC = sqrt( int i_eq^2 |H|^2 / (2 pi f)^2 df ) / (q h_peak)   [e rms]
 with the CR-RC shaper H(s) = s tau / (1 + s tau)^2, whose step response t/tau e^(-t/tau)
-peaks at h_peak = 1/e.  The closed forms of the three terms:
-    ENC_w^2 = e^2 e_w^2 C_t^2 / (8 tau q^2)
-    ENC_f^2 = e^2 A_f C_t^2 / (2 q^2)
-    ENC_p^2 = e^2 2 q I_L tau / (8 q^2)
-(e = 2.718...).  Every ENC figure of the model is an estimate from .noise: its
-parameters come from ngspice's .noise of the transistors.
+peaks at h_peak = 1/e.
+    e_n is the part of the amplifier's input noise current that grows with C_t, i_a the
+part that does not.  The bench separates them from the core's .noise at two detector
+capacitances in one run (1 and 10 pF: i^2 = e_n^2 (2 pi f C_t)^2 + i_a^2 at each
+frequency, two equations, two unknowns; separate_noise).  The form of i_a^2 is what the
+extracted core shows (tt, ss_cold, ff_hot): flat at 2.2-2.8 fA/rtHz from 3 to 30 kHz, the
+tail filter's resistors (5 Mohm into 40 pF, corner near 0.8 kHz: above it the tail's
+voltage falls as 1/f and the pair's C_gs turns it into a flat current), then rising as
+f^2 and a little less steeply from 100 kHz on: the charge of noise voltages behind the
+amplifier's own capacitances at `in`, which does not grow with C_det.  So i_aw is white,
+q_aw [C/rtHz] a white noise charge and B_a [C^2] its 1/f part.  Not a 1/f^2 current: the
+data show none in the shaper's band, and under a CR-RC (a single differentiator, whose
+weighting has a non-zero area) its integral diverges at low f.  Under about 1 kHz i_a
+falls (to 0.8 of i_aw at 1 kHz, 0.4 at 0.3 kHz: the filter's corner, and the holder); the
+model keeps it white there, which adds 2-3 % to the ENC at 10 us and under 0.1 % at 1 us.
+    The closed forms: with x = 2 pi f tau, |H|^2 / (2 pi f)^2 = tau^2 / (1 + x^2)^2 and
+df = dx / (2 pi tau), and int_0^inf of dx/(1+x^2)^2 and of x^2 dx/(1+x^2)^2 both pi/4,
+of x dx/(1+x^2)^2 1/2, the variance of the input-referred charge is
+    a white current S:               S tau/(2 pi) int dx/(1+x^2)^2      = S tau / 8
+    a white charge, (2 pi f)^2 K:    K/(2 pi tau) int x^2 dx/(1+x^2)^2  = K / (8 tau)
+    a 1/f charge, (2 pi f)^2 B / f:  B int x dx/(1+x^2)^2               = B / 2
+    a 1/f^2 current, B / f^2:        2 pi B tau^3 int dx/(x^2 (1+x^2)^2), no finite value
+and ENC^2 is that over (q h_peak)^2:
+    ENC_w^2  = e^2 e_w^2 C_t^2 / (8 tau q^2)     series white
+    ENC_f^2  = e^2 A_f C_t^2 / (2 q^2)           series 1/f
+    ENC_aw^2 = e^2 i_aw^2 tau / (8 q^2)          the amplifier's white current
+    ENC_aq^2 = e^2 q_aw^2 / (8 tau q^2)          its white noise charge
+    ENC_af^2 = e^2 B_a / (2 q^2)                 its 1/f noise charge
+    ENC_p^2  = e^2 2 q I_L tau / (8 q^2)         the detector's shot noise
+(e = 2.718...).  The amplifier's charge terms are the series terms with e_w C_t and
+A_f C_t^2 replaced by q_aw and B_a: they do not follow C_det.  Every ENC figure of the
+model is an estimate from .noise: its parameters come from ngspice's .noise of the
+transistors.
 """
 import json
 import math
@@ -72,10 +101,17 @@ def parallel_psd(il=I_LEAK):
     return 2 * Q_E * il
 
 
-def input_current_psd(f, ct, ew, af, il=I_LEAK):
-    """i_eq^2(f) = e_n^2 (2 pi f C_t)^2 + 2 q I_L  [A^2/Hz]."""
+def amp_current_psd(f, iaw, qaw, ba):
+    """i_a^2(f) = i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a / f)  [A^2/Hz]."""
+    f = np.asarray(f, dtype=float)
+    return iaw ** 2 + (2 * np.pi * f) ** 2 * (qaw ** 2 + ba / f)
+
+
+def input_current_psd(f, ct, ew, af, il=I_LEAK, iaw=0.0, qaw=0.0, ba=0.0):
+    """i_eq^2(f) = e_n^2 (2 pi f C_t)^2 + i_a^2(f) + 2 q I_L  [A^2/Hz]."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
-    return series_psd(f, ew, af) * (w * ct) ** 2 + parallel_psd(il)
+    return (series_psd(f, ew, af) * (w * ct) ** 2 + amp_current_psd(f, iaw, qaw, ba)
+            + parallel_psd(il))
 
 
 # ---------------------------------------------------------------- ENC
@@ -95,23 +131,34 @@ def enc_integral(i2_of_f, tau):
     return math.sqrt(var) / (Q_E * H_PEAK)
 
 
-def enc_terms(ct, ew, af, tau, il=I_LEAK):
+def enc_terms(ct, ew, af, tau, il=I_LEAK, iaw=0.0, qaw=0.0, ba=0.0):
     """ENC by the weighting integrals, term by term and in all [e rms]."""
-    white = enc_integral(lambda f: series_psd(f, ew, 0.0) * (2 * np.pi * f * ct) ** 2, tau)
-    flicker = enc_integral(lambda f: series_psd(f, 0.0, af) * (2 * np.pi * f * ct) ** 2, tau)
+    w = lambda f: 2 * np.pi * f  # noqa: E731
+    white = enc_integral(lambda f: series_psd(f, ew, 0.0) * (w(f) * ct) ** 2, tau)
+    flicker = enc_integral(lambda f: series_psd(f, 0.0, af) * (w(f) * ct) ** 2, tau)
+    amp_white = enc_integral(lambda f: amp_current_psd(f, iaw, 0.0, 0.0), tau)
+    amp_charge = enc_integral(lambda f: amp_current_psd(f, 0.0, qaw, 0.0), tau)
+    amp_flicker = enc_integral(lambda f: amp_current_psd(f, 0.0, 0.0, ba), tau)
     par = enc_integral(lambda f: np.full_like(f, parallel_psd(il)), tau)
-    total = enc_integral(lambda f: input_current_psd(f, ct, ew, af, il), tau)
-    return {"total": total, "white": white, "flicker": flicker, "parallel": par}
+    total = enc_integral(lambda f: input_current_psd(f, ct, ew, af, il, iaw, qaw, ba), tau)
+    return {"total": total, "white": white, "flicker": flicker, "amp_white": amp_white,
+            "amp_charge": amp_charge, "amp_flicker": amp_flicker, "parallel": par}
 
 
-def enc_closed_form(ct, ew, af, tau, il=I_LEAK):
+TERMS = ("white", "flicker", "amp_white", "amp_charge", "amp_flicker", "parallel")
+
+
+def enc_closed_form(ct, ew, af, tau, il=I_LEAK, iaw=0.0, qaw=0.0, ba=0.0):
     """The closed forms of the CR-RC (the check beside the integrals) [e rms]."""
     e = math.e
-    white = e * ew * ct / (math.sqrt(8 * tau) * Q_E)
-    flicker = e * ct * math.sqrt(af / 2) / Q_E
-    par = e * math.sqrt(parallel_psd(il) * tau / 8) / Q_E
-    return {"total": math.sqrt(white ** 2 + flicker ** 2 + par ** 2),
-            "white": white, "flicker": flicker, "parallel": par}
+    t = {"white": e * ew * ct / (math.sqrt(8 * tau) * Q_E),
+         "flicker": e * ct * math.sqrt(af / 2) / Q_E,
+         "amp_white": e * iaw * math.sqrt(tau / 8) / Q_E,
+         "amp_charge": e * qaw / (math.sqrt(8 * tau) * Q_E),
+         "amp_flicker": e * math.sqrt(ba / 2) / Q_E,
+         "parallel": e * math.sqrt(parallel_psd(il) * tau / 8) / Q_E}
+    t["total"] = math.sqrt(sum(t[k] ** 2 for k in TERMS))
+    return t
 
 
 def c_total(p, cdet=None):
@@ -123,7 +170,14 @@ def c_total(p, cdet=None):
 
 def enc_model(p, cdet=C_DET, tau=TAU):
     """The model's ENC [e rms] at (cdet, tau) from the parameters p."""
-    return enc_terms(c_total(p, cdet), p["ew_v_rthz"], p["af_v2"], tau, p["il_a"])
+    return enc_terms(c_total(p, cdet), p["ew_v_rthz"], p["af_v2"], tau, p["il_a"],
+                     p["iaw_a_rthz"], p["qaw_c_rthz"], p["ba_c2"])
+
+
+def enc_model_closed_form(p, cdet=C_DET, tau=TAU):
+    """The model's ENC [e rms] at (cdet, tau) by the closed forms."""
+    return enc_closed_form(c_total(p, cdet), p["ew_v_rthz"], p["af_v2"], tau, p["il_a"],
+                           p["iaw_a_rthz"], p["qaw_c_rthz"], p["ba_c2"])
 
 
 # ---------------------------------------------------------------- fits from the core's runs
@@ -168,20 +222,45 @@ def cal_capacitance(f, v_out, v_in, v_cal, ct, cf, gf, band):
     return float(np.median(y.real))
 
 
-def series_noise_density(f, s_out, s_par, z, ct):
-    """e_n^2(f) [V^2/Hz] of the amplifier: its output noise (the total less the detector
-    diode's, V/rtHz) referred to an input current through the transfer z (V/A), then to
-    a series voltage through the input capacitance: e_n = i / (2 pi f C_t)."""
+def amp_noise_current(s_out, s_par, z):
+    """The amplifier's input-referred noise current i^2(f) [A^2/Hz]: its output noise (the
+    total less the detector diode's, V/rtHz) referred to a current at `in` through the
+    transfer z (V/A)."""
     s_out, s_par = np.asarray(s_out, dtype=float), np.asarray(s_par, dtype=float)
     amp2 = s_out ** 2 - s_par ** 2
     if np.any(amp2 <= 0):
         raise ModelError("the detector's noise is not below the total at every frequency: "
                          "swapped or scaled vectors")
-    i2 = amp2 / np.abs(np.asarray(z)) ** 2
-    return i2 / (2 * np.pi * np.asarray(f, dtype=float) * ct) ** 2
+    return amp2 / np.abs(np.asarray(z)) ** 2
 
 
-FIT_RESID_MAX = 0.5   # rms relative residual of the white + 1/f fit over its band
+def separate_noise(f, i2_1, ct1, i2_2, ct2):
+    """e_n^2(f) [V^2/Hz] and i_a^2(f) [A^2/Hz] from the amplifier's noise current at two
+    detector capacitances (C_t1 < C_t2, from the nodal fits of the same run):
+        i_k^2 = e_n^2 (2 pi f C_tk)^2 + i_a^2,   k = 1, 2
+        e_n^2 = (i_2^2 - i_1^2) / ((2 pi f)^2 (C_t2^2 - C_t1^2)),
+        i_a^2 = i_1^2 - e_n^2 (2 pi f C_t1)^2."""
+    if not 0 < ct1 < ct2:
+        raise ModelError(f"noise separation: C_t {ct1:.4g} F and {ct2:.4g} F are not two "
+                         "rising capacitances")
+    f = np.asarray(f, dtype=float)
+    i2_1, i2_2 = np.asarray(i2_1, dtype=float), np.asarray(i2_2, dtype=float)
+    if not len(f) == len(i2_1) == len(i2_2):
+        raise ModelError("noise separation: spectra of unequal length")
+    w2 = (2 * np.pi * f) ** 2
+    en2 = (i2_2 - i2_1) / (w2 * (ct2 ** 2 - ct1 ** 2))
+    ia2 = i2_1 - en2 * w2 * ct1 ** 2
+    return en2, ia2
+
+
+FIT_RESID_MAX = 0.5   # rms relative residual of each noise fit over its band
+
+
+def _fit_band(f, band):
+    b = (f >= band[0]) & (f <= band[1])
+    if b.sum() < 5 or f[b][-1] / f[b][0] < 10:
+        raise ModelError("noise fit: fewer than 5 points or under a decade in its band")
+    return b
 
 
 def fit_series_noise(f, en2, band):
@@ -194,11 +273,9 @@ def fit_series_noise(f, en2, band):
         raise ModelError("noise fit: frequency and density of unequal length")
     if np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise ModelError("noise fit: frequency not positive and increasing")
-    if np.any(~np.isfinite(en2)) or np.any(en2 <= 0):
-        raise ModelError("noise fit: density not positive")
-    b = (f >= band[0]) & (f <= band[1])
-    if b.sum() < 5 or f[b][-1] / f[b][0] < 10:
-        raise ModelError("noise fit: fewer than 5 points or under a decade in its band")
+    b = _fit_band(f, band)
+    if np.any(~np.isfinite(en2[b])) or np.any(en2[b] <= 0):
+        raise ModelError("noise fit: density not positive over its band")
     wts = 1 / en2[b]
     m = np.column_stack([np.ones(b.sum()), 1 / f[b]]) * wts[:, None]
     (ew2, af), *_ = np.linalg.lstsq(m, en2[b] * wts, rcond=None)
@@ -210,6 +287,36 @@ def fit_series_noise(f, en2, band):
         raise ModelError(f"noise fit: rms relative residual {resid:.2f} over "
                          f"{FIT_RESID_MAX}: the spectrum is not white plus 1/f")
     return math.sqrt(ew2), float(af), resid
+
+
+def fit_amp_current(f, ia2, band):
+    """i_aw, q_aw and B_a from i_a^2(f) = i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a/f): linear least
+    squares over the band, each point weighted by 1/i_a^2 (relative residuals).  Returns
+    (i_aw [A/rtHz], q_aw [C/rtHz], B_a [C^2], rms relative residual)."""
+    f = np.asarray(f, dtype=float)
+    ia2 = np.asarray(ia2, dtype=float)
+    if len(f) != len(ia2):
+        raise ModelError("current fit: frequency and density of unequal length")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ModelError("current fit: frequency not positive and increasing")
+    b = _fit_band(f, band)
+    if np.any(~np.isfinite(ia2[b])) or np.any(ia2[b] <= 0):
+        raise ModelError("current fit: the amplifier's own current is not positive over its "
+                         "band (the two C_det runs swapped or the same)")
+    w = 2 * np.pi * f[b]
+    m = np.column_stack([np.ones(b.sum()), w ** 2, w ** 2 / f[b]]) / ia2[b][:, None]
+    scale = np.linalg.norm(m, axis=0)   # columns 1e12 apart: solved on unit columns
+    sol, *_ = np.linalg.lstsq(m / scale, np.ones(b.sum()), rcond=None)
+    iaw2, qaw2, ba = sol / scale
+    if iaw2 <= 0 or qaw2 <= 0 or ba < 0:
+        raise ModelError(f"current fit: i_aw^2 = {iaw2:.3g} A^2/Hz, q_aw^2 = {qaw2:.3g} "
+                         f"C^2/Hz, B_a = {ba:.3g} C^2: not white plus a noise charge")
+    iaw, qaw = math.sqrt(iaw2), math.sqrt(qaw2)
+    resid = float(np.sqrt(np.mean((amp_current_psd(f[b], iaw, qaw, ba) / ia2[b] - 1) ** 2)))
+    if resid > FIT_RESID_MAX:
+        raise ModelError(f"current fit: rms relative residual {resid:.2f} over "
+                         f"{FIT_RESID_MAX}: not white plus a noise charge")
+    return iaw, qaw, float(ba), resid
 
 
 # ---------------------------------------------------------------- DC transfers and INL
@@ -261,6 +368,9 @@ PARAMS = {
     # name: (unit, low, high) -- a plausibility window: a value outside it is garbled
     "ew_v_rthz": ("V/rtHz", 1e-10, 1e-7),
     "af_v2": ("V^2", 0.0, 1e-9),
+    "iaw_a_rthz": ("A/rtHz", 1e-17, 1e-12),
+    "qaw_c_rthz": ("C/rtHz", 1e-23, 1e-18),
+    "ba_c2": ("C^2", 0.0, 1e-33),
     "ct_f": ("F", 1e-13, 1e-10),
     "cin_f": ("F", 0.0, 1e-10),
     "cf_f": ("F", 1e-14, 2e-13),

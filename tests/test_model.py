@@ -46,30 +46,68 @@ def test_enc_known_spectra_against_closed_forms(ew, af, il, known):
     assert closed == near(known, rel=2e-3)
 
 
+# The amplifier's own current, i_a^2 = i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a/f), by hand, 1 us:
+#   white 2.5 fA/rtHz:  e x sqrt(6.25e-30 x 1e-6 / 8) / q = 15.00 e
+#   white charge 4e-21 C/rtHz:  e x 4e-21 / sqrt(8e-6) / q = 23.99 e
+#   1/f charge B_a = 8e-37 C^2:  e x sqrt(8e-37 / 2) / q = 10.73 e
+# A factor of 2 in any closed form or in the PSD (tau/4, 4 tau, B_a, 2 pi f) is off by
+# 41 % or more.
+@pytest.mark.parametrize("iaw, qaw, ba, key, known", [
+    (2.5e-15, 0.0, 0.0, "amp_white", 15.00),
+    (0.0, 4e-21, 0.0, "amp_charge", 23.99),
+    (0.0, 0.0, 8e-37, "amp_flicker", 10.73),
+])
+def test_amplifier_current_terms_against_closed_forms(iaw, qaw, ba, key, known):
+    ct, tau = 2e-12, 1e-6
+    terms = cm.enc_terms(ct, 0.0, 0.0, tau, 0.0, iaw, qaw, ba)
+    closed = cm.enc_closed_form(ct, 0.0, 0.0, tau, 0.0, iaw, qaw, ba)
+    assert terms[key] == near(known, rel=2e-3)
+    assert closed[key] == near(known, rel=2e-3)
+    assert terms["total"] == near(known, rel=2e-3)
+    assert closed["total"] == near(known, rel=2e-3)
+    # the others stay at zero
+    assert all(closed[k] == 0 for k in cm.TERMS if k != key)
+
+
+@pytest.mark.parametrize("tau", [0.25e-6, 4e-6, 10e-6])
+def test_every_closed_form_against_its_integral_at_other_peaking_times(tau):
+    ct, ew, af, il, iaw, qaw, ba = 1.7e-12, 2.5e-9, 1.1e-12, 10e-12, 2.3e-15, 2.6e-21, 7.8e-37
+    terms = cm.enc_terms(ct, ew, af, tau, il, iaw, qaw, ba)
+    closed = cm.enc_closed_form(ct, ew, af, tau, il, iaw, qaw, ba)
+    for k in cm.TERMS + ("total",):
+        assert terms[k] == near(closed[k], rel=2e-3), k
+
+
 def test_enc_terms_add_in_quadrature_and_scale_with_tau():
     ct, ew, af, il = 1.7e-12, 2.7e-9, 2.5e-12, 10e-12
-    t1 = cm.enc_terms(ct, ew, af, 1e-6, il)
-    assert t1["total"] ** 2 == near(
-        t1["white"] ** 2 + t1["flicker"] ** 2 + t1["parallel"] ** 2, rel=1e-3)
-    t4 = cm.enc_terms(ct, ew, af, 4e-6, il)
+    iaw, qaw, ba = 2.3e-15, 2.6e-21, 7.8e-37
+    t1 = cm.enc_terms(ct, ew, af, 1e-6, il, iaw, qaw, ba)
+    assert t1["total"] ** 2 == near(sum(t1[k] ** 2 for k in cm.TERMS), rel=1e-3)
+    t4 = cm.enc_terms(ct, ew, af, 4e-6, il, iaw, qaw, ba)
     assert t4["white"] == near(t1["white"] / 2, rel=2e-3)       # 1/sqrt(tau)
     assert t4["parallel"] == near(t1["parallel"] * 2, rel=2e-3)  # sqrt(tau)
     assert t4["flicker"] == near(t1["flicker"], rel=2e-3)        # independent
-    # series terms follow C_t, the parallel one does not
-    t2 = cm.enc_terms(2 * ct, ew, af, 1e-6, il)
+    assert t4["amp_white"] == near(t1["amp_white"] * 2, rel=2e-3)     # sqrt(tau)
+    assert t4["amp_charge"] == near(t1["amp_charge"] / 2, rel=2e-3)   # 1/sqrt(tau)
+    assert t4["amp_flicker"] == near(t1["amp_flicker"], rel=2e-3)     # independent
+    # series terms follow C_t, the parallel ones (the amplifier's and the detector's) do not
+    t2 = cm.enc_terms(2 * ct, ew, af, 1e-6, il, iaw, qaw, ba)
     assert t2["white"] == near(2 * t1["white"], rel=1e-6)
-    assert t2["parallel"] == near(t1["parallel"], rel=1e-6)
+    assert t2["flicker"] == near(2 * t1["flicker"], rel=1e-6)
+    for k in ("parallel", "amp_white", "amp_charge", "amp_flicker"):
+        assert t2[k] == near(t1[k], rel=1e-6), k
 
 
 def test_model_weighting_agrees_with_the_enc_bench():
     """The same spectrum at the output of an ideal integrator, weighted by measure/enc.py
     (the transistors' figure), gives the model's ENC."""
     ct, cf, ew, af, il = 1.7e-12, 53e-15, 2.7e-9, 2.5e-12, 10e-12
+    iaw, qaw, ba = 2.3e-15, 2.6e-21, 7.8e-37
     f = np.logspace(1, 9, 8 * 20 + 1)
     z = 1 / (2j * np.pi * f * cf)
-    s_out = np.sqrt(cm.input_current_psd(f, ct, ew, af, il)) * np.abs(z)
+    s_out = np.sqrt(cm.input_current_psd(f, ct, ew, af, il, iaw, qaw, ba)) * np.abs(z)
     tr, *_ = enc.enc({"frequency": f, "onoise_spectrum": s_out}, {"frequency": f, "z": z})
-    assert cm.enc_terms(ct, ew, af, 1e-6, il)["total"] == near(tr, rel=0.01)
+    assert cm.enc_terms(ct, ew, af, 1e-6, il, iaw, qaw, ba)["total"] == near(tr, rel=0.01)
 
 
 # ---------------------------------------------------------------- gain
@@ -85,7 +123,8 @@ def test_charge_gain_known_numbers():
 
 # ---------------------------------------------------------------- INL
 def params(**kw):
-    p = {"ew_v_rthz": 2.7e-9, "af_v2": 2.5e-12, "ct_f": 1.7e-12, "cin_f": 0.6e-12,
+    p = {"ew_v_rthz": 2.7e-9, "af_v2": 2.5e-12, "iaw_a_rthz": 2.3e-15,
+         "qaw_c_rthz": 2.6e-21, "ba_c2": 7.8e-37, "ct_f": 1.7e-12, "cin_f": 0.6e-12,
          "cf_f": 50e-15, "ccal_f": 50e-15, "gf_s": 1e-10, "cdet_f": 1e-12, "a0": 3e4,
          "asf": 0.9, "il_a": 10e-12, "amp_out_base_v": 0.28,
          "core_vin_poly": [0.28], "core_poly_domain": [0.18, 0.78],
@@ -153,6 +192,17 @@ def test_params_round_trip(tmp_path):
     {"core_vin_poly": []},
     {"sf_poly_domain": [0.8, 0.15]},
     {"cin_f": 1.6e-12},             # C_det + C_in + C_f + C_cal no longer C_t
+    {"iaw_a_rthz": None},           # the amplifier's current: missing
+    {"qaw_c_rthz": None},
+    {"ba_c2": None},
+    {"iaw_a_rthz": 2.3},            # fA read as A
+    {"iaw_a_rthz": 5.3e-30},        # its square given for the density
+    {"qaw_c_rthz": 0.016},          # e/rtHz given for C/rtHz
+    {"qaw_c_rthz": 6.8e-42},        # its square
+    {"ba_c2": -7.8e-37},            # negative
+    {"ba_c2": 7.8e-25},             # in e^2 x q, not C^2
+    {"ba_c2": "7.8e-37"},
+    {"iaw_a_rthz": float("inf")},
 ])
 def test_garbled_parameters_fail(tmp_path, change):
     p = params()
@@ -215,32 +265,94 @@ def test_noise_fit_with_swapped_columns_fails():
         cm.fit_series_noise(en2, F, bench.NOISE_BAND)
 
 
-def test_series_referral_with_swapped_diode_and_total_fails():
+def test_referral_with_swapped_diode_and_total_fails():
     z = 1 / (2j * np.pi * F * 53e-15)
     s_tot = np.sqrt(cm.input_current_psd(F, 1.7e-12, 2.7e-9, 2.5e-12)) * np.abs(z)
     s_d = np.sqrt(cm.parallel_psd()) * np.abs(z)
-    en2 = cm.series_noise_density(F, s_tot, s_d, z, 1.7e-12)
-    assert np.allclose(en2, cm.series_psd(F, 2.7e-9, 2.5e-12), rtol=1e-9)
+    i2 = cm.amp_noise_current(s_tot, s_d, z)
+    assert np.allclose(i2, cm.series_psd(F, 2.7e-9, 2.5e-12) * (2 * np.pi * F * 1.7e-12) ** 2,
+                       rtol=1e-9)
     with pytest.raises(mlib.MeasureError):
-        cm.series_noise_density(F, s_d, s_tot, z, 1.7e-12)
+        cm.amp_noise_current(s_d, s_tot, z)
+
+
+# ---------------------------------------------------------------- e_n and i_a apart
+IAW, QAW, BA = 2.3e-15, 2.6e-21, 7.8e-37
+
+
+def amp_i2(ct, ew=2.5e-9, af=1.1e-12):
+    """The amplifier's input noise current at C_t: e_n through C_t plus its own i_a."""
+    return (cm.series_psd(F, ew, af) * (2 * np.pi * F * ct) ** 2
+            + cm.amp_current_psd(F, IAW, QAW, BA))
+
+
+def test_separation_recovers_series_and_parallel_parts():
+    en2, ia2 = cm.separate_noise(F, amp_i2(1.69e-12), 1.69e-12, amp_i2(10.69e-12), 10.69e-12)
+    assert np.allclose(en2, cm.series_psd(F, 2.5e-9, 1.1e-12), rtol=1e-6)
+    b = (F >= 1e3) & (F <= 1e8)
+    assert np.allclose(ia2[b], cm.amp_current_psd(F[b], IAW, QAW, BA), rtol=1e-6)
+    ew, af, _ = cm.fit_series_noise(F, en2, bench.NOISE_BAND)
+    iaw, qaw, ba, resid = cm.fit_amp_current(F, ia2, bench.NOISE_BAND)
+    assert (ew, af) == (near(2.5e-9, rel=1e-6), near(1.1e-12, rel=1e-6))
+    assert (iaw, qaw, ba) == (near(IAW, rel=1e-6), near(QAW, rel=1e-6), near(BA, rel=1e-5))
+    assert resid < 1e-6
+    # twice the power: sqrt(2) in the densities, 2 in B_a
+    iaw2, qaw2, ba2, _ = cm.fit_amp_current(F, 2 * ia2, bench.NOISE_BAND)
+    assert (iaw2, qaw2, ba2) == (near(IAW * math.sqrt(2), rel=1e-6),
+                                 near(QAW * math.sqrt(2), rel=1e-6), near(2 * BA, rel=1e-5))
+
+
+def test_separation_of_the_lumped_form_finds_no_parallel_part_to_fit():
+    """A core whose noise is all series (no i_a) leaves i_a at rounding: no fit."""
+    i1 = cm.series_psd(F, 2.5e-9, 1.1e-12) * (2 * np.pi * F * 1.69e-12) ** 2
+    i2 = cm.series_psd(F, 2.5e-9, 1.1e-12) * (2 * np.pi * F * 10.69e-12) ** 2
+    en2, ia2 = cm.separate_noise(F, i1, 1.69e-12, i2, 10.69e-12)
+    assert np.allclose(en2, cm.series_psd(F, 2.5e-9, 1.1e-12), rtol=1e-9)
+    with pytest.raises(mlib.MeasureError):
+        cm.fit_amp_current(F, ia2, bench.NOISE_BAND)
+
+
+@pytest.mark.parametrize("case", ["swapped_runs", "swapped_capacitances", "same_capacitance"])
+def test_separation_with_runs_mixed_up_fails(case):
+    i1, i2 = amp_i2(1.69e-12), amp_i2(10.69e-12)
+    with pytest.raises(mlib.MeasureError):
+        if case == "swapped_runs":         # the 10 pF spectrum given as the 1 pF one
+            en2, ia2 = cm.separate_noise(F, i2, 1.69e-12, i1, 10.69e-12)
+            cm.fit_series_noise(F, en2, bench.NOISE_BAND)
+            cm.fit_amp_current(F, ia2, bench.NOISE_BAND)
+        elif case == "swapped_capacitances":
+            cm.separate_noise(F, i1, 10.69e-12, i2, 1.69e-12)
+        else:
+            cm.separate_noise(F, i1, 1.69e-12, i2, 1.69e-12)
+
+
+def test_current_fit_of_a_density_instead_of_its_square_is_caught():
+    ia = np.sqrt(cm.amp_current_psd(F, IAW, QAW, BA))
+    try:
+        iaw, qaw, ba, _ = cm.fit_amp_current(F, ia, bench.NOISE_BAND)
+    except mlib.MeasureError:
+        return
+    with pytest.raises(mlib.MeasureError):
+        cm.check_params(params(iaw_a_rthz=iaw, qaw_c_rthz=qaw, ba_c2=ba))
 
 
 # ---------------------------------------------------------------- a synthetic core run
 CT, CF, GF, CCAL, A0, FP = 1.7e-12, 53e-15, 1e-10, 52e-15, 3e4, 1e4
 EW, AF, BASE = 2.7e-9, 2.5e-12, 0.2797
+CT2 = CT + bench.CDET_2 - cm.C_DET
 
 
 def amp(f):
     return A0 / (1 + 1j * f / FP)
 
 
-def loop_out(f, drive):
+def loop_out(f, drive, ct=CT):
     """v(amp_out) of the charge loop for an admittance-weighted drive at `in`:
     drive = j w C_cal v_cal (cal run) or 1 A (current run)."""
     w = 2 * np.pi * f
     a = amp(f)
     # to ground: C_t less C_f (C_t counts every capacitance at `in`, C_f included)
-    return -drive / (1j * w * (CT - CF) / a + (1j * w * CF + GF) * (1 + 1 / a))
+    return -drive / (1j * w * (ct - CF) / a + (1j * w * CF + GF) * (1 + 1 / a))
 
 
 def write_wrdata(path, names, cols):
@@ -259,19 +371,23 @@ def write_wrdata(path, names, cols):
             fh.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
 
 
-def synthetic_run(folder, swap=False, sf_gain=0.9):
+def synthetic_run(folder, swap=False, sf_gain=0.9, ct2=CT2):
+    """A core that is the model: e_n through C_t, the amplifier's own i_a, the diode; the
+    second detector's run at C_t = ct2."""
     f = F
     w = 2 * np.pi * f
-    vo = loop_out(f, 1.0)
-    vi = -vo / amp(f)
-    if swap:
-        vo, vi = vi, vo
-    write_wrdata(folder / "model_cur.txt", ["frequency", "v(amp_out)", "v(in)"], [f, vo, vi])
-    z = loop_out(f, 1.0)
-    s_tot = np.sqrt(cm.input_current_psd(f, CT, EW, AF)) * np.abs(z)
-    s_d = np.sqrt(cm.parallel_psd()) * np.abs(z)
-    write_wrdata(folder / "model_noise.txt", ["frequency", "onoise_spectrum", "onoise_dleak"],
-                 [f, s_tot, s_d])
+    for ct, suffix in ((CT, ""), (ct2, "_c2")):
+        vo = loop_out(f, 1.0, ct)
+        vi = -vo / amp(f)
+        if swap:
+            vo, vi = vi, vo
+        write_wrdata(folder / f"model_cur{suffix}.txt", ["frequency", "v(amp_out)", "v(in)"],
+                     [f, vo, vi])
+        z = loop_out(f, 1.0, ct)
+        s_tot = np.sqrt(cm.input_current_psd(f, ct, EW, AF, cm.I_LEAK, IAW, QAW, BA)) * np.abs(z)
+        s_d = np.sqrt(cm.parallel_psd()) * np.abs(z)
+        write_wrdata(folder / f"model_noise{suffix}.txt",
+                     ["frequency", "onoise_spectrum", "onoise_dleak"], [f, s_tot, s_d])
     ng = amp(f) / (1 + amp(f) * CF / CT)
     write_wrdata(folder / "model_vcm.txt", ["frequency", "v(amp_out)", "v(in)"],
                  [f, ng, ng * CF / CT])
@@ -305,7 +421,30 @@ def test_synthetic_core_recovers_its_parameters(tmp_path):
     assert p["a0"] == near(A0, rel=1e-3)
     assert p["ew_v_rthz"] == near(EW, rel=1e-3)
     assert p["af_v2"] == near(AF, rel=1e-3)
+    assert p["iaw_a_rthz"] == near(IAW, rel=1e-3)
+    assert p["qaw_c_rthz"] == near(QAW, rel=1e-3)
+    assert p["ba_c2"] == near(BA, rel=1e-3)
+    assert diag["ct2_less_cdet2_f"] == near(CT - cm.C_DET, rel=1e-3)
     assert diag["noise_gain_vcm"] == near(CT / CF, rel=1e-2)
+
+
+@pytest.mark.parametrize("ct2", [CT, CT + 4e-12, CT + 18e-12])
+def test_synthetic_core_whose_second_detector_is_not_10_pf_fails(tmp_path, ct2):
+    """The second run at the first's C_det (the alter lost), or at another value."""
+    synthetic_run(tmp_path, ct2=ct2)
+    with pytest.raises(mlib.MeasureError):
+        bench.core_parameters(str(tmp_path))
+
+
+def test_synthetic_core_with_the_two_detector_runs_swapped_fails(tmp_path):
+    synthetic_run(tmp_path)
+    for stem in ("model_noise", "model_cur"):
+        a, b = tmp_path / f"{stem}.txt", tmp_path / f"{stem}_c2.txt"
+        text = a.read_text()
+        a.write_text(b.read_text())
+        b.write_text(text)
+    with pytest.raises(mlib.MeasureError):
+        bench.core_parameters(str(tmp_path))
 
 
 def test_synthetic_core_that_is_the_model_agrees_with_its_transistor_enc(tmp_path):
@@ -320,6 +459,10 @@ def test_synthetic_core_that_is_the_model_agrees_with_its_transistor_enc(tmp_pat
                                                                          diag["cur"]))
             if not isinstance(x, str)}
     assert figs["enc_error_pct"] < 1.0
+    assert figs["iaw_fa_rthz"] == near(IAW * 1e15, rel=1e-3)
+    assert figs["qaw_e_rthz"] == near(QAW / Q, rel=1e-3)
+    assert figs["ba_c2"] == near(BA, rel=1e-3)
+    assert figs["enc_closed_form_e"] == near(figs["enc_model_e"], rel=1e-2)
     assert figs["asf"] == near(0.9, rel=1e-4)
     assert figs["gain_model_mv_fc"] == near(
         0.9 / (CF * 1e15) / (1 + CT / (CF * A0)) * 1e3, rel=1e-3)
@@ -333,7 +476,8 @@ def test_synthetic_core_with_swapped_vectors_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["model_noise.txt", "model_cur.txt", "model_cal.txt",
-                                  "model_dc.txt", "checks.txt"])
+                                  "model_dc.txt", "checks.txt", "model_noise_c2.txt",
+                                  "model_cur_c2.txt"])
 def test_synthetic_core_missing_file_fails(tmp_path, name):
     synthetic_run(tmp_path)
     os.remove(tmp_path / name)
