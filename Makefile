@@ -206,18 +206,20 @@ power-blocks: venv layout extract
 datasheet-plots: venv
 	@test -n "$(OUT)" && test -n "$(RUN)" || { echo 'usage: make datasheet-plots OUT=DIR RUN="..."' >&2; exit 2; }
 	$(PY) doc/datasheet_plots.py $(OUT) "$(RUN)"
-# The model's records: the model bench at the three corners (three at a time), then
-# model/records.py: curves from the fitted parameters, transistor points from the same
-# core deck with C_det stepped (one ngspice at a time).  The record names its run, and is
-# written with its misses even when a run fails; make then fails too.
-MODEL_REC := build/model-records
+# The model's records: the model bench at the three corners (MODEL_JOBS at a time, 3 by
+# default; MODEL_JOBS=2 on a shared machine), then model/records.py: curves from the
+# fitted parameters, transistor points from the same core deck with C_det stepped (one
+# ngspice at a time).  The record names its run, and is written with its misses even when
+# a run fails; make then fails too.
+MODEL_REC  := build/model-records
+MODEL_JOBS ?= 3
 model-records: venv layout extract
 	@rm -rf $(MODEL_REC); mkdir -p $(MODEL_REC)
-	-signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	-signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) \
 	    --out $(MODEL_REC)/sim 2>&1 | tee $(MODEL_REC)/sim.log
 	$(PY) model/records.py --sim $(MODEL_REC)/sim --work $(MODEL_REC)/cdet \
 	    --md doc/model_records.md --png doc/enc_model.png \
-	    --run "\`make model-records\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip model benches measure || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'), $$(signoff --version 2>&1 | head -1): \`signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 3\`, then model/records.py"
+	    --run "\`make model-records\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip model benches measure layout signoff Makefile || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M UTC'), $$(signoff --version 2>&1 | head -1): \`signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS)\`, then model/records.py"
 
 clean:
 	rm -rf build spec

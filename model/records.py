@@ -104,6 +104,31 @@ def pct(model, tr):
     return 100 * (model - tr) / tr
 
 
+def differences(results):
+    """(corner, model less transistors in %, where) at every transistor point."""
+    out = []
+    for corner, r in results.items():
+        p = r.get("params")
+        if p is None:
+            continue
+        for x, t in sorted((r.get("tr_cdet") or {}).items()):
+            out.append((corner, pct(cm.enc_model(p, x, cm.TAU)["total"], t),
+                        f"{x * 1e12:g} pF, 1 us"))
+        for x, t in sorted((r.get("tr_tau") or {}).items()):
+            out.append((corner, pct(cm.enc_model(p, cm.C_DET, x)["total"], t),
+                        f"1 pF, {x * 1e6:g} us"))
+    return out
+
+
+def worst_points(results):
+    """Each corner's largest difference, by magnitude."""
+    worst = {}
+    for corner, d, where in differences(results):
+        if corner not in worst or abs(d) > abs(worst[corner][0]):
+            worst[corner] = (d, where)
+    return [(c, d, w) for c, (d, w) in worst.items()]
+
+
 def write_png(path, results):
     import matplotlib
     matplotlib.use("Agg")
@@ -161,18 +186,23 @@ def write_md(path, run, results, misses, png_name):
     else:
         L += ["None: every transistor point within 15 % of the model, every run gave its figures."]
     L += ["", "## Fitted parameters", "",
-          "| corner | e_w [nV/rtHz] | A_f [V^2] | C_t [pF] | C_in [pF] | C_f [fF] | C_cal [fF] "
+          "e_n^2 = e_w^2 + A_f/f through C_t; the amplifier's own current i_a^2 = i_aw^2 + "
+          "(2 pi f)^2 (q_aw^2 + B_a/f), from the core's .noise at C_det 1 and 10 pF in one run "
+          "(model/csa_model.py).", "",
+          "| corner | e_w [nV/rtHz] | A_f [V^2] | i_aw [fA/rtHz] | q_aw [e/rtHz] | B_a [C^2] "
+          "| C_t [pF] | C_in [pF] | C_f [fF] | C_cal [fF] "
           "| A_0 [dB] | A_sf | G model [mV/fC] | INL model [%] |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, r in results.items():
         p = r.get("params")
         if p is None:
-            L.append(f"| {corner} | no parameters | | | | | | | | | |")
+            L.append(f"| {corner} | no parameters | | | | | | | | | | | | |")
             continue
         g = cm.mv_per_fc(cm.charge_gain(p["asf"], p["cf_f"], cm.c_total(p), p["a0"]))
         inl, _ = cm.inl_model(p)
         L.append(f"| {corner} | {p['ew_v_rthz'] * 1e9:.3f} | {p['af_v2']:.3g} | "
-                 f"{cm.c_total(p) * 1e12:.3f} | {p['cin_f'] * 1e12:.3f} | {p['cf_f'] * 1e15:.2f} | "
+                 f"{p['iaw_a_rthz'] * 1e15:.3f} | {p['qaw_c_rthz'] / cm.Q_E:.4f} | "
+                 f"{p['ba_c2']:.3g} | {cm.c_total(p) * 1e12:.3f} | {p['cin_f'] * 1e12:.3f} | {p['cf_f'] * 1e15:.2f} | "
                  f"{p['ccal_f'] * 1e15:.2f} | {20 * np.log10(p['a0']):.1f} | {p['asf']:.4f} | "
                  f"{g:.3f} | {inl:.3f} |")
     for title, key, pts, unit, scale, fixed in (
@@ -214,12 +244,18 @@ def write_md(path, run, results, misses, png_name):
         res = inl_residuals(p, charges)
         L.append(f"| {corner} | " + " | ".join(f"{x:+.3f}" for x in res) + " |")
     L += ["", "## Where the model holds", "",
-          "The model lumps all of the amplifier's noise into a series voltage referred "
-          "through C_t at 1 pF (model/bench.py). Part of it does not scale with C_t: the "
-          "tail filter's resistor noise, shaped 1/f^2 by its 40 pF and coupled into `in` "
-          "through the tail, and a parallel-like rest of a few fA/rtHz. So at large C_det "
-          "the model reads high, and at long peaking times, where that 1/f^2 part weighs "
-          "most, it reads low; the tables above give by how much at each point.", ""]
+          "The amplifier's input noise is two parts: e_n through C_t, which grows with "
+          "C_det, and its own current i_a, which does not (the tail filter's resistors "
+          "through the pair's C_gs, flat from a few kHz, and noise charge behind the "
+          "amplifier's own capacitances at `in`, rising as f^2 from about 100 kHz). The bench "
+          "separates them from two detector capacitances of one core run. Under about 1 kHz "
+          "i_a falls (the tail filter's corner), which the model does not follow: it adds "
+          "2-3 % at 10 us.", ""]
+    worst = worst_points(results)
+    if worst:
+        L.append("Largest differences, model less transistors (estimates from .noise): "
+                 + "; ".join(f"{c}: {d:+.1f} % at {where}" for c, d, where in worst) + ".")
+        L.append("")
     with open(path, "w", encoding="utf-8") as fh:
         fh.write("\n".join(L))
 
