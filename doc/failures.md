@@ -1250,21 +1250,26 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   not used.
 
 ## F40 — Model ENC away from 1 pF and 1 us: up to 35 % from the transistors
-- Seen: `make model-records` on commit cbcb8c7 (doc/model_records.md, estimates from
-  .noise, extracted core): at 1 us the model reads +15.5 to +35.5 % over the transistors
-  at 2-10 pF and -8.4 to -9.6 % at 0.5 pF; at 1 pF it reads -21.0 to -23.2 % under them at
-  10 us and -9.0 to -9.4 % at 4 us; at the row's point (1 pF, 1 us) +4.0 to +4.1 %.
-- Cause: the model puts all of the amplifier's noise into a series voltage referred
-  through C_t (F39). Part of it enters `in` as a current that does not grow with C_det:
-  the tail filter's five 1 Mohm resistors, filtered by its 40 pF, move the tail, and the
-  pair's C_gs carries that in (the five resistors were 42 % of the core's output noise at
-  1 kHz and 53 % at 10 kHz, `signoff sim signoff/csa_core.toml core_enc --corner tt`,
-  unmerged extraction); at the core's input it is 2.5-3.2 fA/rtHz from 10 to 100 kHz,
-  beside the detector's 1.8. Lumped into e_n, it is an e_n^2 falling as 1/f^2, which the
-  1/f term of the fit cannot follow at long peaking times.
-- Fix: none in the model's form (series e_w^2 + A_f/f, parallel 2 q I_L). Recorded with its
-  misses in doc/model_records.md. Way out: a parallel term for the amplifier's own input
-  current, fitted from a second C_det in the same core run (the decomposition above).
+- Seen: `make model-records` on commit cbcb8c7 (estimates from .noise, extracted core): at
+  1 us the model read +15.5 to +35.5 % over the transistors at 2-10 pF and -8.4 to -9.6 %
+  at 0.5 pF; at 1 pF -21.0 to -23.2 % under them at 10 us and -9.0 to -9.4 % at 4 us; at
+  the row's point (1 pF, 1 us) +4.0 to +4.1 %.
+- Cause: the model put all of the amplifier's noise into a series voltage through C_t
+  (F39). Part of it enters `in` as a current that does not grow with C_det: flat at
+  2.2-2.8 fA/rtHz from 3 to 30 kHz (the tail filter's resistors move the tail, the pair's
+  C_gs carries it in) and rising as f^2 from about 100 kHz (noise charge behind the
+  amplifier's own capacitances at `in`). Lumped into e_n at 1 pF, it grew with C_det in the
+  model, and its flat part became an e_n^2 falling as 1/f^2, which the 1/f term of the fit
+  could not follow at long peaking times.
+- Fix: a parallel term of the amplifier's own, i_a^2 = i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a/f),
+  with its closed forms (model/csa_model.py); the bench runs the core's .noise and .ac a
+  second time with C_det at 10 pF in the same deck and separates e_n (grows with C_t) from
+  i_a (does not) at each frequency (model/bench.py). The series 1/f term fell by half
+  (A_f 2.46e-12 to 1.07e-12 V^2 at tt).
+- Run: `make model-records MODEL_JOBS=2` on commit caa6a84 (doc/model_records.md,
+  estimates from .noise): the model's ENC within -0.4 to +2.5 % of the transistors' at
+  every point and corner (largest +2.1 / +2.3 / +2.5 % at 10 pF, 1 us, at ss_cold / tt /
+  ff_hot); the row's point 0.18-0.41 %.
 
 ## F41 — Model bench without a figure at ss_cold and ff_hot
 - Seen: first runs of commit 7672606 (`signoff sim signoff/alfchargepreamp.toml model
