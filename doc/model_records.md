@@ -1,6 +1,6 @@
 # Model records: ENC against C_det and peaking time, INL over the range
 
-Run: `make model-records` on commit 55d45b0, 2026-12-23 23:10 UTC, signoff 1.6c: `signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 3`, then model/records.py.
+Run: `make model-records` on commit caa6a84, 2026-12-23 23:16 UTC, signoff 1.6c: `signoff sim signoff/alfchargepreamp.toml model --corner tt,ss_cold,ff_hot -j 2`, then model/records.py.
 
 Model: model/csa_model.py with its parameters fitted at each corner by the model bench (model/bench.py: the extracted csa_core alone, and the schematic source_follower into the 1 m cable and the receiver). Transistors: the extracted csa_core alone in the model bench's core deck (ENC by measure/enc.py's CR-RC weighting; the peaking times from the bench's own core run, the detector capacitances from the same deck run again with C_det stepped). Every ENC is an estimate from .noise. The transistor figures are the core alone (the enc bench's whole IP reads 0.1-0.5 e more).
 
@@ -8,26 +8,17 @@ Model: model/csa_model.py with its parameters fitted at each corner by the model
 
 ## Misses
 
-- tt, C_det = 2 pF: model 68.2 e against transistors 58.6 e (+16.4 %, over 15 %), estimates from .noise
-- tt, C_det = 5 pF: model 142.9 e against transistors 113.1 e (+26.3 %, over 15 %), estimates from .noise
-- tt, C_det = 10 pF: model 267.9 e against transistors 205.1 e (+30.6 %, over 15 %), estimates from .noise
-- tt, tau = 10 us: model 47.3 e against transistors 60.6 e (-21.8 %, over 15 %), estimates from .noise
-- ss_cold, C_det = 2 pF: model 61.1 e against transistors 51.6 e (+18.3 %, over 15 %), estimates from .noise
-- ss_cold, C_det = 5 pF: model 126.6 e against transistors 96.9 e (+30.6 %, over 15 %), estimates from .noise
-- ss_cold, C_det = 10 pF: model 236.4 e against transistors 174.4 e (+35.5 %, over 15 %), estimates from .noise
-- ss_cold, tau = 10 us: model 45.2 e against transistors 57.3 e (-21.0 %, over 15 %), estimates from .noise
-- ff_hot, C_det = 2 pF: model 75.6 e against transistors 65.5 e (+15.5 %, over 15 %), estimates from .noise
-- ff_hot, C_det = 5 pF: model 159.4 e against transistors 128.1 e (+24.4 %, over 15 %), estimates from .noise
-- ff_hot, C_det = 10 pF: model 299.5 e against transistors 233.2 e (+28.4 %, over 15 %), estimates from .noise
-- ff_hot, tau = 10 us: model 49.9 e against transistors 64.9 e (-23.2 %, over 15 %), estimates from .noise
+None: every transistor point within 15 % of the model, every run gave its figures.
 
 ## Fitted parameters
 
-| corner | e_w [nV/rtHz] | A_f [V^2] | C_t [pF] | C_in [pF] | C_f [fF] | C_cal [fF] | A_0 [dB] | A_sf | G model [mV/fC] | INL model [%] |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.753 | 2.46e-12 | 1.689 | 0.583 | 53.25 | 52.61 | 90.0 | 0.9190 | 17.243 | 0.083 |
-| ss_cold | 2.402 | 1.92e-12 | 1.731 | 0.610 | 60.85 | 60.50 | 86.8 | 0.9347 | 15.340 | 0.052 |
-| ff_hot | 3.082 | 3.1e-12 | 1.669 | 0.577 | 46.28 | 45.43 | 91.5 | 0.9039 | 19.514 | 0.115 |
+e_n^2 = e_w^2 + A_f/f through C_t; the amplifier's own current i_a^2 = i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a/f), from the core's .noise at C_det 1 and 10 pF in one run (model/csa_model.py).
+
+| corner | e_w [nV/rtHz] | A_f [V^2] | i_aw [fA/rtHz] | q_aw [e/rtHz] | B_a [C^2] | C_t [pF] | C_in [pF] | C_f [fF] | C_cal [fF] | A_0 [dB] | A_sf | G model [mV/fC] | INL model [%] |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.507 | 1.07e-12 | 2.333 | 0.0162 | 7.75e-37 | 1.689 | 0.583 | 53.25 | 52.61 | 90.0 | 0.9190 | 17.243 | 0.083 |
+| ss_cold | 2.059 | 8.15e-13 | 2.128 | 0.0165 | 7.31e-37 | 1.731 | 0.610 | 60.85 | 60.50 | 86.8 | 0.9347 | 15.340 | 0.052 |
+| ff_hot | 2.917 | 1.32e-12 | 2.576 | 0.0159 | 1.01e-36 | 1.669 | 0.577 | 46.28 | 45.43 | 91.5 | 0.9039 | 19.514 | 0.115 |
 
 ## ENC against C_det at tau = 1 us
 
@@ -35,9 +26,9 @@ e rms, estimates from .noise; model and transistors (extracted csa_core), model 
 
 | corner | 0.5 pF | 1 pF | 2 pF | 5 pF | 10 pF |
 |---|---|---|---|---|---|
-| tt | model 31.7 / transistors 34.7 (-8.7 %) | model 43.6 / transistors 41.9 (+4.1 %) | model 68.2 / transistors 58.6 (+16.4 %) | model 142.9 / transistors 113.1 (+26.3 %) | model 267.9 / transistors 205.1 (+30.6 %) |
-| ss_cold | model 29.1 / transistors 32.2 (-9.6 %) | model 39.6 / transistors 38.1 (+4.0 %) | model 61.1 / transistors 51.6 (+18.3 %) | model 126.6 / transistors 96.9 (+30.6 %) | model 236.4 / transistors 174.4 (+35.5 %) |
-| ff_hot | model 34.5 / transistors 37.7 (-8.4 %) | model 48.0 / transistors 46.2 (+4.0 %) | model 75.6 / transistors 65.5 (+15.5 %) | model 159.4 / transistors 128.1 (+24.4 %) | model 299.5 / transistors 233.2 (+28.4 %) |
+| tt | model 34.7 / transistors 34.7 (+0.1 %) | model 41.8 / transistors 41.9 (-0.3 %) | model 58.4 / transistors 58.6 (-0.3 %) | model 113.8 / transistors 113.1 (+0.6 %) | model 209.9 / transistors 205.1 (+2.3 %) |
+| ss_cold | model 32.3 / transistors 32.2 (+0.3 %) | model 38.0 / transistors 38.1 (-0.2 %) | model 51.5 / transistors 51.6 (-0.3 %) | model 97.5 / transistors 96.9 (+0.5 %) | model 178.1 / transistors 174.4 (+2.1 %) |
+| ff_hot | model 37.6 / transistors 37.7 (-0.3 %) | model 46.0 / transistors 46.2 (-0.4 %) | model 65.3 / transistors 65.5 (-0.3 %) | model 129.1 / transistors 128.1 (+0.7 %) | model 239.1 / transistors 233.2 (+2.5 %) |
 
 ## ENC against the peaking time at C_det = 1 pF
 
@@ -45,9 +36,9 @@ e rms, estimates from .noise; model and transistors (extracted csa_core), model 
 
 | corner | 0.25 us | 1 us | 4 us | 10 us |
 |---|---|---|---|---|
-| tt | model 64.4 / transistors 63.9 (+0.9 %) | model 43.6 / transistors 41.9 (+4.1 %) | model 40.8 / transistors 44.9 (-9.0 %) | model 47.3 / transistors 60.6 (-21.8 %) |
-| ss_cold | model 57.9 / transistors 57.4 (+0.8 %) | model 39.6 / transistors 38.1 (+4.0 %) | model 38.0 / transistors 41.8 (-9.0 %) | model 45.2 / transistors 57.3 (-21.0 %) |
-| ff_hot | model 71.2 / transistors 70.6 (+0.9 %) | model 48.0 / transistors 46.2 (+4.0 %) | model 44.0 / transistors 48.6 (-9.4 %) | model 49.9 / transistors 64.9 (-23.2 %) |
+| tt | model 64.7 / transistors 63.9 (+1.3 %) | model 41.8 / transistors 41.9 (-0.3 %) | model 44.9 / transistors 44.9 (+0.1 %) | model 61.2 / transistors 60.6 (+1.1 %) |
+| ss_cold | model 58.0 / transistors 57.4 (+1.0 %) | model 38.0 / transistors 38.1 (-0.2 %) | model 41.8 / transistors 41.8 (+0.0 %) | model 57.5 / transistors 57.3 (+0.5 %) |
+| ff_hot | model 71.5 / transistors 70.6 (+1.3 %) | model 46.0 / transistors 46.2 (-0.4 %) | model 48.6 / transistors 48.6 (-0.0 %) | model 65.7 / transistors 64.9 (+1.3 %) |
 
 ## INL over 0-20 fC (model)
 
@@ -61,4 +52,6 @@ Residual of the far-end output from its least-squares line over 2-20 fC, in % of
 
 ## Where the model holds
 
-The model lumps all of the amplifier's noise into a series voltage referred through C_t at 1 pF (model/bench.py). Part of it does not scale with C_t: the tail filter's resistor noise, shaped 1/f^2 by its 40 pF and coupled into `in` through the tail, and a parallel-like rest of a few fA/rtHz. So at large C_det the model reads high, and at long peaking times, where that 1/f^2 part weighs most, it reads low; the tables above give by how much at each point.
+The amplifier's input noise is two parts: e_n through C_t, which grows with C_det, and its own current i_a, which does not (the tail filter's resistors through the pair's C_gs, flat from a few kHz, and noise charge behind the amplifier's own capacitances at `in`, rising as f^2 from about 100 kHz). The bench separates them from two detector capacitances of one core run. Under about 1 kHz i_a falls (the tail filter's corner), which the model does not follow: it adds 2-3 % at 10 us.
+
+Largest differences, model less transistors (estimates from .noise): tt: +2.3 % at 10 pF, 1 us; ss_cold: +2.1 % at 10 pF, 1 us; ff_hot: +2.5 % at 10 pF, 1 us.
