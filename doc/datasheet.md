@@ -197,26 +197,28 @@ from the 2-20 fC line, and the rise bench's far-end pulse for 2 and 20 fC.
 
 The model (model/csa_model.py) takes its parameters from block simulations at each
 corner (the model bench: the extracted csa_core alone, and the schematic follower into
-the cable): series noise e_w² + A_f/f referred through C_t, the detector's 2qI_L, and a
-CR-RC shaper. At the specification's point (1 pF, 1 µs) it agrees with the transistors'
-.noise ENC within 3.98-4.05 % (row `model_agreement`, limit 15 %, the CI run of commit 55d45b0). Its
-record (doc/model_records.md, `make model-records` on commit 55d45b0) sets it beside the
-extracted core's .noise at other points: away from 1 pF and 1 µs the series-only form
-misses by up to +35.5 % at 10 pF and -23.2 % at 10 µs, because part of the amplifier's
-noise enters `in` as a current that does not grow with C_det (doc/failures.md F40). Read
-the curves as the model's and the points as the transistors'; every ENC here is an
+the cable): the amplifier's series noise e_w² + A_f/f referred through C_t, its own input
+current i_aw² + (2πf)²(q_aw² + B_a/f) (the tail filter's resistors through the pair's
+C_gs, and noise charge on its capacitances at `in`; separated from e_n by a second
+detector capacitance in the same core run), the detector's 2qI_L, and a CR-RC shaper. At
+the specification's point (1 pF, 1 µs) it agrees with the transistors' .noise ENC
+within 0.27 / 0.18 / 0.41 % at tt / ss_cold / ff_hot (row `model_agreement`, limit
+15 %; the model bench in `make model-records` on commit caa6a84; the table above is an
+older run, with the series-only form). Its record
+(doc/model_records.md, `make model-records` on commit caa6a84) sets it beside the
+extracted core's .noise from 0.5 to 10 pF and 0.25 to 10 µs: every point within -0.4 to
++2.5 %. The curves are the model's, the points the transistors'; every ENC here is an
 estimate from .noise.
 
-| corner | 0.5 pF | 1 pF | 2 pF | 5 pF | 10 pF |
+| ENC [e rms], transistors (model) | 0.5 pF | 1 pF | 2 pF | 5 pF | 10 pF |
 |---|---|---|---|---|---|
-| tt, transistors (1 µs) | 34.7 | 41.9 | 58.6 | 113.1 | 205.1 |
-| ss_cold, transistors | 32.2 | 38.1 | 51.6 | 96.9 | 174.4 |
-| ff_hot, transistors | 37.7 | 46.2 | 65.5 | 128.1 | 233.2 |
+| tt, 1 µs | 34.7 (34.7) | 41.9 (41.8) | 58.6 (58.4) | 113.1 (113.8) | 205.1 (209.9) |
+| ss_cold, 1 µs | 32.2 (32.3) | 38.1 (38.0) | 51.6 (51.5) | 96.9 (97.5) | 174.4 (178.1) |
+| ff_hot, 1 µs | 37.7 (37.6) | 46.2 (46.0) | 65.5 (65.3) | 128.1 (129.1) | 233.2 (239.1) |
 
-(e rms, the extracted csa_core alone in the model bench's core deck, estimates from
-.noise, `make model-records` on commit 55d45b0; the whole IP in the enc bench reads
-0.1-0.5 e more.) The shortest ENC at 1 pF lies between 1 and 4 µs of peaking time (41.9
-and 44.9 e at tt); at 0.25 µs it is 63.9 e.
+(The extracted csa_core alone in the model bench's core deck; the whole IP in the enc
+bench reads 0.1-0.5 e more.) At 1 pF the lowest ENC lies between 1 and 4 µs of peaking
+time (41.9 and 44.9 e at tt); at 0.25 µs it is 63.9 e, at 10 µs 60.6 e.
 
 ![ENC against C_det and peaking time](enc_model.png)
 
