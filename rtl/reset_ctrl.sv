@@ -9,21 +9,28 @@
 // it, so the preamp can settle; a request level still high when inhibit falls
 // starts the next pulse one clock later.
 //
-// rst_n is asserted asynchronously and released through a 2-flop reset
-// synchroniser. While the internal reset is active rst_pulse is high (switch
-// closed) and inhibit is high; after its release exactly one full pulse of
-// PULSE_CYCLES clocks follows, then the hold-off. rst_pulse therefore falls on
-// the (PULSE_CYCLES+2)th rising clock edge after rst_n rises.
+// Two hold sources keep the switch closed: rst_n low (the host) and
+// bias_invalid high (master_bias's byp, through a kit buffer: the bias is not
+// valid and every filter bypass of the IP is closed, at power-up, after a
+// supply drop under 1.5 V or after a trim write). Either is asserted
+// asynchronously and released through one 2-flop reset synchroniser. While
+// the internal reset is active rst_pulse is high (switch closed) and inhibit
+// is high; after its release exactly one full pulse of PULSE_CYCLES clocks
+// follows, then the hold-off. rst_pulse therefore falls on the
+// (PULSE_CYCLES+2)th rising clock edge after the last hold source ends
+// (rst_n rises, or bias_invalid falls): the switch opens only once the
+// filters have been running for one pulse.
 //
 // Cycle budget (PULSE_CYCLES=P, HOLDOFF_CYCLES=H):
 //   request high -> rst_pulse rises : 2-3 clocks (synchroniser)
+//   hold ends -> rst_pulse falls    : P+2 clock edges (11-12 clocks)
 //   rst_pulse width                 : P clocks
 //   inhibit width                   : P+H clocks
 //   repeat period, request held     : P+H+1 clocks
 // All flops have an asynchronous reset, so no X is left after reset. (In an
-// event simulator a rst_n that starts low with no falling edge resets the
-// flops on the first clock edge; d_cosim drives the inputs from X to 0 at
-// time 0, which is an edge.)
+// event simulator a hold that starts asserted with no edge resets the flops on
+// the first clock edge; d_cosim drives the inputs from X to 0 at time 0,
+// which is an edge.)
 
 `timescale 1ns/1ps
 
@@ -32,12 +39,13 @@ module reset_ctrl #(
     parameter int HOLDOFF_CYCLES = 20   // 20 x 50 ns = 1 us settling
 ) (
     input  logic clk,
-    input  logic rst_n,      // asynchronous, active low
-    input  logic above,      // comparator: output above window (async)
-    input  logic below,      // comparator: output below window (async)
-    input  logic req,        // host reset request (async)
-    output logic rst_pulse,  // high = reset switch closed
-    output logic inhibit     // high = new requests ignored
+    input  logic rst_n,         // host hold, asynchronous, active low
+    input  logic bias_invalid,  // bias hold (byp), asynchronous, active high
+    input  logic above,         // comparator: output above window (async)
+    input  logic below,         // comparator: output below window (async)
+    input  logic req,           // host reset request (async)
+    output logic rst_pulse,     // high = reset switch closed
+    output logic inhibit        // high = new requests ignored
 );
 
     localparam int TOTAL = PULSE_CYCLES + HOLDOFF_CYCLES;
@@ -52,11 +60,13 @@ module reset_ctrl #(
     end
     // synthesis translate_on
 
-    // Reset synchroniser: asynchronous assertion, synchronous release.
+    // Reset synchroniser: asynchronous assertion, synchronous release, of
+    // both hold sources at once (one gate in front of its two flops).
+    wire hold_n = rst_n & ~bias_invalid;
     logic [1:0] rst_sync;
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) rst_sync <= 2'b00;
-        else        rst_sync <= {rst_sync[0], 1'b1};
+    always_ff @(posedge clk or negedge hold_n) begin
+        if (!hold_n) rst_sync <= 2'b00;
+        else         rst_sync <= {rst_sync[0], 1'b1};
     end
     wire rst_int_n = rst_sync[1];
 

@@ -1,7 +1,8 @@
 // reset_ctrl_check -- one parameter set of the logic bench: rtl/reset_ctrl.sv
 // and the cycle-level model (reset_ctrl_model.sv) side by side on the same
-// inputs, the directed cases of design review DR7, then seeded random
-// sequences with asynchronous edges at random sub-clock times.
+// inputs, the directed cases of design review DR7 and of the bias hold (R9),
+// then seeded random sequences with asynchronous edges at random sub-clock
+// times on every input, both hold sources included.
 //
 // Three kinds of check, each miss counted in `failures` and described on a
 // line of its own that starts with MISS:
@@ -19,12 +20,12 @@
 //       max(P+H+1, 3) such edges pass without a pulse starting (2
 //       synchroniser flops, then at most the pulse and hold-off under way;
 //       after a release, the release flops and the first pulse);
-//   - directed expectations: the count of pulses in each case, and the edge
-//     at which a level high across a pulse or hold-off fires again.
+//   - directed expectations: the count of pulses in each case, the edge at
+//     which a level high across a pulse or hold-off fires again, and the edge
+//     at which the switch opens after a hold's release (the (P+2)th).
 //
-// Inputs are vectors: hold_n (active low, asserted asynchronously: rst_n) and
-// reqs (request levels: above, below, req). A further hold source (a bias-
-// not-valid input) is NHOLD = 2 and one more port in the DUT instance below.
+// Inputs are vectors: hold_n (active low, asserted asynchronously: rst_n and
+// the inverse of bias_invalid) and reqs (request levels: above, below, req).
 
 `timescale 1ns/1ps
 
@@ -41,13 +42,17 @@ module reset_ctrl_check #(
 
     localparam int  P     = PULSE_CYCLES;
     localparam int  H     = HOLDOFF_CYCLES;
-    localparam int  NHOLD = 1;              // {rst_n}
+    localparam int  NHOLD = 2;              // {~bias_invalid, rst_n}
     localparam int  NREQ  = 3;              // {req, below, above}
     localparam real T     = 50.0;           // ns: 20 MHz
     localparam int  TPS   = 50000;          // the period in ps
     // a request high at this many edges in a row, with no start, at most
     localparam int  BOUND = (P + H + 1 > 3) ? P + H + 1 : 3;
+    // the longest random hold: 2(P+H)+4 clocks, at least 24 (so that the two
+    // holds overlap at the short parameter sets too)
+    localparam int  HOLD_MAX = (2 * (P + H) + 4 > 24) ? 2 * (P + H) + 4 : 24;
     localparam int  I_ABOVE = 0, I_BELOW = 1, I_REQ = 2;
+    localparam int  I_RSTN = 0, I_BIAS = 1;  // hold_n[I_BIAS] = ~bias_invalid
 
     // ---------------------------------------------------------------- DUT
     logic             clk;
@@ -56,13 +61,14 @@ module reset_ctrl_check #(
     wire              rtl_pulse, rtl_inh, mdl_pulse, mdl_inh;
 
     reset_ctrl #(.PULSE_CYCLES(P), .HOLDOFF_CYCLES(H)) dut (
-        .clk      (clk),
-        .rst_n    (hold_n[0]),
-        .above    (reqs[I_ABOVE]),
-        .below    (reqs[I_BELOW]),
-        .req      (reqs[I_REQ]),
-        .rst_pulse(rtl_pulse),
-        .inhibit  (rtl_inh)
+        .clk         (clk),
+        .rst_n       (hold_n[I_RSTN]),
+        .bias_invalid(~hold_n[I_BIAS]),
+        .above       (reqs[I_ABOVE]),
+        .below       (reqs[I_BELOW]),
+        .req         (reqs[I_REQ]),
+        .rst_pulse   (rtl_pulse),
+        .inhibit     (rtl_inh)
     );
 
     reset_ctrl_model #(.PULSE_CYCLES(P), .HOLDOFF_CYCLES(H),
@@ -124,6 +130,9 @@ module reset_ctrl_check #(
     bit  checks_on   = 0;
     // coverage of the random part (counted from its start)
     int  n_refire = 0, n_hold_in_pulse = 0, n_hold_in_holdoff = 0, n_at_bound = 0;
+    // the bias hold in the random part: asserted inside a pulse, inside a
+    // hold-off, and the two holds overlapping (either asserted first)
+    int  n_bias_in_pulse = 0, n_bias_in_holdoff = 0, n_bias_over_rstn = 0;
 
     always @(negedge hold_any_n) begin
         hold_seen = 1;
@@ -266,6 +275,26 @@ module reset_ctrl_check #(
         return (a > b) ? a : b;
     endfunction
 
+    // After the last hold is released between edges e and e+1: the switch
+    // stays closed through edge e+P+1 and opens at edge e+P+2 (2 release
+    // flops, then one full pulse); inhibit stays high where H > 0.
+    task automatic expect_release_pulse(input int e);
+        if (edge_n != e) miss("expect_release_pulse: called after the next edge");
+        edges(P + 1);
+        if (rtl_pulse !== 1'b1 || rtl_inh !== 1'b1)
+            miss($sformatf("%0d edges after the release: rst_pulse %b inhibit %b, expected 1 1",
+                           P + 1, rtl_pulse, rtl_inh));
+        edges(1);
+        if (rtl_pulse !== 1'b0 || rtl_inh !== (H > 0))
+            miss($sformatf("%0d edges after the release: rst_pulse %b inhibit %b, expected 0 %b",
+                           P + 2, rtl_pulse, rtl_inh, H > 0));
+    endtask
+
+    task automatic expect_held(input string what);
+        if (rtl_pulse !== 1'b1 || rtl_inh !== 1'b1)
+            miss($sformatf("%s: rst_pulse %b inhibit %b, expected 1 1", what, rtl_pulse, rtl_inh));
+    endtask
+
     // Wait for the edge at which a pulse starts, at most n edges.
     task automatic until_start(input int n);
         int m;
@@ -324,8 +353,8 @@ module reset_ctrl_check #(
                 if (r < 10) begin                   // shorter than a clock
                     next_rand(rs[NREQ + g], TPS - 300, len);
                     len += 10;
-                end else begin                      // 1 to 2(P+H)+4 clocks
-                    next_rand(rs[NREQ + g], 2 * (P + H) + 4, len);
+                end else begin                      // 1 to HOLD_MAX clocks
+                    next_rand(rs[NREQ + g], HOLD_MAX, len);
                     len = (len + 1) * TPS;
                 end
                 len = clear_of_edges(at, len);
@@ -333,6 +362,18 @@ module reset_ctrl_check #(
                 #(len / 1000.0) hold_n[g] = 1'b1;
             end
         end
+    end
+
+    // coverage of the bias hold in the random part
+    always @(negedge hold_n[I_BIAS]) begin
+        if (checks_on && random_on) begin
+            if (hold_n[I_RSTN] === 1'b0)              n_bias_over_rstn++;
+            else if (rel > 0 && rtl_pulse === 1'b1)   n_bias_in_pulse++;
+            else if (rel > 0 && rtl_inh === 1'b1)     n_bias_in_holdoff++;
+        end
+    end
+    always @(negedge hold_n[I_RSTN]) begin
+        if (checks_on && random_on && hold_n[I_BIAS] === 1'b0) n_bias_over_rstn++;
     end
 
     task automatic random_run(input int unsigned seed, input int cycles);
@@ -353,17 +394,24 @@ module reset_ctrl_check #(
         hold_n   = 'x;
         reqs     = '0;
 
-        // C1 power-up held: every hold low from the first nanosecond, the
-        // switch closed; one full pulse after the release, then nothing.
-        case_name = "power-up held";
+        // C1 power-up held: both holds from the first nanosecond (rst_n low,
+        // the bias not valid), the switch closed; the host releases rst_n
+        // first, and the switch stays closed until bias_invalid falls; one
+        // full pulse after that, then nothing.
+        case_name = "power-up held, bias invalid after rst_n";
         #1 hold_n = '0;
         @(posedge clk);
         #(T / 8) compare_on = 1;
         checks_on = 1;
         edges(6);
         at_edge_plus(0.55 * T, e);
-        hold_n = '1;
+        hold_n[I_RSTN] = 1'b1;
         m = n_starts;
+        edges(P + 4);
+        expect_held("rst_n released, bias_invalid still high");
+        at_edge_plus(0.35 * T, e);
+        hold_n[I_BIAS] = 1'b1;
+        expect_release_pulse(e);
         edges(P + H + 12);
         expect_starts(m, 0);
 
@@ -605,9 +653,9 @@ module reset_ctrl_check #(
         edges(P / 2);
         #(0.15 * T);
         if (rtl_pulse !== 1'b1) miss("rst_n was not asserted inside the pulse");
-        hold_n[0] = 1'b0;
+        hold_n[I_RSTN] = 1'b0;
         edges(3);
-        #(0.3 * T) hold_n[0] = 1'b1;
+        #(0.3 * T) hold_n[I_RSTN] = 1'b1;
         edges(P + H + 8);
         expect_starts(m, 1);
 
@@ -618,10 +666,10 @@ module reset_ctrl_check #(
         reqs[I_ABOVE] = 1'b1;
         until_start(5);
         edges(P / 2);
-        #(0.15 * T) hold_n[0] = 1'b0;
+        #(0.15 * T) hold_n[I_RSTN] = 1'b0;
         edges(2);
         at_edge_plus(0.6 * T, e);
-        hold_n[0] = 1'b1;
+        hold_n[I_RSTN] = 1'b1;
         edges(P + H + 8);
         expect_start_at(m, 1, serve_edge(e + 2, e + 2));
         @(posedge clk);
@@ -640,9 +688,9 @@ module reset_ctrl_check #(
         #(0.4 * T);
         if (H > 0 && !(rtl_pulse === 1'b0 && rtl_inh === 1'b1))
             miss("rst_n was not asserted inside the hold-off");
-        hold_n[0] = 1'b0;
+        hold_n[I_RSTN] = 1'b0;
         edges(2);
-        #(0.3 * T) hold_n[0] = 1'b1;
+        #(0.3 * T) hold_n[I_RSTN] = 1'b1;
         edges(P + H + 8);
         expect_starts(m, 1);
 
@@ -656,8 +704,136 @@ module reset_ctrl_check #(
         #(0.1 * T) reqs[I_REQ] = 1'b0;
         until_start(4);
         edges(P);
-        #(0.2 * T) hold_n[0] = 1'b0;
-        #(0.3 * T) hold_n[0] = 1'b1;
+        #(0.2 * T) hold_n[I_RSTN] = 1'b0;
+        #(0.3 * T) hold_n[I_RSTN] = 1'b1;
+        edges(P + H + 8);
+        expect_starts(m, 1);
+
+        // C12 both holds again, in the other order: bias_invalid falls first,
+        // the host releases rst_n later; the release is rst_n's
+        case_name = "bias valid before the release of rst_n";
+        m = n_starts;
+        at_edge_plus(0.3 * T, e);
+        hold_n = '0;
+        edges(3);
+        at_edge_plus(0.6 * T, e);
+        hold_n[I_BIAS] = 1'b1;
+        edges(P + 4);
+        expect_held("bias_invalid fell, rst_n still low");
+        at_edge_plus(0.2 * T, e);
+        hold_n[I_RSTN] = 1'b1;
+        expect_release_pulse(e);
+        edges(P + H + 8);
+        expect_starts(m, 0);
+
+        // bias_invalid alone (rst_n high throughout), from idle: closed at
+        // once, one full pulse after its fall
+        case_name = "bias invalid alone, from idle";
+        m = n_starts;
+        at_edge_plus(0.5 * T, e);
+        hold_n[I_BIAS] = 1'b0;
+        edges(5);
+        at_edge_plus(0.7 * T, e);
+        hold_n[I_BIAS] = 1'b1;
+        expect_release_pulse(e);
+        edges(P + H + 8);
+        expect_starts(m, 0);
+
+        // C13 bias_invalid rises in the middle of a pulse (a trim write or a
+        // supply drop while the switch is closed): held at once, one full pulse
+        // from its fall
+        case_name = "bias invalid during a pulse";
+        m = n_starts;
+        at_edge_plus(0.5 * T, e);
+        reqs[I_REQ] = 1'b1;
+        edges(1);
+        #(0.1 * T) reqs[I_REQ] = 1'b0;
+        until_start(4);
+        edges(P / 2);
+        #(0.15 * T);
+        if (rtl_pulse !== 1'b1) miss("bias_invalid was not raised inside the pulse");
+        hold_n[I_BIAS] = 1'b0;
+        edges(P + 2);                          // longer than the pulse it cut
+        expect_held("bias_invalid high past the end of the cut pulse");
+        at_edge_plus(0.4 * T, e);
+        hold_n[I_BIAS] = 1'b1;
+        expect_release_pulse(e);
+        edges(P + H + 8);
+        expect_starts(m, 1);
+
+        // the same with a level (above) high through the hold and after it:
+        // served after the hold's pulse and hold-off
+        case_name = "bias invalid during a pulse, above held";
+        m = n_starts;
+        at_edge_plus(0.5 * T, e);
+        reqs[I_ABOVE] = 1'b1;
+        until_start(5);
+        edges(P / 2);
+        #(0.15 * T) hold_n[I_BIAS] = 1'b0;
+        edges(2);
+        at_edge_plus(0.6 * T, e);
+        hold_n[I_BIAS] = 1'b1;
+        edges(P + H + 8);
+        expect_start_at(m, 1, serve_edge(e + 2, e + 2));
+        @(posedge clk);
+        #(0.2 * T) reqs[I_ABOVE] = 1'b0;
+        idle(4);
+
+        // C14 bias_invalid rises in the middle of a hold-off: the switch
+        // closes again at once, one full pulse from its fall
+        case_name = "bias invalid in the middle of a hold-off";
+        m = n_starts;
+        at_edge_plus(0.5 * T, e);
+        reqs[I_BELOW] = 1'b1;
+        edges(1);
+        #(0.1 * T) reqs[I_BELOW] = 1'b0;
+        until_start(4);
+        edges(P + H / 2);
+        #(0.4 * T);
+        if (H > 0 && !(rtl_pulse === 1'b0 && rtl_inh === 1'b1))
+            miss("bias_invalid was not raised inside the hold-off");
+        hold_n[I_BIAS] = 1'b0;
+        #(0.001);
+        expect_held("1 ps after bias_invalid rose in a hold-off");
+        edges(4);
+        at_edge_plus(0.25 * T, e);
+        hold_n[I_BIAS] = 1'b1;
+        expect_release_pulse(e);
+        edges(P + H + 8);
+        expect_starts(m, 1);
+
+        // C15 the holds overlapping: rst_n low, bias_invalid rises, rst_n
+        // rises, bias_invalid falls; one pulse from the later release
+        case_name = "rst_n and bias_invalid overlapping";
+        m = n_starts;
+        at_edge_plus(0.45 * T, e);
+        hold_n[I_RSTN] = 1'b0;
+        edges(2);
+        #(0.3 * T) hold_n[I_BIAS] = 1'b0;
+        edges(2);
+        #(0.5 * T) hold_n[I_RSTN] = 1'b1;
+        edges(3);
+        expect_held("rst_n released inside the bias hold");
+        at_edge_plus(0.65 * T, e);
+        hold_n[I_BIAS] = 1'b1;
+        expect_release_pulse(e);
+        edges(P + H + 8);
+        expect_starts(m, 0);
+
+        // C16 a bias_invalid glitch shorter than a clock, between two edges,
+        // in a hold-off: asserted at once, one full pulse from its fall
+        case_name = "bias invalid glitch between edges";
+        m = n_starts;
+        at_edge_plus(0.5 * T, e);
+        reqs[I_REQ] = 1'b1;
+        edges(1);
+        #(0.1 * T) reqs[I_REQ] = 1'b0;
+        until_start(4);
+        edges(P);
+        at_edge_plus(0.2 * T, e);
+        hold_n[I_BIAS] = 1'b0;
+        #(0.3 * T) hold_n[I_BIAS] = 1'b1;
+        expect_release_pulse(e);
         edges(P + H + 8);
         expect_starts(m, 1);
 
@@ -667,6 +843,9 @@ module reset_ctrl_check #(
         n_hold_in_pulse = 0;
         n_hold_in_holdoff = 0;
         n_at_bound = 0;
+        n_bias_in_pulse = 0;
+        n_bias_in_holdoff = 0;
+        n_bias_over_rstn = 0;
         s = n_starts;
         for (int k = 0; k < RANDOM_SEEDS; k++) begin
             case_name = $sformatf("random, seed %0d", SEED_BASE + k);
@@ -680,8 +859,13 @@ module reset_ctrl_check #(
         if (n_hold_in_pulse == 0)    miss("no hold asserted inside a pulse");
         if (H > 0 && n_hold_in_holdoff == 0) miss("no hold asserted inside a hold-off");
         if (n_at_bound == 0)         miss("no request waited the whole bound");
+        if (n_bias_in_pulse == 0)    miss("no bias hold asserted inside a pulse");
+        if (H > 0 && n_bias_in_holdoff == 0) miss("no bias hold asserted inside a hold-off");
+        if (n_bias_over_rstn == 0)   miss("the two holds never overlapped");
         $display("  P%0d/H%0d random: %0d pulses in all, %0d of them one clock after a hold-off ended with a request high, holds inside %0d pulses and %0d hold-offs, %0d requests served at the bound",
                  P, H, n_starts - s, n_refire, n_hold_in_pulse, n_hold_in_holdoff, n_at_bound);
+        $display("  P%0d/H%0d random: bias holds inside %0d pulses and %0d hold-offs, %0d overlaps of the two holds",
+                 P, H, n_bias_in_pulse, n_bias_in_holdoff, n_bias_over_rstn);
 
         if (disagree) begin
             $display("  (the disagreement from %0.3f ns lasted %0d samples, to the end)",

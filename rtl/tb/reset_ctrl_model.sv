@@ -2,8 +2,9 @@
 // for the logic bench only (not synthesised). Written from the controller's
 // description in the architecture, not from rtl/reset_ctrl.sv:
 //
-//   - the hold inputs (rst_n today; a bias-not-valid input later) are
-//     asserted asynchronously and released through 2 flops;
+//   - the hold inputs (rst_n low; bias_invalid high) are asserted
+//     asynchronously, each on its own, and released through 2 flops once
+//     every one of them has ended;
 //   - the request levels (above, below, req) pass through 2 flops, cleared
 //     while the controller is held;
 //   - at a rising clock edge with inhibit low and a synchronised request
@@ -27,7 +28,7 @@
 module reset_ctrl_model #(
     parameter int PULSE_CYCLES   = 10,
     parameter int HOLDOFF_CYCLES = 20,
-    parameter int NHOLD          = 1,   // {rst_n}
+    parameter int NHOLD          = 2,   // {~bias_invalid, rst_n}
     parameter int NREQ           = 3    // {req, below, above}
 ) (
     input  logic             clk,

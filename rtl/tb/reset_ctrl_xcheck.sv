@@ -1,23 +1,30 @@
 // reset_ctrl_xcheck -- the reset test of rtl/reset_ctrl.sv: from Icarus's
-// all-X state, with rst_n asserted, rst_pulse and inhibit must be known (0 or
-// 1, not X or Z) at every clock after the assertion and through the release,
-// also while the request inputs are X or Z.
+// all-X state, with a hold asserted (rst_n low or bias_invalid high),
+// rst_pulse and inhibit must be known (0 or 1, not X or Z) at every clock
+// after the assertion and through the release, also while the request inputs
+// and the other hold input are X or Z.
 //
-// Four instances, each from time 0 with every variable X:
-//   0  rst_n driven low at 1 ns (an edge from X); above, below, req X until
-//      the release; clock X until its first edge
+// Six instances, each from time 0 with every variable X:
+//   0  rst_n driven low at 1 ns (an edge from X); above, below, req and
+//      bias_invalid X until the release; clock X until its first edge
 //   1  rst_n X until it is asserted in the middle of the third clock period;
-//      the request inputs Z until the release
+//      the request inputs and bias_invalid Z until the release
 //   2  rst_n driven low at time 0 (the flops may not see that as an edge:
 //      the first clock edge resets them); the request inputs a mix of X, Z
-//      and 1, known at the release
+//      and 1, bias_invalid 1, known at the release
 //   3  a run with known inputs, a request (below), then rst_n asserted
 //      (inside its pulse where P >= 3), the request inputs X through the
 //      hold, known again at the release
+//   4  bias_invalid driven high at 1 ns, rst_n high from time 0 (never
+//      asserted): the bias hold as the only reset at power-up; the request
+//      inputs X until the release
+//   5  a run with known inputs, a request (above), then bias_invalid
+//      asserted (inside its pulse where P >= 3), the request inputs and rst_n
+//      X through the hold, known again at the release
 // Each output is sampled a quarter and three quarters of a period after every
-// rising edge from the first edge at or after the assertion (and 1 ps after an
-// asserting edge of rst_n) until 2(P+H)+12 clocks after the release. Every
-// unknown sample is counted in `unknown` and described on a line of its own.
+// rising edge from the first edge at or after the assertion (and 1 ps after a
+// hold input asserts) until 2(P+H)+12 clocks after the release. Every unknown
+// sample is counted in `unknown` and described on a line of its own.
 
 `timescale 1ns/1ps
 
@@ -32,7 +39,7 @@ module reset_ctrl_xcheck #(
 
     localparam int  P = PULSE_CYCLES;
     localparam int  H = HOLDOFF_CYCLES;
-    localparam int  N = 4;
+    localparam int  N = 6;
     localparam real T = 50.0;
     localparam int  HOLD_CLOCKS = 5;
     localparam int  AFTER       = 2 * (P + H) + 12;
@@ -44,6 +51,7 @@ module reset_ctrl_xcheck #(
     end
 
     logic       rst_n [N];
+    logic       bv    [N];           // bias_invalid
     logic [2:0] rq    [N];           // {req, below, above}
     wire        pulse [N];
     wire        inh   [N];
@@ -52,13 +60,14 @@ module reset_ctrl_xcheck #(
 
     for (genvar k = 0; k < N; k++) begin : inst
         reset_ctrl #(.PULSE_CYCLES(P), .HOLDOFF_CYCLES(H)) dut (
-            .clk      (clk),
-            .rst_n    (rst_n[k]),
-            .above    (rq[k][0]),
-            .below    (rq[k][1]),
-            .req      (rq[k][2]),
-            .rst_pulse(pulse[k]),
-            .inhibit  (inh[k])
+            .clk         (clk),
+            .rst_n       (rst_n[k]),
+            .bias_invalid(bv[k]),
+            .above       (rq[k][0]),
+            .below       (rq[k][1]),
+            .req         (rq[k][2]),
+            .rst_pulse   (pulse[k]),
+            .inhibit     (inh[k])
         );
 
         task automatic sample(input string when);
@@ -83,6 +92,10 @@ module reset_ctrl_xcheck #(
         always @(negedge rst_n[k]) begin
             #0.001 if (watch[k]) sample("1 ps after rst_n fell");
         end
+
+        always @(posedge bv[k]) begin
+            #0.001 if (watch[k]) sample("1 ps after bias_invalid rose");
+        end
     end
 
     initial begin
@@ -101,6 +114,7 @@ module reset_ctrl_xcheck #(
         repeat (HOLD_CLOCKS) @(posedge clk);
         #(off);
         rst_n[k] = 1'b1;
+        bv[k]    = 1'b0;
         rq[k]    = 3'b000;
         repeat (AFTER) @(posedge clk);
         #(T * 0.9);
@@ -118,6 +132,7 @@ module reset_ctrl_xcheck #(
     // 1: asserted in the middle of the third period, requests Z
     initial begin
         rq[1] = 3'bzzz;
+        bv[1] = 1'bz;
         #(2.5 * T + T / 2) rst_n[1] = 1'b0;
         watch[1] = 1;
         watch_from_next_edge(1);
@@ -128,6 +143,7 @@ module reset_ctrl_xcheck #(
     initial begin
         rst_n[2] = 1'b0;
         rq[2]    = 3'bxz1;
+        bv[2]    = 1'b1;
         watch_from_next_edge(2);
         release_and_watch(2, 0.1 * T);
     end
@@ -136,6 +152,7 @@ module reset_ctrl_xcheck #(
     initial begin
         #1 rst_n[3] = 1'b0;
         rq[3] = 3'b000;
+        bv[3] = 1'b0;
         watch_from_next_edge(3);
         repeat (3) @(posedge clk);
         #(0.3 * T) rst_n[3] = 1'b1;
@@ -145,6 +162,31 @@ module reset_ctrl_xcheck #(
         #(0.2 * T) rst_n[3] = 1'b0;
         rq[3] = 3'bxxx;
         release_and_watch(3, 0.8 * T);
+    end
+
+    // 4: the bias hold alone at power-up, rst_n high from time 0
+    initial begin
+        rst_n[4] = 1'b1;
+        #1 bv[4] = 1'b1;
+        watch_from_next_edge(4);
+        release_and_watch(4, 0.55 * T);
+    end
+
+    // 5: a run, a request, then the bias hold with the requests and rst_n X
+    initial begin
+        #1 rst_n[5] = 1'b0;
+        bv[5] = 1'b0;
+        rq[5] = 3'b000;
+        watch_from_next_edge(5);
+        repeat (3) @(posedge clk);
+        #(0.3 * T) rst_n[5] = 1'b1;
+        repeat (2 * (P + H) + 8) @(posedge clk);
+        #(0.5 * T) rq[5] = 3'b001;
+        repeat (4 + P / 2) @(posedge clk);
+        #(0.2 * T) bv[5] = 1'b1;
+        rq[5] = 3'bxxx;
+        rst_n[5] = 1'bx;
+        release_and_watch(5, 0.35 * T);
     end
 
     initial begin
