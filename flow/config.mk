@@ -21,7 +21,7 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Some 60 cells: a fixed 60 um square die keeps two met4 and two met5 straps of the
-# platform's grid (pitch 27 um) over the core and room for seven pins on its edges.
+# platform's grid (pitch 27 um) over the core and room for eight pins on its edges.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.50

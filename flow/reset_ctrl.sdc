@@ -12,17 +12,18 @@ set_clock_uncertainty -hold  0.10 [get_clocks clk]
 set_timing_derate -late  1.05
 set_timing_derate -early 0.95
 
-# Asynchronous inputs. Each enters a 2-flop synchroniser in the RTL: rst_n resets
-# rst_sync (asynchronous assertion, release through its second stage), and above, below
-# and req feed req_meta, whose outputs are sampled again by req_sync. They have no phase
-# relation to clk, so a hold (or removal) check against clk means nothing: it is removed.
-# A setup check against clk means nothing either, but the wire from the pin to the first
-# stage is kept short by a bound, a tenth of the period, so that the synchroniser keeps
-# nearly a full period for metastability to resolve and the three request bits reach
-# their first stages within a few ns of each other.
-# A new asynchronous input (a level held like rst_n, e.g. a bias-not-valid flag) goes into
-# this list; it must enter a 2-flop synchroniser in the RTL first.
-set async_inputs [get_ports {rst_n above below req}]
+# Asynchronous inputs. Each enters a 2-flop synchroniser in the RTL: rst_n and
+# bias_invalid (the two hold sources, through one gate) reset rst_sync (asynchronous
+# assertion, release through its second stage), and above, below and req feed req_meta,
+# whose outputs are sampled again by req_sync. They have no phase relation to clk, so a
+# hold (or removal) check against clk means nothing: it is removed. A setup check against
+# clk means nothing either, but the wire from the pin to the first stage is kept short by
+# a bound, a tenth of the period, so that the synchroniser keeps nearly a full period for
+# metastability to resolve and the three request bits reach their first stages within a
+# few ns of each other.
+# A new asynchronous input goes into this list; it must enter a 2-flop synchroniser in
+# the RTL first.
+set async_inputs [get_ports {rst_n bias_invalid above below req}]
 set async_max_ns 5.0
 set_input_delay 0.0 -clock clk $async_inputs
 # Bound from the pins to the first synchroniser stages (the only loads of these ports).
@@ -38,6 +39,7 @@ set_output_delay -max [expr {0.2 * $clk_period}] -clock clk $outputs
 set_output_delay -min 0.0 -clock clk $outputs
 set_load 0.02 $outputs
 
-# Drivers: the comparators' CMOS outputs and the host's logic, as a kit buffer.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n above below req}]
+# Drivers: the comparators' and master_bias's outputs (kit buffers in the top) and the
+# host's logic, as a kit buffer.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n bias_invalid above below req}]
 set_max_transition 1.5 [current_design]

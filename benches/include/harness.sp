@@ -3,6 +3,7 @@
 *   the supply node vdd (V source from {vdd}, ramped or not),
 *   a calibration source on node calsrc (it reaches `cal` through 50 ohm),
 *   the reset drive on node rstsrc (it reaches `rst` through 50 ohm) or the controller,
+*   which also takes the IP's output bias_invalid (left open where there is none),
 *   the detector leakage where wanted (Ileak in 0 10p: drawn out of `in`, DR8),
 *   and .param code (trim word, 0-31, from 16); every bias-dependent bench then runs the
 *   trim procedure, benches/include/trim_search.sp, which sets the word through the gains
@@ -23,7 +24,7 @@
 .param b4={floor(code/16)-2*floor(code/32)}
 
 Xdut vdd 0 in cal out amp_out vref imon t0 t1 t2 t3 t4 vth_hi vth_lo above below rst
-+ alfchargepreamp
++ bias_invalid alfchargepreamp
 * detector capacitance
 Cdet in 0 1p
 * reference, trim word, imon sink, thresholds: all through their stated impedances

@@ -5,7 +5,7 @@
 * A deck needs only:
 *   .param vdd=1.8
 *   .include <root>/benches/include/reset_ctrl_dig.spice
-*   xrc clk rst_n above below req rst_pulse inhibit vdd vss reset_ctrl_dig
+*   xrc clk rst_n bias_invalid above below req rst_pulse inhibit vdd vss reset_ctrl_dig
 * The .vvp path lives in build/rtl/reset_ctrl_model.spice, written by the
 * Makefile with the absolute path; ngspice resolves the relative .include
 * below against this file's folder, so decks run from any folder.
@@ -13,20 +13,23 @@
 * Levels: inputs switch at vdd/2 above vss; outputs swing 0 .. vdd (from
 * .param vdd, which the bench defines) referred to ground, so vss must be 0 V.
 * The outputs are ideal sources: load them with the real switch gates.
+* The controller keeps the bench's {vdd} whatever the IP's supply does: an input
+* from the IP (above, below, bias_invalid: kit buffers on the IP's vdd) reads low
+* while that supply is under vdd/2, as in a supply drop-out.
 
-.subckt reset_ctrl_dig clk rst_n above below req rst_pulse inhibit vdd vss
+.subckt reset_ctrl_dig clk rst_n bias_invalid above below req rst_pulse inhibit vdd vss
 
 .include ../../build/rtl/reset_ctrl_model.spice
 
 * Analog -> digital: one threshold at vdd/2 (in_low = in_high, so no X band).
 * 100 ps event delay: the input buffer of the standard cells.
-ain [%vd(req vss) %vd(below vss) %vd(above vss) %vd(rst_n vss) %vd(clk vss)]
-+   [d_req d_below d_above d_rst_n d_clk] rc_adc
+ain [%vd(bias_invalid vss) %vd(req vss) %vd(below vss) %vd(above vss) %vd(rst_n vss)
++   %vd(clk vss)] [d_bias_invalid d_req d_below d_above d_rst_n d_clk] rc_adc
 .model rc_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 +   rise_delay=100p fall_delay=100p
 
-* The Verilog: input vector din[4:0], output vector dout[1:0], MSB first.
-adut [d_req d_below d_above d_rst_n d_clk] [d_inhibit d_pulse] reset_ctrl_vvp
+* The Verilog: input vector din[5:0], output vector dout[1:0], MSB first.
+adut [d_bias_invalid d_req d_below d_above d_rst_n d_clk] [d_inhibit d_pulse] reset_ctrl_vvp
 
 * Clock-to-output of the flops and output buffers: 1 ns, set on purpose.
 apulse_dly d_pulse d_pulse_o rc_dly
