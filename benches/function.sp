@@ -8,7 +8,7 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 * is the harness's vth_lo and vth_hi (benches/include/thresholds.sp), which measure/function.py
 * reads from the record, v(vth_lo) and v(vth_hi); ramp = 10 pA / 52.4 fF, about Cf as the loop sees it, the leakage slope of
 * amp_out):
-*@ powerup release=15 ramp=0.191
+*@ powerup release=5 ramp=0.191
 *@ step t=27 q=1 src=cal reset=no
 *@ step t=31 q=20 src=det reset=no
 *@ req t=36
@@ -21,15 +21,24 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 *@ req t=55
 *@ holdoff t=55.9 q=30 src=cal
 *@ step t=61 q=-5 src=cal reset=yes
-*@ end t=65
-* - power-up: vdd ramps 0 to {vdd} in 5 us, rst_n is released 10 us after the supply is
-*   up (15 us); the switch is held closed until then and opens after one pulse; amp_out
-*   must then drift < 1 mV in 10 us beyond the leakage ramp (DR6).
+*@ trim t=65
+*@ dropout t=75 off=50 ramp=5
+*@ end t=144
+* - power-up: vdd ramps 0 to {vdd} in 5 us and rst_n is released as the supply is up
+*   (5 us), before the bias is valid: the controller holds the switch closed while byp
+*   (master_bias's bias-not-valid, through the top's kit buffer to its bias_invalid
+*   input) is high, and opens it one full pulse after byp falls; byp_margin_us is that
+*   margin (R9); amp_out must then drift < 1 mV in 10 us beyond the leakage ramp (DR6).
 * - 1 fC step that must not reset; a single 20 fC detector-charge step from baseline that
 *   must not reset (vth_hi lies above full scale; ff_hot is the low-Cf corner).
 * - an external request; a staircase of 4.5 fC steps that crosses vth_hi at its sixth step;
 *   a request followed by a 30 fC step inside the hold-off, which must fire again at the
 *   hold-off's end (DR7); a positive-charge step that crosses vth_lo.
+* - with the reset open, a one-LSB trim write (65 us: bit t0 turned over, as in
+*   benches/powerup.sp) and a 50 us supply drop-out (75 us: vdd to 0 in 1 us, off for
+*   50 us, back in 5 us): each closes the bypasses (byp high), the controller holds the
+*   switch closed until one pulse after byp falls, and amp_out must be back within 5 mV
+*   of its power-up baseline 2 us after that (rows bias_hold_*, R9).
 * Sources: calibration steps from 50 ohm with 5 ns edges (Q = 50 fF x |dV|, falling =
 * read charge); detector charge as a 10 ns current pulse drawn out of `in` on top of the
 * 10 pA leakage; clock 20 MHz from 50 ohm with 2 ns edges; rst_n and req from 1 kohm.
@@ -39,8 +48,9 @@ function: the whole IP with the reset controller in the loop (d_cosim, Icarus)
 .include $ROOT/benches/include/nodeset_op.sp
 .include $ROOT/benches/include/reset_ctrl_dig.spice
 
-* supply: 0 to {vdd} in 5 us; DC {vdd} serves the trim search's .op runs (in the copy)
-Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd})
+* supply: 0 to {vdd} in 5 us, the drop-out from 75 us; DC {vdd} serves the trim search's
+* .op runs (in the copy, which holds it at DC: keep the waveform on this one line)
+Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd} 75u {vdd} 76u 0 126u 0 131u {vdd})
 
 * calibration source: 1.7 V, then falling steps of 0.02 V (1 fC), 6 x 0.09 V (4.5 fC),
 * 0.6 V (30 fC) and a rising 0.1 V step (-5 fC).  The staircase step is sized for the
@@ -63,16 +73,23 @@ Vcal calsrc 0 pwl(0 1.7
 * 20 fC read-charge pulse (2 uA for 10 ns, 2 ns edges)
 Idet in 0 pwl(0 10p 31u 10p 31.002u 2.00001u 31.01u 2.00001u 31.012u 10p)
 
-* controller: clock from 50 ohm, rst_n and req from 1 kohm
+* trim write at 65 us: a current into t0 through the harness's 1 kohm (Rt0, from
+* t0s = b0*vdd) turns the pin over, to (1-b0)*vdd, in 20 ns; none before, so none in the
+* trim search's .op runs (benches/powerup.sp writes the same way)
+Vtws tws 0 pwl(0 0 65u 0 65.02u 1)
+Btw 0 t0 I = (v(vdd) - 2*v(t0s)) / 1k * v(tws)
+
+* controller: clock from 50 ohm, rst_n and req from 1 kohm; its bias_invalid input is
+* the top's pin of that name (the IP's kit buffer drives it)
 Vclk clks 0 pulse(0 {vdd} 25n 2n 2n 23n 50n)
 Rclk clks clk 50
 Cclk clk 0 5f
-Vrstn rstns 0 pwl(0 0 15u 0 15.002u {vdd})
+Vrstn rstns 0 pwl(0 0 5u 0 5.002u {vdd})
 Rrstn rstns rst_n 1k
 Vreq reqs 0 pwl(0 0 36u 0 36.002u {vdd} 36.2u {vdd} 36.202u 0
 + 55u 0 55.002u {vdd} 55.2u {vdd} 55.202u 0)
 Rreq reqs req 1k
-Xrc clk rst_n above below req rstsrc inhibit vdd 0 reset_ctrl_dig
+Xrc clk rst_n bias_invalid above below req rstsrc inhibit vdd 0 reset_ctrl_dig
 
 .save v(amp_out) v(far) v(rst) v(inhibit) v(above) v(below) v(xdut.vcm) v(vdd)
 + v(vth_hi) v(vth_lo) i(vimon) v(xdut.byp)
@@ -93,14 +110,8 @@ alterparam code = $tcode
 reset
 set wr_vecnames
 set wr_singlescale
-tran 2n 65u 0 5n
-wrdata function.txt v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below) v(vth_hi) v(vth_lo) i(vimon)
-* the filter bypasses open (byp, master_bias's bias-valid timer, falls): byp_fall_us from
-* the start of the supply ramp; it must come well before the release at 15 us. A byp that
-* never falls leaves the measure failed and the run without the figure.
-let vhalf = 0.5*vecmax(v(vdd))
-meas tran t_byp when v(xdut.byp)=$&vhalf fall=last
-let byp_fall_us = 1e6*t_byp
-echo "byp_fall_us = $&byp_fall_us"
+tran 2n 144u 0 5n
+* byp's falls (byp_fall_us, byp_margin_us) and the holds are read by measure/function.py
+wrdata function.txt v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below) v(vth_hi) v(vth_lo) i(vimon) v(xdut.byp) v(vdd)
 .endc
 .end

@@ -15,7 +15,7 @@ from mlib import MeasureError  # noqa: E402
 DECK = """* run at tt
 .param vdd=1.8
 R1 a 0 1k
-Xrc clk rst_n above below req rstsrc inhibit vdd 0 reset_ctrl_dig
+Xrc clk rst_n bias_invalid above below req rstsrc inhibit vdd 0 reset_ctrl_dig
 Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd})
 .control
 shell python3 measure/function_trim.py
@@ -44,7 +44,7 @@ def test_trim_deck_drops_controller_and_control_blocks():
 
 @pytest.mark.parametrize("bad", [
     DECK.replace("Xrc clk", "* no controller\n*Xrc clk"),                  # none
-    DECK.replace("R1 a 0 1k", "Xrc2 a b c d e f g h i reset_ctrl_dig"),     # two
+    DECK.replace("R1 a 0 1k", "Xrc2 a b c d e f g h i j reset_ctrl_dig"),     # two
     DECK.replace(".endc\n.control\necho", ".control\necho"),              # nested
     DECK.replace(".end\n", ""),                                           # no .end
     DECK.replace("Vdd vdd 0 DC {vdd} pwl(0 0 5u {vdd})", "Vdd vdd 0 1.8"),  # supply not found

@@ -29,10 +29,13 @@ A_SF = 0.93
 
 
 class Wave:
-    """A made-up record: pulses on rst, the hold-off on inhibit, charge steps."""
+    """A made-up record: pulses on rst, the hold-off on inhibit, charge steps; the supply
+    ramps up in 5 us and byp (the bias not valid) is high until 8 us."""
 
-    def __init__(self):
-        self.t = np.arange(0, 60.2 * US, 2e-9)
+    def __init__(self, t_end=60.2):
+        self.t = np.arange(0, t_end * US, 2e-9)
+        self.sup = np.minimum(self.t / (5 * US), 1.0) * VDD
+        self.byp_hi = self.t < 8 * US       # byp high where the supply lets it
         self.rst = np.zeros_like(self.t)
         self.inh = np.zeros_like(self.t)
         self.amp = np.full_like(self.t, 0.28)
@@ -51,14 +54,36 @@ class Wave:
     def step(self, t0, q_fc, gain=GAIN):
         self.amp[self.t >= t0] += q_fc * gain / A_SF * 1e-3
 
-    def write(self, folder):
+    def hold(self, t_rise, t_fall, open_after=0.575e-6, latency=5e-9):
+        """byp high from t_rise to t_fall (the bias not valid), the switch closed from
+        `latency` after its rise to `open_after` after its fall, then the hold-off."""
+        self.byp_hi[(self.t >= t_rise) & (self.t < t_fall)] = True
+        sel = (self.t >= t_rise + latency) & (self.t < t_fall + open_after)
+        self.rst[sel] = VDD
+        self.inh[(self.t >= t_rise + latency) & (self.t < t_fall + open_after + 1 * US)] = VDD
+        self.amp[self.t >= t_fall + open_after] = 0.28
+
+    def dropout(self, t0, off):
+        """The supply falls in 1 us at t0, is off for `off`, ramps back in 5 us."""
+        t = self.t
+        f = np.interp(t, [0, t0, t0 + 1 * US, t0 + 1 * US + off, t0 + 6 * US + off],
+                      [1, 1, 0, 0, 1])
+        sel = t >= t0
+        self.sup[sel] = (f * VDD)[sel]
+
+    def write(self, folder, drop=()):
         amp = self.amp + self.ramp_mv_us * 1e-3 * self.t / US
         far = 0.75 + A_SF * (amp - 0.28)
+        byp = np.where(self.byp_hi, self.sup, 0.0)
+        cols = {"time": self.t, "v(rst)": self.rst, "v(inhibit)": self.inh,
+                "v(amp_out)": amp, "v(far)": far, "v(above)": 0 * amp, "v(below)": 0 * amp,
+                "v(vth_hi)": self.vth_hi, "v(vth_lo)": self.vth_lo, "i(vimon)": self.imon,
+                "v(xdut.byp)": byp, "v(vdd)": self.sup}
+        for name in drop:
+            del cols[name]
         with open(os.path.join(folder, "function.txt"), "w") as fh:
-            fh.write("time v(rst) v(inhibit) v(amp_out) v(far) v(above) v(below) "
-                     "v(vth_hi) v(vth_lo) i(vimon)\n")
-            for row in zip(self.t, self.rst, self.inh, amp, far, 0 * amp, 0 * amp,
-                           self.vth_hi, self.vth_lo, self.imon):
+            fh.write(" ".join(cols) + "\n")
+            for row in zip(*cols.values()):
                 fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
 
 
@@ -101,6 +126,10 @@ def test_good_record_has_no_error(tmp_path):
     f, notes = run(tmp_path, good())
     assert f["errors"] == 0, notes
     assert f["resets_seen"] == f["resets_expected"] == 5
+    # byp falls at 8 us (its rise, with the supply, is at 2.5 us), the switch opens at 10.6
+    assert f["byp_fall_us"] == pytest.approx(8.0, abs=0.003)
+    assert f["byp_margin_us"] == pytest.approx(2.6, abs=0.003)
+    assert "trim_errors" not in f and "dropout_return_mv" not in f
     assert f["gain_min_mv_fc"] == pytest.approx(GAIN, rel=0.01)
     assert abs(f["drift_mv"]) < 0.05
     # amp_out after 1 + 20 fC: 0.28 + 21 x 17.0 / 0.93 mV, plus the leakage ramp to 27.9 us
@@ -151,7 +180,8 @@ def test_window_lines_and_bad_thresholds_fail(tmp_path):
     w = good()                               # a threshold column missing
     w.write(tmp_path)
     lines = (tmp_path / "function.txt").read_text().splitlines()
-    cut = [" ".join(ln.split()[:-2] + ln.split()[-1:]) for ln in lines]   # v(vth_lo) out
+    cut = [" ".join(ln.split()[:8] + ln.split()[9:]) for ln in lines]     # v(vth_lo) out
+    assert "v(vth_lo)" not in cut[0]
     (tmp_path / "function.txt").write_text("\n".join(cut) + "\n")
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n" + SCHEDULE)
@@ -270,3 +300,124 @@ def test_command_line_fails_without_record(tmp_path):
                         str(deck), "--vdd", "1.8"], cwd=tmp_path, capture_output=True,
                        text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert p.returncode != 0 and "errors" not in p.stdout
+
+
+# ---- the bias hold (byp as a hold of the controller): power-up, trim write, drop-out
+SCHEDULE_HOLD = """\
+*@ powerup release=2 ramp=0
+*@ req t=20
+*@ trim t=25
+*@ dropout t=35 off=10 ramp=5
+*@ end t=60
+"""
+OPEN_AFTER = 0.575e-6        # one full pulse after byp falls: 11.5 clocks
+
+
+def hold_record(trim_mv=3.0, drop_mv=-4.0, bias_hold=True, trim_open=OPEN_AFTER):
+    """rst_n released at 2 us while byp is high (to 8 us); a request at 20 us; a trim write
+    at 25 us (imon +3.1 %, byp high 25.1-30 us); a drop-out from 35 us (off 36-46 us, back
+    in 5 us, the IP powered from 50.5 us), byp high from 35.2 us until 56 us. amp_out
+    comes back trim_mv and drop_mv off its baseline after the two holds.  Without
+    bias_hold, the switch follows rst_n and requests only (the controller before R9)."""
+    w = Wave(t_end=60.2)
+    w.ramp_mv_us = 0.0
+    w.dropout(35 * US, 10 * US)
+    w.imon[w.t >= 25.05 * US] *= 1.031
+    w.byp_hi[(w.t >= 25.1 * US) & (w.t < 30 * US)] = True
+    w.byp_hi[(w.t >= 35.2 * US) & (w.t < 56 * US)] = True
+    if bias_hold:
+        w.rst[w.t < 8 * US + OPEN_AFTER] = VDD
+        w.inh[w.t < 9 * US + OPEN_AFTER] = VDD
+        w.pulse(20.1 * US)
+        w.hold(25.1 * US, 30 * US, open_after=trim_open)
+        # the drop: closed while byp reads high, open 0.6 us after the supply is under
+        # vdd/2; closed again from 48.5 us (vdd/2 on the ramp) until one pulse after 56 us
+        w.rst[(w.t >= 35.21 * US) & (w.t < 36.1 * US)] = VDD
+        w.hold(48.5 * US, 56 * US)
+    else:
+        w.rst[w.t < 2 * US + OPEN_AFTER] = VDD
+        w.inh[w.t < 3 * US + OPEN_AFTER] = VDD
+        w.pulse(20.1 * US)
+    w.amp[w.t >= 30 * US + trim_open] = 0.28 + trim_mv * 1e-3
+    w.amp[w.t >= 56 * US + OPEN_AFTER] = 0.28 + drop_mv * 1e-3
+    return w
+
+
+def test_hold_record_known_answers(tmp_path):
+    f, notes = run(tmp_path, hold_record(), schedule=SCHEDULE_HOLD)
+    assert f["errors"] == 0, notes
+    assert f["trim_errors"] == 0 and f["dropout_errors"] == 0
+    assert f["resets_seen"] == f["resets_expected"] == 4
+    assert f["byp_fall_us"] == pytest.approx(8.0, abs=0.003)
+    assert f["byp_margin_us"] == pytest.approx(0.575, abs=0.003)
+    assert f["trim_return_mv"] == pytest.approx(3.0, abs=0.01)
+    assert f["dropout_return_mv"] == pytest.approx(4.0, abs=0.01)      # |-4 mV|
+    # the trim copy's imon is read before the write (after it, imon is 3.1 % up)
+    assert f["trim_imon_ua"] == pytest.approx(10.02, abs=1e-6)
+
+
+@pytest.mark.parametrize("trim_mv,drop_mv", [(6.0, 1.0), (1.0, 6.0), (-6.0, 0.5)])
+def test_hold_returns_in_both_orders_and_signs(tmp_path, trim_mv, drop_mv):
+    f, notes = run(tmp_path, hold_record(trim_mv, drop_mv), schedule=SCHEDULE_HOLD)
+    assert f["trim_return_mv"] == pytest.approx(abs(trim_mv), abs=0.01)
+    assert f["dropout_return_mv"] == pytest.approx(abs(drop_mv), abs=0.01)
+
+
+def test_controller_without_the_bias_hold_fails(tmp_path):
+    # the switch opens 0.575 us after rst_n's release, 5.4 us before byp falls; a trim
+    # write and a drop-out leave the reset open
+    f, notes = run(tmp_path, hold_record(bias_hold=False), schedule=SCHEDULE_HOLD)
+    assert f["byp_margin_us"] == pytest.approx(2.575 - 8.0, abs=0.003)
+    assert any("switch open while byp is high" in n for n in notes)
+    assert f["trim_errors"] >= 1 and f["dropout_errors"] >= 1
+    assert "trim_return_mv" not in f and "dropout_return_mv" not in f
+
+
+def test_hold_too_short_counts_in_its_case(tmp_path):
+    # the switch opens 0.2 us after byp falls after the trim write: not one full pulse
+    f, notes = run(tmp_path, hold_record(trim_open=0.2e-6), schedule=SCHEDULE_HOLD)
+    assert f["trim_errors"] == 1 and f["dropout_errors"] == 0, notes
+    assert "0.200 us after byp fell" in " ".join(notes)
+
+
+def test_extra_reset_after_the_dropout_counts_there(tmp_path):
+    w = hold_record()
+    w.pulse(58 * US)
+    f, notes = run(tmp_path, w, schedule=SCHEDULE_HOLD)
+    assert f["dropout_errors"] == 1 and f["trim_errors"] == 0, notes
+    at = [float(n.split()[-2]) for n in notes if "extra reset at" in n]
+    assert len(at) == 1 and at[0] == pytest.approx(58.0, abs=0.005)
+
+
+def test_byp_that_never_falls_gives_no_margin(tmp_path):
+    w = hold_record()
+    w.byp_hi[:] = True
+    f, notes = run(tmp_path, w, schedule=SCHEDULE_HOLD)
+    assert "byp_margin_us" not in f and f["errors"] >= 1
+    assert any("byp never falls" in n for n in notes)
+
+
+def test_hold_record_not_the_schedule_fails(tmp_path):
+    w = hold_record()
+    w.imon[:] = 10.02e-6                    # no trim write in the record
+    with pytest.raises(MeasureError):
+        run(tmp_path, w, schedule=SCHEDULE_HOLD)
+    w = hold_record()
+    w.sup[w.t >= 30 * US] = VDD             # no drop-out in the record
+    with pytest.raises(MeasureError):
+        run(tmp_path, w, schedule=SCHEDULE_HOLD)
+    for bad in ("*@ dropout t=35 off=10 ramp=5\n", "*@ trim t=25\n"):
+        garbled = SCHEDULE_HOLD.replace(bad, bad.replace(" ramp=5", "").replace("t=25", ""))
+        with pytest.raises(MeasureError):
+            run(tmp_path, hold_record(), schedule=garbled)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.byp)", "v(vdd)"])
+def test_hold_columns_missing_fail(tmp_path, column):
+    w = hold_record()
+    w.write(tmp_path, drop=(column,))
+    w.write_check(tmp_path)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n" + SCHEDULE_HOLD)
+    with pytest.raises(MeasureError):
+        fn.compute([str(deck), "--vdd", "1.8"], folder=str(tmp_path))
