@@ -10,7 +10,9 @@
 *   byp    high while the bias is not yet valid (supply under 3*vref, fb more than
 *          ~5 % under vref, or a trim write) and ~4.7 us after (Ct*vref/I_trim, which
 *          neither R_ref nor the MIM corner moves): closes the vcm bypass
-*          here and the tail and follower filter bypasses (csa_core, source_follower).
+*          here and the tail and follower filter bypasses (csa_core, source_follower),
+*          and, through a kit buffer to the top's pin bias_invalid, holds the reset
+*          controller (switch closed while high and one pulse after it falls).
 *   vcm    0.28 V = vref*14/25, a tap on R_ref, RC filtered (R_f 5-15 GOhm, C_f 20 pF:
 *          corner 0.5-1.8 Hz), bypassed at power-up until a few us after the bias settles.
 * Structure: master_bias = master_bias_ota + master_bias_core_it + master_bias_valid; the
@@ -303,12 +305,15 @@ XMptw tw tw_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.
 * into a 2.62 pF MIM up to an inverter's threshold: the length followed R_ref and the MIM
 * corner, 3.9 us at ss/-40C/passives low to 7.2 us at ss/85C/passives high, and at the
 * latter byp fell after a reset released 10 us after the supply: doc/failures.md F35.)
-* Its length is set between two bounds of the function bench's power-up (5 us ramp, reset
-* released 10 us after the supply is up), measured on the old timer at tt, ss_cold, ff_hot
-* and ss/-40C/passives low, ss/85C/passives high, ff/85C/1.62V/passives low: byp must
-* fall at least 0.5 us after imon is within 0.1 % and csa_amp's vbt within 0.2 mV of their
-* final values (2.4-3.5 us after the timer starts) and at least 1 us before the release
-* (5.5-8.6 us after it starts): 4.0-5.5 us at every one of them, so ~4.7 us.
+* Its length was set between two bounds of the function bench's power-up (5 us ramp, reset
+* then released 10 us after the supply is up), measured on the old timer at tt, ss_cold,
+* ff_hot and ss/-40C/passives low, ss/85C/passives high, ff/85C/1.62V/passives low: byp
+* must fall at least 0.5 us after imon is within 0.1 % and csa_amp's vbt within 0.2 mV of
+* their final values (2.4-3.5 us after the timer starts) and at least 1 us before the
+* release (5.5-8.6 us after it starts): 4.0-5.5 us at every one of them, so ~4.7 us. The
+* second bound is gone: the reset controller now holds the switch closed until one pulse
+* after byp falls, whenever the host releases rst_n (the bench releases it as the supply
+* is up); the first still sets the length.
 XMct vdd tm vdd vdd sky130_fd_pr__pfet_01v8 W=22 L=20 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 mult=1 m=1 ; Ct: 440 um2 of gate; W=18 gave 3.65-3.96 us at those six corners, so ~4.5-4.85 us
 XMcs tm xs vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: supply out of range
 XMcr tm xr vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; clear: master current not regulated
@@ -331,7 +336,7 @@ XMip0 i1 xt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.121
 XMn2 byp i1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
 XMp2 byp i1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
 Cw_tm tm vss 5f  $ wire-load estimate (from the core's timer output)
-Cw_byp byp vss 50f  $ wire-load estimate (route to csa_core and the follower)
+Cw_byp byp vss 50f  $ wire-load estimate (route to csa_core, the follower and the top's buffer to the controller)
 .ends master_bias_valid
 
 * ---------------------------------------------------------------------------

@@ -36,8 +36,11 @@ The specification is held in `signoff/alfchargepreamp.limits.toml` (a locked cop
                                        source_follower ------> out ---[1 m cable]---> far end
 ```
 
-`byp` (from master_bias to csa_core and source_follower) holds every filter bypass closed
-until the bias is valid; `ib_*` are the trimmed branch currents.
+`byp` (from master_bias to csa_core and source_follower, and through a kit buffer to the
+pin `bias_invalid` and the reset controller) holds every filter bypass closed until the
+bias is valid, and the reset switch closed until one full reset pulse after that: at
+power-up, after a supply drop under 1.5 V and after a trim write; `ib_*` are the trimmed
+branch currents.
 
 | block | file | what it is |
 |---|---|---|
@@ -48,8 +51,16 @@ until the bias is valid; `ib_*` are the trimmed branch currents.
 | `source_follower` | `ip/source_follower.spice` | pfet_01v8_lvt follower (n-well at its source), 1 mA source with a filtered gate (bypass on `byp`) |
 | `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm`; a bias-valid condition (supply above 1.5 V, regulation within about 5 %, no trim write) holds the one power-up timer clear, whose output `byp` closes every filter bypass of the IP |
 | `window_comparator` | `ip/window_comparator.spice` | continuous-time comparator: pfet_01v8_lvt pair (80/2) folded into cascoded nfet sinks, L = 2 um loads with cross-coupled devices 1.04 times the diodes for 6-18 mV of hysteresis with mismatch |
-| `alfchargepreamp` | `ip/alfchargepreamp.spice` | the top; sky130_fd_sc_hd cells drive `rst`/`rst_b` |
-| `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv`; routed by `flow/run.sh` | level-sensitive reset controller and its d_cosim wrapper; through the stock OpenROAD flow on sky130hd (`make flow`) |
+| `alfchargepreamp` | `ip/alfchargepreamp.spice` | the top; sky130_fd_sc_hd cells drive `rst`/`rst_b` and buffer `above`, `below` and `bias_invalid` (byp) to the pins |
+| `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv`; routed by `flow/run.sh` | level-sensitive reset controller (inputs `clk`, `rst_n`, `bias_invalid`, `above`, `below`, `req`; outputs `rst_pulse`, `inhibit`) and its d_cosim wrapper: a request level starts a pulse of 10 clocks and a hold-off of 20; while `rst_n` is low or `bias_invalid` high the switch is held closed, and it opens one full pulse after the later of the two ends (through a 2-flop reset synchroniser); through the stock OpenROAD flow on sky130hd (`make flow`) |
+
+Pins of the top (`alfchargepreamp`), in order: `vdd`, `vss`; `in` (detector), `cal`
+(calibration step into Ccal); `out` (follower, into the cable), `amp_out` (core output,
+a test point); `vref` (0.50 V reference), `imon` (master-current monitor), `t0`..`t4`
+(trim word); `vth_hi`, `vth_lo` (window thresholds); `above`, `below` (comparator
+outputs, to the controller's request inputs); `rst` (from the controller's `rst_pulse`,
+high = switch closed); `bias_invalid` (high while the bias is not valid, to the
+controller's hold input of that name).
 
 ## Results
 
@@ -179,7 +190,9 @@ it reads devices inside csa_core, so it runs on the schematic (`--schematic`), f
 ranges (outside CI, on the schematic) and records them in `doc/crossings.md`.
 `make logic` runs the logic bench of the reset controller (`rtl/tb/logic.sh`, Icarus, about
 6 s): the RTL against a cycle-level model at PULSE_CYCLES/HOLDOFF_CYCLES 10/20, 1/0 and 3/5,
-the DR7 cases and fixed-seed random runs, then the reset test from the all-X state; it prints
+the DR7 cases, the bias-hold cases (bias_invalid at power-up, inside a pulse and a hold-off,
+over rst_n) and fixed-seed random runs on every input, then the reset test from the all-X
+state (rst_n or bias_invalid as the hold); it prints
 `failures` and `unknown_outputs`, as the command bench `logic` of the sign-off does.
 `make powerup` runs the power-up bench (supply ramps of 1 us to 1 ms, and the CI case: a
 50 us power-off and a trim write) at the three corners and records its output, misses
