@@ -36,3 +36,11 @@ Results at this landing; each row names its runs.
 | R7 — the stability bench simulates a hand copy of csa_core | loop copies of csa_amp + csa_feedback (ip/csa_feedback.spice, the very file that csa_core uses; no size in the bench); a closed-loop check on the harness's csa_core, the extracted layout (benches/loopstep.sp: 1 fC step, reset open after the operating point): overshoot to phase margin by the second-order relation, row `csa_step_stability` (at least 45 deg) | landed cell: loop-cut / closed-loop margin 67.5 / 74.8 deg at tt (7.3 apart), 68.1 / 74.9 at ss_cold (6.8 apart), 66.7 / 72.9 at ff_hot (6.2 apart); reset-closed margin 59.0 / 62.2 / 54.3 deg; bias loop 70.5 / 67.7 / 72.2 deg. The overshoot is 0.01-0.28 %, near the relation's ceiling. The reset-open DC hold is now 100 Mohm from amp_out to in (F25). Open: once csa_core is drawn, its extracted netlist has no Cw_in / Cw_out for the copies to read. At this landing: the agreement row of the draft (the two figures in one deck) was dropped: with the extracted core and the loop copies in one deck ngspice found no joint operating point (doc/failures.md F25), so the step is its own bench; loopstep at tt on the extracted core 73.1 deg (overshoot 0.23 %) against the loop cut's 67.5 deg (tt, schematic copies), 5.6 deg apart. Each loop is now a circuit of its own (benches/stability_open.sp, stability_closed.sp, stability_bias.sp, run by measure/stability.py), the reset-closed copy started from the reset-open copy's operating point (F25): with the first-cut comparator, reset-open / reset-closed / bias-loop margins 69.38 / 59.60 / 70.47 deg at tt, 70.05 / 63.13 / 67.84 at ss_cold, 68.78 / 54.90 / 72.15 at ff_hot (`signoff sim signoff/alfchargepreamp.toml stability --corner C`, schematic copies); with R_s at 50 kohm (the planted fault) the reset-closed margin reads -7.43 deg at tt. With the mended comparator (F24) the reset-open deck starts from the operating point of the same copy held by 1 ohm (benches/stability_follow.sp, F25): 67.84 / 58.00 / 70.47 deg at tt, 68.68 / 61.70 / 67.84 at ss_cold, 67.14 / 53.24 / 72.15 at ff_hot (the same command, `-j 1`) CI run of commit 65604a6: margins 67.14-68.68 / 53.24-61.70 / 67.84-72.15 deg (reset open / reset closed / bias loop, schematic copies), closed-loop step of the extracted core 68.48-72.62 deg; the planted R_s fault reads 1.79 deg at ss_cold but gives no figure at tt and ff_hot (its follower deck's .op falls back), so signoff does not count the catch: open, listed (F25). CI run of commit 42f005b: margins 67.14-68.68 / 53.18-61.70 / 67.84-72.15 deg, step 68.49-72.64 deg; the follower seeded from the settled IP at its own corner (F25, F32), the planted R_s fault reads a failing margin at all three corners (-10.12 / 1.79 / -22.65 deg at tt / ss_cold / ff_hot by `signoff sim`; signoff counts the catch in CI): closed. |
 | R8 — fast, hot and low supply leaves the pair cascodes in triode | dcplan bench at the crossings and at the locked corners (`signoff sim crossings/crossings.toml dcplan --schematic`; doc/failures.md F11) | vcq over 8.6 kohm (XRcq L = 75 um): XMq1/XMq2 at +0.01 to +0.06 V at the three fast, hot corners, the pair 0.22 V or more everywhere; ENC 38.7 e at tt and 42.0 e at ff_hot on the schematic (from 37.6 and 47.5). XMpc1 (the diode side's cascode of the lvt mirror) stays -0.03 to -0.06 V at ff, 85 C: its effect is a fraction of a percent in the mirror ratio, an input offset that the loop takes up (F11): listed with its effect `make crossings` on commit 4ca6271: csa_mcasc_pc1 in triode at ff, 1.98 V, 85 C, passives high (-0.108 V); at ss, 1.62 V, 85 C, passives high at full scale the sinks (-0.047 / -0.049 V) and the follower's source (-0.075 V); elsewhere the smallest margin +0.001 to +0.077 V: listed (`crossing-dcplan-triode`). Mended: the full-scale point of the DC plan was the bench's (a fixed current through R_s put amp_out at 1.06 V where res_high_po is high; now 0.44 V over the baseline, F33), and the mirror's cascode bias now comes from a replica of its diode side with 480/0.5 cascodes (F34): every device saturated at tt, ss_cold, ff_hot and four crossings (`signoff sim crossings/crossings.toml dcplan --corner X --schematic`, `make crossings` of 6fa5444), XMpc1 +0.051 to +0.571 V, the mirror devices +0.045 V or more; the pair cascodes keep only +0.001 V at ff, 1.98 V, 85 C, passives high (vcq, F11); at ff, 1.98 V, -40 C, passives low the DC plan's baseline .op is a pseudo-transient point (listed, `crossing-ff_cold_plow-op`). csa_core: SIGNOFF PASS after the change (DRC, LVS, core_enc). |
 | drawn core (specification, order of work 2) | `signoff run signoff/csa_core.toml` (kind analog: DRC in KLayout's and Magic's decks, LVS in netgen, capacitance extraction, row core_enc); the models configuration simulates the extracted core in every bench; layout fault `pair_drain_on_other_side` | DRC 0, LVS match, area 352.9 x 244.4 um; Cf re-sized to 4.75 um for the 3.8 fF that extraction adds between `in` and amp_out (F18); see the README's table for core_enc, enc and rise on the extracted core CI run of commit 65604a6: `signoff run signoff/csa_core.toml` SIGNOFF PASS (DRC, LVS, capacitance extraction, core_enc 38.30-45.98 e rms, an estimate from .noise, and the layout fault caught); in the models configuration enc 38.20-46.48 e rms and rise_time 43.44-44.55 ns on the extracted core at tt, ss_cold and ff_hot. |
+
+## Review of the third landing (R9-R13)
+
+Results on this tree; each row names its runs. Only R9 is answered here.
+
+| finding | shown by | result on this tree |
+|---|---|---|
+| R9 — the reset is not held while the bias is invalid | rtl/reset_ctrl.sv takes `bias_invalid` (master_bias's byp through a kit buf_1 in the top, pin `bias_invalid`) as a second hold source beside rst_n, through the same 2-flop reset synchroniser: the switch closed while it is high, opening on the 12th clock edge after it falls. Logic bench (`make logic`): directed cases with the bias invalid at power-up (released after rst_n, before it, alone), inside a pulse (with and without a request held), inside a hold-off, over rst_n, and a glitch; the random runs drive it as a second hold (coverage: inside pulses, hold-offs, overlapping rst_n); the reset test from a bias hold alone. Function bench (benches/function.sp): rst_n released as the supply is up (5 us, before the bias is valid), then with the reset open a one-LSB trim write (65 us) and a 50 us supply drop-out (75 us); measure/function.py judges the hold (rows `bias_hold_powerup`, `bias_hold_trim`, `bias_hold_trim_return`, `bias_hold_dropout`, `bias_hold_dropout_return`). Flow: bias_invalid among the SDC's asynchronous inputs | `make logic`: failures 0, unknown_outputs 0; the planted fault request_edge_triggered still applies and fails logic_bench (7535 failures, `signoff sim ... logic` on a patched copy). `signoff sim signoff/alfchargepreamp.toml function --corner tt`, then `--corner ss_cold,ff_hot -j 2` (extracted core, commit d26df7a with comment-only changes after it): 0 errors at each; byp_margin_us 0.558 / 0.588 / 0.601 (tt / ss_cold / ff_hot, at least 0.5); trim_errors 0 / 0 / 0, trim_return_mv 0.140 / 0.015 / 0.063; dropout_errors 0 / 0 / 0, dropout_return_mv 0.203 / 0.001 / 0.038 (at most 5 mV); drift_mv 0.135 / -0.122 / 0.733 (limit 1). The earlier release lets the leakage ramp run 4.8 us longer before the 20 fC step: fullscale_margin_mv at ff_hot 7.36 (8.68 on main, same bench otherwise). The bench runs 4.1-4.3 min a corner (2.1 min on main). `make flow` (NUM_CORES=2): setup slack 4.3819 ns, hold 0.1856 ns, 0 violations |
