@@ -36,3 +36,11 @@ Results at this landing; each row names its run.
 | R7 — the stability bench simulates a hand copy of csa_core | loop copies of csa_amp + csa_feedback (ip/csa_feedback.spice, the very file that csa_core uses; no size in the bench); a closed-loop check on the harness's csa_core, the extracted layout (benches/loopstep.sp: 1 fC step, reset open after the operating point): overshoot to phase margin by the second-order relation, row `csa_step_stability` (at least 45 deg) | CI run of 55d45b0: loop-cut margins 66.65-67.89 / 52.63-60.82 / 67.84-72.15 deg (reset open / reset closed / bias loop, schematic copies from ip/csa_feedback.spice and ip/csa_amp.spice, no size in a bench); closed-loop step of the extracted core 67.69-70.57 deg, read from an overshoot that ngspice's default tolerances do not resolve well (R10, open): the loop cut closed, the agreement check open |
 | R8 — fast, hot and low supply leaves the pair cascodes in triode | dcplan bench at the crossings and at the locked corners (`signoff sim crossings/crossings.toml dcplan --schematic`; doc/failures.md F11) | `make crossings` of 6fa5444 (dcplan, schematic): every device saturated at tt, ss_cold, ff_hot and four crossings; the pair cascodes keep +0.001 V at ff, 1.98 V, 85 C, passives high; at ff, 1.98 V, -40 C, passives low the baseline .op is a pseudo-transient point: listed (`crossing-ff_cold_plow-op`) |
 | drawn core (specification, order of work 2) | `signoff run signoff/csa_core.toml` (kind analog: DRC in KLayout's and Magic's decks, LVS in netgen, capacitance extraction, row core_enc); the models configuration simulates the extracted core in every bench; layout fault `pair_drain_on_other_side` | CI run of 55d45b0: `signoff run signoff/csa_core.toml` SIGNOFF PASS: DRC 0 in both decks, LVS match, capacitance extraction, area 91 266 um2, core_enc 37.96-45.99 e rms (an estimate from .noise), the layout fault `pair_drain_on_other_side` caught; in the models configuration enc 38.15-46.70 e rms and rise_time 43.37-44.51 ns on the extracted core: closed |
+
+## Review of the third landing (R9-R13)
+
+Results on this tree; each row names its runs. Only R9 is answered here.
+
+| finding | shown by | result on this tree |
+|---|---|---|
+| R9 — the reset is not held while the bias is invalid | rtl/reset_ctrl.sv takes `bias_invalid` (master_bias's byp through a kit buf_1 in the top, pin `bias_invalid`) as a second hold source beside rst_n, through the same 2-flop reset synchroniser: the switch closed while it is high, opening on the 12th clock edge after it falls. Logic bench (`make logic`): directed cases with the bias invalid at power-up (released after rst_n, before it, alone), inside a pulse (with and without a request held), inside a hold-off, over rst_n, and a glitch; the random runs drive it as a second hold (coverage: inside pulses, hold-offs, overlapping rst_n); the reset test from a bias hold alone. Function bench (benches/function.sp): rst_n released as the supply is up (5 us, before the bias is valid), then with the reset open a one-LSB trim write (65 us) and a 50 us supply drop-out (75 us); measure/function.py judges the hold (rows `bias_hold_powerup`, `bias_hold_trim`, `bias_hold_trim_return`, `bias_hold_dropout`, `bias_hold_dropout_return`). Flow: bias_invalid among the SDC's asynchronous inputs | `make logic`: failures 0, unknown_outputs 0; the planted fault request_edge_triggered still applies and fails logic_bench (7535 failures, `signoff sim ... logic` on a patched copy). `signoff sim signoff/alfchargepreamp.toml function --corner tt`, then `--corner ss_cold,ff_hot -j 2` (extracted core, commit d26df7a with comment-only changes after it): 0 errors at each; byp_margin_us 0.558 / 0.588 / 0.601 (tt / ss_cold / ff_hot, at least 0.5); trim_errors 0 / 0 / 0, trim_return_mv 0.140 / 0.015 / 0.063; dropout_errors 0 / 0 / 0, dropout_return_mv 0.203 / 0.001 / 0.038 (at most 5 mV); drift_mv 0.135 / -0.122 / 0.733 (limit 1). The earlier release lets the leakage ramp run 4.8 us longer before the 20 fC step: fullscale_margin_mv at ff_hot 7.36 (8.68 on main, same bench otherwise). The bench runs 4.1-4.3 min a corner (2.1 min on main). `make flow` (NUM_CORES=2): setup slack 4.3819 ns, hold 0.1856 ns, 0 violations |
