@@ -7,7 +7,7 @@
 *   imon ib_csa ib_sf ib_hi ib_lo : each SOURCES I_ref*(16+code)/32 out of the pin
 *          (I_ref = vref/R_ref = 10 uA nominal) into the load's nfet diode (0.4-0.8 V),
 *          imon into 0.9 V.
-*   byp    high while the bias is not yet valid (supply under 3*vref, fb more than
+*   byp    high while the bias is not yet valid (supply under 3.15*vref, fb more than
 *          ~5 % under vref, or a trim write) and ~4.7 us after (Ct*vref/I_trim, which
 *          neither R_ref nor the MIM corner moves): closes the vcm bypass
 *          here and the tail and follower filter bypasses (csa_core, source_follower),
@@ -193,8 +193,12 @@ Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 * once it is true, Ct charges from the core's trimmed timer current (tm) and byp falls when
 * tm crosses vref in the timer's comparator, ~4.7 us later. Each condition clears Ct through
 * its own nfet, so any one of them closes the bypasses again and restarts the timer.
-* - supply: vdd/3 (res_high_po divider, ratio set by unit count) against vref; true above
-*   vdd = 3*vref = 1.5 V (the supply range is 1.62-1.98 V).
+* - supply: vdd/3.15 (res_high_po divider) against vref; true above vdd = 3.15*vref =
+*   1.575 V, as near the lowest supply of the range (1.62 V) as the comparator's spread
+*   allows: 30 mismatch samples (`signoff sim crossings/crossings.toml supply_trip
+*   --samples 30`) trip at 1.565-1.594 V, sigma 7.9 mV, mean + 4 sigma 1.610 V. csa_amp's
+*   tail-bias generator is not final under about 1.58 V at ss_cold (doc/failures.md F23):
+*   the higher trip keeps the bypasses closed while it moves.
 * - regulation: fb (= I_ref*R_ref) against vref with a built-in offset (the vref side of
 *   the pair is twice as wide): true while fb > vref - offset. n*V_T*ln2 alone would give
 *   18-28 mV (3.6-5.5 %); the trip measured 43-52 mV under vref in four mismatch samples
@@ -215,16 +219,17 @@ Cw_imon imon   vss 50f  $ wire-load estimate (route to the pad)
 * fF, next to R_ref's 50 kOhm: a pole above 30 MHz against the loop's 1 MHz crossover), one
 * unit gate per tail on vg (next to 112 unit gates), three gates on vref.
 .subckt master_bias_valid vref fb vg t0 t1 t2 t3 t4 tm byp vdd vss
-* supply divider: 3 x 200 kOhm (res_high_po W=0.35 L=215), 3 uA at 1.8 V; vdv = vdd/3
-XRdv0 vdd dv1 vss sky130_fd_pr__res_high_po W=0.35 L=215
-XRdv1 dv1 vdv vss sky130_fd_pr__res_high_po W=0.35 L=215
+* supply divider: 2 x 231.1 um over 215 um of res_high_po W=0.35 (about 630 kOhm), 2.9 uA at
+* 1.8 V; vdv = vdd * 215/677.2 = vdd/3.15
+XRdv0 vdd dv1 vss sky130_fd_pr__res_high_po W=0.35 L=231.1
+XRdv1 dv1 vdv vss sky130_fd_pr__res_high_po W=0.35 L=231.1
 XRdv2 vdv vss vss sky130_fd_pr__res_high_po W=0.35 L=215
 * supply comparator: os high when vdv > vref; xs low (valid) then
 XMst st vg vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 ; tail: one unit, 0.31 uA
-XMsa sd vdv st st sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; pair as the OTA's: sigma(Vth) 2.7 mV each, so 3.8 mV of offset, 11 mV of supply trip point
-XMsb os vref st st sky130_fd_pr__pfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XMsm sd sd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; mirror load
-XMso os sd vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XMsa sd vdv st st sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1 ; pair 4x the OTA's area: its offset and the mirror's halved
+XMsb os vref st st sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XMsm sd sd vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1 ; mirror load, 4x area as the pair
+XMso os sd vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 XMsx xs os vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1 ; gain stage: > 1 uA once os is up, so it beats the pull-up
 XMsu1 su1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1 ; weak pull-up: xs high (not valid) by default
 XMsu2 su2 vss su1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1

@@ -40,7 +40,7 @@ records and the plots.
 `byp` (from master_bias to csa_core and source_follower, and through a kit buffer to the
 pin `bias_invalid` and the reset controller) holds every filter bypass closed until the
 bias is valid, and the reset switch closed until one full reset pulse after that: at
-power-up, after a supply drop under 1.5 V and after a trim write; `ib_*` are the trimmed
+power-up, after a supply drop under 1.575 V and after a trim write; `ib_*` are the trimmed
 branch currents.
 
 | block | file | what it is |
@@ -50,7 +50,7 @@ branch currents.
 | `csa_feedback` | `ip/csa_feedback.spice` | Cf, Ccal and the reset switch: the network that the stability bench cuts the loop on |
 | `reset_switch` | `ip/reset_switch.spice` | nfet/pfet transmission gate, half-size dummies on both sides, 1 Mohm res_high_po |
 | `source_follower` | `ip/source_follower.spice` | pfet_01v8_lvt follower (n-well at its source), 1 mA source with a filtered gate (bypass on `byp`) |
-| `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm`; a bias-valid condition (supply above 1.5 V, regulation within about 10 %, no trim write) holds the one power-up timer clear, whose output `byp` closes every filter bypass of the IP |
+| `master_bias` | `ip/master_bias.spice` | regulated V-to-I, start-up, 5-bit trimmed cascoded mirror, filtered `vcm`; a bias-valid condition (supply above 1.575 V, regulation within about 10 %, no trim write) holds the one power-up timer clear, whose output `byp` closes every filter bypass of the IP |
 | `window_comparator` | `ip/window_comparator.spice` | continuous-time comparator: pfet_01v8_lvt pair (80/2) folded into cascoded nfet sinks, L = 2 um loads with cross-coupled devices 1.04 times the diodes for 6-18 mV of hysteresis with mismatch |
 | `alfchargepreamp` | `ip/alfchargepreamp.spice` | the top; sky130_fd_sc_hd cells drive `rst`/`rst_b` and buffer `above`, `below` and `bias_invalid` (byp) to the pins |
 | `reset_ctrl` | `rtl/reset_ctrl.sv`, `rtl/reset_ctrl_cosim.sv`; routed by `flow/run.sh` | level-sensitive reset controller (inputs `clk`, `rst_n`, `bias_invalid`, `above`, `below`, `req`; outputs `rst_pulse`, `inhibit`) and its d_cosim wrapper: a request level starts a pulse of 10 clocks and a hold-off of 20; while `rst_n` is low or `bias_invalid` high the switch is held closed, and it opens one full pulse after the later of the two ends (through a 2-flop reset synchroniser); through the stock OpenROAD flow on sky130hd (`make flow`) |

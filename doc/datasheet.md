@@ -67,7 +67,7 @@ are counted in its clocks), `rst_n` active low, asynchronous (switch closed whil
 ## Power-up and reset
 
 1. Ramp the supply with `rst_n` low: the reset switch is closed and `byp` holds the filter
-   bypasses closed while the bias is not valid (supply under 1.5 V, regulation short of
+   bypasses closed while the bias is not valid (supply under 1.575 V, regulation short of
    vref, or a trim write) and about 4.7 µs after.
 2. Set the trim word (procedure below) while `rst_n` is still low.
 3. Release `rst_n` at least 10 µs after the supply is up: the controller closes the switch
@@ -75,7 +75,7 @@ are counted in its clocks), `rst_n` active low, asynchronous (switch closed whil
    10 µs after a 5 µs ramp, that is at 15 µs) `byp` falls at 11.1, 12.9 and 10.1 µs at
    tt, ss_cold and ff_hot (schematic blocks, extracted core; the CI run of commit 55d45b0).
 4. The channel is ready after the first pulse and its hold-off (1.5 µs after the release).
-   A trim write or a supply drop under 1.5 V while the reset is open reopens the bypasses
+   A trim write or a supply drop under 1.575 V while the reset is open reopens the bypasses
    with the amplifier integrating: hold `rst_n` low for them (see doc/review.md, R9).
 
 ## Trim procedure

@@ -301,8 +301,23 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
      um): extracted core, `signoff sim signoff/alfchargepreamp.toml powerup --corner
      ss_cold --at tr=200u,1m --at toff=0 --at tw=0`: tail 0.55 / 0.75 %, rows met; but the
      function bench at ss_cold gains a power-up drift error (-1.68 mV). Not landed.
-- Open: listed (`powerup-slow-ramp`); later runs on the landed circuit (F35's timer) read
-  1.67 / 4.16 % at ss_cold and 1.25 % at ff_hot with 1 ms.
+  6. (landed) The bias-valid condition's supply trip raised from 1.5 V to 1.575 V
+     (divider 3.15:1) with the supply comparator's pair and mirror at four times their
+     area, so that the trip's spread stays under the lowest supply: 30 mismatch samples
+     trip at 1.565-1.594 V, sigma 7.9 mV (15.5 mV with the old sizes at the same trip);
+     `signoff sim crossings/crossings.toml supply_trip --corner C --samples 30` at tt,
+     ss_cold and ff_hot. `signoff sim signoff/alfchargepreamp.toml powerup --corner
+     ss_cold,ff_hot,tt --at tr=200u,1m --at toff=0 --at tw=0`, tail error, before (df76b12)
+     / after: ss_cold 1 ms 4.15 / 0.23 %; tt 200 us 1.19 / 0.90 %, 1 ms 0.92 / 0.82 %;
+     ff_hot 200 us 1.99 / 1.70 %, 1 ms 1.25 / 1.18 %. Function (0 errors, byp margin
+     0.58 us), startup (4.67 us) and the powerup CI case met at ss_cold.
+- Cause left at ff_hot: past the trip the supply still rises (to 1.98 V) after the bypass
+  opens, and the generator's V_SG follows it (about 5 mV a volt). A condition that waits
+  for the supply to stop rising (a slope detector: a capacitor from vdd into a diode, its
+  current mirrored against a reference) cannot release faster than n V_T / S_th, about
+  40 us for a threshold slope of 1 V/ms; the channel would be ready some 40 us later after
+  every power-up, and the function bench's schedule would move by as much. Not tried.
+- Open: listed (`powerup-slow-ramp`): ff_hot 1.70 % (200 us) and 1.18 % (1 ms).
 
 ## F24 — Comparator trip points and hysteresis spread with mismatch
 - Seen: comparator bench, 10 fixed-seed samples at tt (`signoff sim ... comparator
