@@ -168,7 +168,7 @@ powerup: venv layout extract
 	 signoff sim signoff/alfchargepreamp.toml powerup --corner tt,ss_cold,ff_hot \
 	    -j $(PU_J) --out build/powerup-cycle > build/powerup-cycle.log 2>&1 || rc=1; \
 	 { echo "# Power-up bench: the output of 'make powerup'"; echo; \
-	   echo "Figures from the schematic (the last line of each block below names the netlists used)."; \
+	   echo "csa_core is its extracted layout, the other blocks their schematics (the last line of each block below names the netlists used)."; \
 	   echo "Run on $$(date -u '+%Y-%m-%d %H:%M UTC') from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches || echo ' with uncommitted changes to ip/ or benches/')."; \
 	   echo "benches/powerup.sp through signoff sim; figures as the deck prints them; rows of"; \
 	   echo "signoff/alfchargepreamp.toml (powerup_*). Exit status of the two commands: $$rc (0: both passed)."; \
