@@ -317,7 +317,9 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   current mirrored against a reference) cannot release faster than n V_T / S_th, about
   40 us for a threshold slope of 1 V/ms; the channel would be ready some 40 us later after
   every power-up, and the function bench's schedule would move by as much. Not tried.
-- Open: listed (`powerup-slow-ramp`): ff_hot 1.70 % (200 us) and 1.18 % (1 ms).
+- Open: listed (`powerup-slow-ramp`). `make powerup` on 88f8fc1 (doc/powerup.md): ff_hot
+  1.61 / 1.70 / 1.18 % with 100 us / 200 us / 1 ms; tt and ss_cold within 0.90 % at every
+  ramp.
 
 ## F24 — Comparator trip points and hysteresis spread with mismatch
 - Seen: comparator bench, 10 fixed-seed samples at tt (`signoff sim ... comparator
