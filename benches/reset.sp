@@ -11,9 +11,11 @@ reset bench: settling and pedestal after a 500 ns reset of 10 fC and of a signal
 *   7-7.5 us    reset pulse 1, 500 ns (rstsrc 50 % to 50 %), clears the 10 fC.
 *   18 us       falling cal step of the charge that takes amp_out just past vth_hi at this
 *               corner: the level at which the controller resets (R3).  The charge is
-*               set from this corner's own Cf (the kit element's value) and the .op
-*               baseline: Q = Cf (vth_hi + 15 mV - baseline - leakage ramp to 18 us);
-*               about 26 fC at tt, 0.52 V at amp_out.
+*               set from this corner's own Cf and baseline, read from the same run at
+*               6.9 us: Q = Cf (vth_hi + 15 mV - baseline - leakage ramp to 18 us);
+*               about 26 fC at tt, 0.52 V at amp_out.  Ehi, in series with Vcal, makes
+*               this step: its gain is 0 in the netlist and set by `alter` while the run
+*               is paused at 6.9 us.
 *   20-20.5 us  reset pulse 2 clears it.
 *   6-10 us after each opening: the baseline fit of measure/reset.py.
 * The calibration source starts at 1.5 V so that every step stays above 0.4 V.
@@ -24,13 +26,16 @@ reset bench: settling and pedestal after a 500 ns reset of 10 fC and of a signal
 * start of the reset, the pedestal and the signal, and settle_us and pedestal_mv, the worse
 * of the two cases.
 .param code=16
-.param vcal_hi_drop=0.5
 .include $ROOT/benches/include/harness.sp
 * first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)
 .include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 Ileak in 0 10p
-Vcal calsrc 0 PWL(0 1.5 0.5u 1.5 0.505u 1.3 5u 1.3 5.005u 1.1 18u 1.1 18.005u {1.1-vcal_hi_drop})
+* the calibration drive: Vcal, and in series with it the step of the second case, whose
+* height Ehi's gain sets (0 until the run sets it at 6.9 us)
+Vcal calsrc chi PWL(0 1.5 0.5u 1.5 0.505u 1.3 5u 1.3 5.005u 1.1)
+Ehi chi 0 hi_step 0 0
+Vhi_step hi_step 0 PWL(0 0 18u 0 18.005u -1)
 Vrst rstsrc 0 PWL(0 {vdd} 4u {vdd} 4.002u 0 7u 0 7.002u {vdd} 7.5u {vdd} 7.502u 0
 + 20u 0 20.002u {vdd} 20.5u {vdd} 20.502u 0)
 
@@ -41,27 +46,34 @@ Vrst rstsrc 0 PWL(0 {vdd} 4u {vdd} 4.002u 0 7u 0 7.002u {vdd} 7.5u {vdd} 7.502u 
 .control
 set num_threads=1
 * ---- transient tolerances: the pedestal is some 0.6 fC on `in` ----
-* reltol 1e-4, abstol 1e-14 A, vntol 1e-7 V, chgtol 1e-17 C (0.01 fC): set below after
-* each `reset`.
+* reltol 1e-4, abstol 1e-14 A, vntol 1e-7 V, chgtol 1e-17 C (0.01 fC), set after a
+* `reset` (which rebuilds the circuit from the deck, at the trimmed code).
 * At ngspice's defaults (chgtol 1e-14 C = 10 fC, reltol 1e-3) the time-step control does
 * not resolve it on the extracted core: the case past vth_hi read -37 to +14 mV at ff_hot
-* with the maximum step and the tolerances alone (doc/failures.md F31).  The probe run and
-* the main run take the same settings, each set after its `reset` (which rebuilds the
-* circuit from the deck), so that both start from the same operating point, found by the
-* same .op from the same nodesets: the charge of the second case is computed from the
-* probe's own levels, which hold for the main run only if both start alike.
-* ---- the charge that takes amp_out 15 mV past vth_hi at this corner ----
-* Ccal from benches/include/ccal_probe.sp; Cf as the loop sees it (with whatever the
-* layout adds) from the first case itself: the run up to 6.9 us, where the 10 fC step of
-* 5 us has settled, gives Cf = Ccal x 0.2 V / (the step of amp_out less the leakage ramp).
-* The elements' own names are not used, so this holds for the extracted core too.
-* The baseline is the probe's own amp_out after the opening at 4 us (the same closed
-* level and the same opening as reset 1's at 7.5 us), not a separate .op: an .op after
-* the probe run and the main run's own .op put it 26 mV apart at a mismatch sample (F29).
+* with the maximum step and the tolerances alone (doc/failures.md F31).
+* ---- one transient, paused at 6.9 us ----
+* The run up to 6.9 us gives the charge of the second case: Ccal from
+* benches/include/ccal_probe.sp; Cf as the loop sees it (with whatever the layout adds)
+* from the first case itself: where the 10 fC step of 5 us has settled, Cf = Ccal x
+* 0.2 V / (the step of amp_out less the leakage ramp).  The elements' own names are not
+* used, so this holds for the extracted core too.  The baseline is amp_out after the
+* opening at 4 us (the same closed level and the same opening as reset 1's at 7.5 us).
+* The run then resumes with Ehi's gain set to that step: the second case starts from the
+* very state that the charge was computed from.  (Until R12 a separate 6.9 us probe run
+* gave the charge and the main run started again from 0: the same figures at tt and at
+* sample 10 now in 19-26 % less transient time, doc/review.md.)
+* The maximum step, 20 ns, binds only where nothing moves: after each edge the
+* tolerances hold the step at 0.1-5 ns for some 2.5 us (a 0.6 GHz ring of the follower
+* and cable, resolved to 0.1 uV); the windows of measure/reset.py hold at least 9 points
+* at 20 ns.
 reset
 option reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
+save v(far) v(amp_out) v(in) v(cal) v(xdut.rst_i) v(vdd) v(xdut.vcm) v(vth_hi)
+* marks for measure/reset.py: the transient's operating point comes after the first; the
+* second stands where the run resumes with the second case's step set
 echo "reset_probe_tran"
-tran 0.5n 6.9u 0 5n
+stop when time > 6.9u
+tran 0.5n 31u 0 20n
 meas tran pre_closed find v(amp_out) at=3.9u
 meas tran pre_vth find v(vth_hi) at=3.9u
 meas tran pre_a0 find v(amp_out) at=4.95u
@@ -87,13 +99,11 @@ let base_mv = 1e3*base
 echo "reset_base_mv = $&base_mv"
 echo "reset_hi_q_fc = $&qhi_fc"
 set drops = "$&drop"
-set pre_cl = "$&pre_closed"
-alterparam vcal_hi_drop = $drops
-reset
-option reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
-save v(far) v(amp_out) v(xdut.rst_i) v(vdd) v(xdut.vcm) v(vth_hi)
+* `delete all` takes the stop away (and the save list: the paused run keeps its vectors)
+delete all
+alter @ehi[gain] = $drops
 echo "reset_main_tran"
-tran 0.5n 31u 0 5n
+resume
 let half = mean(v(vdd))/2
 meas tran closed_pp pp v(amp_out) from=2.5u to=4u
 let closed_pp_mv = 1e3*closed_pp
@@ -103,15 +113,6 @@ meas tran amp_closed find v(amp_out) at=3.9u
 meas tran vcm_closed find v(xdut.vcm) at=3.9u
 let closed_offset_mv = 1e3*(amp_closed - vcm_closed)
 echo "closed_offset_mv = $&closed_offset_mv"
-* the main run and the probe are the same circuit up to 18 us: the closed level must
-* agree, or they did not start from the same operating point and the charge of the
-* second case was computed for another baseline
-let start_diff_mv = 1e3*(amp_closed - $pre_cl)
-echo "reset_start_diff_mv = $&start_diff_mv"
-if abs(start_diff_mv) > 0.05
-  echo "error: reset: the main run's closed level is $&start_diff_mv mV from the probe's"
-  quit 1
-end
 meas tran t_close when v(xdut.rst_i)=half rise=1 from=6u
 meas tran t_open when v(xdut.rst_i)=half fall=1 from=7.2u
 meas tran t_close_hi when v(xdut.rst_i)=half rise=1 from=19u
