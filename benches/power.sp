@@ -11,9 +11,10 @@ power bench: mean vdd power of the whole IP, idle, from a settled transient
 * below at 5 us show the idle state, vcm_0 and vcm_1 vcm at the start and at the opening.
 * Until R12 the bench powered up (a 10 us ramp, `uic`), held the reset to 80 us and averaged
 * over 90-100 us, a 100 us transient: 5.1989 mW at tt against 5.1969 mW from this start.  The
-* 0.002 mW is what the filter bypasses left on the follower's and csa_amp's tail gates when
-* they opened (0.08 and 0.14 mV at 90-100 us, relaxing with 0.14-0.19 ms): that run's own
-* power, taken against the follower's offset, goes to 5.1968-5.1970 mW at none (doc/review.md).
+* 0.002 mW is what the filter bypasses left on the filtered gates of the follower's source
+* and csa_amp's tail when they opened (0.08 and 0.14 mV at 90-100 us, relaxing with
+* 0.14-0.19 ms): that run's own power against the follower's offset goes to 5.1968-5.1970 mW
+* at none (doc/review.md, R12).
 .param code=16
 .include $ROOT/benches/include/harness.sp
 * first guesses for every .op: the IP settled at this corner (extracted core; F29, F32)

@@ -36,3 +36,64 @@ Results at this landing; each row names its run.
 | R7 — the stability bench simulates a hand copy of csa_core | loop copies of csa_amp + csa_feedback (ip/csa_feedback.spice, the very file that csa_core uses; no size in the bench); a closed-loop check on the harness's csa_core, the extracted layout (benches/loopstep.sp: 1 fC step, reset open after the operating point): overshoot to phase margin by the second-order relation, row `csa_step_stability` (at least 45 deg) | CI run of 55d45b0: loop-cut margins 66.65-67.89 / 52.63-60.82 / 67.84-72.15 deg (reset open / reset closed / bias loop, schematic copies from ip/csa_feedback.spice and ip/csa_amp.spice, no size in a bench); closed-loop step of the extracted core 67.69-70.57 deg, read from an overshoot that ngspice's default tolerances do not resolve well (R10, open): the loop cut closed, the agreement check open |
 | R8 — fast, hot and low supply leaves the pair cascodes in triode | dcplan bench at the crossings and at the locked corners (`signoff sim crossings/crossings.toml dcplan --schematic`; doc/failures.md F11) | `make crossings` of 6fa5444 (dcplan, schematic): every device saturated at tt, ss_cold, ff_hot and four crossings; the pair cascodes keep +0.001 V at ff, 1.98 V, 85 C, passives high; at ff, 1.98 V, -40 C, passives low the baseline .op is a pseudo-transient point: listed (`crossing-ff_cold_plow-op`) |
 | drawn core (specification, order of work 2) | `signoff run signoff/csa_core.toml` (kind analog: DRC in KLayout's and Magic's decks, LVS in netgen, capacitance extraction, row core_enc); the models configuration simulates the extracted core in every bench; layout fault `pair_drain_on_other_side` | CI run of 55d45b0: `signoff run signoff/csa_core.toml` SIGNOFF PASS: DRC 0 in both decks, LVS match, capacitance extraction, area 91 266 um2, core_enc 37.96-45.99 e rms (an estimate from .noise), the layout fault `pair_drain_on_other_side` caught; in the models configuration enc 38.15-46.70 e rms and rise_time 43.37-44.51 ns on the extracted core: closed |
+
+## Review of the third landing: R12 — CI time
+
+Where the time goes: each bench's deck from its `signoff sim` run folder, run again by
+ngspice with that folder's `.spiceinit` and each log line time-stamped (`rusage` after the
+transients), at most two runs at a time. Sample 10 is the slowest mismatch sample of the
+last CI run (reset 433 s, gain 310 s); `signoff sim` takes `--samples` 0 or 2 and more, so
+its deck is the tt run's with the two lines that signoff writes for that sample
+(`.param MC_MM_SWITCH=1` twice, `.option seed=10`), run the same way, with
+`measure/reset.py` on its folder.
+
+| run | whole run | `.op` runs that fell back to the pseudo-transient | transients |
+|---|---|---|---|
+| reset, tt, before | 191 s | 103 s: two trim trials (38, 35 s), the Ccal probe's `.ac` point (29 s) | 78 s (probe 16.5, main 61.4), 65 141 steps |
+| reset, tt, after | 111 s | 39 s: one trim trial | 58 s, 48 695 steps |
+| reset, sample 10, before | 316 s | 227 s: five trim trials (38-44 s), the Ccal probe's `.ac` point (28 s) | 83 s (probe 17.5, main 65.8) |
+| reset, sample 10, after | 305 s | 235 s: six trim trials (34-50 s) | 67 s |
+| gain, tt | 134 s | 116 s: two trim trials (40, 45 s), the Ccal probe's `.ac` point (31 s) | 5.6 s |
+| gain, sample 10 | 224 s | 211 s: five trim trials (33-41 s), the Ccal probe's `.ac` point (27 s) | 5.9 s |
+| power, tt, after | 153 s | 143 s: four trim trials (25-45 s) | 4.4 s, 3 289 steps |
+
+The power bench before: 425 s, a 100 us power-up with `uic` at 10 ns steps at most after
+the trim search.
+
+Changes (the decks' analyses and steps; the `.op` runs, the trim search and the refusals of
+fallback points are as they were):
+- power: a 5 us transient from the operating point at the trimmed code (reset closed, open
+  at 1 us, mean over 3-5 us), no `uic`; measure/power.py voids a run whose check `.op` or
+  transient point was the pseudo-transient's, as measure/enc.py does.
+- reset: one transient, paused at 6.9 us (`stop when time > 6.9u`) for the second case's
+  charge and resumed with it set (`alter @ehi[gain]`), in place of a 6.9 us probe run and
+  a 31 us main run from 0; the maximum step 20 ns (was 5 ns), which binds only between
+  events. The event times, the windows of measure/reset.py and the tolerances are as they
+  were.
+- gain: none: its transient is 4 % of the run.
+
+Figures (tt: `signoff sim signoff/alfchargepreamp.toml BENCH --corner tt --samples 0 -j 1
+--out build/...` on 7d279c4 and on this branch, CPU time of the command; sample 10 as above):
+
+| bench | before | after |
+|---|---|---|
+| power, tt | power_mw 5.1989, drift 0.0065 %, 425 s | 5.1969, drift 0.0009 %, 169 s |
+| reset, tt | settle_us 0.016049, pedestal_mv 8.9340 (10 fC 8.9340, vth_hi case 8.9320), 208 s | 0.016032, 8.9264 (8.9253, 8.9264), 129 s |
+| reset, sample 10 | settle_us 0.016762, pedestal_mv 9.3743 (9.3686, 9.3743), 316 s | 0.016772, 9.3750 (9.3737, 9.3750), 305 s |
+
+Power: the 0.002 mW (0.04 %) is the old run's offset. At 90-100 us the filtered gates of
+the follower's source and csa_amp's tail were still 0.08 and 0.14 mV off their diodes, what the
+bypasses left when they opened at 10 us, relaxing with 0.14 and 0.19 ms (the old deck rerun
+with those nodes saved); that run's power against the follower's offset extrapolates to
+5.1968-5.1970 mW at none. Reset: the pause alone (5 ns steps) reads 8.9282 mV at tt and
+the 20 ns steps 8.9253: the step sequence moves the pedestal by under 0.01 mV, inside the
+0.1 mV to which F31 found it stable against ten times tighter tolerances; the settling time
+moves by 0.02 ns, a tenth of the step there. The vth_hi case's charge reads 26.753 fC
+against 26.814 fC at tt because the Ccal probe's `.ac` point, a fallback in the old run and
+Newton's in the new, gives Ccal 52.49 against 52.61 fF (52.48 against 52.60 at sample 10);
+amp_out ends 16.4-16.5 mV past vth_hi in each run.
+
+Left: the whole-run times are set by the operating points that fall back (116 of gain's
+134 s at tt, 211 of 224 s at sample 10), and their number changes from run to run with the
+deck (one at tt in the new reset deck, three in the old); they are R10's. The gain bench
+divides by a Ccal read at such a point (0.23 % high at tt against Newton's).
