@@ -13,9 +13,9 @@ reset bench: settling and pedestal after a 500 ns reset of 10 fC and of a signal
 *               corner: the level at which the controller resets (R3).  The charge is
 *               set from this corner's own Cf and baseline, read from the same run at
 *               6.9 us: Q = Cf (vth_hi + 15 mV - baseline - leakage ramp to 18 us);
-*               about 26 fC at tt, 0.52 V at amp_out.  Ehi, in series with Vcal, makes
-*               this step: its gain is 0 in the netlist and set by `alter` while the run
-*               is paused at 6.9 us.
+*               about 26 fC at tt, 0.52 V at amp_out.  Vcal's last value, the level
+*               after this step, is set by `alter` while the run is paused at 6.9 us
+*               (the netlist holds no step there: no .op sees that value).
 *   20-20.5 us  reset pulse 2 clears it.
 *   6-10 us after each opening: the baseline fit of measure/reset.py.
 * The calibration source starts at 1.5 V so that every step stays above 0.4 V.
@@ -31,11 +31,7 @@ reset bench: settling and pedestal after a 500 ns reset of 10 fC and of a signal
 .include $ROOT/benches/include/nodeset_op.sp
 Vdd vdd 0 {vdd}
 Ileak in 0 10p
-* the calibration drive: Vcal, and in series with it the step of the second case, whose
-* height Ehi's gain sets (0 until the run sets it at 6.9 us)
-Vcal calsrc chi PWL(0 1.5 0.5u 1.5 0.505u 1.3 5u 1.3 5.005u 1.1)
-Ehi chi 0 hi_step 0 0
-Vhi_step hi_step 0 PWL(0 0 18u 0 18.005u -1)
+Vcal calsrc 0 PWL(0 1.5 0.5u 1.5 0.505u 1.3 5u 1.3 5.005u 1.1 18u 1.1 18.005u 1.1)
 Vrst rstsrc 0 PWL(0 {vdd} 4u {vdd} 4.002u 0 7u 0 7.002u {vdd} 7.5u {vdd} 7.502u 0
 + 20u 0 20.002u {vdd} 20.5u {vdd} 20.502u 0)
 
@@ -58,17 +54,16 @@ set num_threads=1
 * 0.2 V / (the step of amp_out less the leakage ramp).  The elements' own names are not
 * used, so this holds for the extracted core too.  The baseline is amp_out after the
 * opening at 4 us (the same closed level and the same opening as reset 1's at 7.5 us).
-* The run then resumes with Ehi's gain set to that step: the second case starts from the
-* very state that the charge was computed from.  (Until R12 a separate 6.9 us probe run
-* gave the charge and the main run started again from 0: the same figures at tt and at
-* sample 10 now in 19-26 % less transient time, doc/review.md.)
+* The run then resumes with Vcal's last value set for that charge: the second case starts
+* from the very state that the charge was computed from.  (Until R12 a separate 6.9 us
+* probe run gave the charge and the main run started again from 0: the same figures at tt,
+* ff_hot and sample 10 now in 26-34 % less transient time, doc/review.md.)
 * The maximum step, 20 ns, binds only where nothing moves: after each edge the
 * tolerances hold the step at 0.1-5 ns for some 2.5 us (a 0.6 GHz ring of the follower
 * and cable, resolved to 0.1 uV); the windows of measure/reset.py hold at least 9 points
 * at 20 ns.
 reset
 option reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
-save v(far) v(amp_out) v(in) v(cal) v(xdut.rst_i) v(vdd) v(xdut.vcm) v(vth_hi)
 * marks for measure/reset.py: the transient's operating point comes after the first; the
 * second stands where the run resumes with the second case's step set
 echo "reset_probe_tran"
@@ -98,10 +93,13 @@ let qhi_fc = qhi*1e15
 let base_mv = 1e3*base
 echo "reset_base_mv = $&base_mv"
 echo "reset_hi_q_fc = $&qhi_fc"
-set drops = "$&drop"
+* Vcal's corners as the netlist has them; the last value drops from the one before by that
+let pw = @vcal[pwl]
+let npw = length(pw)
+let pw[npw-1] = pw[npw-3] - drop
 * `delete all` takes the stop away (and the save list: the paused run keeps its vectors)
 delete all
-alter @ehi[gain] = $drops
+alter @vcal[pwl] = pw
 echo "reset_main_tran"
 resume
 let half = mean(v(vdd))/2

@@ -43,22 +43,23 @@ Where the time goes: each bench's deck from its `signoff sim` run folder, run ag
 ngspice with that folder's `.spiceinit` and each log line time-stamped (`rusage` after the
 transients), at most two runs at a time. Sample 10 is the slowest mismatch sample of the
 last CI run (reset 433 s, gain 310 s); `signoff sim` takes `--samples` 0 or 2 and more, so
-its deck is the tt run's with the two lines that signoff writes for that sample
+its deck is the tt run's with the lines that signoff writes for that sample
 (`.param MC_MM_SWITCH=1` twice, `.option seed=10`), run the same way, with
 `measure/reset.py` on its folder.
 
 | run | whole run | `.op` runs that fell back to the pseudo-transient | transients |
 |---|---|---|---|
 | reset, tt, before | 191 s | 103 s: two trim trials (38, 35 s), the Ccal probe's `.ac` point (29 s) | 78 s (probe 16.5, main 61.4), 65 141 steps |
-| reset, tt, after | 111 s | 39 s: one trim trial | 58 s, 48 695 steps |
+| reset, tt, after | 166 s | 97 s: the same three | 58 s, 48 495 steps |
 | reset, sample 10, before | 316 s | 227 s: five trim trials (38-44 s), the Ccal probe's `.ac` point (28 s) | 83 s (probe 17.5, main 65.8) |
-| reset, sample 10, after | 305 s | 235 s: six trim trials (34-50 s) | 67 s |
+| reset, sample 10, after | 266 s | 206 s: the same six | 55 s |
 | gain, tt | 134 s | 116 s: two trim trials (40, 45 s), the Ccal probe's `.ac` point (31 s) | 5.6 s |
 | gain, sample 10 | 224 s | 211 s: five trim trials (33-41 s), the Ccal probe's `.ac` point (27 s) | 5.9 s |
 | power, tt, after | 153 s | 143 s: four trim trials (25-45 s) | 4.4 s, 3 289 steps |
 
-The power bench before: 425 s, a 100 us power-up with `uic` at 10 ns steps at most after
-the trim search.
+The power bench before: 425 s, a 100 us power-up with `uic` and 10 ns steps at most after
+the trim search. The reset deck's netlist is as it was, so the same points fall back before
+and after; their times move by some 10 % with the machine's load.
 
 Changes (the decks' analyses and steps; the `.op` runs, the trim search and the refusals of
 fallback points are as they were):
@@ -66,34 +67,37 @@ fallback points are as they were):
   at 1 us, mean over 3-5 us), no `uic`; measure/power.py voids a run whose check `.op` or
   transient point was the pseudo-transient's, as measure/enc.py does.
 - reset: one transient, paused at 6.9 us (`stop when time > 6.9u`) for the second case's
-  charge and resumed with it set (`alter @ehi[gain]`), in place of a 6.9 us probe run and
-  a 31 us main run from 0; the maximum step 20 ns (was 5 ns), which binds only between
-  events. The event times, the windows of measure/reset.py and the tolerances are as they
-  were.
+  charge and resumed with Vcal's last value set for it (`alter @vcal[pwl]`), in place of a
+  6.9 us probe run and a 31 us main run from 0; the maximum step 20 ns (was 5 ns), which
+  binds only between events. The event times, the windows of measure/reset.py and the
+  tolerances are as they were.
 - gain: none: its transient is 4 % of the run.
 
-Figures (tt: `signoff sim signoff/alfchargepreamp.toml BENCH --corner tt --samples 0 -j 1
---out build/...` on 7d279c4 and on this branch, CPU time of the command; sample 10 as above):
+Figures (`signoff sim signoff/alfchargepreamp.toml BENCH --corner C --samples 0 -j 1 --out
+build/...` on this branch; before: the same on 7d279c4, and for reset at ff_hot
+`signoff sim build/r12_old/old.toml reset_old --corner ff_hot`, a scratch configuration that
+includes the project's and adds 7d279c4's deck as a bench; CPU time of the command; sample
+10 as above):
 
 | bench | before | after |
 |---|---|---|
-| power, tt | power_mw 5.1989, drift 0.0065 %, 425 s | 5.1969, drift 0.0009 %, 169 s |
-| reset, tt | settle_us 0.016049, pedestal_mv 8.9340 (10 fC 8.9340, vth_hi case 8.9320), 208 s | 0.016032, 8.9264 (8.9253, 8.9264), 129 s |
-| reset, sample 10 | settle_us 0.016762, pedestal_mv 9.3743 (9.3686, 9.3743), 316 s | 0.016772, 9.3750 (9.3737, 9.3750), 305 s |
+| power, tt | power_mw 5.1989, drift 0.0065 %, 425 s | 5.1969, drift 0.0009 %, 179 s |
+| reset, tt | settle_us 0.016049, pedestal_mv 8.9340 (10 fC 8.9340, vth_hi case 8.9320), 208 s | 0.016039, 8.9286 (8.9286, 8.9223), 188 s |
+| reset, ff_hot | 0.023324, 12.8067 (12.8021, 12.8067), 158 s | 0.023322, 12.8059 (12.8016, 12.8059), 134 s |
+| reset, sample 10 | 0.016762, 9.3743 (9.3686, 9.3743), 316 s | 0.016761, 9.3685 (9.3685, 9.3619), 266 s |
 
 Power: the 0.002 mW (0.04 %) is the old run's offset. At 90-100 us the filtered gates of
-the follower's source and csa_amp's tail were still 0.08 and 0.14 mV off their diodes, what the
-bypasses left when they opened at 10 us, relaxing with 0.14 and 0.19 ms (the old deck rerun
-with those nodes saved); that run's power against the follower's offset extrapolates to
-5.1968-5.1970 mW at none. Reset: the pause alone (5 ns steps) reads 8.9282 mV at tt and
-the 20 ns steps 8.9253: the step sequence moves the pedestal by under 0.01 mV, inside the
-0.1 mV to which F31 found it stable against ten times tighter tolerances; the settling time
-moves by 0.02 ns, a tenth of the step there. The vth_hi case's charge reads 26.753 fC
-against 26.814 fC at tt because the Ccal probe's `.ac` point, a fallback in the old run and
-Newton's in the new, gives Ccal 52.49 against 52.61 fF (52.48 against 52.60 at sample 10);
-amp_out ends 16.4-16.5 mV past vth_hi in each run.
+the follower's source and csa_amp's tail were still 0.08 and 0.14 mV off their diodes, what
+the bypasses left when they opened at 10 us, relaxing with 0.14 and 0.19 ms (the old deck
+rerun with those nodes saved); that run's power against the follower's offset extrapolates
+to 5.1968-5.1970 mW at none. Reset: the pedestals move by at most 0.012 mV (0.13 %), as
+much as the step sequence alone moves them (two trial versions of the paused run, with the
+step from a source in series with Vcal, read 8.9253-8.9282 mV at tt for the 10 fC case),
+inside the 0.1 mV to which F31 found the figure stable against ten times tighter
+tolerances; the settling times move by at most 0.01 ns, under a tenth of the step there.
 
 Left: the whole-run times are set by the operating points that fall back (116 of gain's
-134 s at tt, 211 of 224 s at sample 10), and their number changes from run to run with the
-deck (one at tt in the new reset deck, three in the old); they are R10's. The gain bench
-divides by a Ccal read at such a point (0.23 % high at tt against Newton's).
+134 s at tt, 211 of 224 s at sample 10); they are R10's. In those trial versions the Ccal
+probe's `.ac` point came out Newton's, and read Ccal 52.49 fF against 52.61 from the
+fallback point at tt (52.48 against 52.60 at sample 10): the gain bench divides by a Ccal
+read at such a point, 0.23 % high.
