@@ -25,26 +25,30 @@ sheet value.  The temperature is not in the key: ngspice cannot read it in a .pa
 .nodeset expression ("Undefined parameter [temper]"), so two dumps with the same process,
 supply and resistor corner (ss_cold and ss_hot_phigh, ff_hot and ff_cold_plow) fail.
 
-Nodes that a bench drives (the supply, the reset drive, its gates rst_i and rst_bi, the comparators'
-digital outputs, and master_bias's kick and byp, whose state each bench's own drive and
-timing decide) are left out.  The nodes that follow a trim bit i (the trim DAC's unit
-drains u<i> in master_bias_core, 0.61 V with the bit set, vdd without; the trim-write
-detector's xrd<i>.rb, td<i>, tdb<i>, tb<i>, wr<i>, wf<i> in master_bias_valid, a copy of
-the bit and its inverse) are written as expressions of the harness's bit parameters
-b0..b4, (b<i>*V1+(1-b<i>)*V0), V1 and V0 the node kind's level in that corner's dump at a
-bit that is 1 and at one that is 0 (the dump's trimmed code must have both): at another
-code fixed levels were the wrong logic state for every flipped bit, and the .op after the
-trim search fell back to the pseudo-transient (doc/failures.md F31).  Every deck on the
-extracted core includes the file; a deck on the schematic core must not: ngspice ignores a plain `.nodeset` on a node that the netlist
-lacks, but stops with a syntax error on one whose value is an expression (doc/failures.md
-F32).
+Nodes that a bench drives (the supply, the reset drive, its gates rst_i and rst_bi, the
+comparators' digital outputs, and master_bias's kick and byp, whose state each bench's own
+drive and timing decide) are left out, and so are the nodes that follow a trim bit i (the
+trim DAC's unit drains u<i> in master_bias_core, 0.61 V with the bit set, vdd without; the
+trim-write detector's xrd<i>.rb, td<i>, tdb<i>, tb<i>, wr<i>, wf<i> in master_bias_valid, a
+copy of the bit and its inverse): a .nodeset value is read once, with the deck, while the
+trim search sets each trial's word through the gains of the bit sources, so any guess of
+these nodes is the wrong logic state at some trial. Written as fixed levels, they were
+wrong at every code other than the dump's (doc/failures.md F31); written as expressions of
+the harness's bit parameters b0..b4, they were wrong at every trial whose bits differ from
+the deck's `code` (every trial at ff_hot, codes 8, 12, 14 and 15 at tt), and each such .op
+fell back to the pseudo-transient (F49). Newton finds these logic nodes from the bits
+alone.
 
-Fails (exit 1, no output) when a run log shows an error, when a line of nodeset_op.txt
-does not parse, when run.sp names no supply, process or resistor corner (or the kit's line
-for it does not parse), when two folders have the same process, supply and resistor
-corner, when a run log has no trim_code or its code sets every bit alike, or when amp_out,
-vcm or vcmr (0.25-0.31 V) or imon (9-11 uA) is not at its operating value at the end of the
-transient, or vcm is more than 1 mV from vcmr (not settled).
+Every deck on the extracted core includes the file; a deck on the schematic core must not:
+ngspice ignores a plain `.nodeset` on a node that the netlist lacks, but stops with a
+syntax error on one whose value is an expression (doc/failures.md F32).
+
+Fails (exit 1, no output) when a run log shows an error, when a line of nodeset_op.txt does
+not parse, when run.sp names no supply, process or resistor corner (or the kit's line for
+it does not parse), when two folders have the same process, supply and resistor corner,
+when a run log has no trim_code, or when amp_out, vcm or vcmr (0.25-0.31 V) or imon (9-11
+uA) is not at its operating value at the end of the transient, or vcm is more than 1 mV
+from vcmr (not settled).
 """
 import os
 import re
@@ -62,8 +66,8 @@ KIT_PARAM = {"fet": "sw_tox_lv_corner", "res": "sw_sky130_fd_pr__res_high_po_rs"
 KIT_VALUE = r"^\.param\s+{}\s*=\s*\{{\s*([-+\d.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+\d.eE]+)\s*\}}"
 DRIVEN = re.compile(r"^xdut\.(rst_i|rst_bi|rn|chi|clo|byp|kick)$|^xdut\.xbias\.kick$")
 TOP = {"in", "amp_out", "out"}
-TRIM_NODE = re.compile(r"^xdut\.xbias\.(?:xvalid\.(?:(xrd)(\d)\.rb|(td|tdb|tb|wr|wf)(\d))"
-                       r"|xcore\.(u)(\d))$")
+# the nodes that follow a trim bit: left out (F49)
+TRIM_NODE = re.compile(r"^xdut\.xbias\.(?:xvalid\.(?:xrd\d\.rb|(?:td|tdb|tb|wr|wf)\d)|xcore\.u\d)$")
 NBITS = 5
 BOUNDS = {"dump_amp_out_v": (0.25, 0.31), "dump_vcm_v": (0.25, 0.31),
           "dump_vcmr_v": (0.25, 0.31), "dump_imon_ua": (9.0, 11.0)}
@@ -100,7 +104,8 @@ def read(folder):
         if not m:
             raise GenError(f"unparsed line in nodeset_op.txt: {s!r}")
         name, value = m.group(1).lower(), float(m.group(2))
-        if (name.startswith("xdut.") or name in TOP) and not DRIVEN.match(name):
+        if ((name.startswith("xdut.") or name in TOP) and not DRIVEN.match(name)
+                and not TRIM_NODE.match(name)):
             nodes.append((name, value))
     if not nodes:
         raise GenError("no node of the IP in nodeset_op.txt")
@@ -142,53 +147,15 @@ def kit_key(deck, deck_path):
     return key
 
 
-def trim_node(name):
-    """(kind, bit) of a node that follows a trim bit, or None."""
-    m = TRIM_NODE.match(name)
-    if not m:
-        return None
-    return (m.group(1) or m.group(3) or m.group(5)), int(m.group(2) or m.group(4) or m.group(6))
-
-
-def trim_levels(nodes, code):
-    """{kind: (V0, V1)}: each trim node kind's level at a bit 0 and at a bit 1 of the
-    dump's code (the lowest such bit)."""
-    seen = {}
-    for name, value in nodes:
-        tk = trim_node(name)
-        if tk is None:
-            continue
-        kind, bit = tk
-        state = (code >> bit) & 1
-        if state not in seen.setdefault(kind, {}) or bit < seen[kind][state][0]:
-            seen[kind][state] = (bit, value)
-    levels = {}
-    for kind, states in seen.items():
-        if set(states) != {0, 1}:
-            raise GenError(f"code {code} sets every bit alike: the other level of the "
-                           f"trim nodes {kind}<i> is not in the dump")
-        levels[kind] = (states[0][1], states[1][1])
-    return levels
-
-
 def values(nodes, figs):
-    """{node: value text} of one corner: a number, or for a trim node an expression of
-    its bit."""
+    """{node: value text} of one corner (the dump's trim code checked: the header names
+    it)."""
     if "trim_code" not in figs:
         raise GenError("trim_code missing from run.log")
     code = int(figs["trim_code"])
     if not 0 <= code < 2 ** NBITS:
         raise GenError(f"trim_code {code} outside 0..{2 ** NBITS - 1}")
-    levels = trim_levels(nodes, code)
-    out = {}
-    for name, value in nodes:
-        tk = trim_node(name)
-        if tk is None:
-            out[name] = f"{value:.4f}"
-        else:
-            v0, v1 = (round(v, 4) + 0.0 for v in levels[tk[0]])   # no "-0.0000"
-            out[name] = f"(b{tk[1]}*{v1:.4f}+(1-b{tk[1]})*{v0:.4f})"
-    return out
+    return {name: f"{value:.4f}" for name, value in nodes}
 
 
 AXES = (("sw_tox_lv_corner", "tox", "{:.4g}"), ("vdd", "vdd", "{:.4g}"),
@@ -235,9 +202,10 @@ def write(runs, out):
     lines = ["* nodeset_op: generated by benches/gen_nodeset.py from `make nodeset` (the end of",
              "* benches/nodeset_dump.sp's power-up transient at each corner, at the trimmed code,",
              "* reset closed, extracted core): first guesses for the whole IP's .op, included after the",
-             "* harness by every deck on the extracted core (doc/failures.md F29, F32, F37).  Do not",
-             "* edit; rerun `make nodeset` after a change of the circuit.  The points:"]
-    vals = [values(nodes, f) for nodes, f in runs]   # each needs its run's trim_code
+             "* harness by every deck on the extracted core (doc/failures.md F29, F32, F37).  The",
+             "* nodes that follow a trim bit have no guess: the trim search's trial words differ (F49).",
+             "* Do not edit; rerun `make nodeset` after a change of the circuit.  The points:"]
+    vals = [values(nodes, f) for nodes, f in runs]
     for _, f in runs:
         lines.append(f"*   {f['process']}, {f['vdd']:g} V, res {f['res']} (sw_tox_lv_corner "
                      f"{f['tox']:.4g}, res_high_po_rs {f['rs']:g}), code {f['trim_code']:g}: "
@@ -245,9 +213,7 @@ def write(runs, out):
                      f"imon {f['dump_imon_ua']:.4f} uA")
     if len(runs) == 1:
         for name, _ in runs[0][0]:
-            v = vals[0][name]
-            lines.append(f".nodeset v({name})={{{v}}}" if v.startswith("(") else
-                         f".nodeset v({name})={v}")
+            lines.append(f".nodeset v({name})={vals[0][name]}")
     else:
         names = [n for n, _ in runs[0][0]]
         for v in vals[1:]:
@@ -275,9 +241,9 @@ def write(runs, out):
                 return chain(param, fmt, levels[axis],
                              [level(axis + 1, fixed + [x]) for x in levels[axis]])
             expr = level(0, [])
-            if expr.startswith("(") and expr.endswith(")") and not expr.startswith("(b"):
+            if expr.startswith("(") and expr.endswith(")"):
                 expr = expr[1:-1]
-            lines.append(f".nodeset v({name})={{{expr}}}" if "?" in expr or expr.startswith("(")
+            lines.append(f".nodeset v({name})={{{expr}}}" if "?" in expr
                          else f".nodeset v({name})={expr}")
     with open(out, "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines) + "\n")

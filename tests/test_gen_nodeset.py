@@ -35,6 +35,7 @@ OP = """* Intermediate Transient Solution
 .ic v(xdut.xbias.xcore.u0) = 1.8
 .ic v(xdut.xbias.xcore.u3) = 1.8
 .ic v(xdut.xbias.xcore.u4) = 0.6097
+.ic v(xdut.xbias.xvalid.tw) = 1.8
 """
 
 
@@ -109,20 +110,23 @@ def test_known_dump(tmp_path):
     assert ".nodeset v(xdut.xbias.fb)=0.5000" in text
     assert ".nodeset v(xdut.xcore.xamp_vbtf)=0.7154" in text
     assert "xamp.vbtf" not in text   # no schematic names: a missing node's expression stops ngspice
-    # the trim-write detector's nodes follow the bits (the dump is at code 16: bit 4 set)
-    assert ".nodeset v(xdut.xbias.xvalid.td2)={(b2*1.8000+(1-b2)*0.0000)}" in text
-    assert ".nodeset v(xdut.xbias.xvalid.wf0)={(b0*0.0000+(1-b0)*1.3730)}" in text
-    assert ".nodeset v(xdut.xbias.xvalid.xrd1.rb)={(b1*1.7999+(1-b1)*0.0000)}" in text
-    assert ".nodeset v(xdut.xbias.xcore.u3)={(b3*0.6097+(1-b3)*1.8000)}" in text
-    assert "xvalid.td4)=1.8" not in text and "xcore.u4)=0.6" not in text
+    # the nodes that follow a trim bit are left out: the trim-write detector's and the
+    # DAC's unit drains (a guess of them is the wrong state at some trial word, F49)
+    for node in ("td0", "td2", "td4", "wf0", "wf4", "xrd1.rb", "xrd4.rb"):
+        assert f"xvalid.{node})" not in text, node
+    assert "xcore.u0" not in text and "xcore.u3" not in text and "xcore.u4" not in text
+    assert "b0" not in text and "b4" not in text     # no expression of a bit parameter
+    # a node whose name only looks like one is kept
+    assert ".nodeset v(xdut.xbias.xvalid.tw)=1.8000" in text
     # the supply, a bench source and the reset gate are left out
     assert "v(vdd)" not in text and "v(vths)" not in text and "rst_i" not in text
 
 
-def test_trim_node_with_one_level_only_fails(tmp_path):
-    # td4 missing: every td<i> of the dump is at a bit 0, the level at a 1 is unknown
+def test_trim_nodes_at_one_level_only_are_still_left_out(tmp_path):
+    # every td<i> of the dump at a bit 0: no level of theirs is needed
     r, out = run(tmp_path, op=OP.replace(".ic v(xdut.xbias.xvalid.td4) = 1.8\n", ""))
-    assert r.returncode == 1 and not out.exists()
+    assert r.returncode == 0, r.stderr
+    assert "xvalid.td" not in out.read_text()
 
 
 def test_no_trim_code_fails(tmp_path):
@@ -278,11 +282,9 @@ def test_three_corners_by_supply(tmp_path):
     assert ".nodeset v(xdut.xbias.fb)={vdd < 1.71 ? 0.4900 : vdd < 1.89 ? 0.5000 : 0.5100}" in text
     assert "v(vdd)" not in text and "rst_i" not in text
     assert ".if" not in text
-    # each corner's trim levels from its own code: at ss (code 15, bits 0-3 set) td0 is a 1
-    # (0.0 V) and td4 a 0 (1.8 V), so the levels swap against tt and ff (code 16)
-    # (tt and ff alike: one branch above 1.71 V)
-    assert (".nodeset v(xdut.xbias.xvalid.td2)={vdd < 1.71 ? (b2*0.0000+(1-b2)*1.8000) : "
-            "(b2*1.8000+(1-b2)*0.0000)}") in text
+    # a node alike at every corner is one number
+    assert ".nodeset v(in)=0.2799" in text
+    assert "xvalid.td" not in text and "xcore.u" not in text
 
 
 def test_two_at_one_supply_fail(tmp_path):

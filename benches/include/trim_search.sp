@@ -12,7 +12,10 @@
 * Procedure, by .op runs only: a successive approximation on imon (imon rises with the
 * code) finds the highest code with imon <= 10 uA in 5 runs, then that code and the next
 * are compared and the nearer to 10 uA kept (the lower on a tie): 7 .op runs in all.
-* Each trial sets the trim word by `alter` of the bit sources' gains.  At the end
+* Each trial sets the trim word by `alter` of the bit sources' gains (the first guesses,
+* benches/include/nodeset_op.sp, read once with the deck, hold no node that follows a bit:
+* guesses at the deck's `code` put every trial with other bits on the wrong logic state,
+* and its .op fell back to the pseudo-transient: doc/failures.md F49).  At the end
 * `alterparam code` is set to the found code, the circuit is rebuilt by `reset` at that code
 * (a deck with a co-simulated controller, whose image runs once per ngspice process, trims
 * a copy of itself: measure/function_trim.py), trim_code is printed and the word checked.
