@@ -8,7 +8,8 @@ Inputs in $SIGNOFF_DIR (written by benches/enc.sp):
   checks.txt    amp_out_baseline (reset closed), amp_out_op (reset open) [V],
                 diode_current [A, ngspice anode-to-cathode: -10 pA when reverse-biased]
   run.log       the deck's ngspice log (signoff's), with the mark enc_meas_op after the
-                baseline .op and before the operating points of the figure
+                baseline .op and before the operating points of the figure (judged by
+                mlib.check_no_fallback, the check of every post here)
 No figure is printed (DR2) when the baseline is at a rail, the open-reset op is more
 than 50 mV from it, or the diode current is not -10 pA within 1 %; nor when any operating
 point after the mark (the reset-open .op, and those that .noise and .ac solve for
@@ -28,7 +29,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
+from mlib import (MeasureError, check_run_log, in_dir, read_keyvals, read_wrdata,  # noqa: E402
+                  require, run_cli)
 
 Q_E = 1.602e-19          # C, one electron
 TAU = 1e-6               # s, CR-RC time constant (peaking time)
@@ -168,22 +170,6 @@ def check_operating_point(checks):
 
 
 OP_MARK = "enc_meas_op"            # echoed by benches/enc.sp before its reset-open .op
-FALLBACK = "Transient op"          # ngspice: "Note: Transient op started" / "... finished"
-
-
-def check_no_fallback(log):
-    """Every operating point after the deck's mark was Newton's: the text of run.log must
-    hold the mark once, on a line of its own, and no pseudo-transient note after it."""
-    lines = log.splitlines()
-    marks = [i for i, ln in enumerate(lines) if ln.strip() == OP_MARK]
-    if len(marks) != 1:
-        raise MeasureError(f"run.log: {len(marks)} lines {OP_MARK!r}, not one: cannot tell "
-                           "which operating points the figure uses")
-    after = [ln.strip() for ln in lines[marks[0] + 1:] if FALLBACK in ln]
-    if after:
-        raise MeasureError("an operating point of the figure (after the mark "
-                           f"{OP_MARK}) was found only by ngspice's pseudo-transient fallback "
-                           f"({after[0]!r}): not a DC state")
 
 
 NOISE_PREFIXES = ("onoise.", "onoise_")   # ngspice: "onoise.m.x1.m0" for a MOS, "onoise_r1"
@@ -309,11 +295,7 @@ def compute(argv, folder=None):
     checks = read_keyvals(in_dir("checks.txt", folder),
                           ("amp_out_op", "amp_out_baseline", "diode_current"))
     check_operating_point(checks)
-    lpath = in_dir("run.log", folder)
-    if not os.path.isfile(lpath):
-        raise MeasureError(f"{lpath}: missing")
-    with open(lpath, encoding="utf-8", errors="replace") as fh:
-        check_no_fallback(fh.read())
+    check_run_log(OP_MARK, folder)
     npath, tpath = in_dir("noise.txt", folder), in_dir("transfer.txt", folder)
     noise = read_wrdata(npath)
     require(noise, ["frequency", "onoise_spectrum"], npath)

@@ -13,7 +13,9 @@ folder), which:
     while rst_n is low) and includes benches/include/trim_search.sp, the one trim
     procedure;
   - runs it with ngspice (same seed and the same transistors in the same order, so the
-    same mismatch sample), then one more .op at the found code for imon;
+    same mismatch sample), then one more .op at the found code for imon; an .op after
+    the search's mark (its check, that one) found by ngspice's pseudo-transient fallback
+    fails it (mlib.check_no_fallback, doc/failures.md F49);
   - writes trim_code.raw (an ascii rawfile with the vector trimcode, which the deck
     loads before `alterparam code` and `reset`) and trim_check.txt (trim_code and
     imon_a, which measure/function.py compares with the transient's own imon).
@@ -21,11 +23,12 @@ It exits non-zero, writing neither file, on any failure.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError  # noqa: E402
+from mlib import TRIM_MARK, MeasureError, check_no_fallback  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -133,18 +136,22 @@ def main(argv=None):
         with open(COPY, "w", encoding="utf-8") as fh:
             fh.write(text)
         env = dict(os.environ, OMP_NUM_THREADS="1")
+        for tool in ("stdbuf", "ngspice"):
+            if shutil.which(tool) is None:
+                raise MeasureError(f"{tool} not found on PATH")
         try:
-            proc = subprocess.run(["ngspice", "-b", COPY], env=env, capture_output=True,
+            # stderr into stdout, unbuffered: ngspice's notes in order with the echo lines
+            proc = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", COPY], env=env,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                   text=True, timeout=TIMEOUT_S)
-        except FileNotFoundError:
-            raise MeasureError("ngspice not found on PATH") from None
         except subprocess.TimeoutExpired:
             raise MeasureError(f"ngspice ran over {TIMEOUT_S} s") from None
-        log = proc.stdout + "\n" + proc.stderr
+        log = proc.stdout
         with open(LOG, "w", encoding="utf-8") as fh:
             fh.write(log)
         if proc.returncode != 0:
             raise MeasureError(f"ngspice exited {proc.returncode} (see {LOG})")
+        check_no_fallback(log, TRIM_MARK, LOG)
         code, imon = parse_run(log)
     except MeasureError as e:
         print(f"function_trim: error: {e}", file=sys.stderr)

@@ -19,7 +19,9 @@ Figures:
            ("of full scale"); a band of 1 % of the local value would demand 0.36 mV at
            2 fC, ten times tighter than the INL row there.
 DR8: read charge is positive and must move the far end up; a negative charge, excursion
-or slope gives no figure.
+or slope gives no figure.  Nor does a run (run.log, the deck's log) whose operating points
+after the trim search's mark (its check .op, the Ccal probe's, each step's transient) were
+found by ngspice's pseudo-transient fallback (mlib.check_no_fallback, doc/failures.md F49).
 """
 import os
 import sys
@@ -27,7 +29,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, in_dir, read_wrdata, require, run_cli  # noqa: E402
+from mlib import MeasureError, check_run_log, in_dir, read_wrdata, require, run_cli  # noqa: E402
 
 FIT_LO_FC, FIT_HI_FC = 2.0, 20.0
 CHARGE_TOL = 0.02        # relative: selection window when only the flowed charge is given
@@ -83,6 +85,7 @@ def linearity(charge_fc, out_v, nominal_fc=None):
 def compute(argv, folder=None):
     if argv:
         raise MeasureError(f"unexpected arguments: {argv}")
+    check_run_log(folder=folder)
     path = in_dir("linearity.txt", folder)
     d = read_wrdata(path, increasing_scale=False)
     require(d, ["charge_fc", "out_v"], path)

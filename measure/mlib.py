@@ -149,6 +149,42 @@ def read_keyvals(path, required=()):
     return out
 
 
+# ngspice's notes of its pseudo-transient fallback, the last rung of an .op after Newton, gmin
+# stepping and source stepping: "Note: Transient op started", "... finished successfully"
+FALLBACK = "Transient op"
+# echoed by benches/include/trim_search.sp once it has chosen the word: every .op after it
+# (the search's check, and the deck's own) runs at that word
+TRIM_MARK = "trim_word_op"
+
+
+def check_no_fallback(log, mark, where="run.log"):
+    """Every operating point after the line `mark` of ngspice's log (text) was Newton's, gmin
+    and source stepping included: the log must hold the mark once, on a line of its own, and
+    no note of the pseudo-transient fallback after it.  A fallback point is a moment of a
+    10 us transient, not a DC state: nodes behind giga-ohms (vcm, the filtered biases, `in`
+    on its hold) are left wherever it stopped (doc/failures.md F29, F36, F49).  The .op runs
+    before the mark (the trim search's trials, which read imon only) are not judged."""
+    lines = log.splitlines()
+    marks = [i for i, ln in enumerate(lines) if ln.strip() == mark]
+    if len(marks) != 1:
+        raise MeasureError(f"{where}: {len(marks)} lines {mark!r}, not one: cannot tell "
+                           "which operating points the figure uses")
+    after = [ln.strip() for ln in lines[marks[0] + 1:] if FALLBACK in ln]
+    if after:
+        raise MeasureError(f"{where}: an operating point of the figure (after the mark {mark}) "
+                           f"was found only by ngspice's pseudo-transient fallback ({after[0]!r}): "
+                           "not a DC state")
+
+
+def check_run_log(mark=TRIM_MARK, folder=None, name="run.log"):
+    """check_no_fallback on the log `name` in the run folder (missing: an error)."""
+    path = in_dir(name, folder)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, encoding="utf-8", errors="replace") as fh:
+        check_no_fallback(fh.read(), mark, name)
+
+
 def format_figures(figures):
     """figures: list of (name, value), (name, value, words) or plain strings (notes).
     Checks every value; words follow the number on its line (`name = value words`)."""

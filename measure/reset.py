@@ -9,15 +9,14 @@ Inputs in $SIGNOFF_DIR (written by benches/reset.sp):
                   vth_hi_v (the threshold), in V
   run.log         ngspice's log of the deck (signoff's; its notes and the deck's echo
                   lines in one file).  The operating points that the figures start from
-                  must be Newton's (gmin and source stepping included): the trim search's
-                  check .op (from the line trim_code to the mark ccal_probe_op), and the
-                  probe run's and the main run's (from the mark reset_probe_tran on).  One
-                  found only by ngspice's pseudo-transient fallback ("Transient op
-                  finished") leaves vcm and the filtered tail bias unsettled (doc/failures.md
-                  F29, F31): the run then gives no figure.  The trim search's trials and the
-                  Ccal probe's .op runs (`in` held through 1 ohm; they give a capacitance)
-                  are not judged.  The log must hold the code line and the three marks, in
-                  that order.
+                  must be Newton's (gmin and source stepping included): every .op after the
+                  trim search's mark trim_word_op (its check .op, the Ccal probe's .op runs,
+                  which give the capacitance that sets the charge, and the probe run's and
+                  the main run's).  One found only by ngspice's pseudo-transient fallback
+                  leaves vcm and the filtered tail bias unsettled (doc/failures.md F29, F31,
+                  F49): the run then gives no figure (mlib.check_no_fallback, the check of
+                  every post here).  The search's trials before the mark are not judged.
+                  The log must hold the code line and the three marks, in that order.
 
 The bench puts a read-charge signal on the output, closes the reset for a pulse and
 opens it again, with the detector leakage on; twice: 10 fC, then a signal that takes
@@ -46,7 +45,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
+from mlib import (TRIM_MARK, MeasureError, check_no_fallback, in_dir,  # noqa: E402
+                  read_keyvals, read_wrdata, require, run_cli)
 
 BEFORE_WIN = (200e-9, 10e-9)      # before t_close: (start, end) distances
 CLOSED_WIN = (105e-9, 5e-9)       # before t_open: (start, end) distances
@@ -58,7 +58,6 @@ MIN_POINTS = 5
 HI_OVER_MAX = 50e-3               # the second case: amp_out at most this far past vth_hi
 LOG_FROM = "trim_code = "         # the log is judged from the trim search's code line on
 LOG_MARKS = ("ccal_probe_op", "reset_probe_tran", "reset_main_tran")
-FALLBACK = "Transient op finished"
 
 
 def _window(t, v, t0, t1, what):
@@ -135,25 +134,18 @@ def hi_over(amp_hi, vth_hi):
 
 
 def check_log(text):
-    """Raise unless the log holds the trim code and the three marks, in that order, and
-    neither judged span (the trim search's check .op; the probe and main transients)
-    holds an operating point found by the pseudo-transient."""
+    """Raise unless the log holds the trim code and the three marks, in that order, and no
+    .op after the trim search's mark was found by the pseudo-transient."""
     k = text.find(LOG_FROM)
     if k < 0:
         raise MeasureError("run.log: no trim_code line (the trim search did not finish)")
-    pos, at = k, []
+    pos = k
     for mark in LOG_MARKS:
         j = text.find(mark, pos)
         if j < 0:
             raise MeasureError(f"run.log: no {mark!r} line after the trim code")
-        at.append(j)
         pos = j
-    spans = (("the trim search's check .op", text[k:at[0]]),
-             ("the probe or main transient's .op", text[at[1]:]))
-    for what, span in spans:
-        if FALLBACK in span:
-            raise MeasureError(f"run.log: {what} was found only by ngspice's pseudo-transient "
-                               "fallback (unsettled vcm, doc/failures.md F29)")
+    check_no_fallback(text, TRIM_MARK)
 
 
 def compute(argv, folder=None):

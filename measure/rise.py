@@ -9,6 +9,9 @@ For each step: base = mean of v_out over the 300 ns before t_step; final = mean 
 1.0..1.5 us after t_step; the 10 % and 90 % levels are crossed going up (read charge
 moves the output up), the 90 % one after the 10 % one.  The large step must be larger
 than the small one (the files are not swapped).
+  run.log         the deck's ngspice log: no figure where an .op after the trim search's
+                  mark (its check .op, each transient's) was found by the pseudo-transient
+                  fallback (mlib.check_no_fallback, doc/failures.md F49)
 Figures: rise_ns (the worse), rise_small_ns, rise_large_ns, step_small_mv, step_large_mv.
 """
 import os
@@ -17,7 +20,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
+from mlib import (MeasureError, check_run_log, in_dir, read_keyvals,  # noqa: E402
+                  read_wrdata, require, run_cli)
 
 BASE_WIN = 300e-9              # before t_step
 FINAL_WIN = (1.0e-6, 1.5e-6)   # after t_step
@@ -74,6 +78,7 @@ def _read(folder, name):
 def compute(argv, folder=None):
     if argv:
         raise MeasureError(f"unexpected arguments: {argv}")
+    check_run_log(folder=folder)
     t_step = read_keyvals(in_dir("rise_info.txt", folder), ("t_step",))["t_step"]
     rs, a_s = step_rise(*_read(folder, "rise_small.txt"), t_step)
     rl, a_l = step_rise(*_read(folder, "rise_large.txt"), t_step)

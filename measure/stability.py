@@ -60,7 +60,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, signoff_dir, run_cli  # noqa: E402
+from mlib import TRIM_MARK, MeasureError, check_no_fallback, run_cli, signoff_dir  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # (loop, deck, its figures in the order printed (the first is its trim code), the loop whose
@@ -104,11 +104,11 @@ _ERROR = re.compile(r"(^\s*error\b|\berror:|simulation\(s\) aborted|no convergen
                     r"timestep too small|singular matrix|could not find|unknown subckt|"
                     r"fatal|undefined parameter|no such vector|failed!)", re.IGNORECASE)
 _FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
-_FALLBACK = "Transient op finished"
-# where the check for a fallback starts: the mark each charge-loop deck echoes before its
-# own .op, after the trim search's check .op (which reads imon only and has its own check;
-# the copy is rebuilt by the search's `reset`, and at ff_hot the fresh copy's check .op fell
-# back where the deck's .op after it converged: F25); the bias deck from its trim code on
+# where the check for a fallback starts (mlib.check_no_fallback, the check of every post
+# here): the mark each charge-loop deck echoes before its own .op, after the trim search's
+# check .op (which reads imon only and has its own check; the copy is rebuilt by the
+# search's `reset`, and at ff_hot the fresh copy's check .op fell back where the deck's .op
+# after it converged: F25); the bias deck from the search's mark trim_word_op on
 FALLBACK_FROM = {"trim_code_follow": "follow_seed_op", "trim_code_open": "open_meas_op",
                  "trim_code_closed": "closed_meas_op"}
 
@@ -160,15 +160,8 @@ def parse_log(text, names):
         raise MeasureError(f"{names[0]} = {code} is not a code 0..{NCODES - 1}")
     # the trim search prints its code, then its check .op; the deck's own .op follows
     after = text[text.index(f"{names[0]} = "):]
-    mark = FALLBACK_FROM.get(names[0])
-    if mark is not None:
-        k = after.find(mark)
-        if k < 0:
-            raise MeasureError(f"no line {mark!r} before the deck's own .op")
-        after = after[k:]
-    if _FALLBACK in after:
-        raise MeasureError(f"an operating point after the trim search ({names[0]}) was found "
-                           "only by ngspice's pseudo-transient fallback")
+    check_no_fallback(after, FALLBACK_FROM.get(names[0], TRIM_MARK),
+                      f"the log after {names[0]}")
     for n, (lo, hi) in AMP_OUT_V.items():
         if n in found and not lo <= found[n] <= hi:
             raise MeasureError(f"{n} = {found[n]} V is outside {lo}-{hi} V: the copy's "

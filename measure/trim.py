@@ -17,6 +17,10 @@ currents are signed, positive out of the cell, so a reversed output reads as an
 error above 100 %, never as a good one.  Every .op also holds the four branch pins
 at both ends of their compliance (0.4 V, then 0.8 V: the nfet diodes of the blocks).
 
+No figure where an .op after the search's mark (its check .op, the sweep's) was found by
+ngspice's pseudo-transient fallback (mlib.check_no_fallback, doc/failures.md F49): the
+imon and branch currents of such a point are a moment of a transient.
+
 Figures: imon_ua_code<NN> (imon per code, uA), trim_code (from the search),
 imon_ua (at the trim code), bias_err_pct (worst |I - 10 uA| of imon and of the four branches at both
 pin voltages, at the trim code, % of 10 uA), untrimmed_err_pct (imon at code 16,
@@ -26,11 +30,12 @@ smallest and largest step of imon between neighbouring codes, % of 10 uA).
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, signoff_dir, run_cli  # noqa: E402
+from mlib import TRIM_MARK, MeasureError, check_no_fallback, run_cli, signoff_dir  # noqa: E402
 
 TARGET_A = 10.0e-6
 NCODES = 32
@@ -185,18 +190,23 @@ def compute(argv):
     deck = os.path.join(folder, DECK)
     write_deck(deck, header, netlist)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    for tool in ("stdbuf", "ngspice"):
+        if shutil.which(tool) is None:
+            raise MeasureError(f"{tool} not found on PATH")
     try:
-        proc = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise MeasureError("ngspice not found on PATH") from None
+        # unbuffered, stderr into stdout: ngspice's notes (stderr) stay in order with the
+        # deck's echo lines, so that a fallback is placed against the search's mark
+        proc = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", DECK], cwd=folder,
+                              env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice ran over {TIMEOUT_S} s") from None
-    text = proc.stdout + "\n" + proc.stderr
+    text = proc.stdout
     with open(os.path.join(folder, LOG), "w", encoding="utf-8") as fh:
         fh.write(text)
     if proc.returncode != 0:
         raise MeasureError(f"ngspice exited {proc.returncode} (see {LOG})")
+    check_no_fallback(text, TRIM_MARK, LOG)
     return trim_figures(parse_log(text), parse_code(text))
 
 

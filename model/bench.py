@@ -45,7 +45,7 @@ i_n / (2 pi f C_t).  The rest that does not scale with C_det (2.5-3.2 fA/rtHz fr
 reads high at large C_det and low at long peaking times (doc/model_records.md, F40).
 
 No figure (exit 1) when: ngspice exits non-zero or logs an error; an operating point after
-a deck's mark came from ngspice's pseudo-transient fallback (measure/enc.py,
+a deck's mark came from ngspice's pseudo-transient fallback (measure/mlib.py,
 check_no_fallback); the reset-open amp_out is off its baseline or the diode's current is
 not 10 pA (measure/enc.py, check_operating_point); a data file is missing or garbled; a
 fit leaves a residual over its bound; a parameter falls outside its plausible window
@@ -71,8 +71,8 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 sys.path.insert(0, HERE)
 import csa_model as cm  # noqa: E402
 import enc as enc_bench  # noqa: E402
-from mlib import (MeasureError, read_keyvals, read_wrdata, require,  # noqa: E402
-                  run_cli, signoff_dir)
+from mlib import (MeasureError, check_no_fallback, read_keyvals, read_wrdata,  # noqa: E402
+                  require, run_cli, signoff_dir)
 
 CORE_DECK, FOLLOWER_DECK = "model_core.sp", "model_follower.sp"
 PARAMS_FILE = "model_params.json"
@@ -257,7 +257,7 @@ def check_log(text, deck):
     errs = [ln.strip() for ln in text.splitlines() if _ERROR.search(ln)]
     if errs:
         raise MeasureError(f"{deck}: ngspice: " + "; ".join(errs[:3]))
-    enc_bench.check_no_fallback(text)
+    check_no_fallback(text, MARK, deck)
 
 
 def read(folder, name, vectors, **kw):

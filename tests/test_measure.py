@@ -197,9 +197,9 @@ def test_enc_fails_on_a_pseudo_transient_op_or_no_mark(tmp_path, log):
 
 
 def test_enc_fallback_check_reads_only_after_the_mark():
-    enc.check_no_fallback(ENC_LOG)            # fallbacks before the mark: accepted
+    mlib.check_no_fallback(ENC_LOG, enc.OP_MARK)     # fallbacks before the mark: accepted
     with pytest.raises(mlib.MeasureError, match="pseudo-transient"):
-        enc.check_no_fallback(ENC_LOG + "Note: Transient op started\n")
+        mlib.check_no_fallback(ENC_LOG + "Note: Transient op started\n", enc.OP_MARK)
 
 
 def test_enc_series_noise_known_answer_and_cf_scaling():
@@ -374,9 +374,18 @@ def test_enc_real_transfer_fails(tmp_path):
 
 # ---------------------------------------------------------------- linearity
 QS = np.arange(2.0, 33.0, 2.0)
+# the log of a deck that runs the trim search: a trial's fallback before the search's mark is
+# not judged; every .op after it converged (gmin stepping included)
+TRIM_LOG = ("Note: Starting source stepping\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\ntrim_code = 12\ntrim_word_op\n"
+            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+            "ccal_probe_op\nInitial Transient Solution\n")
+TRIM_LOG_FALLBACK = TRIM_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n"
 
 
-def lin_case(folder, q, v, nominal=None):
+def lin_case(folder, q, v, nominal=None, log=TRIM_LOG):
+    if log is not None:
+        (folder / "run.log").write_text(log)
     if nominal is None:
         write_wrdata(folder / "linearity.txt", ["charge_fc", "out_v"], [q, v])
     else:
@@ -485,7 +494,9 @@ def step(tau, amp, t=T, delay=0.0):
     return 0.9 + amp * np.where(t >= t0, 1 - np.exp(-(t - t0) / tau), 0.0)
 
 
-def rise_case(folder, vs, vl, t=T):
+def rise_case(folder, vs, vl, t=T, log=TRIM_LOG):
+    if log is not None:
+        (folder / "run.log").write_text(log)
     write_wrdata(folder / "rise_small.txt", ["time", "v_out"], [t, vs])
     write_wrdata(folder / "rise_large.txt", ["time", "v_out"], [t, vl])
     write_kv(folder / "rise_info.txt", t_step=T_STEP)
@@ -553,6 +564,18 @@ def test_rise_missing_or_garbled_input_fails(tmp_path, victim):
     assert_fails(run("rise.py", tmp_path))
 
 
+@pytest.mark.parametrize("log", [None, TRIM_LOG_FALLBACK, TRIM_LOG.replace("trim_word_op\n", ""),
+                                 TRIM_LOG.replace("trim_word_op", "trim_word_op\ntrim_word_op")])
+def test_rise_and_linearity_refuse_a_fallback_op_or_no_mark(tmp_path, log):
+    # the same clean waveforms give figures with the clean log (the tests above) and none
+    # with a pseudo-transient .op after the trim search's mark, a log without the mark
+    # or with two, or no log at all
+    (tmp_path / "r").mkdir()
+    (tmp_path / "l").mkdir()
+    assert_fails(rise_case(tmp_path / "r", step(20e-9, 0.036), step(20e-9, 0.36), log=log))
+    assert_fails(lin_case(tmp_path / "l", QS, 0.018 * QS + 0.001, log=log))
+
+
 # ---------------------------------------------------------------- reset
 T_CLOSE = 1.0e-6
 T_OPEN = 1.5e-6
@@ -581,18 +604,17 @@ def hi_wave(pedestal=0.0, transient=lambda x: 0 * x, signal=0.48, t=TR_HI):  # n
                       t_close=T_CLOSE_HI, t_open=T_OPEN_HI)
 
 
-# ngspice's log of a clean run: the fallbacks of a trial .op (before the code line) and of
-# the Ccal probe's held .op are not judged; the check .op and both transients' converged
+# ngspice's log of a clean run: the fallback of a trial .op (before the trim search's mark)
+# is not judged; the check .op, the Ccal probe's .op and both transients' converged
 RESET_LOG = """Note: Starting source stepping
 Note: Transient op started
 Note: Transient op finished successfully
 trim_code = 16
+trim_word_op
 Note: Starting true gmin stepping
 Note: True gmin stepping completed
 ccal_probe_op
 Note: Starting source stepping
-Note: Transient op started
-Note: Transient op finished successfully
 ccal_probe_ff = 52.52
 reset_probe_tran
 Initial Transient Solution
@@ -676,6 +698,10 @@ def test_reset_second_case_not_just_past_vth_hi_fails(tmp_path, amp_hi):
     RESET_LOG.replace("ccal_probe_op\n", ""),                      # no Ccal probe mark
     RESET_LOG.replace("reset_probe_tran\n", "reset_probe_tran\n"
                       "Note: Transient op finished successfully\n"),  # probe's .op fell back
+    RESET_LOG.replace("ccal_probe_ff", "Note: Transient op started\n"
+                      "Note: Transient op finished successfully\nccal_probe_ff"),  # Ccal probe's
+    RESET_LOG.replace("trim_word_op\n", ""),                       # no trim search mark
+    RESET_LOG.replace("trim_word_op\n", "trim_word_op\ntrim_word_op\n"),   # two marks
 ])
 def test_reset_log_fallback_or_missing_marks_fail(tmp_path, log):
     v = reset_wave(0.75, 0.0, 0.0, lambda x: 0 * x)

@@ -413,12 +413,16 @@ def test_follower_seed_op_is_judged():
     got = stability.parse_log(GOOD.replace("trim_code_open = 20\n",
                                            "trim_code_open = 20\n" + fb), OPEN)
     assert dict(got)["csa_pm_deg"] == pytest.approx(67.6549)
-    # the bias deck has no mark: a fallback anywhere after its trim code fails
+    # the bias deck is judged from the trim search's mark on: a fallback after it fails, one
+    # before it (a trial's) does not, and the mark must be there once
     bias = LOOP_NAMES["bias"]
-    text = ("trim_code_bias = 20\n" + fb + "bias_pm_deg = 67.8\nbias_fc_khz = 1025\n"
-            "bias_loop_gain_10hz_db = 77.7\n")
+    figs = "bias_pm_deg = 67.8\nbias_fc_khz = 1025\nbias_loop_gain_10hz_db = 77.7\n"
     with pytest.raises(mlib.MeasureError, match="pseudo-transient"):
-        stability.parse_log(text, bias)
+        stability.parse_log("trim_code_bias = 20\ntrim_word_op\n" + fb + figs, bias)
+    got = stability.parse_log(fb + "trim_code_bias = 20\ntrim_word_op\n" + figs, bias)
+    assert dict(got)["bias_pm_deg"] == pytest.approx(67.8)
+    with pytest.raises(mlib.MeasureError, match="trim_word_op"):
+        stability.parse_log("trim_code_bias = 20\n" + figs, bias)
 
 
 @pytest.mark.parametrize("loop, mark", [("follow", "follow_seed_op"), ("open", "open_meas_op"),
@@ -494,7 +498,7 @@ stability_closed.sp)
   echo 'csa_reset_pm_deg = -7.4'; echo 'csa_reset_fc_mhz = 35.9'
   echo 'csa_reset_loop_gain_10hz_db = 95.8';;
 stability_bias.sp)
-  echo 'trim_code_bias = 20'; echo 'bias_pm_deg = 67.8'; echo 'bias_fc_khz = 1025'
+  echo 'trim_code_bias = 20'; echo 'trim_word_op'; echo 'bias_pm_deg = 67.8'; echo 'bias_fc_khz = 1025'
   echo 'bias_loop_gain_10hz_db = 77.7';;
 esac
 exit 0

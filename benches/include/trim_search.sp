@@ -141,6 +141,11 @@ foreach tr_p $tr_params
   alterparam $tr_p = $tr_codes[$trk]
   echo "trim_$tr_p = $tr_codes[$trk]"
 end
+* a mark for the posts (measure/mlib.py check_no_fallback): every .op after it, the check
+* below and the deck's own, runs at the chosen words and must be Newton's (gmin and source
+* stepping included), never ngspice's pseudo-transient fallback; the trials above read imon
+* only and are not judged
+echo "trim_word_op"
 * a fresh circuit at the chosen words: `reset` rebuilds the deck from its parameters (the
 * trial words' alters go; the mismatch sample stays: a device's threshold read before and
 * after it agreed to 1e-9 V).  The trials' .op runs only read imon; on the whole IP an .op
