@@ -4,12 +4,11 @@ power bench: mean vdd power of the whole IP, idle, from a settled transient
 * (rstsrc at vdd, as the controller holds it while rst_n is low), and the reset opens at
 * 1 us.  That point must be Newton's (gmin and source stepping included): one found only
 * by ngspice's pseudo-transient fallback leaves the filter nodes unsettled and the
-* latches anywhere, so measure/power.py refuses the run when the log holds one after the
-* trim code (the trim search's check .op, and the transient's own, after the mark
-* power_tran).  power_mw is the mean of v(vdd) x i(vdd) over 3-5 us; power_drift_pct
+* latches anywhere, so the post (measure/opcheck.py) refuses the run when the log holds one
+* after the trim search's mark trim_word_op (its check .op, and the transient's own).  power_mw is the mean of v(vdd) x i(vdd) over 3-5 us; power_drift_pct
 * compares its two halves (settled: a fraction of a percent); amp_out, vcm, above and
 * below at 5 us show the idle state, vcm_0 and vcm_1 vcm at the start and at the opening.
-* Until R12 the bench powered up (a 10 us ramp, `uic`), held the reset to 80 us and averaged
+* Until the last review the bench powered up (a 10 us ramp, `uic`), held the reset to 80 us and averaged
 * over 90-100 us, a 100 us transient: 5.1989 mW at tt against 5.1969 mW from this start.  The
 * 0.002 mW is what the filter bypasses left on the filtered gates of the follower's source
 * and csa_amp's tail when they opened (0.08 and 0.14 mV at 90-100 us, relaxing with
@@ -29,7 +28,7 @@ Vrst rstsrc 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(amp_out) v(xdut.vcm) v(above) v(below)
-* a mark for measure/power.py: the transient's operating point comes after it
+* a mark in the log: the transient's operating point comes after it
 echo "power_tran"
 tran 1n 5u 0 10n
 let pvdd = -v(vdd)*i(vdd)

@@ -8,7 +8,8 @@ Inputs in $SIGNOFF_DIR (written by benches/enc.sp):
   checks.txt    amp_out_baseline (reset closed), amp_out_op (reset open) [V],
                 diode_current [A, ngspice anode-to-cathode: -10 pA when reverse-biased]
   run.log       the deck's ngspice log (signoff's), with the mark enc_meas_op after the
-                baseline .op and before the operating points of the figure
+                baseline .op and before the operating points of the figure (judged by
+                mlib.check_no_fallback, the check of every post here)
   cells.spice   (signoff's, optional) the cells of the run: where csa_core is its
                 extraction, its devices are named from the schematic for the breakdown
 No figure is printed (DR2) when the baseline is at a rail, the open-reset op is more
@@ -30,7 +31,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlib import MeasureError, in_dir, read_keyvals, read_wrdata, require, run_cli  # noqa: E402
+from mlib import (MeasureError, check_run_log, in_dir, read_keyvals, read_wrdata,  # noqa: E402
+                  require, run_cli)
 import core_names  # noqa: E402  (schematic names of the extracted core's devices)
 
 Q_E = 1.602e-19          # C, one electron
@@ -171,22 +173,6 @@ def check_operating_point(checks):
 
 
 OP_MARK = "enc_meas_op"            # echoed by benches/enc.sp before its reset-open .op
-FALLBACK = "Transient op"          # ngspice: "Note: Transient op started" / "... finished"
-
-
-def check_no_fallback(log):
-    """Every operating point after the deck's mark was Newton's: the text of run.log must
-    hold the mark once, on a line of its own, and no pseudo-transient note after it."""
-    lines = log.splitlines()
-    marks = [i for i, ln in enumerate(lines) if ln.strip() == OP_MARK]
-    if len(marks) != 1:
-        raise MeasureError(f"run.log: {len(marks)} lines {OP_MARK!r}, not one: cannot tell "
-                           "which operating points the figure uses")
-    after = [ln.strip() for ln in lines[marks[0] + 1:] if FALLBACK in ln]
-    if after:
-        raise MeasureError("an operating point of the figure (after the mark "
-                           f"{OP_MARK}) was found only by ngspice's pseudo-transient fallback "
-                           f"({after[0]!r}): not a DC state")
 
 
 _CORE_DEV = re.compile(r"\.xcore\.(x\d+)(?=[._])")
@@ -327,11 +313,7 @@ def compute(argv, folder=None):
     checks = read_keyvals(in_dir("checks.txt", folder),
                           ("amp_out_op", "amp_out_baseline", "diode_current"))
     check_operating_point(checks)
-    lpath = in_dir("run.log", folder)
-    if not os.path.isfile(lpath):
-        raise MeasureError(f"{lpath}: missing")
-    with open(lpath, encoding="utf-8", errors="replace") as fh:
-        check_no_fallback(fh.read())
+    check_run_log(OP_MARK, folder)
     npath, tpath = in_dir("noise.txt", folder), in_dir("transfer.txt", folder)
     noise = read_wrdata(npath)
     require(noise, ["frequency", "onoise_spectrum"], npath)

@@ -72,7 +72,7 @@ and after; their times move by some 10 % with the machine's load.
 Changes (the decks' analyses and steps; the `.op` runs, the trim search and the refusals of
 fallback points are as they were):
 - power: a 5 us transient from the operating point at the trimmed code (reset closed, open
-  at 1 us, mean over 3-5 us), no `uic`; measure/power.py voids a run whose check `.op` or
+  at 1 us, mean over 3-5 us), no `uic`; measure/opcheck.py (the one check of every post) voids a run whose check `.op` or
   transient point was the pseudo-transient's, as measure/enc.py does.
 - reset: one transient, paused at 6.9 us (`stop when time > 6.9u`) for the second case's
   charge and resumed with Vcal's last value set for it (`alter @vcal[pwl]`), in place of a
