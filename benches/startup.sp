@@ -31,6 +31,10 @@ set num_threads=1
 * the trim search's check .op, the current plot)
 let vsup = v(vdd)
 alter @vdd[pwl] = [ 0 0 10u $&vsup ]
+* the reset bench's tolerances: at ngspice's defaults the power-up's times were not
+* resolved (startup_us 5.12 and 4.12 us at ss_cold for two decks whose initial solutions
+* differ by 1e-21 V; 4.407 us for both at reltol 1e-4 and 1e-5: doc/failures.md F49)
+option reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-17
 tran 10n 60u 0 50n
 let imon = i(vimon)
 let vcm = v(xdut.vcm)

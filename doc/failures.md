@@ -952,3 +952,33 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   or whose `check_setup -verbose` report is not empty (that run's listed clk without an
   input delay and 15 unclocked register pins). The same copy rerun: exit 1 at the slow
   corner's report, no figure printed. The clean run's logs have no such line.
+
+## F49 — The trim search's trial .op runs fell back: first guesses against the trial word
+- Seen: signoff noted "an operating point converged only by ngspice's transient fallback"
+  in nine benches of a CI run (enc, gain, linearity, rise, reset, power, startup, loopstep,
+  powerup). Op-only copies of each bench's deck (signoff's run.sp, transients cut to 2 ns,
+  `ngspice -b` with signoff's .spiceinit) at tt, ss_cold, ff_hot on 55d45b0: 2-6 fallbacks
+  a run at tt and ff_hot, none at ss_cold, every one a trial .op of the trim search (at tt
+  the trials at codes 12 and 15; at ff_hot nearly all); 19-256 s a deck. The power bench at
+  ff_hot went further: its supply is `DC {vdd} PWL(...)`, the fallbacks ran the ramp from
+  0 V, the search picked code 16 and its check stopped the run (imon 15.5 % off).
+- Cause: benches/include/nodeset_op.sp gave the 35 nodes that follow a trim bit (the DAC's
+  unit drains u0-u4, the trim-write detector's td, tdb, tb, wr, wf, xrd.rb) guesses of the
+  bits of `code`, read once with the deck, while each trial sets its word by `alter` of the
+  bit sources' gains. At a tt trial of code 15 (`code` 16), plain Newton (`optran 1 0 0`):
+  converged with all 35 guesses at code 15, or with none of them; failed with only u0 at
+  vdd (its switch on at 15: the held node drives the summing diode) or only bit 0's
+  detector at its 0 state (it reads a trim write, which clears the bias-valid timer); u4 or
+  bit 4's detector wrong the other way converged. With the fallback turned off
+  (`optran 1 1 1 0 10u 0`) ngspice's dump after the failed gmin and source stepping marks
+  the bias-valid timer as unsolved: tm (a 0.31 uA source into the timer's gate, its only
+  DC paths three off clears), its source x_itm, its comparator kt, kd, ko, xt, the
+  regulation comparator's xr, and byp with what it drives (csa_amp's bypb, amp_out).
+- Fix (bench): benches/gen_nodeset.py leaves the 35 nodes out (Newton finds them from the
+  bits); nodeset_op.sp regenerated from six fresh dumps (the other 196 nodes' values
+  unchanged to 0.1 mV). The same op-only copies: no fallback in any of the 27 (gmin
+  stepping for the Ccal probe's .op in gain, linearity and reset at tt and ff_hot, and for
+  startup's .op at 0 V at tt), 2-14 s a deck; power at ff_hot code 12. Every post whose figure
+  starts from an .op now refuses a fallback point after the trim search's mark
+  trim_word_op (measure/mlib.py check_no_fallback; measure/opcheck.py for the decks
+  without a post). Runs: doc/review.md, R10.
