@@ -35,6 +35,42 @@ def figures(log):
     return out
 
 
+FIGURE_WORDS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\S.*)?$")
+
+
+def run_figures(folder):
+    """name -> float of every 'name = number [words]' line in a run folder's logs."""
+    out = {}
+    for name in LOGS:
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                m = FIGURE_WORDS.match(line)
+                if m:
+                    out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def fill_from_logs(values, rows, out, corners):
+    """signoff's values.csv leaves out a row whose run failed at any corner; add each
+    such row's figure at each corner from that corner's run logs, where it was printed
+    (netlist word 'log')."""
+    have = {(r, w) for r, w, _v, _u, _n in values}
+    added = list(values)
+    for row, spec in rows.items():
+        bench, _, fig = spec.get("figure", "").partition(".")
+        if not fig:
+            continue
+        for c in corners:
+            folder = out / "spec" / bench / c
+            if (row, c) in have or not folder.is_dir():
+                continue
+            figs = run_figures(folder)
+            if fig in figs:
+                added.append((row, c, figs[fig], spec.get("unit", ""), "log"))
+    return added
+
+
 def worst_margin(figs):
     """(margin, point, device) of the smallest V_DS - V_DSAT among dc_*_margin_* figures."""
     found = [(v, m.group(1), m.group(2)) for k, v in figs.items()
@@ -69,9 +105,10 @@ def main(argv):
              "## Rows",
              ""]
     rows = datasheet_table.load_rows([str(CONFIG)])
-    lines += ["Each row at each crossing, from each run's spec/values.csv; \"no figure\" where",
-              "a crossing gave that row none (its logs are under \"Figures by bench and",
-              "corner\" below).", ""]
+    lines += ["Each row at each crossing, from each run's spec/values.csv, and where signoff",
+              "left a row out of it (a row whose run failed at one crossing), from each",
+              "crossing's run logs (netlist word \"log\"); \"no figure\" where a crossing gave",
+              "that row none (its logs are under \"Figures by bench and corner\" below).", ""]
     for out in outs:
         benches = {p.name for p in (out / "spec").iterdir() if p.is_dir()}
         try:
@@ -79,6 +116,7 @@ def main(argv):
                                                  allow_empty=True)
         except datasheet_table.TableError as err:
             sys.exit(f"crossings report: {err}")
+        values = fill_from_logs(values, rows, out, CROSSINGS)
         lines += [f"From {out}:", ""] + datasheet_table.table(
             values, rows, run, corners=CROSSINGS, empty="no figure", benches=benches,
             note=["no mismatch samples at the crossings."]) + [""]

@@ -90,3 +90,21 @@ def test_report_reads_post_and_command_logs(tmp_path, capsys):
     assert report.main(["report.py", "test run", str(run)]) == 0
     out = capsys.readouterr().out
     assert "errors 0" in out and "bias_err_pct 1.5" in out
+
+
+def test_rows_left_out_of_values_come_from_the_logs(tmp_path):
+    # signoff leaves a row out of values.csv when one crossing failed: the other crossings'
+    # figures are read from their logs (words after the number allowed), the failed one
+    # says "no figure"
+    run = make_run(tmp_path, {("enc", "ss_cold_plow"): "enc_e = 37.5 e rms, estimate from .noise\n",
+                              ("enc", "ff_hot_lowv"): "enc_e = 47.0 e rms, estimate from .noise\n",
+                              ("enc", "ff_cold_plow"): "error: no figure\n"})
+    rows = {"enc": {"figure": "enc.enc_e", "unit": "e rms", "max": 80}}
+    vals = report.fill_from_logs([], rows, run, report.CROSSINGS)
+    assert sorted((r, c, v) for r, c, v, _u, _n in vals) == [
+        ("enc", "ff_hot_lowv", 47.0), ("enc", "ss_cold_plow", 37.5)]
+    # a figure already in values.csv is not read again
+    vals = report.fill_from_logs([("enc", "ss_cold_plow", 40.0, "e rms", "extracted")],
+                                 rows, run, report.CROSSINGS)
+    assert ("enc", "ss_cold_plow", 40.0, "e rms", "extracted") in vals
+    assert sum(1 for v in vals if v[1] == "ss_cold_plow") == 1
