@@ -59,8 +59,8 @@ def fill_from_logs(values, rows, out, corners):
     added = list(values)
     for row, spec in rows.items():
         bench, _, fig = spec.get("figure", "").partition(".")
-        if not fig:
-            continue
+        if not fig or spec.get("samples"):
+            continue            # a mismatch row: its figures are the samples', none here
         for c in corners:
             folder = out / "spec" / bench / c
             if (row, c) in have or not folder.is_dir():

@@ -32,15 +32,15 @@ cell: no figure at that corner; no mismatch samples at the crossings.
 | enc | at most 80 | e rms | 37.46 | 46.97 | 47.6 | 47.6 | no figure |  | log |
 | enc_stretch (stretch) | at most 40 | e rms | 37.46 | 46.97 | 47.6 | 47.6 | no figure |  | log |
 | charge_gain | 15 to 20 | mV/fC | 20.22 | 19.58 | 14.9 | 15.08 | 20.08 |  | schematic |
-| charge_gain_mismatch | 15 to 20 | mV/fC | 20.22 | 19.58 | 14.9 | 15.08 | 20.08 |  | log |
+| charge_gain_mismatch | 15 to 20 | mV/fC | no figure | no figure | no figure | no figure | no figure |  | no figure |
 | inl | at most 1 | % | 0.08782 | 0.1559 | 0.1226 | 0.09048 | 0.1392 |  | schematic |
 | output_swing | at least 0.4 | V | 0.565 | 0.6345 | 0.4818 | 0.4861 | 0.6499 |  | schematic |
 | rise_time | at most 100 | ns | 44.08 | 45.27 | 44.07 | 45.54 | 39.43 |  | schematic |
 | reset_settle | at most 2 | us | 0.0112 | 0.01737 | 0.01855 | 0.008733 | 0.02019 |  | schematic |
 | reset_pedestal | at most 20 | mV | 7.994 | 7.845 | 8.83 | 4.936 | 15.57 |  | schematic |
-| reset_pedestal_mismatch | at most 20 | mV | 7.994 | 7.845 | 8.83 | 4.936 | 15.57 |  | log |
+| reset_pedestal_mismatch | at most 20 | mV | no figure | no figure | no figure | no figure | no figure |  | no figure |
 | bias_trim | at most 5 | % | 0.679 | 0.3225 | 0.566 | 0.8414 | 0.5087 |  | schematic |
-| bias_trim_mismatch | at most 5 | % | 0.679 | 0.3225 | 0.566 | 0.8414 | 0.5087 |  | log |
+| bias_trim_mismatch | at most 5 | % | no figure | no figure | no figure | no figure | no figure |  | no figure |
 | bias_untrimmed (stretch) | reported | % | 18.66 | 13.44 | -12.55 | -13.87 | 21.4 |  | schematic |
 | function_typical | at most 0 | errors | 0 | 0 | 0 | 0 | 0 |  | schematic |
 | function | at most 0 | errors | 0 | 0 | 0 | 0 | 0 |  | schematic |
@@ -54,11 +54,11 @@ cell: no figure at that corner; no mismatch samples at the crossings.
 | bias_hold_trim_return | at most 5 | mV | 0.001886 | 0.07192 | 0.08755 | 0.04777 | 0.341 |  | schematic |
 | bias_hold_dropout | at most 0 | errors | 0 | 0 | 0 | 0 | 0 |  | schematic |
 | bias_hold_dropout_return | at most 5 | mV | 0.17 | 0.008237 | 0.1477 | 0.05058 | 0.03337 |  | schematic |
-| cmp_above_kept | -14 to 20 | mV | 5.561 | 4.966 | 4.71 | 5.48 | 4.16 |  | log |
-| cmp_below_release | at most 10 | mV | 4.249 | 4.478 | 4.298 | 4.848 | 3.661 |  | log |
-| cmp_below_catch | at least -20 | mV | -4.269 | -4.509 | -4.329 | -4.878 | -3.688 |  | log |
-| cmp_hi_hysteresis | 1 to 30 | mV | 11.04 | 9.886 | 9.379 | 10.91 | 8.281 |  | log |
-| cmp_lo_hysteresis | 1 to 30 | mV | 8.518 | 8.987 | 8.627 | 9.727 | 7.35 |  | log |
+| cmp_above_kept | -14 to 20 | mV | no figure | no figure | no figure | no figure | no figure |  | no figure |
+| cmp_below_release | at most 10 | mV | no figure | no figure | no figure | no figure | no figure |  | no figure |
+| cmp_below_catch | at least -20 | mV | no figure | no figure | no figure | no figure | no figure |  | no figure |
+| cmp_hi_hysteresis | 1 to 30 | mV | no figure | no figure | no figure | no figure | no figure |  | no figure |
+| cmp_lo_hysteresis | 1 to 30 | mV | no figure | no figure | no figure | no figure | no figure |  | no figure |
 | csa_step_stability | at least 45 | deg | 72.28 | 68.74 | 64.66 | 67.66 | 63.7 |  | log |
 
 From build/crossings-dcplan:

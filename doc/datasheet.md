@@ -27,7 +27,7 @@ the drawn core, as Magic extracts it with its capacitance; the other blocks sche
 | source_follower | pfet_01v8_lvt follower, n-well at its source, 1 mA from a filtered PMOS source; output resistance near the cable's 50 Ω |
 | master_bias | regulated V-to-I (pfet_01v8_lvt OTA, res_high_po R_ref), start-up, 5-bit trimmed cascoded mirror, filtered vcm (0.28 V), bias-valid condition and the power-up timer `byp` that holds every filter bypass of the IP closed until the bias is valid |
 | window_comparator (x2) | continuous-time, pfet_01v8_lvt pair folded into cascoded nfet sinks, 6-18 mV of hysteresis with mismatch |
-| reset_ctrl (RTL) | level-sensitive controller: 2-flop synchronisers, one pulse of 10 clocks (500 ns at 20 MHz), a hold-off of 20 clocks; the switch held closed while rst_n is low and one pulse after its release |
+| reset_ctrl (RTL) | level-sensitive controller: 2-flop synchronisers, one pulse of 10 clocks (500 ns at 20 MHz), a hold-off of 20 clocks; the switch held closed while rst_n is low or bias_invalid high, and one pulse after both end |
 
 ## Pins
 
@@ -46,9 +46,11 @@ the drawn core, as Magic extracts it with its capacitance; the other blocks sche
 | vth_lo | input | 0.22 V | `below` threshold: under the lowest post-reset baseline less pedestal and hysteresis |
 | above, below | output | CMOS (sky130_fd_sc_hd buffers) | amp_out past vth_hi; amp_out under vth_lo |
 | rst | input | CMOS, high = switch closed | from reset_ctrl's rst_pulse; drives the switch through kit inverters and a buffer |
+| bias_invalid | output | CMOS (sky130_fd_sc_hd buffer) | high while the bias is not valid (master_bias's byp); to reset_ctrl's bias_invalid |
 
 reset_ctrl (rtl/reset_ctrl.sv), the digital side: `clk` 20 MHz (the pulse and hold-off
 are counted in its clocks), `rst_n` active low, asynchronous (switch closed while low),
+`bias_invalid` from the IP, asynchronous (switch closed while high),
 `req` host reset request (a level, active high), `above` and `below` from the IP; outputs
 `rst_pulse` (to `rst`) and `inhibit` (high during the pulse and the hold-off).
 
@@ -66,17 +68,26 @@ are counted in its clocks), `rst_n` active low, asynchronous (switch closed whil
 
 ## Power-up and reset
 
-1. Ramp the supply with `rst_n` low: the reset switch is closed and `byp` holds the filter
-   bypasses closed while the bias is not valid (supply under 1.575 V, regulation short of
-   vref, or a trim write) and about 4.7 µs after.
-2. Set the trim word (procedure below) while `rst_n` is still low.
-3. Release `rst_n` at least 10 µs after the supply is up: the controller closes the switch
-   for one more pulse (500 ns) and then opens it. In the function bench (rst_n released
-   10 µs after a 5 µs ramp, that is at 15 µs) `byp` falls at 11.1, 12.9 and 10.1 µs at
-   tt, ss_cold and ff_hot (schematic blocks, extracted core; the CI run of commit 55d45b0).
-4. The channel is ready after the first pulse and its hold-off (1.5 µs after the release).
-   A trim write or a supply drop under 1.575 V while the reset is open reopens the bypasses
-   with the amplifier integrating: hold `rst_n` low for them (see doc/review.md, R9).
+The reset switch is closed while `rst_n` is low **or** while the bias is not valid
+(`bias_invalid`, master_bias's `byp` through a kit buffer), and opens one full pulse
+(500 ns) after the later of the two ends. The bias is not valid while the supply is under
+1.575 V, the master current is more than about 10 % short of its regulated value, or a
+trim pin has just changed, and for about 4.7 µs after all three are clear; every filter
+bypass of the IP is closed meanwhile.
+
+1. Ramp the supply. The host may hold `rst_n` low or release it at any time: while the
+   bias is not valid the controller keeps the switch closed whatever `rst_n` does.
+2. Trim (procedure below) at any time; each write closes the bypasses and holds the reset
+   again until about 4.7 µs after it.
+3. The channel is ready one pulse and one hold-off after `bias_invalid` falls (or after
+   `rst_n` rises, if later): 1.5 µs. In the function bench (5 µs ramp, `rst_n` released
+   as the supply is up) `bias_invalid` falls at BYP_FALL µs and the switch opens BYP_MARGIN µs
+   after it at tt, ss_cold and ff_hot (FUNCTION_RUN).
+4. A trim write or a supply drop under 1.575 V with the reset open holds the reset again
+   until the bias is valid; the bench's one-LSB write and 50 µs drop-out give 0 errors and
+   bring amp_out back within TRIM_RETURN and DROPOUT_RETURN mV of its baseline (rows
+   `bias_hold_*`, limit 5 mV).
+5. `bias_invalid` is a pin: a host can read it as "channel not ready".
 
 ## Trim procedure
 
@@ -85,13 +96,12 @@ so one code step is 1/32 of the current at code 16 (about 3.1 % of target at tt,
 over the corners as I_ref moves), and codes 0 to 31 span 0.51 to 1.45 times the current at
 code 16.
 
-1. Power up as above with `rst_n` low, vref at 0.50 V, imon held at 0.9 V through an
-   ammeter.
+1. Power up as above, vref at 0.50 V, imon held at 0.9 V through an ammeter.
 2. Set code 16 (t4 = 1, t3..t0 = 0) and measure I_16 on imon.
 3. Compute code = 16 + round((10 µA - I_16) / (I_16/32)), limited to 0..31.
 4. Set that code and measure imon again. If it is more than half a step from 10 µA, try the
    neighbouring code on that side and keep the nearer.
-5. Release `rst_n`.
+5. The reset opens by itself about 4.7 µs and one pulse after the last write.
 
 The procedure, computed from the trim bench's sweep of all 32 codes in the CI run of commit 55d45b0
 (doc/datasheet_plots.py prints it), against the code that the benches' own search picked:
@@ -249,19 +259,17 @@ benches/power.sp (the CI run of commit 55d45b0).
 The five crossings of the specification's ranges, each block's shortest bench once,
 outside CI (`make crossings`, crossings/crossings.toml): ss/-40 °C/1.62 V passives low,
 ff/85 °C/1.62 V low, ff/85 °C/1.98 V high, ss/85 °C/1.62 V high and ff/-40 °C/1.98 V
-low. The record is doc/crossings.md (the run of commit 6fa5444, extracted core, with the
-stability bench rerun on d61f11b); the IP's circuit has not changed since (only a
-wrapper that the stability bench's loop copy used went). There the charge
-gain reads 20.224 mV/fC at ss/-40 °C/1.62 V low and 14.904 at ff/85 °C/1.98 V high,
-outside the 15-20 mV/fC window, and 19.829 at ff/-40 °C/1.98 V low from an operating
-point that fell back to ngspice's pseudo-transient (`in` at 0.2455 V, not 0.28 V; the
-run of 803682f read 20.078 there). The MIM's own spread (+15.8 %/-14.3 %, a ratio of
+low. The record is doc/crossings.md (the run of commit 6d72ba9, extracted core, every
+row at every crossing). The charge gain reads 20.224 mV/fC at ss/-40 °C/1.62 V low,
+20.077 at ff/-40 °C/1.98 V low and 14.904 at ff/85 °C/1.98 V high, outside the 15-20
+mV/fC window (15.083 and 19.585 inside): the MIM's own spread (+15.8 %/-14.3 %, a ratio of
 1.35) is wider than the window (1.33), so no fixed C_f holds at every crossing (listed in
-signoff/pending; a gain trim is the later work below). At ff/-40 °C/1.98 V low the
-operating points after the trim search fall back to ngspice's pseudo-transient, and enc,
-reset and the loop margins give no figure there (listed).
-Elsewhere at the crossings: INL at most 0.193 %, swing at least 0.482 V, rise time at most
-45.5 ns, trim error at most 0.84 %, function 0 errors, start-up at most 1.59 µs.
+signoff/pending; a gain trim is the later work below). At ff/-40 °C/1.98 V low some
+operating points still fall back to ngspice's pseudo-transient, and enc, startup, the loop
+step and the loop margins give no figure there (listed). Elsewhere at the crossings: ENC
+at most 54.5 e rms (an estimate from .noise), INL at most 0.156 %, swing at least 0.482 V,
+rise time at most 45.5 ns, reset pedestal at most 15.6 mV, trim error at most 0.84 %,
+function 0 errors with the bias hold's rows met at all five.
 
 ## Layout
 
