@@ -982,3 +982,17 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   starts from an .op now refuses a fallback point after the trim search's mark
   trim_word_op (measure/mlib.py check_no_fallback; measure/opcheck.py for the decks
   without a post). Runs: doc/review.md, R10.
+
+## F51 — Mismatch samples without a figure: the Ccal probe's operating point
+- Seen: CI run of a8e6166: with every post refusing a pseudo-transient point after the
+  trim search's mark (F49), gain and reset give no figure at tt samples 4, 7 and 8, and on
+  the follower fault's patched copy the gain bench at tt gives none, so signoff does not
+  count that catch (the fault reads 13.64 mV/fC at ss_cold, under the 15 mV/fC limit).
+- Cause: benches/include/ccal_probe.sp runs an `.op` with `in` on a 1e15-ohm hold after
+  the check .op; at those samples it fails gmin and source stepping and falls back. Taken
+  from the check .op's solution instead (tried on the gain bench, `signoff sim
+  signoff/alfchargepreamp.toml gain --corner tt`, not landed), the `.ac`'s own .op with
+  `in` held through 1 ohm falls back at the same three samples.
+- Fix: none yet; listed in signoff/pending. Next: a probe that needs no second operating
+  point (Ccal from the transient's own calibration step, or the `.ac` kept on the check
+  .op's solution).
