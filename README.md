@@ -65,73 +65,92 @@ controller's hold input of that name).
 
 ## Results
 
-The table is the CI run of commit 55d45b0 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-23, 8 cores: 2034 s in all, of which signoff's spec check of alfchargepreamp
-1737 s and its faults 150 s; the layout built by Magic in about 5 s, its extraction and
-finger merge about 12 s; in `signoff run signoff/csa_core.toml` capacitance extraction
-12 s, LVS 13 s, DRC 19 s), written by doc/results_table.py from the two configurations'
-reports. Verdicts: alfchargepreamp SIGNOFF PASS (37 of 37 rows; its three planted faults
-caught), csa_core SIGNOFF PASS (its layout fault caught).
+The table is the CI run of commit 3544578 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-24, 8 cores: 877 s in all), written by doc/results_table.py from the two
+configurations' reports. Verdicts: SIGNOFF OPEN alfchargepreamp; SIGNOFF PASS csa_core. Each miss is in
+`signoff/pending` with its figure and reason.
 
 What was simulated: csa_core is its extracted layout (Magic, capacitance; each
 transistor's fingers merged back into one device by layout/merge_fingers.py, 564 fingers
 into 36 devices) in every bench that holds it, `enc`, `rise_time` and
 `csa_step_stability` included; master_bias, source_follower, the comparators and the kit
-cells are schematics; signoff wrote "schematic" beside every simulated figure. The three loop margins
-`csa_stability`, `csa_reset_stability` and `bias_stability` are read on schematic loop
-copies (benches/include/stability_loop.sp). `model_agreement` is the model
-(model/csa_model.py) against the transistors' .noise ENC at 1 pF and 1 µs; `logic_*` the
-RTL in Icarus; `flow_*` the routed controller. Every ENC figure is an estimate from
-.noise. Stretch rows, from the same run: enc_stretch 42.0211 e rms at tt (stretch 40,
-missed; listed), bias_untrimmed (the error before trim, code 16) 0.942 % at tt, -10.511
-to 15.511 % over the corners. signoff notes in that run that an operating point
-converged only by ngspice's transient fallback in the enc, gain, linearity, rise, reset,
-power, startup, loopstep and powerup benches; enc and reset refuse such a point for
-their figure, the others do not yet (doc/review.md, R10).
+cells are schematics; signoff wrote "schematic" beside every simulated figure. The three
+loop margins are read on schematic loop copies (benches/include/stability_loop.sp).
+`model_agreement` is the model (model/csa_model.py) against the transistors' .noise ENC
+at 1 pF and 1 µs; `logic_*` the RTL in Icarus; `flow_*` the routed controller; the
+`bias_hold_*` rows the function bench's power-up, trim write and drop-out with the reset
+held by the bias (R9). Every ENC figure is an estimate from .noise. signoff notes no operating point converged by ngspice's transient fallback.
 
 | configuration | row | status | figure (signoff's line) |
 |---|---|---|---|
 | alfchargepreamp | enc | pass | 46.697 e rms (at most 80) at ff_hot; 3 values from 38.152 to 46.697 |
-| alfchargepreamp | charge_gain | pass | 15.3784 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.378 to 19.615 |
-| alfchargepreamp | charge_gain_mismatch | pass | 17.2419 mV/fC (at least 15, at most 20) at tt sample 8; 10 values from 17.242 to 17.325 |
-| alfchargepreamp | inl | pass | 0.159537 % (at most 1) at ff_hot; 3 values from 0.071829 to 0.15954 |
-| alfchargepreamp | output_swing | pass | 0.494082 V (at least 0.4) at ss_cold; 3 values from 0.49408 to 0.59563 |
+| alfchargepreamp | charge_gain | pass | 15.3785 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.379 to 19.615 |
+| alfchargepreamp | charge_gain_mismatch | error | 3 of 10 runs gave no value: at tt sample 4, the post of bench gain exited with 1: error: run.log: an operating point of the figure (after the mark trim_word_op) was found only by ngspice's pseudo-transient fallback ('Note: Transient op started'): not a DC state; see build/signoff/alfchargepreamp/spec/gain/tt_sample_4/post.log |
+| alfchargepreamp | inl | pass | 0.159343 % (at most 1) at ff_hot; 3 values from 0.071628 to 0.15934 |
+| alfchargepreamp | output_swing | pass | 0.494078 V (at least 0.4) at ss_cold; 3 values from 0.49408 to 0.59561 |
 | alfchargepreamp | rise_time | pass | 44.5139 ns (at most 100) at ss_cold; 3 values from 43.369 to 44.514 |
-| alfchargepreamp | reset_settle | pass | 0.0233281 us (at most 2) at ff_hot; 3 values from 0.0081519 to 0.023328 |
-| alfchargepreamp | reset_pedestal | pass | 12.8115 mV (at most 20) at ff_hot; 3 values from 5.2577 to 12.812 |
-| alfchargepreamp | reset_pedestal_mismatch | pass | 12.0757 mV (at most 20) at tt sample 9; 10 values from 5.5774 to 12.076 |
+| alfchargepreamp | reset_settle | pass | 0.0233248 us (at most 2) at ff_hot; 3 values from 0.0081418 to 0.023325 |
+| alfchargepreamp | reset_pedestal | pass | 12.8062 mV (at most 20) at ff_hot; 3 values from 5.2616 to 12.806 |
+| alfchargepreamp | reset_pedestal_mismatch | error | 3 of 10 runs gave no value: at tt sample 4, the post of bench reset exited with 1: error: run.log: an operating point of the figure (after the mark trim_word_op) was found only by ngspice's pseudo-transient fallback ('Note: Transient op started'): not a DC state; see build/signoff/alfchargepreamp/spec/reset/tt_sample_4/post.log |
 | alfchargepreamp | bias_trim | pass | 1.716 % (at most 5) at ff_hot; 3 values from 0.369 to 1.716 |
 | alfchargepreamp | bias_trim_mismatch | pass | 2.372 % (at most 5) at ss_cold sample 2; 30 values from 0.517 to 2.372 |
-| alfchargepreamp | power | pass | 5.19883 mW (at most 8) at tt |
+| alfchargepreamp | power | pass | 5.19664 mW (at most 8) at tt |
 | alfchargepreamp | function_typical | pass | 0 errors (at most 0) at tt |
 | alfchargepreamp | function | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
 | alfchargepreamp | csa_stability | pass | 66.6457 deg (at least 45) at ff_hot; 3 values from 66.646 to 67.893 |
 | alfchargepreamp | csa_reset_stability | pass | 52.632 deg (at least 45) at ff_hot; 3 values from 52.632 to 60.825 |
-| alfchargepreamp | bias_stability | pass | 67.8408 deg (at least 45) at ss_cold; 3 values from 67.841 to 72.151 |
-| alfchargepreamp | startup | pass | 5.12458 us (at most 20) at ss_cold; 3 values from 0.9868 to 5.1246 |
-| alfchargepreamp | model_agreement | pass | 4.05493 % (at most 15) at tt; 3 values from 3.9832 to 4.0549 |
+| alfchargepreamp | bias_stability | pass | 67.8351 deg (at least 45) at ss_cold; 3 values from 67.835 to 72.151 |
+| alfchargepreamp | startup | pass | 4.40687 us (at most 20) at ss_cold; 3 values from 0.85704 to 4.4069 |
+| alfchargepreamp | model_agreement | pass | 0.410385 % (at most 15) at ff_hot; 3 values from 0.17574 to 0.41038 |
 | alfchargepreamp | logic_bench | pass | 0 failures (at most 0) at tt |
 | alfchargepreamp | logic_reset | pass | 0 outputs (at most 0) at tt |
-| alfchargepreamp | flow_setup | pass | 4.3865 ns (at least 0) at tt |
-| alfchargepreamp | flow_hold | pass | 0.1859 ns (at least 0) at tt |
+| alfchargepreamp | flow_setup | pass | 4.3819 ns (at least 0) at tt |
+| alfchargepreamp | flow_hold | pass | 0.1856 ns (at least 0) at tt |
 | alfchargepreamp | flow_route | pass | 0 violations (at most 0) at tt |
-| alfchargepreamp | fullscale_kept | pass | 8.80729 mV (at least 0) at ff_hot; 3 values from 8.8073 to 133.05 |
+| alfchargepreamp | fullscale_kept | pass | 7.42145 mV (at least 0) at ff_hot; 3 values from 7.4215 to 132.71 |
+| alfchargepreamp | bias_hold_powerup | pass | 0.569849 us (at least 0.5) at ss_cold; 3 values from 0.56985 to 0.6003 |
+| alfchargepreamp | bias_hold_trim | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
+| alfchargepreamp | bias_hold_trim_return | pass | 0.0713523 mV (at most 5) at ss_cold; 3 values from 0.057591 to 0.071352 |
+| alfchargepreamp | bias_hold_dropout | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
+| alfchargepreamp | bias_hold_dropout_return | pass | 0.0851947 mV (at most 5) at tt; 3 values from 0.040196 to 0.085195 |
 | alfchargepreamp | cmp_above_kept | pass | 12.1596 mV (at least -14, at most 20) at ss_cold sample 6; 30 values from 1.0481 to 12.16 |
 | alfchargepreamp | cmp_below_release | pass | 9.31074 mV (at most 10) at ss_cold sample 10; 30 values from 0.10852 to 9.3107 |
 | alfchargepreamp | cmp_below_catch | pass | -10.9806 mV (at least -20) at ss_cold sample 5; 30 values from -10.981 to 1.3614 |
 | alfchargepreamp | cmp_hi_hysteresis | pass | 6.00514 mV (at least 1, at most 30) at ff_hot sample 7; 30 values from 6.0051 to 17.741 |
 | alfchargepreamp | cmp_lo_hysteresis | pass | 5.73456 mV (at least 1, at most 30) at ss_cold sample 9; 30 values from 5.7346 to 11.089 |
-| alfchargepreamp | csa_step_stability | pass | 67.6913 deg (at least 45) at ff_hot; 3 values from 67.691 to 70.569 |
-| alfchargepreamp | powerup_vcm | pass | 0.125042 mV (at most 1) at ff_hot; 3 values from 0.044699 to 0.12504 |
-| alfchargepreamp | powerup_tail | pass | 0.233598 % (at most 1) at ff_hot; 3 values from 0.023698 to 0.2336 |
-| alfchargepreamp | powerup_follower | pass | 0.1701 % (at most 1) at ff_hot; 3 values from 0.082265 to 0.1701 |
-| alfchargepreamp | powerup_amp_out_low | pass | 0.279503 V (at least 0.22) at ff_hot; 3 values from 0.2795 to 0.28003 |
-| alfchargepreamp | powerup_amp_out_high | pass | 0.280066 V (at most 0.78) at ss_cold; 3 values from 0.27963 to 0.28007 |
-| alfchargepreamp | powerup_trim_close | pass | 0.1573 us (at most 1) at ss_cold; 3 values from 0.0861 to 0.1573 |
+| alfchargepreamp | csa_step_stability | pass | 67.342 deg (at least 45) at ff_hot; 3 values from 67.342 to 70.273 |
+| alfchargepreamp | powerup_vcm | pass | 0.103578 mV (at most 1) at tt; 3 values from 0.028565 to 0.10358 |
+| alfchargepreamp | powerup_tail | pass | 0.0540737 % (at most 1) at tt; 3 values from 0.02872 to 0.054074 |
+| alfchargepreamp | powerup_follower | pass | 0.0855498 % (at most 1) at ff_hot; 3 values from 0.082192 to 0.08555 |
+| alfchargepreamp | powerup_amp_out_low | pass | 0.279472 V (at least 0.22) at ff_hot; 3 values from 0.27947 to 0.28004 |
+| alfchargepreamp | powerup_amp_out_high | pass | 0.280066 V (at most 0.78) at ss_cold; 3 values from 0.27952 to 0.28007 |
+| alfchargepreamp | powerup_trim_close | pass | 0.1602 us (at most 1) at ss_cold; 3 values from 0.0878 to 0.1602 |
 | csa_core | core_enc | pass | 45.9936 e rms (at most 80) at ff_hot; 3 values from 37.958 to 45.994 |
 
 Each row at each corner and its mismatch range is in the datasheet (doc/datasheet.md),
 with the trim procedure, power by block, the crossings and the curves.
+
+Time of each bench in that run (from the first to the last file of each run folder,
+summed over corners and samples; `.ci/run` prints them):
+
+| bench | runs | CPU s in all | longest run s |
+|---|---|---|---|
+| trim | 33 | 952 | 47 |
+| reset | 13 | 932 | 87 |
+| comparator | 30 | 750 | 57 |
+| function | 3 | 598 | 208 |
+| powerup | 3 | 376 | 138 |
+| linearity | 3 | 359 | 123 |
+| startup | 3 | 316 | 118 |
+| gain | 13 | 273 | 48 |
+| rise | 3 | 123 | 41 |
+| flow | 1 | 64 | 64 |
+| loopstep | 3 | 36 | 12 |
+| stability | 3 | 22 | 8 |
+| enc | 3 | 18 | 7 |
+| model | 3 | 7 | 3 |
+| power | 1 | 7 | 7 |
+| logic | 1 | 3 | 3 |
 
 The whole-circuit transient at tt (`make run`), with the reset controller in the loop:
 

@@ -993,6 +993,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   from the check .op's solution instead (tried on the gain bench, `signoff sim
   signoff/alfchargepreamp.toml gain --corner tt`, not landed), the `.ac`'s own .op with
   `in` held through 1 ohm falls back at the same three samples.
-- Fix: none yet; listed in signoff/pending. Next: a probe that needs no second operating
-  point (Ccal from the transient's own calibration step, or the `.ac` kept on the check
-  .op's solution).
+- Fix: none landed; listed in signoff/pending. Next: the probe's hold of `in` at AC only
+  (1 ohm in series with 1 mF, so that the charge loop keeps its DC point), which converged
+  by Newton at a gain mismatch sample in a branch run (Ccal within 0.015 %), to be run on
+  every bench that includes the probe.

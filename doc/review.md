@@ -39,11 +39,15 @@ Results at this landing; each row names its run.
 
 ## Review of the third landing (R9-R13)
 
-Results on this tree; each row names its runs. Only R9 is answered here.
+Results on this tree; each row names its runs.
 
 | finding | shown by | result on this tree |
 |---|---|---|
 | R9 — the reset is not held while the bias is invalid | rtl/reset_ctrl.sv takes `bias_invalid` (master_bias's byp through a kit buf_1 in the top, pin `bias_invalid`) as a second hold source beside rst_n, through the same 2-flop reset synchroniser: the switch closed while it is high, opening on the 12th clock edge after it falls. Logic bench (`make logic`): directed cases with the bias invalid at power-up (released after rst_n, before it, alone), inside a pulse (with and without a request held), inside a hold-off, over rst_n, and a glitch; the random runs drive it as a second hold (coverage: inside pulses, hold-offs, overlapping rst_n); the reset test from a bias hold alone. Function bench (benches/function.sp): rst_n released as the supply is up (5 us, before the bias is valid), then with the reset open a one-LSB trim write (65 us) and a 50 us supply drop-out (75 us); measure/function.py judges the hold (rows `bias_hold_powerup`, `bias_hold_trim`, `bias_hold_trim_return`, `bias_hold_dropout`, `bias_hold_dropout_return`). Flow: bias_invalid among the SDC's asynchronous inputs | `make logic`: failures 0, unknown_outputs 0; the planted fault request_edge_triggered still applies and fails logic_bench (7535 failures, `signoff sim ... logic` on a patched copy). `signoff sim signoff/alfchargepreamp.toml function --corner tt`, then `--corner ss_cold,ff_hot -j 2` (extracted core, commit d26df7a with comment-only changes after it): 0 errors at each; byp_margin_us 0.558 / 0.588 / 0.601 (tt / ss_cold / ff_hot, at least 0.5); trim_errors 0 / 0 / 0, trim_return_mv 0.140 / 0.015 / 0.063; dropout_errors 0 / 0 / 0, dropout_return_mv 0.203 / 0.001 / 0.038 (at most 5 mV); drift_mv 0.135 / -0.122 / 0.733 (limit 1). The earlier release lets the leakage ramp run 4.8 us longer before the 20 fC step: fullscale_margin_mv at ff_hot 7.36 (8.68 on main, same bench otherwise). The bench runs 4.1-4.3 min a corner (2.1 min on main). `make flow` (NUM_CORES=2): setup slack 4.3819 ns, hold 0.1856 ns, 0 violations |
+| R10 — figures from unresolved or fallback operating points | the trim search's trial .op runs, op-only copies of each bench's deck (doc/failures.md F49); one check, measure/mlib.py check_no_fallback, after the trim search's mark trim_word_op, in every post whose figure starts from an .op (measure/opcheck.py for the decks without a post), with tests; loopstep at the reset bench's tolerances with a 2 fC step, rerun at ten times tighter (`--at tolx=10`) | cause: the first guesses held the 35 nodes that follow a trim bit at the deck's code while each trial set another word; without them no trial fell back in the op-only copies. loopstep 68.42 / 70.27 / 67.34 deg at tt / ss_cold / ff_hot, the same within 0.001 deg at tolx 10 (`signoff sim signoff/alfchargepreamp.toml loopstep --corner C` on branch commit 5eda274). CI run of 3544578: no transient-fallback note in any bench; every post refuses such a point; the Ccal probe's .op still falls back at three mismatch samples at tt and on the follower fault's copy, which then give no figure (F51): open, listed. The Miller-halved comparison was not run. |
+| R11 — records that no run of this tree made | doc/powerup.md (`make powerup` on 88f8fc1), doc/crossings.md (`make crossings` of 6d72ba9, every row at every crossing, "extracted core"), doc/model_records.md (caa6a84), doc/power_blocks.md (55d45b0); the README's one table from the CI run of 3544578; doc/review.md one result per finding; F23, F25, F30, F31 short; the enc breakdown names the drawn core's devices (measure/core_names.py) | slow ramps: tt and ss_cold within 0.90 % at every ramp after the supply trip moved to 1.575 V (F23 attempt 6); ff_hot 1.61-1.70 % (100-200 us) and 1.18 % (1 ms): listed. Crossings: charge gain outside the window at three crossings (listed), ff, -40 C, 1.98 V, passives low without figures for enc, startup, the loop margins (listed). |
+| R12 — CI time | doc/review.md R12 below (the power bench from the trimmed operating point, the reset bench in one paused transient); F49's first guesses; the README's bench times from the CI run | CI run of 3544578: 877 s on 8 cores with the model, logic bench and flow (2034 s on 55d45b0); each bench's time in the README: met. |
+| R13 — comments and notes that drifted from the circuit | master_bias comments (the regulation trip about 10 % under vref, the OTA tail's V_SD, the supply trip at 1.575 V); XMbk removed (the bias loop's bench copy holds byp at 0 V itself; bias_stability 70.468 deg at tt after, 70.47 before); README finger count (564 fingers into 36 devices); failure notes F23, F25, F30, F31 short; the comparator-budget row off the pending list | closed |
 
 ### R12 — where the bench time goes, and the shorter power and reset benches
 
