@@ -263,17 +263,23 @@ def _fit_band(f, band):
     return b
 
 
+def _fit_inputs(f, y, band, what):
+    """The arrays of a density fit and its band's mask; fails on unequal lengths or a
+    frequency that is not positive and increasing."""
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(f) != len(y):
+        raise ModelError(f"{what}: frequency and density of unequal length")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ModelError(f"{what}: frequency not positive and increasing")
+    return f, y, _fit_band(f, band)
+
+
 def fit_series_noise(f, en2, band):
     """e_w and A_f from e_n^2(f) = e_w^2 + A_f/f: linear least squares over the band,
     each point weighted by 1/e_n^2 (relative residuals, evenly over log f when the
     points are).  Returns (e_w [V/rtHz], A_f [V^2], rms relative residual)."""
-    f = np.asarray(f, dtype=float)
-    en2 = np.asarray(en2, dtype=float)
-    if len(f) != len(en2):
-        raise ModelError("noise fit: frequency and density of unequal length")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise ModelError("noise fit: frequency not positive and increasing")
-    b = _fit_band(f, band)
+    f, en2, b = _fit_inputs(f, en2, band, "noise fit")
     if np.any(~np.isfinite(en2[b])) or np.any(en2[b] <= 0):
         raise ModelError("noise fit: density not positive over its band")
     wts = 1 / en2[b]
@@ -293,13 +299,7 @@ def fit_amp_current(f, ia2, band):
     """i_aw, q_aw and B_a from i_a^2(f) = i_aw^2 + (2 pi f)^2 (q_aw^2 + B_a/f): linear least
     squares over the band, each point weighted by 1/i_a^2 (relative residuals).  Returns
     (i_aw [A/rtHz], q_aw [C/rtHz], B_a [C^2], rms relative residual)."""
-    f = np.asarray(f, dtype=float)
-    ia2 = np.asarray(ia2, dtype=float)
-    if len(f) != len(ia2):
-        raise ModelError("current fit: frequency and density of unequal length")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise ModelError("current fit: frequency not positive and increasing")
-    b = _fit_band(f, band)
+    f, ia2, b = _fit_inputs(f, ia2, band, "current fit")
     if np.any(~np.isfinite(ia2[b])) or np.any(ia2[b] <= 0):
         raise ModelError("current fit: the amplifier's own current is not positive over its "
                          "band (the two C_det runs swapped or the same)")

@@ -308,7 +308,7 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
      `signoff sim crossings/crossings.toml supply_trip --corner C --samples 30` at tt,
      ss_cold and ff_hot. `signoff sim signoff/alfchargepreamp.toml powerup --corner
      ss_cold,ff_hot,tt --at tr=200u,1m --at toff=0 --at tw=0`, tail error, before (df76b12)
-     / after: ss_cold 1 ms 4.15 / 0.23 %; tt 200 us 1.19 / 0.90 %, 1 ms 0.92 / 0.82 %;
+     / after (the circuit of 6d6222a; `make powerup` on 88f8fc1 reads the same): ss_cold 1 ms 4.15 / 0.23 %; tt 200 us 1.19 / 0.90 %, 1 ms 0.92 / 0.82 %;
      ff_hot 200 us 1.99 / 1.70 %, 1 ms 1.25 / 1.18 %. Function (0 errors, byp margin
      0.58 us), startup (4.67 us) and the powerup CI case met at ss_cold.
 - Cause left at ff_hot: past the trip the supply still rises (to 1.98 V) after the bypass
