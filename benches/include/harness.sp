@@ -11,6 +11,8 @@
 * Stated values: detector 1 pF; vref 0.50 V from 1 kohm; trim pins from 1 kohm;
 * imon into 0.9 V; thresholds from 10 kohm (vthhi, vthlo: benches/include/thresholds.sp);
 * cable 10 x (25 nH, 0.03 ohm, 10 pF); far end 1 Mohm || 15 pF.
+* The kit's cells (inv_1, buf_1): signoff drops these definitions and supplies the kit's
+* layout as Magic extracts it, with junction areas and wiring (signoff/alfchargepreamp.toml).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/ip/alfchargepreamp.spice
 .include $ROOT/benches/include/cable.sp
