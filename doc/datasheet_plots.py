@@ -9,9 +9,11 @@ caption (for example "CI run of commit 1234abc").  Writes, into doc/:
   imon_code.png     imon against the trim code at tt, ss_cold, ff_hot (trim bench,
                     master_bias schematic), with the code that the trim procedure picked
   gain_inl.png      far-end output against charge and its residual from the 2-20 fC line
-                    (linearity bench; csa_core extracted, the other blocks schematic)
+                    (linearity bench; csa_core and the kit cells extracted, the other
+                    blocks schematic)
   output_pulse.png  far-end output for a 2 fC and a 20 fC step into the 1 m cable
-                    (rise bench; csa_core extracted, the other blocks schematic)
+                    (rise bench; csa_core and the kit cells extracted, the other blocks
+                    schematic)
 Every input it needs must be there and parse: a missing corner, file or value fails
 the script (exit 1) and writes no plot.
 """
@@ -179,8 +181,8 @@ def main(argv):
     a2.set_ylabel("residual, % of the 20 fC output")
     a2.set_title("Integral nonlinearity (2-20 fC line)", fontsize=9)
     a2.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"linearity bench, {run_name}; csa_core extracted, other blocks "
-             "schematic", fontsize=6)
+    fig.text(0.01, 0.01, f"linearity bench, {run_name}; csa_core and kit cells "
+             "extracted, other blocks schematic", fontsize=6)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(os.path.join(doc, "gain_inl.png"))
     plt.close(fig)
@@ -198,8 +200,8 @@ def main(argv):
     ax.set_ylabel("far end less its level at 0.95 us (mV)")
     ax.set_title("Output pulse at the end of 1 m of cable", fontsize=9)
     ax.legend(fontsize=7, ncol=2)
-    fig.text(0.01, 0.01, f"rise bench, {run_name}; csa_core extracted, other blocks "
-             "schematic", fontsize=6)
+    fig.text(0.01, 0.01, f"rise bench, {run_name}; csa_core and kit cells "
+             "extracted, other blocks schematic", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(os.path.join(doc, "output_pulse.png"))
     plt.close(fig)

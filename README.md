@@ -65,16 +65,21 @@ controller's hold input of that name).
 
 ## Results
 
-The table is the CI run of commit 3544578 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-24, 8 cores: 877 s in all), written by doc/results_table.py from the two
-configurations' reports. Verdicts: SIGNOFF OPEN alfchargepreamp; SIGNOFF PASS csa_core. Each miss is in
+The table is the CI run of commit 08b813d (`.ci/run` on a clean clone with an empty HOME,
+2026-12-24, 8 cores: 870 s), written by doc/results_table.py from the two configurations'
+reports. That run stopped after the alfchargepreamp configuration (SIGNOFF FAIL on its faults
+check alone: a pending row under which nothing failed any more, since removed); csa_core's
+row is `signoff run signoff/csa_core.toml` in the same clone right after it. Verdicts:
+every spec row of alfchargepreamp met or listed (OPEN); SIGNOFF PASS csa_core. Each miss is in
 `signoff/pending` with its figure and reason.
 
 What was simulated: csa_core is its extracted layout (Magic, capacitance; each
 transistor's fingers merged back into one device by layout/merge_fingers.py, 564 fingers
 into 36 devices) in every bench that holds it, `enc`, `rise_time` and
-`csa_step_stability` included; master_bias, source_follower, the comparators and the kit
-cells are schematics; signoff wrote "schematic" beside every simulated figure. The three
+`csa_step_stability` included; the kit cells of the top (sky130_fd_sc_hd inv_1 and
+buf_1, which drive the reset switch and buffer the pins) are the kit's layout as Magic
+extracts it, with junction areas and wiring; master_bias, source_follower and the
+comparators are schematics; signoff wrote "schematic" beside every simulated figure. The three
 loop margins are read on schematic loop copies (benches/include/stability_loop.sp).
 `model_agreement` is the model (model/csa_model.py) against the transistors' .noise ENC
 at 1 pF and 1 µs; `logic_*` the RTL in Icarus; `flow_*` the routed controller; the
@@ -85,46 +90,46 @@ held by the bias (R9). Every ENC figure is an estimate from .noise. signoff note
 |---|---|---|---|
 | alfchargepreamp | enc | pass | 46.697 e rms (at most 80) at ff_hot; 3 values from 38.152 to 46.697 |
 | alfchargepreamp | charge_gain | pass | 15.3785 mV/fC (at least 15, at most 20) at ss_cold; 3 values from 15.379 to 19.615 |
-| alfchargepreamp | charge_gain_mismatch | error | 3 of 10 runs gave no value: at tt sample 4, the post of bench gain exited with 1: error: run.log: an operating point of the figure (after the mark trim_word_op) was found only by ngspice's pseudo-transient fallback ('Note: Transient op started'): not a DC state; see build/signoff/alfchargepreamp/spec/gain/tt_sample_4/post.log |
-| alfchargepreamp | inl | pass | 0.159343 % (at most 1) at ff_hot; 3 values from 0.071628 to 0.15934 |
-| alfchargepreamp | output_swing | pass | 0.494078 V (at least 0.4) at ss_cold; 3 values from 0.49408 to 0.59561 |
-| alfchargepreamp | rise_time | pass | 44.5139 ns (at most 100) at ss_cold; 3 values from 43.369 to 44.514 |
-| alfchargepreamp | reset_settle | pass | 0.0233248 us (at most 2) at ff_hot; 3 values from 0.0081418 to 0.023325 |
-| alfchargepreamp | reset_pedestal | pass | 12.8062 mV (at most 20) at ff_hot; 3 values from 5.2616 to 12.806 |
-| alfchargepreamp | reset_pedestal_mismatch | error | 3 of 10 runs gave no value: at tt sample 4, the post of bench reset exited with 1: error: run.log: an operating point of the figure (after the mark trim_word_op) was found only by ngspice's pseudo-transient fallback ('Note: Transient op started'): not a DC state; see build/signoff/alfchargepreamp/spec/reset/tt_sample_4/post.log |
+| alfchargepreamp | charge_gain_mismatch | error | 5 of 10 runs gave no value: at tt sample 2, the post of bench gain exited with 1: error: run.log: an operating point of the figure (after the mark trim_word_op) was found only by ngspice's pseudo-transient fallback ('Note: Transient op started'): not a DC state; see build/signoff/alfchargepreamp/spec/gain/tt_sample_2/post.log |
+| alfchargepreamp | inl | pass | 0.159331 % (at most 1) at ff_hot; 3 values from 0.0717 to 0.15933 |
+| alfchargepreamp | output_swing | pass | 0.494083 V (at least 0.4) at ss_cold; 3 values from 0.49408 to 0.59562 |
+| alfchargepreamp | rise_time | pass | 44.4655 ns (at most 100) at ss_cold; 3 values from 43.344 to 44.465 |
+| alfchargepreamp | reset_settle | pass | 0.0266004 us (at most 2) at ff_hot; 3 values from 0.0090902 to 0.0266 |
+| alfchargepreamp | reset_pedestal | pass | 17.3745 mV (at most 20) at ff_hot; 3 values from 6.0418 to 17.375 |
+| alfchargepreamp | reset_pedestal_mismatch | error | 5 of 10 runs gave no value: at tt sample 2, the post of bench reset exited with 1: error: run.log: an operating point of the figure (after the mark trim_word_op) was found only by ngspice's pseudo-transient fallback ('Note: Transient op started'): not a DC state; see build/signoff/alfchargepreamp/spec/reset/tt_sample_2/post.log |
 | alfchargepreamp | bias_trim | pass | 1.716 % (at most 5) at ff_hot; 3 values from 0.369 to 1.716 |
 | alfchargepreamp | bias_trim_mismatch | pass | 2.372 % (at most 5) at ss_cold sample 2; 30 values from 0.517 to 2.372 |
-| alfchargepreamp | power | pass | 5.19664 mW (at most 8) at tt |
+| alfchargepreamp | power | pass | 5.19662 mW (at most 8) at tt |
 | alfchargepreamp | function_typical | pass | 0 errors (at most 0) at tt |
 | alfchargepreamp | function | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
 | alfchargepreamp | csa_stability | pass | 66.6457 deg (at least 45) at ff_hot; 3 values from 66.646 to 67.893 |
-| alfchargepreamp | csa_reset_stability | pass | 52.632 deg (at least 45) at ff_hot; 3 values from 52.632 to 60.825 |
+| alfchargepreamp | csa_reset_stability | pass | 52.6319 deg (at least 45) at ff_hot; 3 values from 52.632 to 60.825 |
 | alfchargepreamp | bias_stability | pass | 67.8351 deg (at least 45) at ss_cold; 3 values from 67.835 to 72.151 |
-| alfchargepreamp | startup | pass | 4.40687 us (at most 20) at ss_cold; 3 values from 0.85704 to 4.4069 |
+| alfchargepreamp | startup | pass | 4.40683 us (at most 20) at ss_cold; 3 values from 0.857 to 4.4068 |
 | alfchargepreamp | model_agreement | pass | 0.410385 % (at most 15) at ff_hot; 3 values from 0.17574 to 0.41038 |
 | alfchargepreamp | logic_bench | pass | 0 failures (at most 0) at tt |
 | alfchargepreamp | logic_reset | pass | 0 outputs (at most 0) at tt |
 | alfchargepreamp | flow_setup | pass | 4.3819 ns (at least 0) at tt |
 | alfchargepreamp | flow_hold | pass | 0.1856 ns (at least 0) at tt |
 | alfchargepreamp | flow_route | pass | 0 violations (at most 0) at tt |
-| alfchargepreamp | fullscale_kept | pass | 7.42145 mV (at least 0) at ff_hot; 3 values from 7.4215 to 132.71 |
-| alfchargepreamp | bias_hold_powerup | pass | 0.569849 us (at least 0.5) at ss_cold; 3 values from 0.56985 to 0.6003 |
+| alfchargepreamp | fullscale_kept | pass | 3.73609 mV (at least 0) at ff_hot; 3 values from 3.7361 to 132.03 |
+| alfchargepreamp | bias_hold_powerup | pass | 0.555255 us (at least 0.5) at ff_hot; 3 values from 0.55526 to 0.57998 |
 | alfchargepreamp | bias_hold_trim | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
-| alfchargepreamp | bias_hold_trim_return | pass | 0.0713523 mV (at most 5) at ss_cold; 3 values from 0.057591 to 0.071352 |
+| alfchargepreamp | bias_hold_trim_return | pass | 0.183835 mV (at most 5) at tt; 3 values from 0.025552 to 0.18383 |
 | alfchargepreamp | bias_hold_dropout | pass | 0 errors (at most 0) at tt; 3 values from 0 to 0 |
-| alfchargepreamp | bias_hold_dropout_return | pass | 0.0851947 mV (at most 5) at tt; 3 values from 0.040196 to 0.085195 |
+| alfchargepreamp | bias_hold_dropout_return | pass | 0.151307 mV (at most 5) at tt; 3 values from 0.0074421 to 0.15131 |
 | alfchargepreamp | cmp_above_kept | pass | 12.1596 mV (at least -14, at most 20) at ss_cold sample 6; 30 values from 1.0481 to 12.16 |
-| alfchargepreamp | cmp_below_release | pass | 9.31074 mV (at most 10) at ss_cold sample 10; 30 values from 0.10852 to 9.3107 |
+| alfchargepreamp | cmp_below_release | pass | 9.31078 mV (at most 10) at ss_cold sample 10; 30 values from 0.10852 to 9.3108 |
 | alfchargepreamp | cmp_below_catch | pass | -10.9806 mV (at least -20) at ss_cold sample 5; 30 values from -10.981 to 1.3614 |
 | alfchargepreamp | cmp_hi_hysteresis | pass | 6.00514 mV (at least 1, at most 30) at ff_hot sample 7; 30 values from 6.0051 to 17.741 |
-| alfchargepreamp | cmp_lo_hysteresis | pass | 5.73456 mV (at least 1, at most 30) at ss_cold sample 9; 30 values from 5.7346 to 11.089 |
-| alfchargepreamp | csa_step_stability | pass | 67.342 deg (at least 45) at ff_hot; 3 values from 67.342 to 70.273 |
-| alfchargepreamp | powerup_vcm | pass | 0.103578 mV (at most 1) at tt; 3 values from 0.028565 to 0.10358 |
-| alfchargepreamp | powerup_tail | pass | 0.0540737 % (at most 1) at tt; 3 values from 0.02872 to 0.054074 |
-| alfchargepreamp | powerup_follower | pass | 0.0855498 % (at most 1) at ff_hot; 3 values from 0.082192 to 0.08555 |
-| alfchargepreamp | powerup_amp_out_low | pass | 0.279472 V (at least 0.22) at ff_hot; 3 values from 0.27947 to 0.28004 |
-| alfchargepreamp | powerup_amp_out_high | pass | 0.280066 V (at most 0.78) at ss_cold; 3 values from 0.27952 to 0.28007 |
-| alfchargepreamp | powerup_trim_close | pass | 0.1602 us (at most 1) at ss_cold; 3 values from 0.0878 to 0.1602 |
+| alfchargepreamp | cmp_lo_hysteresis | pass | 5.73496 mV (at least 1, at most 30) at ss_cold sample 9; 30 values from 5.735 to 11.089 |
+| alfchargepreamp | csa_step_stability | pass | 67.2991 deg (at least 45) at ff_hot; 3 values from 67.299 to 70.266 |
+| alfchargepreamp | powerup_vcm | pass | 0.255078 mV (at most 1) at ff_hot; 3 values from 0.028518 to 0.25508 |
+| alfchargepreamp | powerup_tail | pass | 0.244834 % (at most 1) at ff_hot; 3 values from 0.028657 to 0.24483 |
+| alfchargepreamp | powerup_follower | pass | 0.316555 % (at most 1) at ff_hot; 3 values from 0.082222 to 0.31655 |
+| alfchargepreamp | powerup_amp_out_low | pass | 0.279503 V (at least 0.22) at ff_hot; 3 values from 0.2795 to 0.28004 |
+| alfchargepreamp | powerup_amp_out_high | pass | 0.280066 V (at most 0.78) at ss_cold; 3 values from 0.27972 to 0.28007 |
+| alfchargepreamp | powerup_trim_close | pass | 0.1523 us (at most 1) at ss_cold; 3 values from 0.0857 to 0.1523 |
 | csa_core | core_enc | pass | 45.9936 e rms (at most 80) at ff_hot; 3 values from 37.958 to 45.994 |
 
 Each row at each corner and its mismatch range is in the datasheet (doc/datasheet.md),
@@ -135,20 +140,20 @@ summed over corners and samples; `.ci/run` prints them):
 
 | bench | runs | CPU s in all | longest run s |
 |---|---|---|---|
-| trim | 33 | 952 | 47 |
-| reset | 13 | 932 | 87 |
-| comparator | 30 | 750 | 57 |
-| function | 3 | 598 | 208 |
-| powerup | 3 | 376 | 138 |
-| linearity | 3 | 359 | 123 |
-| startup | 3 | 316 | 118 |
-| gain | 13 | 273 | 48 |
-| rise | 3 | 123 | 41 |
-| flow | 1 | 64 | 64 |
-| loopstep | 3 | 36 | 12 |
-| stability | 3 | 22 | 8 |
-| enc | 3 | 18 | 7 |
-| model | 3 | 7 | 3 |
+| reset | 13 | 972 | 96 |
+| trim | 33 | 920 | 43 |
+| comparator | 30 | 792 | 46 |
+| function | 3 | 668 | 235 |
+| powerup | 3 | 371 | 150 |
+| startup | 3 | 352 | 132 |
+| linearity | 3 | 336 | 117 |
+| gain | 13 | 312 | 46 |
+| rise | 3 | 115 | 39 |
+| flow | 1 | 71 | 71 |
+| loopstep | 3 | 34 | 12 |
+| stability | 3 | 23 | 9 |
+| enc | 3 | 16 | 6 |
+| model | 3 | 9 | 3 |
 | power | 1 | 7 | 7 |
 | logic | 1 | 3 | 3 |
 

@@ -42,7 +42,7 @@ the drawn core, as Magic extracts it with its capacitance; the other blocks sche
 | vref | input | 0.50 V | reference of the master bias, gates only; the benches drive it from 1 kΩ |
 | imon | output | sources I_ref·(16 + code)/32, 10 µA when trimmed | master-current monitor; hold at 0.9 V through an ammeter for the trim, or tie to a 0.9 V node |
 | t4..t0 | input | CMOS, 0 or vdd | trim word, code = Σ t_i·2^i, 0 to 31, nominal 16; gates only; a write closes the filter bypasses for about 5 µs |
-| vth_hi | input | 0.78 V | `above` threshold: over a full-scale 20 fC event at the low-C_f corner; from 10 kΩ or less |
+| vth_hi | input | 0.78 V | `above` threshold: over a full-scale 20 fC event from the post-reset baseline at the low-C_f corner; from 10 kΩ or less |
 | vth_lo | input | 0.22 V | `below` threshold: under the lowest post-reset baseline less pedestal and hysteresis |
 | above, below | output | CMOS (sky130_fd_sc_hd buffers) | amp_out past vth_hi; amp_out under vth_lo |
 | rst | input | CMOS, high = switch closed | from reset_ctrl's rst_pulse; drives the switch through kit inverters and a buffer |
@@ -61,7 +61,10 @@ are counted in its clocks), `rst_n` active low, asynchronous (switch closed whil
   trim reaches 10 µA from an untrimmed current between about -31 % and +95 % of target,
   against -10.5 % to +15.5 % at the three corners).
 - Detector 1 pF with 10 pA of leakage (the benches' model); charge 0 to 20 fC a event for
-  the linear range (INL at most 1 %), more up to the swing.
+  the linear range (INL at most 1 %), more up to the swing, from the baseline that a reset
+  leaves. Between resets the leakage and every event read raise that baseline, and an
+  event that takes `amp_out` past `vth_hi` is reset, not read: the largest charge read is
+  about C_f·(`vth_hi` − the baseline at the event) (Power-up and reset, item 6).
 - Corners signed off: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, passives high),
   ff_hot (ff, 1.98 V, 85 °C, passives low); mismatch with fixed seeds where matching
   matters. Five crossings of the ranges are run outside CI (below).
@@ -81,13 +84,27 @@ bypass of the IP is closed meanwhile.
    again until about 4.7 µs after it.
 3. The channel is ready one pulse and one hold-off after `bias_invalid` falls (or after
    `rst_n` rises, if later): 1.5 µs. In the function bench (5 µs ramp, `rst_n` released
-   as the supply is up) `bias_invalid` falls at 11.14 / 12.91 / 10.13 µs and the switch
-   opens 0.590 / 0.570 / 0.600 µs after it at tt / ss_cold / ff_hot (the CI run of commit 3544578).
+   as the supply is up) `bias_invalid` falls at 11.12 / 12.90 / 10.12 µs and the switch
+   opens 0.559 / 0.580 / 0.555 µs after it at tt / ss_cold / ff_hot (the CI run of commit 08b813d).
 4. A trim write or a supply drop under 1.575 V with the reset open holds the reset again
    until the bias is valid; the bench's one-LSB write and 50 µs drop-out give 0 errors and
-   bring amp_out back within 0.062 / 0.071 / 0.058 and 0.085 / 0.040 / 0.071 mV of its baseline (rows
-   `bias_hold_*`, limit 5 mV).
+   bring amp_out back within 0.184 / 0.026 / 0.046 and 0.151 / 0.007 / 0.065 mV of its baseline (rows
+   `bias_hold_*`, limit 5 mV; same run).
 5. `bias_invalid` is a pin: a host can read it as "channel not ready".
+6. Between resets. The 0-20 fC range holds from the baseline that a reset leaves. With the
+   switch open the leakage has no DC path: it raises `amp_out` by 10 pA/C_f, 0.188 / 0.165 /
+   0.217 mV/µs at tt / ss_cold / ff_hot (C_f 53.1 / 60.7 / 46.2 fF as the reset bench reads
+   it), and each event read adds its own step. An event that takes `amp_out` past `vth_hi`
+   sets `above`, and the controller closes the switch before a 1 µs shaper peaks (the
+   function bench allows 0.5 µs): that event is lost. From the post-reset baseline a 20 fC
+   event peaks 96 / 155 / 28 mV under `vth_hi` (row `fullscale_kept`, 72.7 / 132.0 / 3.7 mV,
+   is read on a baseline 23.3 / 22.6 / 24.4 mV higher: a 1 fC event and 19 µs of leakage
+   after the power-up reset), so with the leakage alone a full-scale event is read only
+   within about 510 / 940 / 130 µs of a reset. A host that must read full-scale events at
+   any time requests a reset through `req` after each event it reads and at least every
+   100 µs; each reset costs 1.5 µs (pulse and hold-off, `inhibit` high), 1.5 % at that
+   interval. (CI run of commit 08b813d: the reset and function benches; the function
+   bench's requested resets give 0 errors at every corner.)
 
 ## Trim procedure
 
@@ -103,7 +120,7 @@ code 16.
    neighbouring code on that side and keep the nearer.
 5. The reset opens by itself about 4.7 µs and one pulse after the last write.
 
-The procedure, computed from the trim bench's sweep of all 32 codes in the CI run of commit 3544578
+The procedure, computed from the trim bench's sweep of all 32 codes in the CI run of commit 08b813d
 (doc/datasheet_plots.py prints it), against the code that the benches' own search picked:
 
 | corner | I_16 | step 3 gives | step 4 keeps | the benches' search | current at that code |
@@ -127,7 +144,7 @@ judges the code it picks against every branch output, at both ends of their comp
 ## Performance
 
 <!-- table begin: generated by doc/datasheet_table.py; do not edit by hand -->
-Figures of CI run of commit 3544578 (.ci/run on a clean clone, 2026-12-24, 8 cores, 877 s), as signoff printed them (spec/values.csv). ENC figures
+Figures of CI run of commit 08b813d (.ci/run on a clean clone, 2026-12-24, 8 cores, 870 s), as signoff printed them (spec/values.csv). ENC figures
 are estimates from .noise. The last column is the netlist word that signoff
 wrote beside each figure ("configured": a command bench's figure taken as
 printed); which netlist each block was is said beside the table. An empty
@@ -137,12 +154,12 @@ cell: no figure at that corner; a row of a command bench with no corner (logic, 
 |---|---|---|---|---|---|---|---|
 | enc | at most 80 | e rms | 42 | 38.15 | 46.7 |  | schematic |
 | enc_stretch (stretch) | at most 40 | e rms | 42 |  |  |  | schematic |
-| charge_gain | 15 to 20 | mV/fC | 17.3 | 15.38 | 19.62 |  | schematic |
-| inl | at most 1 | % | 0.1116 | 0.07163 | 0.1593 |  | schematic |
+| charge_gain | 15 to 20 | mV/fC | 17.3 | 15.38 | 19.61 |  | schematic |
+| inl | at most 1 | % | 0.1118 | 0.0717 | 0.1593 |  | schematic |
 | output_swing | at least 0.4 | V | 0.5587 | 0.4941 | 0.5956 |  | schematic |
-| rise_time | at most 100 | ns | 43.62 | 44.51 | 43.37 |  | schematic |
-| reset_settle | at most 2 | us | 0.01604 | 0.008142 | 0.02332 |  | schematic |
-| reset_pedestal | at most 20 | mV | 8.929 | 5.262 | 12.81 |  | schematic |
+| rise_time | at most 100 | ns | 43.65 | 44.47 | 43.34 |  | schematic |
+| reset_settle | at most 2 | us | 0.02033 | 0.00909 | 0.0266 |  | schematic |
+| reset_pedestal | at most 20 | mV | 12.17 | 6.042 | 17.37 |  | schematic |
 | bias_trim | at most 5 | % | 1.013 | 0.369 | 1.716 |  | schematic |
 | bias_trim_mismatch | at most 5 | % |  |  |  | 0.517 to 2.372 (30; worst 2.372 at ss_cold sample 2) | schematic |
 | bias_untrimmed (stretch) | reported | % | 0.942 | -10.51 | 15.51 |  | schematic |
@@ -152,46 +169,50 @@ cell: no figure at that corner; a row of a command bench with no corner (logic, 
 | csa_stability | at least 45 | deg | 66.94 | 67.89 | 66.65 |  | schematic |
 | csa_reset_stability | at least 45 | deg | 57.09 | 60.82 | 52.63 |  | schematic |
 | bias_stability | at least 45 | deg | 70.47 | 67.84 | 72.15 |  | schematic |
-| startup | at most 20 | us | 2.562 | 4.407 | 0.857 |  | schematic |
+| startup | at most 20 | us | 2.563 | 4.407 | 0.857 |  | schematic |
 | model_agreement | at most 15 | % | 0.2692 | 0.1757 | 0.4104 |  | schematic |
 | logic_bench | at most 0 | failures | 0 |  |  |  | configured |
 | logic_reset | at most 0 | outputs | 0 |  |  |  | configured |
 | flow_setup | at least 0 | ns | 4.382 |  |  |  | configured |
 | flow_hold | at least 0 | ns | 0.1856 |  |  |  | configured |
 | flow_route | at most 0 | violations | 0 |  |  |  | configured |
-| fullscale_kept | at least 0 | mV | 75.33 | 132.7 | 7.421 |  | schematic |
-| bias_hold_powerup | at least 0.5 | us | 0.5904 | 0.5698 | 0.6003 |  | schematic |
+| fullscale_kept | at least 0 | mV | 72.71 | 132 | 3.736 |  | schematic |
+| bias_hold_powerup | at least 0.5 | us | 0.5595 | 0.58 | 0.5553 |  | schematic |
 | bias_hold_trim | at most 0 | errors | 0 | 0 | 0 |  | schematic |
-| bias_hold_trim_return | at most 5 | mV | 0.06244 | 0.07135 | 0.05759 |  | schematic |
+| bias_hold_trim_return | at most 5 | mV | 0.1838 | 0.02555 | 0.04606 |  | schematic |
 | bias_hold_dropout | at most 0 | errors | 0 | 0 | 0 |  | schematic |
-| bias_hold_dropout_return | at most 5 | mV | 0.08519 | 0.0402 | 0.07125 |  | schematic |
+| bias_hold_dropout_return | at most 5 | mV | 0.1513 | 0.007442 | 0.06534 |  | schematic |
 | cmp_above_kept | -14 to 20 | mV |  |  |  | 1.048 to 12.16 (30; worst 12.16 at ss_cold sample 6) | schematic |
 | cmp_below_release | at most 10 | mV |  |  |  | 0.1085 to 9.311 (30; worst 9.311 at ss_cold sample 10) | schematic |
 | cmp_below_catch | at least -20 | mV |  |  |  | -10.98 to 1.361 (30; worst -10.98 at ss_cold sample 5) | schematic |
 | cmp_hi_hysteresis | 1 to 30 | mV |  |  |  | 6.005 to 17.74 (30; worst 6.005 at ff_hot sample 7) | schematic |
 | cmp_lo_hysteresis | 1 to 30 | mV |  |  |  | 5.735 to 11.09 (30; worst 5.735 at ss_cold sample 9) | schematic |
-| csa_step_stability | at least 45 | deg | 68.42 | 70.27 | 67.34 |  | schematic |
-| powerup_vcm | at most 1 | mV | 0.1036 | 0.02856 | 0.0816 |  | schematic |
-| powerup_tail | at most 1 | % | 0.05407 | 0.02872 | 0.03326 |  | schematic |
-| powerup_follower | at most 1 | % | 0.08219 | 0.08534 | 0.08555 |  | schematic |
+| csa_step_stability | at least 45 | deg | 68.39 | 70.27 | 67.3 |  | schematic |
+| powerup_vcm | at most 1 | mV | 0.1035 | 0.02852 | 0.2551 |  | schematic |
+| powerup_tail | at most 1 | % | 0.05565 | 0.02866 | 0.2448 |  | schematic |
+| powerup_follower | at most 1 | % | 0.08222 | 0.08528 | 0.3166 |  | schematic |
 | powerup_amp_out_low | at least 0.22 | V | 0.2797 | 0.28 | 0.2795 |  | schematic |
-| powerup_amp_out_high | at most 0.78 | V | 0.2797 | 0.2801 | 0.2795 |  | schematic |
-| powerup_trim_close | at most 1 | us | 0.1023 | 0.1602 | 0.0878 |  | schematic |
+| powerup_amp_out_high | at most 0.78 | V | 0.2797 | 0.2801 | 0.2798 |  | schematic |
+| powerup_trim_close | at most 1 | us | 0.1022 | 0.1523 | 0.0857 |  | schematic |
 <!-- table end -->
 
-What each figure was simulated on, in the CI run of commit 3544578: csa_core is its extracted layout
+What each figure was simulated on, in the CI run of commit 08b813d: csa_core is its extracted layout
 (Magic, capacitance, each transistor's fingers merged back into one device) in every
-bench that holds it, the enc and rise_time rows included; master_bias, source_follower,
-the comparators and the kit cells are schematics (each bench's cells.spice names csa_core
-"extracted by the project"); signoff wrote "schematic" beside every simulated figure of
+bench that holds it, the enc and rise_time rows included; the kit cells of the top
+(sky130_fd_sc_hd inv_1 and buf_1: the reset switch's drive and the pin buffers) are the
+kit's layout as Magic extracts it, with junction areas and wiring; master_bias,
+source_follower and the comparators are schematics (each bench's cells.spice names csa_core
+"extracted by the project" and the kit cells "extracted by Magic"); signoff wrote "schematic" beside every simulated figure of
 that run. The three loop margins `csa_stability`, `csa_reset_stability` and
 `bias_stability` are read on loop copies of the schematics
 (benches/include/stability_loop.sp); `csa_step_stability` is read on the extracted core
 from the overshoot of a 2 fC step at resolving tolerances (doc/review.md, R10). In that run
 signoff notes no transient fallback. `logic_*` are the RTL in Icarus, `flow_*` the routed controller (sky130_fd_sc_hd,
 stock OpenROAD flow, its own slow and fast corners with a 5 % derate). The stretch goal
-`enc_stretch` (40 e rms at tt) is missed (listed; an estimate from .noise). Verdicts of
-that run: SIGNOFF OPEN alfchargepreamp; SIGNOFF PASS csa_core.
+`enc_stretch` (40 e rms at tt) is missed (listed; an estimate from .noise). That run
+stopped after the alfchargepreamp configuration, SIGNOFF FAIL on its faults check alone (a
+pending row under which nothing failed any more, since removed; every spec row met or
+listed); csa_core's `signoff run` in the same clone after it: SIGNOFF PASS.
 
 The curves below are from the same run (doc/datasheet_plots.py, `make datasheet-plots`):
 the linearity bench's far-end step against the charge through Ccal, with its residual
@@ -266,7 +287,10 @@ signoff/pending; a gain trim is the later work below). At ff/-40 °C/1.98 V low 
 operating points still fall back to ngspice's pseudo-transient, and enc, startup, the loop
 step and the loop margins give no figure there (listed). Elsewhere at the crossings: ENC
 at most 54.5 e rms (an estimate from .noise), INL at most 0.156 %, swing at least 0.482 V,
-rise time at most 45.5 ns, reset pedestal at most 15.6 mV, trim error at most 0.84 %,
+rise time at most 45.5 ns, reset pedestal at most 15.6 mV (with the kit cells from their
+plain netlists, without junction areas: lower than the extracted cells give, which read
+1.15-1.36 times the plain cells' pedestal at the three corners; not run again, listed),
+trim error at most 0.84 %,
 function 0 errors with the bias hold's rows met at all five.
 
 ## Layout

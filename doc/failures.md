@@ -988,6 +988,8 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   trim search's mark (F49), gain and reset give no figure at tt samples 4, 7 and 8, and on
   the follower fault's patched copy the gain bench at tt gives none, so signoff does not
   count that catch (the fault reads 13.64 mV/fC at ss_cold, under the 15 mV/fC limit).
+  CI run of 08b813d (the kit cells as their extracted layout): samples 2, 4, 7, 8 and 10;
+  the patched copy's gain bench at tt now gives a figure and the catch counts.
 - Cause: benches/include/ccal_probe.sp runs an `.op` with `in` on a 1e15-ohm hold after
   the check .op; at those samples it fails gmin and source stepping and falls back. Taken
   from the check .op's solution instead (tried on the gain bench, `signoff sim
