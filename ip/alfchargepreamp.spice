@@ -10,9 +10,8 @@
 *   bias_invalid  master_bias's byp (high while the bias is not valid and every filter
 *           bypass is closed), buffered: a hold input of the reset controller, which
 *           keeps the switch closed while it is high and for one pulse after it falls
-* Needs the kit's sky130_fd_sc_hd cells (inv_1, buf_1); the benches simulate them as the
-* kit's layout extracted (junction areas, wiring): the switch's charge cancellation by its
-* dummies rests on rst_i's and rst_bi's edges.
+* Needs the kit's sky130_fd_sc_hd cells (inv_1, buf_1); the benches simulate their extracted
+* layout (signoff/alfchargepreamp.toml).
 .subckt alfchargepreamp vdd vss in cal out amp_out vref imon t0 t1 t2 t3 t4 vth_hi vth_lo
 + above below rst bias_invalid
 Xbias vref t0 t1 t2 t3 t4 imon ib_csa ib_sf ib_hi ib_lo vcm byp vdd vss master_bias

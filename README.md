@@ -65,12 +65,9 @@ controller's hold input of that name).
 
 ## Results
 
-The table is the CI run of commit 08b813d (`.ci/run` on a clean clone with an empty HOME,
-2026-12-24, 8 cores: 870 s), written by doc/results_table.py from the two configurations'
-reports. That run stopped after the alfchargepreamp configuration (SIGNOFF FAIL on its faults
-check alone: a pending row under which nothing failed any more, since removed); csa_core's
-row is `signoff run signoff/csa_core.toml` in the same clone right after it. Verdicts:
-every spec row of alfchargepreamp met or listed (OPEN); SIGNOFF PASS csa_core. Each miss is in
+The table is the CI run of commit 935880c (`.ci/run` on a clean clone with an empty HOME,
+2026-12-24, 8 cores: 949 s in all), written by doc/results_table.py from the two
+configurations' reports. Verdicts: SIGNOFF OPEN alfchargepreamp; SIGNOFF PASS csa_core. Each miss is in
 `signoff/pending` with its figure and reason.
 
 What was simulated: csa_core is its extracted layout (Magic, capacitance; each
@@ -140,22 +137,22 @@ summed over corners and samples; `.ci/run` prints them):
 
 | bench | runs | CPU s in all | longest run s |
 |---|---|---|---|
-| reset | 13 | 972 | 96 |
-| trim | 33 | 920 | 43 |
-| comparator | 30 | 792 | 46 |
-| function | 3 | 668 | 235 |
-| powerup | 3 | 371 | 150 |
-| startup | 3 | 352 | 132 |
-| linearity | 3 | 336 | 117 |
-| gain | 13 | 312 | 46 |
-| rise | 3 | 115 | 39 |
-| flow | 1 | 71 | 71 |
-| loopstep | 3 | 34 | 12 |
-| stability | 3 | 23 | 9 |
-| enc | 3 | 16 | 6 |
-| model | 3 | 9 | 3 |
-| power | 1 | 7 | 7 |
-| logic | 1 | 3 | 3 |
+| reset | 13 | 1113 | 116 |
+| trim | 33 | 1065 | 47 |
+| comparator | 30 | 887 | 48 |
+| function | 3 | 714 | 249 |
+| powerup | 3 | 383 | 150 |
+| startup | 3 | 382 | 150 |
+| linearity | 3 | 321 | 110 |
+| gain | 13 | 283 | 43 |
+| rise | 3 | 109 | 37 |
+| flow | 1 | 75 | 75 |
+| loopstep | 3 | 43 | 16 |
+| stability | 3 | 25 | 10 |
+| enc | 3 | 15 | 6 |
+| power | 1 | 10 | 10 |
+| model | 3 | 10 | 4 |
+| logic | 1 | 4 | 4 |
 
 The whole-circuit transient at tt (`make run`), with the reset controller in the loop:
 
