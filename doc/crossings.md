@@ -8,6 +8,8 @@ csa_core and so runs on the schematic. Each ENC figure is an estimate from .nois
 Misses are listed here as they came out; the charge-gain misses are also in
 signoff/pending.
 
+Line added after generation: the reset_pedestal figures below come from the kit cells' plain netlists; with the kit cells extracted, the reset pedestal at ff_cold_plow fails the 20 mV limit (outside the signed-off corners; listed in signoff/pending, `crossing-reset-pedestal`).
+
 Corners: ss_cold_plow (ss, 1.62 V, -40 C, passives low); ff_hot_lowv (ff, 1.62 V,
 85 C, passives low); ff_hot_phigh (ff, 1.98 V, 85 C, passives high); ss_hot_phigh (ss,
 1.62 V, 85 C, passives high); ff_cold_plow (ff, 1.98 V, -40 C, passives low).

@@ -285,11 +285,11 @@ signoff/pending; a gain trim is the later work below). At ff/-40 °C/1.98 V low 
 operating points still fall back to ngspice's pseudo-transient, and enc, startup, the loop
 step and the loop margins give no figure there (listed). Elsewhere at the crossings: ENC
 at most 54.5 e rms (an estimate from .noise), INL at most 0.156 %, swing at least 0.482 V,
-rise time at most 45.5 ns, reset pedestal at most 15.6 mV (with the kit cells from their
-plain netlists, without junction areas: lower than the extracted cells give, which read
-1.15-1.36 times the plain cells' pedestal at the three corners; not run again, listed),
-trim error at most 0.84 %,
+rise time at most 45.5 ns, reset pedestal at most 8.8 mV at the four other crossings
+(kit cells from their plain netlists), trim error at most 0.84 %,
 function 0 errors with the bias hold's rows met at all five.
+With the kit cells extracted, the reset pedestal at ff/-40 °C/1.98 V low fails the 20 mV
+limit; that crossing lies outside the signed-off corners, and it stays listed.
 
 ## Layout
 

@@ -48,7 +48,7 @@ Results on this tree; each row names its runs.
 | R11 — records that no run of this tree made | doc/powerup.md (`make powerup` on 88f8fc1), doc/crossings.md (`make crossings` of 6d72ba9, every row at every crossing, "extracted core"), doc/model_records.md (caa6a84), doc/power_blocks.md (55d45b0); the README's one table from the CI run of 3544578; doc/review.md one result per finding; F23, F25, F30, F31 short; the enc breakdown names the drawn core's devices (measure/core_names.py) | slow ramps: tt and ss_cold within 0.90 % at every ramp after the supply trip moved to 1.575 V (F23 attempt 6); ff_hot 1.61-1.70 % (100-200 us) and 1.18 % (1 ms): listed. Crossings: charge gain outside the window at three crossings (listed), ff, -40 C, 1.98 V, passives low without figures for enc, startup, the loop margins (listed). |
 | R12 — CI time | doc/review.md R12 below (the power bench from the trimmed operating point, the reset bench in one paused transient); F49's first guesses; the README's bench times from the CI run | CI run of 3544578: 877 s on 8 cores with the model, logic bench and flow (2034 s on 55d45b0); each bench's time in the README: met. |
 | R13 — comments and notes that drifted from the circuit | master_bias comments (the regulation trip about 10 % under vref, the OTA tail's V_SD, the supply trip at 1.575 V); XMbk removed (the bias loop's bench copy holds byp at 0 V itself; bias_stability 70.468 deg at tt after, 70.47 before); README finger count (564 fingers into 36 devices); failure notes F23, F25, F30, F31 short; the comparator-budget row off the pending list | closed |
-| R14 — kit cells without junction areas | signoff/alfchargepreamp.toml: inv_1, buf_1 as the kit's layout extracted | CI run of 08b813d: reset_pedestal 12.17/6.04/17.37 mV at tt/ss_cold/ff_hot, were 8.93/5.26/12.81; crossings not rerun (listed) |
+| R14 — kit cells without junction areas | signoff/alfchargepreamp.toml: inv_1, buf_1 as the kit's layout extracted | CI run of 08b813d: reset_pedestal 12.17/6.04/17.37 mV at tt/ss_cold/ff_hot, were 8.93/5.26/12.81; with these cells the pedestal at ff, 1.98 V, -40 C, passives low fails the 20 mV limit (outside the signed-off corners, listed) |
 
 ### R12 — where the bench time goes, and the shorter power and reset benches
 
