@@ -289,7 +289,9 @@ rise time at most 45.5 ns, reset pedestal at most 8.8 mV at the four other cross
 (kit cells from their plain netlists), trim error at most 0.84 %,
 function 0 errors with the bias hold's rows met at all five.
 With the kit cells extracted, the reset pedestal at ff/-40 °C/1.98 V low fails the 20 mV
-limit; that crossing lies outside the signed-off corners, and it stays listed.
+limit (doc/failures.md F52; there the reset bench of 911884e gives no figure, its
+operating point falling back to the pseudo-transient); that crossing lies outside the
+signed-off corners, and it stays listed.
 
 ## Layout
 

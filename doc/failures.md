@@ -999,3 +999,16 @@ gave them; all are from schematic simulations (ngspice 45, SKY130 models) unless
   (1 ohm in series with 1 mF, so that the charge loop keeps its DC point), which converged
   by Newton at a gain mismatch sample in a branch run (Ccal within 0.015 %), to be run on
   every bench that includes the probe.
+
+## F52 — Reset pedestal over 20 mV at ff, 1.98 V, -40 C, passives low with the extracted kit cells
+- Seen: a whole-channel transient at that crossing outside the project's benches (trimmed
+  code 10, 10 fC step on `cal` held through a 500 ns reset, read as the reset bench reads
+  it, no slow tail): 20.8 mV against the 20 mV limit (the same run at ss_cold: 6.05 mV,
+  the reset bench's 6.04). The reset bench itself there, `signoff sim
+  crossings/crossings.toml reset --corner ff_cold_plow --samples 0` on 911884e, gives no
+  figure: an operating point after trim_word_op falls back to the pseudo-transient (F37).
+- Cause: that crossing already gave the largest pedestal with the plain cell netlists
+  (15.57 mV, `make crossings` of 6d72ba9); the extracted inv_1 and buf_1 drive the switch
+  and its dummies with their junction and wiring capacitance, and the corners read 1.15-1.36
+  times as much (CI runs of 08b813d and 3544578); not traced at the crossing.
+- Fix: none yet; outside the signed-off corners; listed in signoff/pending.
